@@ -1,0 +1,66 @@
+# OpenROAD-flow-scripts platform for the Plaxel cells on IHP SG13G2.
+# Used with PLATFORM = ihp-sg13g2 and PLATFORM_DIR = <repo>/platform: the flow's GDS merge looks up the
+# kit's LEF/DEF-to-GDS layer map by the PLATFORM name. Kit files are read in place, never copied here.
+export PROCESS = ihp-sg13g2
+
+PLAXEL_REPO ?= $(abspath $(PLATFORM_DIR)/..)
+# The kit's own ORFS platform folder: technology LEF, KLayout technology, RC values, OpenRCX rules.
+export PLAXEL_KIT_PLATFORM ?= $(FLOW_HOME)/platforms/ihp-sg13g2
+# Views and cell GDS; plaxel.signoff.block passes fresh ones on the command line.
+export PLAXEL_VIEWS ?= $(PLAXEL_REPO)/views
+export PLAXEL_GDS ?= $(PLAXEL_REPO)/build/gds/plaxel.gds
+
+#-----------------------------------------------------
+# Tech/Libs
+#-----------------------------------------------------
+export TECH_LEF = $(PLAXEL_KIT_PLATFORM)/lef/sg13g2_tech.lef
+export SC_LEF = $(PLAXEL_VIEWS)/plaxel.lef
+export TYP_LIB_FILES = $(PLAXEL_VIEWS)/plaxel_typ_1p20V_25C.lib
+export SLOW_LIB_FILES = $(PLAXEL_VIEWS)/plaxel_slow_1p08V_125C.lib
+export LIB_FILES = $(TYP_LIB_FILES)
+export GDS_FILES = $(PLAXEL_GDS)
+
+# Tap and fill cells are placed by tapcell and filler_placement only, never by the resizer.
+export TAP_CELL_NAME = plx_tap
+export FILL_CELLS = plx_fill_1
+export DONT_USE_CELLS = plx_tap plx_fill_1
+
+#-----------------------------------------------------
+# Synthesis: the library has no NAND/NOR gate and no tie cell, so Yosys/ABC cannot map to it;
+# blocks hand the flow a structural netlist (SYNTH_NETLIST_FILES).
+#-----------------------------------------------------
+export SKIP_REPAIR_TIE_FANOUT = 1
+# No buffer cell: ports are not buffered and the resizer inserts no buffer.
+export DONT_BUFFER_PORTS = 1
+export MIN_BUF_CELL_AND_PORTS =
+export ABC_DRIVER_CELL = plx_inv_1
+
+#-----------------------------------------------------
+# Floorplan
+#-----------------------------------------------------
+export PLACE_SITE = plx_site
+export IO_PLACER_V ?= Metal2
+export IO_PLACER_H ?= Metal3
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
+
+#-----------------------------------------------------
+# Place and route
+#-----------------------------------------------------
+export PLACE_DENSITY ?= 0.60
+export MIN_ROUTING_LAYER ?= Metal2
+export MAX_ROUTING_LAYER ?= Metal4
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+
+#-----------------------------------------------------
+# Final: GDS merge, extraction
+#-----------------------------------------------------
+export KLAYOUT_TECH_FILE = $(PLAXEL_KIT_PLATFORM)/sg13g2.lyt
+export FILL_CONFIG = $(PLAXEL_KIT_PLATFORM)/fill.json
+# OpenRCX rules of the kit (its one RC set, model 0); the final SPEF is extracted with them.
+export RCX_RULES = $(PLAXEL_KIT_PLATFORM)/rcx_patterns.rules
+# No IR-drop analysis in this flow.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+# Sign-off DRC and LVS run the kit's decks from plaxel.signoff (the flow's own targets are not used).
+export KLAYOUT_DRC_FILE =

@@ -1,0 +1,81 @@
+"""Where the process kit and the tools are, and the kit's layer numbers."""
+import os
+import shutil
+from pathlib import Path
+
+from plaxel import CheckError
+
+KIT = "ihp-sg13g2"
+
+# GDS layer/datatype by the kit's layer name (the kit's sg13g2.lyp and the DRC deck's layers_def.drc).
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "DigiBnd": (16, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+
+class KitNotFound(CheckError):
+    pass
+
+
+class ToolMissing(CheckError):
+    pass
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitNotFound("PDK_ROOT is not set")
+    return Path(root)
+
+
+def kit_root(name: str = KIT) -> Path:
+    """The installed kit folder; a clear error for a kit that is not installed."""
+    path = pdk_root() / name
+    if not (path / "libs.tech").is_dir():
+        raise KitNotFound(f"process kit '{name}' is not installed under {pdk_root()}")
+    return path
+
+
+def tech(name: str = KIT) -> Path:
+    return kit_root(name) / "libs.tech"
+
+
+def stdcell(name: str = KIT) -> Path:
+    """The kit's own standard-cell library (read for comparison only, never copied)."""
+    return kit_root(name) / "libs.ref" / "sg13g2_stdcell"
+
+
+def tool(name: str) -> str:
+    """Full path of a command on PATH, or ToolMissing."""
+    path = shutil.which(name)
+    if not path:
+        raise ToolMissing(f"tool '{name}' is not on PATH")
+    return path
+
+
+def python_exe() -> str:
+    """The Python that has the klayout module, for the kit's run_drc.py and run_lvs.py."""
+    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    if not exe or not Path(exe).exists():
+        raise ToolMissing("no Python for the kit's scripts (set PYTHON_EXE)")
+    return exe
+
+
+def kit_env() -> dict:
+    """Environment for kit tools: PDK names this kit (the machine default names another)."""
+    env = dict(os.environ)
+    env["PDK"] = KIT
+    env["PDK_ROOT"] = str(pdk_root())
+    return env

@@ -1,0 +1,149 @@
+"""Build the library's GDS, and the compositions that sign-off checks cells in.
+
+    python -m plaxel.library OUT_DIR      writes OUT_DIR/<cell>.gds, plaxel.gds and the compositions
+
+Compositions (each with a CDL that instantiates the cells by position, in the Verilog port order):
+- plx_row_inv: plx_tap | plx_inv_1 | plx_tap, the inverter between two taps;
+- plx_array: four abutted rows, alternate rows mirrored about x, mixing all cells at offsets
+  from row to row, with Metal2 straps joining the rails of equal name.
+"""
+import sys
+from pathlib import Path
+
+import gdstk
+
+from plaxel import REPO
+from plaxel import template as T
+from plaxel.cells import CELLS
+from plaxel.cells.draw import rect
+from plaxel.kit import LAYERS
+from plaxel.rules import RULES as R
+
+SCHEMATICS = REPO / "schematics"
+LIB_NAME = "plaxel"
+
+
+def _library() -> gdstk.Library:
+    return gdstk.Library(LIB_NAME, unit=1e-6, precision=1e-9)
+
+
+def cells() -> dict:
+    return {name: mod.draw() for name, mod in CELLS.items()}
+
+
+def build(out: Path) -> dict:
+    """Write each cell to out/<cell>.gds and all of them to out/plaxel.gds; returns {name: path}."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    drawn = cells()
+    paths = {}
+    for name, cell in drawn.items():
+        lib = _library()
+        lib.add(cell)
+        paths[name] = out / f"{name}.gds"
+        lib.write_gds(paths[name])
+    lib = _library()
+    lib.add(*drawn.values())
+    lib.write_gds(out / f"{LIB_NAME}.gds")
+    paths[LIB_NAME] = out / f"{LIB_NAME}.gds"
+    return paths
+
+
+def schematic(name: str) -> str:
+    return (SCHEMATICS / f"{name}.cdl").read_text()
+
+
+# Rows of the array, bottom first: (cell, x in sites). Odd rows are mirrored about x.
+ARRAY = [
+    [("plx_tap", 0), ("plx_inv_1", 2), ("plx_fill_1", 5), ("plx_inv_1", 6), ("plx_tap", 9)],
+    [("plx_fill_1", 0), ("plx_tap", 1), ("plx_inv_1", 3), ("plx_inv_1", 6), ("plx_tap", 9)],
+    [("plx_inv_1", 0), ("plx_tap", 3), ("plx_fill_1", 5), ("plx_fill_1", 6), ("plx_inv_1", 7), ("plx_fill_1", 10)],
+    [("plx_tap", 0), ("plx_fill_1", 2), ("plx_inv_1", 3), ("plx_tap", 6), ("plx_inv_1", 8)],
+]
+ROW_INV = [[("plx_tap", 0), ("plx_inv_1", 2), ("plx_tap", 5)]]
+
+
+def _label(cell, name, x, y):
+    lay, dt = LAYERS["Metal1.text"]
+    cell.add(gdstk.Label(name, (x, y), layer=lay, texttype=dt))
+
+
+def _pin_centres(name: str) -> dict:
+    """Pin name -> centre of its label in the cell's own coordinates."""
+    return {lab.text: lab.origin for lab in CELLS[name].draw().labels}
+
+
+def _compose(top: str, rows, drawn) -> tuple[gdstk.Cell, str]:
+    """Place rows of cells; label every inverter pin at the top as A<i>/Y<i>; return the cell and its CDL."""
+    cell = gdstk.Cell(top)
+    lines, nets, n_inv = [], [], 0
+    width = max(x + CELLS[c].SITES for row in rows for c, x in row) * T.SITE
+    for r, row in enumerate(rows):
+        mirrored = r % 2 == 1
+        y0 = (r + 1) * T.HEIGHT if mirrored else r * T.HEIGHT
+        for i, (name, x) in enumerate(row):
+            origin = (x * T.SITE, y0)
+            cell.add(gdstk.Reference(drawn[name], origin, x_reflection=mirrored))
+            ports = []
+            for pin in CELLS[name].PINS:
+                if pin in ("VDD", "VSS"):
+                    ports.append(pin)
+                    continue
+                net = f"{pin}{n_inv}" if len(rows) > 1 or n_inv else pin
+                px, py = _pin_centres(name)[pin]
+                _label(cell, net, origin[0] + px, y0 - py if mirrored else y0 + py)
+                ports.append(net)
+                nets.append(net)
+            if name == "plx_inv_1":
+                n_inv += 1
+            lines.append(f"X{r}_{i} {' '.join(ports)} {name}")
+    if len(rows) > 1:
+        _straps(cell, len(rows), width)
+    _label(cell, "VSS", T.SITE / 2, 0.0)
+    _label(cell, "VDD", T.SITE / 2, T.HEIGHT)
+    cdl = [f"* {top}: composition written by plaxel.library from its placement list.",
+           *[schematic(n) for n in sorted(CELLS)],
+           f".SUBCKT {top} {' '.join(nets)} VDD VSS", *lines, f".ENDS {top}", ""]
+    return cell, "\n".join(cdl)
+
+
+def _straps(cell, n_rows: int, width: float) -> None:
+    """Metal2 straps on two Metal2 tracks inside the array, with a Via1 on each rail of their net."""
+    v, m2 = R["V1.a"], R["Mn.a"]
+    for k, net_rails in ((1, range(0, n_rows + 1, 2)), (3, range(1, n_rows + 1, 2))):
+        x = k * T.SITE
+        ys = [j * T.HEIGHT for j in net_rails]
+        rect(cell, "Metal2", x - m2 / 2, ys[0] - v / 2 - R["M2.c1"], x + m2 / 2, ys[-1] + v / 2 + R["M2.c1"])
+        for y in ys:
+            rect(cell, "Via1", x - v / 2, y - v / 2, x + v / 2, y + v / 2)
+
+
+def compose(out: Path) -> dict:
+    """Write the compositions (GDS with the cells, and CDL) to out; returns {top: (gds, cdl)}."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    result = {}
+    for top, rows in (("plx_row_inv", ROW_INV), ("plx_array", ARRAY)):
+        drawn = cells()
+        cell, cdl = _compose(top, rows, drawn)
+        lib = _library()
+        lib.add(cell, *drawn.values())
+        gds, net = out / f"{top}.gds", out / f"{top}.cdl"
+        lib.write_gds(gds)
+        net.write_text(cdl)
+        result[top] = (gds, net)
+    return result
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    out = Path(argv[0]) if argv else REPO / "build" / "gds"
+    for name, path in build(out).items():
+        print(f"{name}: {path}")
+    for top, (gds, cdl) in compose(out).items():
+        print(f"{top}: {gds} {cdl}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

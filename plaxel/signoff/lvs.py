@@ -1,0 +1,173 @@
+"""The kit's KLayout LVS (run_lvs.py, --run_mode=deep) of one GDS against a CDL schematic.
+
+    python -m plaxel.signoff.lvs GDS CDL TOP RUN_DIR [--well-pins]
+                                                     exit 0 match, 1 mismatch, 2 the check could not decide
+
+Verdict: only from the deck's log RUN_DIR/<gds stem>.log, which must hold exactly one of the lines
+"Congratulations! Netlists match." or "Netlists don't match", followed by the deck's closing "LVS Total Run time"
+line. Both, neither, a log cut short, a missing GDS, CDL or tool, a crash or a time-out raise CheckError
+(run_lvs.py itself exits 0 on a mismatch, so its exit code is only read as a crash signal).
+
+Tapless cells alone (well_pins=True). A tapless cell has no well or substrate tie, so its NWell and its
+substrate are nets of their own, not VDD and VSS, and a schematic with bulks on the rails cannot match the cell
+alone. The comparison then uses a copy of the hand-written schematic, written to RUN_DIR/<top>_wellpins.cdl by
+well_pin_cdl(), in which the bulk terminal of every NMOS moves to a pin VPW and that of every PMOS to a pin VNW,
+both added to the end of the .SUBCKT line: `.SUBCKT plx_inv_1 A Y VDD VSS VNW VPW`. The transform is textual
+and touches nothing else (device names, W, L, the other terminals and the port order stay as written), so a W,
+L or connection error in the schematic still fails. Compositions with tap cells (plx_row_inv, plx_array) are
+compared with the schematic as written, bulks on the rails.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from plaxel import CheckError
+from plaxel import kit
+
+MATCH = "Congratulations! Netlists match."
+MISMATCH = "Netlists don't match"
+END = "LVS Total Run time"
+WELL_PINS = {"nmos": "VPW", "pmos": "VNW"}
+
+# Safety net against a hung run (a check that cannot finish fails); not a pass/fail limit.
+TIMEOUT_S = 600
+
+
+@dataclass
+class LvsResult:
+    match: bool
+    log: Path
+    schematic: Path      # the CDL compared (the well-pin copy when well_pins=True)
+    extracted: Path      # the deck's layout netlist
+
+
+def deck() -> Path:
+    return kit.tech() / "klayout" / "tech" / "lvs" / "run_lvs.py"
+
+
+def log_path(gds: Path, run_dir: Path) -> Path:
+    """The deck's own log: run_lvs.py names it after the layout file up to its first dot."""
+    return Path(run_dir) / f"{Path(gds).name.split('.')[0]}.log"
+
+
+def read_verdict(log: Path) -> bool:
+    """True for a match, False for a mismatch; CheckError unless exactly one verdict line ends the run."""
+    log = Path(log)
+    if not log.is_file():
+        raise CheckError(f"LVS log missing: {log}")
+    lines = log.read_text(errors="replace").splitlines()
+    hits = [(i, MATCH in ln) for i, ln in enumerate(lines) if MATCH in ln or MISMATCH in ln]
+    if not hits:
+        raise CheckError(f"LVS log has no verdict line (truncated or the deck failed): {log}")
+    if len(hits) > 1:
+        raise CheckError(f"LVS log has {len(hits)} verdict lines, cannot decide: {log}")
+    where, match = hits[0]
+    if not any(END in ln for ln in lines[where + 1:]):
+        raise CheckError(f"LVS log ends before the deck finished ('{END}' missing): {log}")
+    return match
+
+
+def _logical_lines(text: str) -> list[str]:
+    """CDL lines with '+' continuations joined."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        if raw.lstrip().startswith("+") and out:
+            out[-1] += " " + raw.lstrip()[1:].strip()
+        else:
+            out.append(raw.rstrip())
+    return out
+
+
+def well_pin_cdl(text: str, top: str) -> str:
+    """The schematic text with the bulks of subckt top's MOS devices moved to pins VPW (NMOS) and VNW (PMOS)."""
+    lines = _logical_lines(text)
+    start = next((i for i, ln in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(top)}(\s|$)", ln, re.I)), None)
+    if start is None:
+        raise CheckError(f"schematic has no .SUBCKT {top}")
+    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise CheckError(f"schematic's .SUBCKT {top} has no .ENDS")
+    used: set[str] = set()
+    for i in range(start + 1, end):
+        tok = lines[i].split()
+        if not tok or tok[0][0] not in "Mm":
+            continue
+        if len(tok) < 6:
+            raise CheckError(f"schematic device line cannot be read: {lines[i]!r}")
+        model = tok[5].lower()
+        kind = "nmos" if "nmos" in model else "pmos" if "pmos" in model else None
+        if kind is None:
+            raise CheckError(f"schematic device of unknown type {tok[5]!r}: {lines[i]!r}")
+        tok[4] = WELL_PINS[kind]
+        used.add(tok[4])
+        lines[i] = " ".join(tok)
+    if not used:
+        raise CheckError(f"schematic's {top} has no MOS device whose bulk could move to a well pin")
+    head = lines[start].split()
+    head += [p for p in sorted(used, key=["VNW", "VPW"].index) if p not in head[2:]]
+    lines[start] = " ".join(head)
+    return "\n".join(lines) + "\n"
+
+
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, well_pins: bool = False,
+            timeout: float = TIMEOUT_S) -> LvsResult:
+    """Run the kit's LVS of top in gds against cdl in run_dir; well_pins for a tapless cell alone."""
+    gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
+    if not gds.is_file():
+        raise CheckError(f"LVS input GDS missing: {gds}")
+    if not cdl.is_file():
+        raise CheckError(f"LVS schematic missing: {cdl}")
+    exe = kit.python_exe()
+    kit.tool("klayout")                       # run_lvs.py calls the klayout binary
+    script = deck()
+    if not script.is_file():
+        raise CheckError(f"kit LVS script missing: {script}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    log = log_path(gds, run_dir)
+    stem = log.stem
+    for old in [log, run_dir / f"{stem}.lvsdb", run_dir / f"{stem}_extracted.cir", *run_dir.glob("lvs_run_*.log")]:
+        old.unlink(missing_ok=True)           # a log left by an earlier run is never read
+    schematic = cdl
+    if well_pins:
+        schematic = run_dir / f"{top}_wellpins.cdl"
+        schematic.write_text(well_pin_cdl(cdl.read_text(), top))
+    cmd = [exe, str(script), f"--layout={gds}", f"--netlist={schematic}", f"--topcell={top}",
+           "--run_mode=deep", f"--run_dir={run_dir}"]
+    out = run_dir / "run_lvs.out"
+    try:
+        with out.open("w") as f:
+            proc = subprocess.run(cmd, cwd=run_dir, env=kit.kit_env(), stdout=f, stderr=subprocess.STDOUT,
+                                  timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise CheckError(f"LVS of {top} timed out after {timeout} s (log {out})") from e
+    except OSError as e:
+        raise CheckError(f"LVS of {top} could not start: {e}") from e
+    if proc.returncode != 0:
+        raise CheckError(f"LVS of {top} failed to run, exit code {proc.returncode} (log {out})")
+    match = read_verdict(log)
+    return LvsResult(match, log, schematic, run_dir / f"{stem}_extracted.cir")
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    well = "--well-pins" in argv
+    args = [a for a in argv if a != "--well-pins"]
+    if len(args) != 4:
+        print("usage: python -m plaxel.signoff.lvs GDS CDL TOP RUN_DIR [--well-pins]", file=sys.stderr)
+        return 2
+    try:
+        res = run_lvs(Path(args[0]), Path(args[1]), args[2], Path(args[3]), well_pins=well)
+    except CheckError as e:
+        print(f"LVS could not decide: {e}", file=sys.stderr)
+        return 2
+    print(f"LVS {args[2]}: {'match' if res.match else 'MISMATCH'}  ({res.log})")
+    return 0 if res.match else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

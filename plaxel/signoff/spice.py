@@ -1,0 +1,181 @@
+"""ngspice runner: deck writing, kit corners, measurement parsing.
+
+Each deck runs in its own folder beside a copy of the kit's ngspice .spiceinit with `set num_threads=1`
+added, under PDK=ihp-sg13g2 (the .spiceinit builds its model and OSDI paths from $PDK_ROOT/$PDK).
+Any failure (missing tool or netlist, ngspice error, failed or missing measurement, time-out) raises
+CheckError; a measurement is never read as zero.
+"""
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from plaxel import CheckError
+from plaxel.corners import Corner
+from plaxel import kit
+
+# Kit MOS devices are subcircuits in the kit's ngspice models (sg13g2_moslv_mod.lib, sg13g2_moshv_mod.lib),
+# so a CDL line `MN0 d g s b sg13_lv_nmos ...` is run as an instance `XMN0 ...`.
+KIT_SUBCKT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# Safety net against a hung process (a check that cannot finish fails); not a pass/fail limit.
+TIMEOUT_S = 600
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_MEAS_RE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({_NUM})(?:\s|$)", re.I)
+_ERR_RE = re.compile(r"^\s*(error|fatal)\b|\berror:|measure .* failed|failed!|not found|"
+                     r"singular matrix|timestep too small|no convergence|aborted", re.I)
+
+
+class SpiceError(CheckError):
+    """ngspice could not run a deck or a measurement failed."""
+
+
+@dataclass
+class Subckt:
+    """A .subckt read from a netlist, device lines made runnable with the kit's models."""
+    name: str
+    ports: list[str]
+    text: str                    # the .subckt ... .ends block, ready to include in a deck
+    devices: list[str] = field(default_factory=list)   # instance names of kit devices
+
+    def instance(self, inst: str, nets: dict[str, str]) -> str:
+        """`X<inst> ...` connecting the ports by name; every port must be given."""
+        missing = [p for p in self.ports if p.upper() not in {k.upper() for k in nets}]
+        extra = [k for k in nets if k.upper() not in {p.upper() for p in self.ports}]
+        if missing or extra:
+            raise CheckError(f"{self.name}: ports {self.ports}; missing {missing}, unknown {extra}")
+        by_upper = {k.upper(): v for k, v in nets.items()}
+        return f"X{inst} " + " ".join(by_upper[p.upper()] for p in self.ports) + f" {self.name}"
+
+
+def _logical_lines(text: str) -> list[str]:
+    """Netlist lines with `+` continuations joined and comments dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise CheckError(f"continuation line with nothing before it: {raw!r}")
+            out[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def read_subckt(netlist: Path, name: str) -> Subckt:
+    """The subcircuit `name` of a SPICE/CDL netlist (CDL MOS lines become kit subcircuit instances)."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CheckError(f"netlist not found: {netlist}")
+    lines = _logical_lines(netlist.read_text())
+    body: list[str] | None = None
+    ports: list[str] = []
+    devices: list[str] = []
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if body is None:
+            if key == ".subckt" and len(words) >= 2 and words[1].lower() == name.lower():
+                ports = [w for w in words[2:] if "=" not in w]
+                body = [f".subckt {name} " + " ".join(ports)]
+            continue
+        if key == ".ends":
+            body.append(".ends")
+            return Subckt(name, ports, "\n".join(body) + "\n", devices)
+        if key == ".subckt":
+            raise CheckError(f"{netlist}: nested .subckt inside {name}")
+        if key.startswith("$"):
+            continue
+        low = [w.lower() for w in words]
+        model = next((w for w in low if w in KIT_SUBCKT_DEVICES), None)
+        if key[0] == "m" and model:
+            line = "X" + line
+            devices.append(words[0])
+        elif key[0] == "x" and model:
+            devices.append(words[0])
+        elif key[0] in "mqdj":
+            raise CheckError(f"{netlist}: device with a model this runner does not know: {line!r}")
+        # CDL writes "$[model]" style comments on some lines; drop anything after '$'.
+        line = line.split(" $")[0]
+        body.append(line)
+    raise CheckError(f"{netlist}: no complete .subckt {name}")
+
+
+def corner_lines(corner: Corner) -> str:
+    """The kit's MOS corner section and the temperature (always set: ngspice's default is 27 C)."""
+    return f".lib cornerMOSlv.lib {corner.mos_lib}\n.temp {corner.temp:g}\n"
+
+
+def spiceinit_text() -> str:
+    src = kit.tech() / "ngspice" / ".spiceinit"
+    if not src.is_file():
+        raise CheckError(f"kit .spiceinit not found: {src}")
+    return src.read_text() + "\nset num_threads=1\n"
+
+
+def write_deck(run_dir: Path, title: str, body: str, name: str = "deck") -> Path:
+    """run_dir/<name>.cir (title line, body, .end) beside the kit's .spiceinit copy."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(spiceinit_text())
+    deck = run_dir / f"{name}.cir"
+    deck.write_text(f"* {title}\n{body.rstrip()}\n.end\n")
+    return deck
+
+
+def parse_measurements(log: str, names: list[str]) -> dict[str, float]:
+    """name = value lines of ngspice's .measure output for each wanted name; CheckError otherwise."""
+    for line in log.splitlines():
+        if _ERR_RE.search(line):
+            raise SpiceError(f"ngspice reported: {line.strip()}")
+    found: dict[str, float] = {}
+    for line in log.splitlines():
+        m = _MEAS_RE.match(line)
+        if m and m.group(1).lower() in {n.lower() for n in names}:
+            found[m.group(1).lower()] = float(m.group(2))
+    out = {}
+    for n in names:
+        v = found.get(n.lower())
+        if v is None:
+            raise SpiceError(f"measurement '{n}' missing from the ngspice output")
+        if not math.isfinite(v):
+            raise SpiceError(f"measurement '{n}' is not finite: {v}")
+        out[n] = v
+    return out
+
+
+def run_deck(run_dir: Path, title: str, body: str, measures: list[str], name: str = "deck") -> dict[str, float]:
+    """Write and run one deck in batch mode; return the named measurements."""
+    ngspice = kit.tool("ngspice")
+    deck = write_deck(run_dir, title, body, name)
+    log = Path(run_dir) / f"{name}.log"
+    try:
+        proc = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, env=kit.kit_env(),
+                              capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"ngspice timed out after {TIMEOUT_S} s on {deck}") from exc
+    text = proc.stdout + "\n" + proc.stderr
+    log.write_text(text)
+    if proc.returncode != 0:
+        raise SpiceError(f"ngspice exit {proc.returncode} on {deck} (log {log})")
+    try:
+        return parse_measurements(text, measures)
+    except SpiceError as exc:
+        raise SpiceError(f"{exc} (deck {deck}, log {log})") from None
+
+
+def run_decks(jobs: list[tuple[Path, str, str, list[str]]], workers: int = 8) -> list[dict[str, float]]:
+    """Several decks in parallel, one ngspice process (one thread) each, each in its own folder."""
+    dirs = [Path(j[0]).resolve() for j in jobs]
+    if len(set(dirs)) != len(dirs):
+        raise CheckError("two decks share a run folder")
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run_deck, *job) for job in jobs]
+        return [f.result() for f in futures]

@@ -1,0 +1,6 @@
+* plx_inv_1: inverter. Written by hand from the cell's intent (not from the layout).
+* Ports in the Verilog model's order (A, Y), then the supplies.
+.SUBCKT plx_inv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.14u l=0.13u ng=1 m=1
+.ENDS plx_inv_1

@@ -1,0 +1,44 @@
+"""Shared fixtures: the library built from the working tree, and damaged copies of the repo."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
+sys.path.insert(0, str(REPO))
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory) -> Path:
+    """Every cell and composition built once from this working tree (GDS and CDL)."""
+    from plaxel import library
+    out = tmp_path_factory.mktemp("built")
+    library.build(out)
+    library.compose(out)
+    return out
+
+
+def copy_repo(dest: Path) -> Path:
+    """A copy of the source tree without build outputs."""
+    ignore = shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache", "*.gds")
+    shutil.copytree(REPO, dest, ignore=ignore)
+    return dest
+
+
+def patched_repo(patch: str, dest: Path) -> Path:
+    """A copy of the repo with the deliberate test bug tests/cases/<patch> applied; fails if it does not apply."""
+    copy = copy_repo(dest)
+    subprocess.run(["git", "apply", "--unsafe-paths", "--directory=.", str(CASES / patch)],
+                   cwd=copy, check=True, capture_output=True, text=True)
+    return copy
+
+
+def run_in(copy: Path, *args: str, check: bool = True) -> subprocess.CompletedProcess:
+    """Run `python -m ...` inside a repo copy, importing that copy's plaxel."""
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    return subprocess.run([sys.executable, *args], cwd=copy, env=env, check=check,
+                          capture_output=True, text=True)
