@@ -1,0 +1,61 @@
+# Misses
+
+The one list of every figure not yet met and every cell, lab, grader, row and fault of the course
+specification not built yet, each with its reason. CI prints it on every run; `tests/test_misses.py`
+fails when an item of the specification is neither built nor listed here, and when a listed item is
+built. No release is cut while it holds a row.
+
+## Cells and views not built
+
+| id | item of the course specification | reason |
+|---|---|---|
+| cell:buffer | lab 1 buffer cell | not drawn yet; the spine issue built the inverter, tap and fill first |
+| cell:tie | lab 1 tie cell | not drawn yet; the spine issue built the inverter, tap and fill first |
+| cell:config_bit | lab 2 configuration bit cell (cross-coupled pair with write access) | later issue |
+| cell:tg_switch | lab 3 transmission-gate routing switch driven by a configuration bit | later issue |
+| cell:mux2 | lab 4 2:1 routing multiplexer | later issue |
+| cell:mux4 | lab 4 4:1 routing multiplexer | later issue |
+| cell:config_dff | lab 5 configuration chain flip-flop | later issue |
+| liberty:seq_arcs | Liberty setup, hold and clk-to-q arcs of the flip-flop | no sequential cell yet |
+| cell:hardened_bit | phase 2 selectively hardened bit cell | phase 2 |
+| cell:dice_bit | phase 2 DICE bit cell | phase 2 |
+| cell:tmr_bit | phase 2 TMR bit with a majority voter | phase 2 |
+| cell:guard_ring_switch | phase 2 guard-ringed switch | phase 2 |
+| slice:lut4 | phase 3 pitch-matched LUT4 configuration slice | phase 3 |
+
+## Labs and graders not built
+
+| id | item of the course specification | reason |
+|---|---|---|
+| lab:1 | lab 1 (inverter, buffer, tie, tap, fill): package of the lab and its automatic grader | the reference cells inverter, tap and fill exist; no lab package or grader yet |
+| lab:2 | lab 2 (configuration bit cell) with its grader | later issue |
+| lab:3 | lab 3 (transmission-gate switch) with its grader | later issue |
+| lab:4 | lab 4 (2:1 and 4:1 multiplexers) with its grader | later issue |
+| lab:5 | lab 5 (configuration chain flip-flop) with its grader | later issue |
+| grader-fault:mux_pins_swapped | broken solution: mux data and select pins exchanged, must lose its points | no mux and no grader yet |
+| grader-fault:hardened_node_resized | broken solution: a hardened node sized back to baseline | phase 2 |
+| grader-fault:pair_under_spacing | broken solution: a redundant node pair moved under the measured spacing | phase 2 |
+| grader-fault:voter_input_tied | broken solution: a voter input tied off | phase 2 |
+
+## Radiation-effects benches not built
+
+| id | item of the course specification | reason |
+|---|---|---|
+| seu:pulse | double-exponential pulse generator, Qcoll = 10.8 L LET, with its unit test (18.144 fC at L = 21 nm, LET 80) | later issue |
+| seu:qcrit_bench | charge-injection bench bisecting the critical charge of every storage node, a table per corner | no storage cell yet |
+| seu:node_spacing | node spacing of redundant pairs measured from the layout | no redundant pair yet |
+| seu:hardening_ratio | hardened bit cell's least critical charge above the baseline's at both corners, ratio printed | phase 2 |
+| seu:tmr_pulse | TMR lab: a pulse in one copy leaves the voter output correct, in two copies corrupts it | phase 2 |
+
+## CI checks not yet possible
+
+| id | item of the course specification | reason |
+|---|---|---|
+| ci-fault:asymmetric_inputs_swapped | damaged copy: two inputs of an asymmetric cell swapped, must be caught | the library has no cell with two inputs yet (the inverter has one) |
+| check:yosys_gate_level | gate-level checks with Yosys | the block's netlist is written by hand (Yosys/ABC cannot map to an inverter-only library); no Yosys check yet |
+
+## Figures not met, checks limited
+
+| id | what | reason |
+|---|---|---|
+| corner:slow_rc | a slow (worst) RC set paired with the slow corner | the kit ships one RC set (the platform's setRC.tcl, typical); both corners use it |
