@@ -1,21 +1,31 @@
 """The kit's KLayout LVS (run_lvs.py, --run_mode=deep) of one GDS against a CDL schematic.
 
-    python -m plaxel.signoff.lvs GDS CDL TOP RUN_DIR [--well-pins]
+    python -m plaxel.signoff.lvs GDS CDL TOP RUN_DIR [--well-nets] [--no-flatten]
                                                      exit 0 match, 1 mismatch, 2 the check could not decide
 
-Verdict: only from the deck's log RUN_DIR/<gds stem>.log, which must hold exactly one of the lines
-"Congratulations! Netlists match." or "Netlists don't match", followed by the deck's closing "LVS Total Run time"
-line. Both, neither, a log cut short, a missing GDS, CDL or tool, a crash or a time-out raise CheckError
-(run_lvs.py itself exits 0 on a mismatch, so its exit code is only read as a crash signal).
+Verdict: only from the deck's log (RUN_DIR/<top>_flat.log, or <gds stem>.log unflattened), which must hold
+exactly one of the lines "Congratulations! Netlists match." or "Netlists don't match", followed by the deck's
+closing "LVS Total Run time" line. Both, neither, a log cut short, a missing GDS, CDL or tool, a crash or a
+time-out raise CheckError (run_lvs.py itself exits 0 on a mismatch, so its exit code is only read as a crash
+signal).
 
-Tapless cells alone (well_pins=True). A tapless cell has no well or substrate tie, so its NWell and its
-substrate are nets of their own, not VDD and VSS, and a schematic with bulks on the rails cannot match the cell
-alone. The comparison then uses a copy of the hand-written schematic, written to RUN_DIR/<top>_wellpins.cdl by
-well_pin_cdl(), in which the bulk terminal of every NMOS moves to a pin VPW and that of every PMOS to a pin VNW,
-both added to the end of the .SUBCKT line: `.SUBCKT plx_inv_1 A Y VDD VSS VNW VPW`. The transform is textual
-and touches nothing else (device names, W, L, the other terminals and the port order stay as written), so a W,
-L or connection error in the schematic still fails. Compositions with tap cells (plx_row_inv, plx_array) are
-compared with the schematic as written, bulks on the rails.
+Tapless cells and the hierarchy. A tapless cell (plx_inv_1) has no well or substrate tie: its NWell and its
+substrate are nets of their own inside the cell, joined to VDD and VSS only by the tap cells beside it.
+- Inside a composition (plx_row_inv, plx_array, a placed block): the deck's hierarchical extraction gives the
+  cell's subcircuit two extra pins (its wells), which the schematic's four-pin subcircuit (bulks on the rails)
+  cannot match cell by cell, so every composition failed hierarchically although the flat circuit is right.
+  run_lvs therefore compares a flattened copy of the layout (RUN_DIR/<top>_flat.gds; text labels of the
+  sub-cells dropped, the top cell's own labels kept, so net names come from the top cell as in a hierarchical
+  run); the deck's alignment then flattens the schematic's subcircuits, which have no layout counterpart. The
+  schematic stays as written: bulks on the rails, cells instantiated by position, so a port-order error in a
+  cell's .SUBCKT line connects the wrong nets and fails. flatten=False runs the layout as given.
+- Alone (well_nets=True): a schematic with bulks on VDD/VSS cannot match the cell alone. The comparison then
+  uses a copy of the hand-written schematic, RUN_DIR/<top>_wells.cdl written by well_net_cdl(), in which the
+  bulk of every NMOS moves to a net VPW and that of every PMOS to a net VNW. These are inner nets, not pins:
+  declared as pins (.SUBCKT plx_inv_1 A Y VDD VSS VNW VPW) the compare itself matched, but the deck's strict
+  port mode failed them, as the layout has no label for the wells. The transform is textual and touches
+  nothing else (device names, W, L, the other terminals and the port order stay as written), so a W, L or
+  connection error in the schematic still fails.
 """
 from __future__ import annotations
 
@@ -31,7 +41,7 @@ from plaxel import kit
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
 END = "LVS Total Run time"
-WELL_PINS = {"nmos": "VPW", "pmos": "VNW"}
+WELL_NETS = {"nmos": "VPW", "pmos": "VNW"}
 
 # Safety net against a hung run (a check that cannot finish fails); not a pass/fail limit.
 TIMEOUT_S = 600
@@ -41,7 +51,8 @@ TIMEOUT_S = 600
 class LvsResult:
     match: bool
     log: Path
-    schematic: Path      # the CDL compared (the well-pin copy when well_pins=True)
+    schematic: Path      # the CDL compared (the well-net copy when well_nets=True)
+    layout: Path         # the GDS compared (the flattened copy unless flatten=False)
     extracted: Path      # the deck's layout netlist
 
 
@@ -82,8 +93,8 @@ def _logical_lines(text: str) -> list[str]:
     return out
 
 
-def well_pin_cdl(text: str, top: str) -> str:
-    """The schematic text with the bulks of subckt top's MOS devices moved to pins VPW (NMOS) and VNW (PMOS)."""
+def well_net_cdl(text: str, top: str) -> str:
+    """The schematic text with the bulks of subckt top's MOS devices moved to inner nets VPW (NMOS), VNW (PMOS)."""
     lines = _logical_lines(text)
     start = next((i for i, ln in enumerate(lines)
                   if re.match(rf"\s*\.subckt\s+{re.escape(top)}(\s|$)", ln, re.I)), None)
@@ -92,7 +103,9 @@ def well_pin_cdl(text: str, top: str) -> str:
     end = next((i for i in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
     if end is None:
         raise CheckError(f"schematic's .SUBCKT {top} has no .ENDS")
-    used: set[str] = set()
+    if set(WELL_NETS.values()) & set(lines[start].split()[2:]):
+        raise CheckError(f"schematic's {top} already has a port named {sorted(WELL_NETS.values())}")
+    moved = 0
     for i in range(start + 1, end):
         tok = lines[i].split()
         if not tok or tok[0][0] not in "Mm":
@@ -103,20 +116,42 @@ def well_pin_cdl(text: str, top: str) -> str:
         kind = "nmos" if "nmos" in model else "pmos" if "pmos" in model else None
         if kind is None:
             raise CheckError(f"schematic device of unknown type {tok[5]!r}: {lines[i]!r}")
-        tok[4] = WELL_PINS[kind]
-        used.add(tok[4])
+        tok[4] = WELL_NETS[kind]
         lines[i] = " ".join(tok)
-    if not used:
-        raise CheckError(f"schematic's {top} has no MOS device whose bulk could move to a well pin")
-    head = lines[start].split()
-    head += [p for p in sorted(used, key=["VNW", "VPW"].index) if p not in head[2:]]
-    lines[start] = " ".join(head)
+        moved += 1
+    if not moved:
+        raise CheckError(f"schematic's {top} has no MOS device whose bulk could move to a well net")
     return "\n".join(lines) + "\n"
 
 
-def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, well_pins: bool = False,
+def flatten_gds(gds: Path, top: str, out: Path) -> Path:
+    """A flat copy of top: every shape of its sub-cells, the labels of the top cell only."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as e:
+        raise CheckError(f"LVS input GDS cannot be read ({e}): {gds}") from e
+    cell = layout.cell(top)
+    if cell is None:
+        raise CheckError(f"LVS input GDS has no cell {top}: {gds}")
+    for other in layout.each_cell():
+        if other.cell_index() == cell.cell_index():
+            continue
+        for li in layout.layer_indexes():
+            shapes = other.shapes(li)
+            for text in list(shapes.each(kdb.Shapes.STexts)):
+                shapes.erase(text)
+    cell.flatten(-1, True)
+    opt = kdb.SaveLayoutOptions()
+    opt.select_cell(cell.cell_index())
+    layout.write(str(out), opt)
+    return out
+
+
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, well_nets: bool = False, flatten: bool = True,
             timeout: float = TIMEOUT_S) -> LvsResult:
-    """Run the kit's LVS of top in gds against cdl in run_dir; well_pins for a tapless cell alone."""
+    """Run the kit's LVS of top in gds against cdl in run_dir (layout flattened; well_nets for a tapless cell alone)."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise CheckError(f"LVS input GDS missing: {gds}")
@@ -128,15 +163,16 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, well_pins: bool = 
     if not script.is_file():
         raise CheckError(f"kit LVS script missing: {script}")
     run_dir.mkdir(parents=True, exist_ok=True)
-    log = log_path(gds, run_dir)
+    layout = flatten_gds(gds, top, run_dir / f"{top}_flat.gds") if flatten else gds
+    log = log_path(layout, run_dir)
     stem = log.stem
     for old in [log, run_dir / f"{stem}.lvsdb", run_dir / f"{stem}_extracted.cir", *run_dir.glob("lvs_run_*.log")]:
         old.unlink(missing_ok=True)           # a log left by an earlier run is never read
     schematic = cdl
-    if well_pins:
-        schematic = run_dir / f"{top}_wellpins.cdl"
-        schematic.write_text(well_pin_cdl(cdl.read_text(), top))
-    cmd = [exe, str(script), f"--layout={gds}", f"--netlist={schematic}", f"--topcell={top}",
+    if well_nets:
+        schematic = run_dir / f"{top}_wells.cdl"
+        schematic.write_text(well_net_cdl(cdl.read_text(), top))
+    cmd = [exe, str(script), f"--layout={layout}", f"--netlist={schematic}", f"--topcell={top}",
            "--run_mode=deep", f"--run_dir={run_dir}"]
     out = run_dir / "run_lvs.out"
     try:
@@ -150,18 +186,20 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, well_pins: bool = 
     if proc.returncode != 0:
         raise CheckError(f"LVS of {top} failed to run, exit code {proc.returncode} (log {out})")
     match = read_verdict(log)
-    return LvsResult(match, log, schematic, run_dir / f"{stem}_extracted.cir")
+    return LvsResult(match, log, schematic, layout, run_dir / f"{stem}_extracted.cir")
 
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    well = "--well-pins" in argv
-    args = [a for a in argv if a != "--well-pins"]
+    flags = {"--well-nets", "--no-flatten"}
+    args = [a for a in argv if a not in flags]
     if len(args) != 4:
-        print("usage: python -m plaxel.signoff.lvs GDS CDL TOP RUN_DIR [--well-pins]", file=sys.stderr)
+        print("usage: python -m plaxel.signoff.lvs GDS CDL TOP RUN_DIR [--well-nets] [--no-flatten]",
+              file=sys.stderr)
         return 2
     try:
-        res = run_lvs(Path(args[0]), Path(args[1]), args[2], Path(args[3]), well_pins=well)
+        res = run_lvs(Path(args[0]), Path(args[1]), args[2], Path(args[3]),
+                      well_nets="--well-nets" in argv, flatten="--no-flatten" not in argv)
     except CheckError as e:
         print(f"LVS could not decide: {e}", file=sys.stderr)
         return 2
