@@ -28,7 +28,7 @@ lef: gds
 	$(PYTHON) -m plaxel.views.lef --gds $(GDS)/plaxel.gds --out views/plaxel.lef
 
 liberty: gds
-	$(PYTHON) -m plaxel.views.liberty --out views
+	$(PYTHON) -m plaxel.views.liberty --out views --gds $(GDS)
 
 verilog: liberty
 	$(PYTHON) -m plaxel.views.verilog

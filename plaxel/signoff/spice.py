@@ -22,6 +22,10 @@ from plaxel import kit
 # so a CDL line `MN0 d g s b sg13_lv_nmos ...` is run as an instance `XMN0 ...`.
 KIT_SUBCKT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
+# Floating-well ports of an extracted tapless cell (plaxel.signoff.pex names them VNW and VPW): a bench ties
+# them to the supplies, as the tap cells of a row do, unless it connects them itself.
+WELL_TIES = {"VNW": "VDD", "VPW": "VSS"}
+
 # Safety net against a hung process (a check that cannot finish fails); not a pass/fail limit.
 TIMEOUT_S = 600
 
@@ -43,8 +47,18 @@ class Subckt:
     text: str                    # the .subckt ... .ends block, ready to include in a deck
     devices: list[str] = field(default_factory=list)   # instance names of kit devices
 
+    @property
+    def pins(self) -> list[str]:
+        """Ports without the floating-well ports."""
+        return [p for p in self.ports if p.upper() not in WELL_TIES]
+
     def instance(self, inst: str, nets: dict[str, str]) -> str:
-        """`X<inst> ...` connecting the ports by name; every port must be given."""
+        """`X<inst> ...` connecting the ports by name; every port must be given (well ports: WELL_TIES)."""
+        nets = dict(nets)
+        given = {k.upper(): v for k, v in nets.items()}
+        for well, supply in WELL_TIES.items():
+            if well in [p.upper() for p in self.ports] and well not in given and supply in given:
+                nets[well] = given[supply]
         missing = [p for p in self.ports if p.upper() not in {k.upper() for k in nets}]
         extra = [k for k in nets if k.upper() not in {p.upper() for p in self.ports}]
         if missing or extra:

@@ -1,0 +1,274 @@
+"""Logic of the extracted cells at both corners against the truth table of the Verilog models.
+
+The truth table comes from simulating views/plaxel.v with Icarus (every input vector, outputs read back),
+never typed here. Each logic cell's extracted netlist is simulated with ngspice at each corner in two ways:
+a DC operating point per input vector (ideal sources), and a transient that steps through the vectors
+(VECTOR_PERIOD_S each) and samples the outputs at the end of each step. A level reads 1 at or above
+HIGH_FRAC of VDD and 0 at or below LOW_FRAC; anything between fails, as does any difference from the table.
+
+Tap and fill have no logic; their stated DC test: the extracted netlist holds no device, and the current
+from VDD to VSS at each corner's supply voltage and temperature is below LEAK_BOUND_A in magnitude.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from plaxel import BUILD, REPO, CheckError
+from plaxel import kit
+from plaxel.corners import Corner, SLOW, TYP
+from plaxel.signoff import spice
+
+HIGH_FRAC = 0.9          # a 1 is at least 90 % of VDD
+LOW_FRAC = 0.1           # a 0 is at most 10 % of VDD
+LEAK_BOUND_A = 1e-12     # tap and fill: |I(VDD -> VSS)| below 1 pA
+VECTOR_PERIOD_S = 5e-9
+EDGE_S = 50e-12
+SUPPLIES = ("VDD", "VSS")
+
+TruthTable = dict[tuple[int, ...], tuple[int, ...]]
+
+
+class LogicMismatch(CheckError):
+    """An extracted cell's logic differs from its Verilog model at some corner."""
+
+
+# ----------------------------------------------------------------------------------------------------------
+# The Verilog model's truth table (Icarus)
+# ----------------------------------------------------------------------------------------------------------
+
+def module_ports(verilog: Path, module: str) -> tuple[list[str], list[str]]:
+    """Inputs and outputs of a module, in declaration order."""
+    text = Path(verilog).read_text()
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    m = re.search(rf"\bmodule\s+{re.escape(module)}\b(.*?)\bendmodule\b", text, re.S)
+    if not m:
+        raise CheckError(f"{verilog}: no module {module}")
+    ins, outs = [], []
+    for d in re.finditer(r"\b(input|output)\b([^;]*);", m.group(1)):
+        names = [n.strip() for n in re.sub(r"\b(wire|reg)\b|\[[^\]]*\]", "", d.group(2)).split(",") if n.strip()]
+        if any(not re.fullmatch(r"[A-Za-z_]\w*", n) for n in names):
+            raise CheckError(f"{module}: cannot read port declaration {d.group(0)!r}")
+        (ins if d.group(1) == "input" else outs).extend(names)
+    return ins, outs
+
+
+def verilog_truth_table(verilog: Path, module: str, run_dir: Path) -> tuple[list[str], list[str], TruthTable]:
+    """Simulate the module for every input vector with Icarus; outputs must be 0 or 1."""
+    verilog = Path(verilog)
+    if not verilog.is_file():
+        raise CheckError(f"Verilog model not found: {verilog}")
+    ins, outs = module_ports(verilog, module)
+    if not outs:
+        raise CheckError(f"{module}: no outputs, nothing to tabulate")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    n = len(ins)
+    conns = ", ".join(f".{p}({p})" for p in ins + outs)
+    in_cat = ", ".join(ins) if ins else "1'b0"
+    out_cat = ", ".join(outs)
+    tb = ["`timescale 1ns/1ps", "module tb;",
+          *(f"  reg {p};" for p in ins), *(f"  wire {p};" for p in outs),
+          f"  {module} dut ({conns});", "  integer k;", "  initial begin",
+          f"    for (k = 0; k < {2 ** n}; k = k + 1) begin",
+          (f"      {{{in_cat}}} = k;" if ins else ""),
+          "      #100;",
+          f'      $display("ROW %b %b", {{{in_cat}}}, {{{out_cat}}});',
+          "    end", "    $finish;", "  end", "endmodule", ""]
+    (run_dir / "tb.v").write_text("\n".join(tb))
+    iverilog, vvp = kit.tool("iverilog"), kit.tool("vvp")
+    comp = subprocess.run([iverilog, "-o", "tb.vvp", "tb.v", str(verilog.resolve())], cwd=run_dir,
+                          capture_output=True, text=True, timeout=120)
+    if comp.returncode != 0:
+        raise CheckError(f"iverilog failed on {verilog}: {comp.stderr.strip()}")
+    sim = subprocess.run([vvp, "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True, timeout=120)
+    if sim.returncode != 0:
+        raise CheckError(f"vvp failed: {sim.stderr.strip()}")
+    table: TruthTable = {}
+    for line in sim.stdout.splitlines():
+        m = re.fullmatch(r"ROW ([01xz]+) ([01xz]+)", line.strip())
+        if not m:
+            continue
+        vin, vout = m.group(1), m.group(2)
+        if not set(vout) <= {"0", "1"}:
+            raise CheckError(f"{module}: Verilog output {vout} for inputs {vin}")
+        key = tuple(int(c) for c in vin) if ins else ()
+        table[key] = tuple(int(c) for c in vout)
+    if len(table) != 2 ** n:
+        raise CheckError(f"{module}: {len(table)} rows from Icarus, expected {2 ** n}")
+    return ins, outs, table
+
+
+# ----------------------------------------------------------------------------------------------------------
+# ngspice: levels of the extracted cell
+# ----------------------------------------------------------------------------------------------------------
+
+@dataclass
+class CornerResult:
+    cell: str
+    corner: str
+    ok: bool
+    rows: list[str] = field(default_factory=list)
+
+    def __str__(self) -> str:
+        return f"{self.cell} {self.corner}: {'ok' if self.ok else 'FAIL'}\n" + "\n".join("  " + r for r in self.rows)
+
+
+def level(v: float, vdd: float) -> int | None:
+    """1, 0, or None for a voltage between the thresholds."""
+    if v >= HIGH_FRAC * vdd:
+        return 1
+    if v <= LOW_FRAC * vdd:
+        return 0
+    return None
+
+
+def transient_sequence(vectors: list[tuple[int, ...]]) -> list[tuple[int, ...]]:
+    """The vectors in order, then back to the first: 0, 1, 0 for one input."""
+    return list(vectors) + list(reversed(vectors[:-1]))
+
+
+def logic_decks(sub: spice.Subckt, corner: Corner, ins: list[str], outs: list[str],
+                vectors: list[tuple[int, ...]]) -> list[tuple[str, str, list[str]]]:
+    """Two decks (ngspice drops one analysis's .meas when a deck holds both): (folder, body, names)."""
+    vdd = corner.vdd
+    head = [spice.corner_lines(corner), sub.text, f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    lines, names = list(head), []
+    # DC: one instance per vector, ideal input sources.
+    for k, vec in enumerate(vectors):
+        nets = {"VDD": "vdd", "VSS": "vss"}
+        for p, b in zip(ins, vec):
+            nets[p] = f"dc{k}_{p}"
+            lines.append(f"Vdc{k}_{p} dc{k}_{p} 0 {vdd * b}")
+        for p in outs:
+            nets[p] = f"dc{k}_o_{p}"
+            lines.append(f".meas dc dc{k}_{p.lower()} FIND v(dc{k}_o_{p}) AT=0")
+            names.append(f"dc{k}_{p.lower()}")
+        lines.append(sub.instance(f"dc{k}", nets))
+    lines += ["Vdum dum 0 0", "Rdum dum 0 1k", ".dc Vdum 0 1 1"]
+    decks = [("dc", "\n".join(lines) + "\n", names)]
+    lines, names = list(head), []
+    # Transient: one instance stepping through the vectors and back, so that each output moves both ways.
+    seq = transient_sequence(vectors)
+    nets = {"VDD": "vdd", "VSS": "vss"}
+    for i, p in enumerate(ins):
+        pts, prev = [], seq[0][i]
+        pts.append(f"0 {vdd * prev}")
+        for k, vec in enumerate(seq[1:], start=1):
+            t0 = k * VECTOR_PERIOD_S
+            pts.append(f"{t0:.4e} {vdd * prev} {t0 + EDGE_S:.4e} {vdd * vec[i]}")
+            prev = vec[i]
+        lines.append(f"Vtr_{p} tr_{p} 0 PWL({' '.join(pts)})")
+        nets[p] = f"tr_{p}"
+    for p in outs:
+        nets[p] = f"tr_o_{p}"
+        for k in range(len(seq)):
+            t = (k + 1) * VECTOR_PERIOD_S - 10e-12
+            lines.append(f".meas tran tr{k}_{p.lower()} FIND v(tr_o_{p}) AT={t:.4e}")
+            names.append(f"tr{k}_{p.lower()}")
+    lines.append(sub.instance("tr", nets))
+    lines.append(f".tran 1p {len(seq) * VECTOR_PERIOD_S:.4e} 0 10p")
+    decks.append(("tran", "\n".join(lines) + "\n", names))
+    return decks
+
+
+def check_logic(netlist: Path, cell: str, corner: Corner, ins: list[str], outs: list[str],
+                table: TruthTable, run_dir: Path) -> CornerResult:
+    """The extracted cell's DC and transient output levels against the truth table at one corner."""
+    sub = spice.read_subckt(netlist, cell)
+    want_ports = sorted(ins + outs + list(SUPPLIES))
+    if sorted(p.upper() for p in sub.pins) != sorted(p.upper() for p in want_ports):
+        raise LogicMismatch(f"{cell}: netlist pins {sub.pins} differ from the model's {want_ports}")
+    vectors = sorted(table)
+    res = {}
+    for folder, body, names in logic_decks(sub, corner, ins, outs, vectors):
+        res.update(spice.run_deck(Path(run_dir) / folder, f"logic {folder} {cell} {corner.name}", body, names))
+    ok, rows = True, []
+    runs = [("dc", k, vec) for k, vec in enumerate(vectors)]
+    runs += [("tr", k, vec) for k, vec in enumerate(transient_sequence(vectors))]
+    for mode, k, vec in runs:
+        for j, p in enumerate(outs):
+            want = table[vec][j]
+            v = res[f"{mode}{k}_{p.lower()}"]
+            got = level(v, corner.vdd)
+            good = got == want
+            ok &= good
+            rows.append(f"{mode} {dict(zip(ins, vec))} -> {p} = {v:.4f} V, reads {got}, model {want}"
+                        f"{'' if good else '  MISMATCH'}")
+    return CornerResult(cell, corner.name, ok, rows)
+
+
+def greatest_current(*currents: float) -> float:
+    """The greatest magnitude of several supply currents (the DC test judges the worst one)."""
+    if not currents:
+        raise CheckError("no currents to judge")
+    return max(abs(c) for c in currents)
+
+
+def check_no_logic(netlist: Path, cell: str, corner: Corner, run_dir: Path) -> CornerResult:
+    """Tap and fill: no devices, and |I(VDD)| below LEAK_BOUND_A at the corner."""
+    sub = spice.read_subckt(netlist, cell)
+    if sorted(p.upper() for p in sub.pins) != sorted(SUPPLIES):
+        raise LogicMismatch(f"{cell}: netlist pins {sub.pins}, expected {list(SUPPLIES)}")
+    rows = [f"devices: {len(sub.devices)} ({', '.join(sub.devices) or 'none'})"]
+    body = "\n".join([spice.corner_lines(corner), sub.text, f"Vdd vdd 0 {corner.vdd}", "Vss vss 0 0",
+                      sub.instance("c", dict(VDD="vdd", VSS="vss")),
+                      "Vdum dum 0 0", "Rdum dum 0 1k", ".dc Vdum 0 1 1",
+                      ".meas dc ivdd FIND i(Vdd) AT=0", ".meas dc ivss FIND i(Vss) AT=0"]) + "\n"
+    res = spice.run_deck(run_dir, f"dc test {cell} {corner.name}", body, ["ivdd", "ivss"])
+    leak = greatest_current(res["ivdd"], res["ivss"])
+    rows.append(f"|I(VDD)| {abs(res['ivdd']):.3e} A, |I(VSS)| {abs(res['ivss']):.3e} A, bound {LEAK_BOUND_A:.0e} A")
+    ok = not sub.devices and leak < LEAK_BOUND_A
+    return CornerResult(cell, corner.name, ok, rows)
+
+
+def check_all(netlists: dict[str, Path], verilog: Path, run_dir: Path, corners=(TYP, SLOW),
+              tables: dict[str, TruthTable] | None = None) -> list[CornerResult]:
+    """Every cell at every corner; LogicMismatch when any fails. `tables` (by corner name) replaces the
+    Verilog table at that corner (for tests that plant a wrong expectation at one corner)."""
+    run_dir = Path(run_dir)
+    results = []
+    for cell, netlist in sorted(netlists.items()):
+        ins, outs = module_ports(verilog, cell)
+        if outs:
+            ins, outs, model = verilog_truth_table(verilog, cell, run_dir / "verilog" / cell)
+        for corner in corners:
+            if outs:
+                table = tables[corner.name] if tables and corner.name in tables else model
+                results.append(check_logic(netlist, cell, corner, ins, outs, table, run_dir / corner.name / cell))
+            else:
+                results.append(check_no_logic(netlist, cell, corner, run_dir / corner.name / cell))
+    bad = [r for r in results if not r.ok]
+    if bad:
+        raise LogicMismatch("logic differs from the Verilog model:\n" + "\n".join(str(r) for r in bad))
+    return results
+
+
+def main(argv=None) -> int:
+    from plaxel.views import liberty as lib_mod
+    ap = argparse.ArgumentParser(prog="python -m plaxel.signoff.logic", description=__doc__.splitlines()[0])
+    ap.add_argument("--verilog", type=Path, default=REPO / "views" / "plaxel.v")
+    ap.add_argument("--run", type=Path, default=BUILD / "runs" / "logic")
+    ap.add_argument("--gds", type=Path, default=None, help="folder with <cell>.gds (default: build them)")
+    args = ap.parse_args(argv)
+    gds = args.gds
+    if gds is None:
+        from plaxel import library
+        gds = args.run / "gds"
+        library.build(gds)
+    netlists = lib_mod.extracted_netlists(gds, args.run)
+    try:
+        for r in check_all(netlists, args.verilog, args.run):
+            print(r)
+    except CheckError as exc:
+        print(f"FAIL {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
