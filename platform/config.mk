@@ -64,3 +64,7 @@ export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 # Sign-off DRC and LVS run the kit's decks from plaxel.signoff (the flow's own targets are not used).
 export KLAYOUT_DRC_FILE =
+
+# The library has no buffer: no repair_design in the resize step and no clock tree.
+export PRE_RESIZE_TCL = $(PLATFORM_DIR)/no_buffer.tcl
+export PRE_CTS_TCL = $(PLATFORM_DIR)/no_cts.tcl

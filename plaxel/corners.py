@@ -8,9 +8,10 @@ class Corner:
     mos_lib: str     # section of the kit's cornerMOSlv.lib
     vdd: float       # V
     temp: float      # degrees C
-    rc: str          # RC set of the block's extraction (platform/setRC.tcl)
+    rc: str          # RC set of the block's extraction (plaxel.signoff.block.RC_SETS)
 
 
-TYP = Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0, "typical")
-SLOW = Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0, "worst")
+# The kit has one RC set (its OpenRCX rules hold one model, 0, and its platform one setRC.tcl): both corners use it.
+TYP = Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0, "kit_rcx_model0")
+SLOW = Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0, "kit_rcx_model0")
 CORNERS = {"typ": TYP, "slow": SLOW}
