@@ -1,0 +1,35 @@
+# Plaxel sign-off report
+
+Written by `make` at commit 470322598b26 on 2026-12-17 07:45 UTC; kit ihp-sg13g2.
+DRC is the kit's run_drc.py with --no_density (maximal deck); LVS the kit's run_lvs.py (deep mode).
+Delays are the Liberty tables' cell_rise / cell_fall of A to Y at an input slew of 0.0966 ns and a load of 0.0234 pF, an index point of both the Plaxel and the kit tables; the kit's figures are read from its own Liberty files at the same corner. A ratio below 1 means smaller or faster than the kit.
+
+## Cells
+
+| cell | area (um2) | DRC errors | LVS | delay typ, rise / fall (ps) | delay slow, rise / fall (ps) | kit's nearest cell: area | delay ratio to it, rise / fall |
+|---|---|---|---|---|---|---|---|
+| plx_inv_1 | 4.8384 | 0 between taps; alone 2 (LU.a 1, LU.b 1), expected | match alone; match between taps; match in the array | 126.8 / 130.1 | 172.7 / 182.1 | sg13g2_inv_1 5.4432 um2, ratio 0.889 | 0.996 / 1.104 typ; 1.003 / 1.122 slow |
+| plx_tap | 3.2256 | 0 alone | no devices: match in the array, match between-taps row | no logic | no logic | none (the kit's cells are tapped) | no logic |
+| plx_fill_1 | 1.6128 | 0 alone | no devices: match in the array | no logic | no logic | sg13g2_fill_1 1.8144 um2, ratio 0.889 | no logic |
+
+A tapless cell alone is not DRC-clean by design: with no tie it fires LU.a and LU.b (SG13G2 Layout Rules, 7.2 Latch-up Guidelines); it is checked between taps. The inverter alone is compared with its schematic with the transistor bulks on inner well nets; in rows, bulks are on the rails.
+
+## Compositions
+
+| composition | DRC errors | LVS |
+|---|---|---|
+| plx_row_inv | 0 | match |
+| plx_array | 0 | match |
+
+## Routed block (plx_chain)
+
+| figure | value |
+|---|---|
+| instances | plx_fill_1 306, plx_inv_1 48, plx_tap 15 |
+| die / core area (um2) | 1548.29 / 774.14 |
+| farthest cell from a tap in its row (um) | 15.36 (limit 20) |
+| DRC errors | 0 |
+| LVS | match |
+| typ_1p20V_25C: worst setup slack / worst delay (ns) | 1.7939 / 0.6061 |
+| slow_1p08V_125C: worst setup slack / worst delay (ns) | 1.4728 / 0.9272 |
+
