@@ -151,6 +151,11 @@ def render(res: dict, block, d: dict, a: dict, made: str) -> str:
         "|---|---|---|",
         *comp,
         "",
+        "LVS compares each composition flat: the layout's top cell is flattened in a copy that keeps only its own "
+        "labels, and the deck flattens the schematic's cells, so a port-order error in a cell's .subckt line "
+        "still miswires the row. (Hierarchically, a tapless cell's wells become extra pins of its extracted "
+        "subcircuit.)",
+        "",
     ]
     if block is not None:
         text += [

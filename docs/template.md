@@ -55,7 +55,8 @@ the NWells of rows that share VDD overlap and merge; the PMOS pSD bands of those
   share Activ and never place contacts closer than one site (0.48 um, above Cnt.b).
 - Maximum tap distance: SG13G2 Layout Rules, 7.2 Latch-up Guidelines, LU.a and LU.b allow no P+ or N+
   Activ farther than 20 um from a tie. The platform (`platform/tapcell.tcl`) places a tap in every row
-  at most 20 um apart, leaving every Activ within about 10 um of a tie in its own row.
+  every 2 x 7.68 um, so no cell edge lies farther than 16.32 um from a tap of its own row; the block's
+  sign-off measures this reach from the routed DEF against the 20 um limit.
 - A tapless cell alone is not DRC-clean: the kit's deck reports LU.a and LU.b for it. It is checked
   between taps (plx_row_inv) and in abutment arrays.
 
