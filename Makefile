@@ -37,6 +37,7 @@ views: lef liberty verilog
 
 block: views
 	$(PYTHON) -m plaxel.signoff.block
+	$(PYTHON) -m plaxel.signoff.block_sim
 
 # Sign-off of every cell, composition and the block; writes reports/signoff.md.
 report: views

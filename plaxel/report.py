@@ -90,7 +90,7 @@ def _drc_cell(res: dict, top: str) -> str:
     return f"{r.count}" + ("" if r.clean else " (" + ", ".join(f"{k} {v}" for k, v in sorted(r.by_rule.items())) + ")")
 
 
-def render(res: dict, block, d: dict, a: dict, made: str) -> str:
+def render(res: dict, block, d: dict, a: dict, made: str, bsim=None) -> str:
     inv_alone = res["drc", "plx_inv_1"]
     unexpected = set(inv_alone.by_rule) - TAPLESS_ALONE
     if unexpected:
@@ -172,6 +172,19 @@ def render(res: dict, block, d: dict, a: dict, made: str) -> str:
               for name, t in block.timing.items()],
             "",
         ]
+    if bsim is not None:
+        worst = {f.what: f for f in bsim.worst}
+        text += [
+            "The block's delays were compared with ngspice (plaxel.signoff.block_sim): every chain, both input "
+            "edges, both corners, extracted inverters and the SPEF's wire RC, limit 5 % of the OpenSTA figure.",
+            "",
+            "| compared | OpenSTA (ns) | ngspice (ns) |",
+            "|---|---|---|",
+            *[f"| {w} | {f.sta:.4f} | {f.simulated:.4f} |" for w, f in sorted(worst.items())],
+            f"| largest difference over {len(bsim.paths)} path edges, as a share of the limit | "
+            f"{max(f.excess for f in bsim.figures):.2f} | |",
+            "",
+        ]
     return "\n".join(text) + "\n"
 
 
@@ -185,12 +198,14 @@ def main(argv=None) -> int:
         res = signoff(args.run_dir)
         d = {c: delays(c) for c in (TYP, SLOW)}
         a = areas()
-        block = None
+        block = bsim = None
         if not args.no_block:
             from plaxel.signoff.block import run_block
+            from plaxel.signoff.block_sim import run_block_sim
             block = run_block()
+            bsim = run_block_sim(block.run_dir)
         made = "make" if not args.no_block else "python -m plaxel.report --no-block"
-        text = render(res, block, d, a, made)
+        text = render(res, block, d, a, made, bsim)
         if block is None:
             text += "\nThe routed block was left out of this run (--no-block).\n"
     except CheckError as e:
@@ -203,6 +218,8 @@ def main(argv=None) -> int:
               or (k[0] == "drc" and k[1] != "plx_inv_1" and not r.clean)]
     if block is not None and not block.signed_off:
         failed.append(("block", "plx_chain"))
+    if bsim is not None and not bsim.ok:
+        failed.append(("block_sim", "plx_chain"))
     if failed:
         print(f"sign-off misses: {failed}", file=sys.stderr)
         return 1

@@ -86,4 +86,4 @@ def test_committed_report_names_its_command_and_commit():
     assert "Written by `make` at commit " in text
     for cell in ("plx_inv_1", "plx_tap", "plx_fill_1"):
         assert f"| {cell} |" in text
-    assert "## Routed block" in text
+    assert "## Routed block" in text and "compared with ngspice" in text

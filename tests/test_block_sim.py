@@ -1,0 +1,298 @@
+"""The block's reported timing against an independent ngspice simulation of its chains (plaxel.signoff.block_sim):
+every chain, edge and corner within 5 % of OpenSTA, the reported worst delay equal to the simulated greatest;
+a factor of 2, min for max, swapped edges, a swapped sense, one path or corner just past the limit on each
+side, and a missing or garbled input are caught. The block is run once per session (tests/block_common.py)."""
+import re
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from block_common import block_result
+from plaxel import CheckError
+from plaxel.corners import SLOW, TYP
+from plaxel.signoff import block
+from plaxel.signoff import block_sim as B
+
+LIMIT = B.REL_LIMIT
+STAGES = {"a0->y0": 6, "a1->y1": 10, "a2->y2": 14, "a3->y3": 18}
+
+
+@pytest.fixture(scope="module")
+def blk(tmp_path_factory):
+    return block_result(tmp_path_factory)
+
+
+@pytest.fixture(scope="module")
+def res(blk, tmp_path_factory):
+    r = B.run_block_sim(blk.run_dir, tmp_path_factory.mktemp("block_sim"))
+    print(r.summary())
+    return r
+
+
+def judged(sim, sta):
+    """The verdict on the path figures: True within the limit, False past it."""
+    try:
+        B.verdict(B.compare_paths(sim, sta))
+        return True
+    except B.BlockSimMismatch:
+        return False
+
+
+def judged_reported(reported, sim):
+    try:
+        B.verdict(B.compare_reported(reported, sim))
+        return True
+    except B.BlockSimMismatch:
+        return False
+
+
+def key(t):
+    return t.corner, t.chain, t.edge
+
+
+# --- the block as routed ---------------------------------------------------------------------------------
+
+def test_every_chain_edge_and_corner_within_limit(res):
+    assert {c.name: len(c.stages) for c in res.chains} == STAGES
+    assert res.longest().name == "a3->y3" and res.shortest().name == "a0->y0"
+    keys = sorted(key(t) for t in res.sim)
+    assert keys == sorted((k.name, c, e) for k in (TYP, SLOW) for c in STAGES for e in ("rise", "fall"))
+    assert keys == sorted(key(t) for t in res.sta)
+    for f in res.paths:
+        assert f.sim_edge == f.sta_edge, f       # even chains: the output follows the input
+        assert f.ok, f
+    B.verdict(res.figures)
+    assert res.ok
+
+
+def test_inputs_as_the_block_states_them(res, blk):
+    """The SDC's transition and load; every chain net carries the SPEF total as a pi model."""
+    assert res.setup.slew_ns == 0.1 and res.setup.load_pf == 0.005
+    assert (res.setup.vin_th, res.setup.vout_th, res.setup.slew_lo, res.setup.slew_hi) == (0.5, 0.5, 0.2, 0.8)
+    spef = B.read_spef(block.results_dir(blk.run_dir) / "6_final.spef")
+    nets = [n for c in res.chains for n in c.nets]
+    assert sorted(res.wires) == sorted(nets) and len(nets) == sum(STAGES.values()) + len(STAGES)
+    for n in nets:
+        assert res.wires[n].c_f == spef[n].total_f > 0
+        assert res.wires[n].r_ohm > 0
+    # the wire resistance is small: R x C/2 summed over the longest chain is under 0.1 % of its delay
+    ch = res.longest()
+    rc_ns = sum(res.wires[n].r_ohm * res.wires[n].c_f / 2 for n in ch.nets) * 1e9
+    assert rc_ns < 1e-3 * min(t.delay_ns for t in res.sim if t.chain == ch.name)
+
+
+def test_reported_worst_delay_equals_simulated_greatest(res, blk):
+    """The figure reports/signoff.md prints, per corner and over corners, against the simulated greatest."""
+    assert res.reported == {name: t.worst_delay for name, t in blk.timing.items()}
+    over = [f for f in res.worst if f.what == "worst delay over corners"]
+    assert len(over) == 1 and over[0].sta == blk.worst_delay and over[0].ok, over
+    assert over[0].simulated == max(t.delay_ns for t in res.sim)
+    # the greatest is the longest chain at the slow corner, in the simulation and in STA alike
+    top = max(res.sim, key=lambda t: t.delay_ns)
+    assert (top.corner, top.chain) == (SLOW.name, res.longest().name)
+    for f in res.worst:
+        assert f.ok, f
+
+
+# --- damaged figures that must fail -------------------------------------------------------------------------
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_factor_of_two_fails(res, factor):
+    sta = [replace(t, delay_ns=t.delay_ns * factor) for t in res.sta]
+    assert not judged(res.sim, sta)
+    assert all(not f.ok for f in B.compare_paths(res.sim, sta))
+    reported = {c: v * factor for c, v in res.reported.items()}
+    assert not judged_reported(reported, res.sim)
+
+
+def test_min_for_max_fails(res):
+    """The shortest chain's delay reported as the worst (at each corner) fails; so does each corner's figure
+    put in the other's place, and the least over corners in place of the greatest."""
+    short = res.shortest().name
+    least = {c: min(t.delay_ns for t in res.sta if t.corner == c and t.chain == short) for c in res.reported}
+    assert not judged_reported(least, res.sim)
+    for c in res.reported:                                    # one corner alone
+        one = dict(res.reported, **{c: least[c]})
+        assert not judged_reported(one, res.sim)
+    swapped = {TYP.name: res.reported[SLOW.name], SLOW.name: res.reported[TYP.name]}
+    assert not judged_reported(swapped, res.sim)
+    over = B.compare_reported(res.reported, res.sim)[-1]
+    wrong = B.Figure(over.what, over.simulated, min(res.reported.values()))
+    assert not wrong.ok
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_greatest_on_unequal_inputs_both_orders(res, order):
+    assert B.greatest(order) == 2
+    sim = res.sim if order == (1, 2) else list(reversed(res.sim))
+    figs = B.compare_reported(res.reported, sim)
+    assert [f.simulated for f in figs] == [f.simulated for f in B.compare_reported(res.reported, res.sim)]
+    assert figs[-1].simulated == max(t.delay_ns for t in res.sim)
+    with pytest.raises(CheckError):
+        B.greatest([])
+
+
+def test_swapped_edges(res):
+    """Rise and fall figures of OpenSTA exchanged. With the output edges carried along (the rise path now
+    claims a falling output), every figure fails on its edge. With the delays alone exchanged, a figure fails
+    only where the two edges differ by more than the limit; on plx_chain's even chains they differ by under
+    2 %, so that swap is NOT caught by the delay: shown here, and the limit check itself is shown to catch a
+    synthetic pair 20 % apart."""
+    flip = {"rise": "fall", "fall": "rise"}
+    relabeled = [replace(t, edge=flip[t.edge]) for t in res.sta]
+    assert all(not f.ok for f in B.compare_paths(res.sim, relabeled))
+    by = {key(t): t for t in res.sta}
+    delays_only = [replace(t, delay_ns=by[t.corner, t.chain, flip[t.edge]].delay_ns) for t in res.sta]
+    sim_by = {key(t): t for t in res.sim}
+    for f, t in zip(B.compare_paths(res.sim, delays_only), res.sim):
+        other = by[t.corner, t.chain, flip[t.edge]].delay_ns
+        assert f.ok == (abs(other - t.delay_ns) <= LIMIT * other), f
+    spread = max(abs(sim_by[c, ch, "rise"].delay_ns - sim_by[c, ch, "fall"].delay_ns) / sim_by[c, ch, "rise"].delay_ns
+                 for c, ch, _ in sim_by)
+    print(f"greatest simulated rise/fall difference: {spread * 100:.2f} % (limit {LIMIT:.0%})")
+    assert spread < LIMIT          # the plain statement above; if this fails, the swap is now caught by delay
+    # a pair that differs by 20 %: the delay swap is caught
+    sim = [replace(t, delay_ns=t.delay_ns * (1.1 if t.edge == "rise" else 0.9)) for t in res.sim]
+    sta = [replace(t, delay_ns=sim_by[key(t)].delay_ns * (1.1 if t.edge == "fall" else 0.9)) for t in res.sta]
+    assert all(not f.ok for f in B.compare_paths(sim, sta))
+
+
+def test_swapped_sense_fails(res):
+    """OpenSTA's output edge inverted on one path (an inverting sense where the chain is not) fails."""
+    flip = {"rise": "fall", "fall": "rise"}
+    sta = [replace(t, out_edge=flip[t.out_edge]) if k == 0 else t for k, t in enumerate(res.sta)]
+    figs = B.compare_paths(res.sim, sta)
+    assert [f.ok for f in figs].count(False) == 1
+    assert not judged(res.sim, sta)
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["sta_above", "sta_below"])
+@pytest.mark.parametrize("corner", [TYP.name, SLOW.name])
+def test_single_path_just_past_limit_fails_just_inside_passes(res, side, corner):
+    """One path of one corner moved to just past (fails) and just inside (passes) the limit on each side,
+    every other path as simulated."""
+    target = (corner, res.longest().name, "fall")
+    sim = {key(t): t.delay_ns for t in res.sim}[target]
+
+    def at(excess):
+        # |sta - sim| = excess x LIMIT x sta
+        d = sim / (1 - side * excess * LIMIT)
+        return [replace(t, delay_ns=d) if key(t) == target else t for t in res.sta]
+    assert judged(res.sim, at(0.999))
+    assert not judged(res.sim, at(1.001))
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("corner", [TYP.name, SLOW.name])
+def test_reported_worst_just_past_limit_fails(res, side, corner):
+    greatest = max(t.delay_ns for t in res.sim if t.corner == corner)
+
+    def at(excess):
+        return dict(res.reported, **{corner: greatest / (1 - side * excess * LIMIT)})
+    assert judged_reported(at(0.999), res.sim)
+    assert not judged_reported(at(1.001), res.sim)
+
+
+# --- missing or garbled input ----------------------------------------------------------------------------
+
+def fake_run(blk, dest: Path) -> Path:
+    """A copy of the files of a block run that block_sim reads."""
+    src_res, dst_res = block.results_dir(blk.run_dir), block.results_dir(dest)
+    dst_res.mkdir(parents=True)
+    for name in ("6_final.v", "6_final.spef"):
+        shutil.copy(src_res / name, dst_res / name)
+    (dest / "gds").mkdir()
+    shutil.copy(blk.run_dir / "gds" / f"{B.INVERTER}.gds", dest / "gds")
+    shutil.copytree(blk.run_dir / "sta", dest / "sta")
+    return dest
+
+
+@pytest.mark.parametrize("what,match", [("6_final.spef", "SPEF"), ("6_final.v", "routed netlist"),
+                                        ("gds", "GDS"), ("sta_report", "STA report is missing")])
+def test_missing_input_raises(blk, tmp_path, what, match):
+    run = fake_run(blk, tmp_path / "run")
+    if what == "gds":
+        (run / "gds" / f"{B.INVERTER}.gds").unlink()
+    elif what == "sta_report":
+        (run / "sta" / f"sta_{SLOW.name}.rpt").unlink()
+    else:
+        (block.results_dir(run) / what).unlink()
+    with pytest.raises(CheckError, match=match):
+        B.run_block_sim(run, tmp_path / "sim")
+
+
+def test_garbled_block_sta_report_raises(blk, tmp_path):
+    run = fake_run(blk, tmp_path / "run")
+    rpt = run / "sta" / f"sta_{TYP.name}.rpt"
+    text = rpt.read_text()
+    rpt.write_text(text[: text.index("data arrival time") + 30])
+    with pytest.raises(CheckError, match="sections"):
+        B.run_block_sim(run, tmp_path / "sim")
+
+
+def test_garbled_edge_report_raises(res):
+    """The OpenSTA report of the per-edge paths cut short, a stage row lost, or a path's start edge wrong."""
+    text = (res.run_dir / "sta" / f"sta_edges_{TYP.name}.rpt").read_text()
+    assert B.parse_sta_edges(text, res.chains, TYP.name)        # the report as written parses
+    with pytest.raises(CheckError):
+        B.parse_sta_edges(text[: len(text) // 2], res.chains, TYP.name)
+    row = re.search(r"^.*c3_7/Y \(plx_inv_1\)\n", text, re.M).group(0)
+    with pytest.raises(CheckError):
+        B.parse_sta_edges(text.replace(row, "", 1), res.chains, TYP.name)
+    first = re.search(r"^(.*\^ a0 \(in\))$", text, re.M).group(1)
+    with pytest.raises(CheckError):
+        B.parse_sta_edges(text.replace(first, first.replace("^", "v"), 1), res.chains, TYP.name)
+
+
+def test_garbled_spef_raises(blk, tmp_path):
+    spef = block.results_dir(blk.run_dir) / "6_final.spef"
+    text = spef.read_text()
+    cases = {
+        # a capacitor value that is not a number
+        "nan_cap": re.sub(r"^(1 \S+ )(\S+)$", r"\1x0.1", text, count=1, flags=re.M),
+        # a net's total that its capacitors do not add up to
+        "total": re.sub(r"^(\*D_NET \S+ )(\S+)$", lambda m: m.group(1) + str(float(m.group(2)) * 2), text,
+                        count=1, flags=re.M),
+        # a section cut off before its *END
+        "cut": text[: text.rindex("*END")],
+        # no capacitance unit
+        "unit": text.replace("*C_UNIT 1 PF", "*C_UNIT 1 QF"),
+    }
+    for name, bad in cases.items():
+        assert bad != text, name
+        p = tmp_path / f"{name}.spef"
+        p.write_text(bad)
+        with pytest.raises(CheckError):
+            B.read_spef(p)
+    # a chain net without parasitics
+    nets = B.read_spef(spef)
+    netlist = B.read_verilog(block.results_dir(blk.run_dir) / "6_final.v")
+    chains = B.find_chains(netlist)
+    del nets["n3_7"]
+    with pytest.raises(CheckError, match="n3_7"):
+        B.wires(chains, nets)
+
+
+def test_garbled_netlist_raises(blk, tmp_path):
+    v = block.results_dir(blk.run_dir) / "6_final.v"
+    text = v.read_text()
+    cases = {
+        "broken_connection": text.replace(".A(n3_6)", ".A(n3_6", 1),
+        "cut": text[: text.index("endmodule")],
+        "fanout": text.replace(".A(n3_8)", ".A(n3_6)", 1),        # n3_6 drives two stages, n3_7 none
+        "unknown_cell": text.replace("plx_inv_1 c2_3", "plx_nand2_1 c2_3", 1),
+    }
+    for name, bad in cases.items():
+        assert bad != text, name
+        p = tmp_path / f"{name}.v"
+        p.write_text(bad)
+        with pytest.raises(CheckError):
+            B.find_chains(B.read_verilog(p))
+    assert [len(c.stages) for c in B.find_chains(B.read_verilog(v))] == list(STAGES.values())
+
+
+def test_command_without_a_block_run_cannot_decide(tmp_path, capsys):
+    assert B.main([str(tmp_path / "no_run"), str(tmp_path / "sim")]) == 2
+    assert "could not decide" in capsys.readouterr().err

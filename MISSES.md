@@ -60,6 +60,7 @@ built. No release is cut while it holds a row.
 |---|---|---|
 | corner:slow_rc | a separate RC set paired with the slow corner | the kit ships one RC set (its OpenRCX rules hold one model, and one setRC.tcl); both corners use it |
 | figure:block_cts_repair | clock-tree synthesis and buffer repair in the routed block | the library has no buffer cell yet (cell:buffer); the platform skips both steps (platform/no_buffer.tcl, no_cts.tcl) |
-| figure:fast_light_transitions | Liberty output transitions at a fast input (under 0.04 ns) into a light load (under 0.01 pF) | a real driving inverter gave transitions 5-10 % (2-4 ps) above the tables at both corners (the characterizer's ideal source carries no Miller charge of the cell); the re-simulation bench has no point there, so the 2 ps branch of its limit is tested on the gate function only |
+| figure:fast_light_transitions | Liberty output transitions at a fast input (under 0.04 ns) into a light load (under 0.01 pF) | a real driving inverter gave transitions 5-10 % (2-4 ps) above the tables at both corners (the characterizer's ideal source carries no Miller charge of the cell); the re-simulation bench has no point there, so the 2 ps branch of its limit is tested on the gate function only; in the block's chains (about 3 fF a stage) the real transitions run 4-11 % above the tables and OpenSTA's path delays up to 2.8 % below ngspice at the slow corner |
 | figure:capacitance_min_max_resim | min in place of max in the pin `capacitance`, caught by re-simulation | rise and fall pin capacitance differ by about 2.5 %, under the 5 % limit; the writer's choice of the greater is covered by unit tests in both orders instead |
+| figure:block_edge_swap | a swap of only the rise and fall delay figures of the block's paths, caught by its ngspice comparison | on the block's inverter chains the two edges differ by under 1.2 %, below the 5 % limit; swapped edges with their output edge, and a swapped sense, are caught |
 | figure:liberty_internal_power | internal power tables in Liberty | not characterized yet; the files carry leakage only |

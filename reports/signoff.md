@@ -1,6 +1,6 @@
 # Plaxel sign-off report
 
-Written by `make` at commit 470322598b26 on 2026-12-17 07:45 UTC; kit ihp-sg13g2.
+Written by `make` at commit e0bdfdca82f1 with uncommitted changes on 2026-12-17 07:59 UTC; kit ihp-sg13g2.
 DRC is the kit's run_drc.py with --no_density (maximal deck); LVS the kit's run_lvs.py (deep mode).
 Delays are the Liberty tables' cell_rise / cell_fall of A to Y at an input slew of 0.0966 ns and a load of 0.0234 pF, an index point of both the Plaxel and the kit tables; the kit's figures are read from its own Liberty files at the same corner. A ratio below 1 means smaller or faster than the kit.
 
@@ -21,6 +21,8 @@ A tapless cell alone is not DRC-clean by design: with no tie it fires LU.a and L
 | plx_row_inv | 0 | match |
 | plx_array | 0 | match |
 
+LVS compares each composition flat: the layout's top cell is flattened in a copy that keeps only its own labels, and the deck flattens the schematic's cells, so a port-order error in a cell's .subckt line still miswires the row. (Hierarchically, a tapless cell's wells become extra pins of its extracted subcircuit.)
+
 ## Routed block (plx_chain)
 
 | figure | value |
@@ -32,4 +34,13 @@ A tapless cell alone is not DRC-clean by design: with no tie it fires LU.a and L
 | LVS | match |
 | typ_1p20V_25C: worst setup slack / worst delay (ns) | 1.7939 / 0.6061 |
 | slow_1p08V_125C: worst setup slack / worst delay (ns) | 1.4728 / 0.9272 |
+
+The block's delays were compared with ngspice (plaxel.signoff.block_sim): every chain, both input edges, both corners, extracted inverters and the SPEF's wire RC, limit 5 % of the OpenSTA figure.
+
+| compared | OpenSTA (ns) | ngspice (ns) |
+|---|---|---|
+| worst delay over corners | 0.9272 | 0.9538 |
+| worst delay slow_1p08V_125C | 0.9272 | 0.9538 |
+| worst delay typ_1p20V_25C | 0.6061 | 0.6109 |
+| largest difference over 16 path edges, as a share of the limit | 0.58 | |
 
