@@ -79,3 +79,34 @@ def kit_env() -> dict:
     env["PDK"] = KIT
     env["PDK_ROOT"] = str(pdk_root())
     return env
+
+
+def run(cmd: list, run_dir: Path, log: Path, what: str, timeout: float, env: dict | None = None) -> tuple[int, str]:
+    """Run a tool in run_dir with its output (stdout and stderr) written to log; returns (exit code, output).
+
+    A tool that cannot start or runs past the timeout (a safety net, not a limit) raises CheckError."""
+    import subprocess
+    try:
+        proc = subprocess.run([str(c) for c in cmd], cwd=run_dir, env=env, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                              timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise CheckError(f"{what} timed out after {timeout} s (log {log})") from e
+    except OSError as e:
+        raise CheckError(f"{what} could not start: {e}") from e
+    Path(log).write_text(proc.stdout)
+    return proc.returncode, proc.stdout
+
+
+def read_layout(gds: Path):
+    """A GDS read with KLayout; CheckError when it is missing or unreadable."""
+    import klayout.db as kdb
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"GDS not found: {gds}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as e:
+        raise CheckError(f"cannot read GDS {gds}: {e}") from e
+    return layout

@@ -4,9 +4,7 @@ Each item of the specification below has a test of whether it is built; an item 
 listed in MISSES.md, never both and never neither. The items were typed from the course specification.
 """
 import re
-from pathlib import Path
 
-import pytest
 
 from plaxel import REPO
 from plaxel.cells import CELLS

@@ -1,7 +1,6 @@
 """The template's figures, as docs/template.md fixes them, and every cell drawn on it."""
 import re
 
-import gdstk
 import pytest
 
 from plaxel import REPO

@@ -209,14 +209,10 @@ def run_flow(args: list[str], run_dir: Path, timeout: float = FLOW_TIMEOUT_S) ->
     make = kit.tool("make")
     log = run_dir / "flow.log"
     cmd = [make, "-f", str(flow_home() / "Makefile"), *args, "finish"]
-    try:
-        with log.open("w") as f:
-            proc = subprocess.run(cmd, cwd=run_dir, stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise CheckError(f"the flow timed out after {timeout} s (log {log})") from e
-    if proc.returncode != 0:
-        tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
-        raise CheckError(f"the flow failed (exit {proc.returncode}, log {log}):\n{tail}")
+    rc, out = kit.run(cmd, run_dir, log, "the flow", timeout, env=dict(os.environ))
+    if rc != 0:
+        tail = "\n".join(out.splitlines()[-15:])
+        raise CheckError(f"the flow failed (exit {rc}, log {log}):\n{tail}")
     res = results_dir(run_dir)
     for name in ("6_final.gds", "6_final.odb", "6_final.def", "6_final.v", "6_final.spef"):
         if not (res / name).is_file() or (res / name).stat().st_size == 0:

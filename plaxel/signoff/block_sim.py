@@ -47,7 +47,6 @@ from __future__ import annotations
 
 import heapq
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -577,15 +576,11 @@ def run_sta_edges(netlist: Path, sdc: Path, spef: Path, liberty: Path, top: str,
     rpt.unlink(missing_ok=True)
     tcl.write_text(sta_script(*(Path(p).resolve() for p in (liberty, netlist)), top,
                               *(Path(p).resolve() for p in (sdc, spef)), chains))
-    try:
-        proc = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=run_dir,
-                              capture_output=True, text=True, timeout=sta_mod.TIMEOUT_S)
-    except subprocess.TimeoutExpired as e:
-        raise CheckError(f"OpenSTA timed out at {corner}") from e
-    rpt.write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise CheckError(f"OpenSTA exited {proc.returncode} at {corner} ({rpt})")
-    return parse_sta_edges(proc.stdout + proc.stderr, chains, corner)
+    rc, text = kit.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", tcl], run_dir, rpt,
+                       f"OpenSTA at {corner}", sta_mod.TIMEOUT_S)
+    if rc != 0:
+        raise CheckError(f"OpenSTA exited {rc} at {corner} ({rpt})")
+    return parse_sta_edges(text, chains, corner)
 
 
 def reported_worst(report: Path, corner: str) -> float:
@@ -700,7 +695,7 @@ class BlockSimResult:
 
     def summary(self) -> str:
         rc = max(sum(self.wires[n].r_ohm * (self.wires[n].c_f / 2) for n in c.nets) for c in self.chains)
-        lines = [f"chains: " + ", ".join(f"{c.name} ({len(c.stages)} stages)" for c in self.chains),
+        lines = ["chains: " + ", ".join(f"{c.name} ({len(c.stages)} stages)" for c in self.chains),
                  f"SDC: input transition {self.setup.slew_ns} ns, load {self.setup.load_pf} pF; limit "
                  f"{REL_LIMIT:.0%} of the STA figure",
                  f"wire RC: greatest sum over a chain of R x C/2 {rc * 1e12:.4f} ps"]

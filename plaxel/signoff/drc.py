@@ -10,7 +10,6 @@ crash or time-out, a missing, empty or unparsable report, an item of no known ru
 """
 from __future__ import annotations
 
-import subprocess
 import sys
 import xml.etree.ElementTree as ET
 from collections import Counter
@@ -126,23 +125,16 @@ def run_drc(gds: Path, top: str, run_dir: Path, timeout: float = TIMEOUT_S) -> D
         old.unlink()                          # a report left by an earlier run is never read
     cmd = [exe, str(script), f"--path={gds}", f"--topcell={top}", "--no_density", f"--run_dir={run_dir}"]
     out = run_dir / "run_drc.out"
-    try:
-        with out.open("w") as f:
-            proc = subprocess.run(cmd, cwd=run_dir, env=kit.kit_env(), stdout=f, stderr=subprocess.STDOUT,
-                                  timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise CheckError(f"DRC of {top} timed out after {timeout} s (log {out})") from e
-    except OSError as e:
-        raise CheckError(f"DRC of {top} could not start: {e}") from e
-    if proc.returncode not in (0, 1):
-        raise CheckError(f"DRC of {top} crashed with exit code {proc.returncode} (log {out})")
+    rc, _ = kit.run(cmd, run_dir, out, f"DRC of {top}", timeout, env=kit.kit_env())
+    if rc not in (0, 1):
+        raise CheckError(f"DRC of {top} crashed with exit code {rc} (log {out})")
     if not report.is_file():
-        raise CheckError(f"DRC of {top} wrote no report {report.name} (exit {proc.returncode}, log {out})")
+        raise CheckError(f"DRC of {top} wrote no report {report.name} (exit {rc}, log {out})")
     by_rule, items = parse_lyrdb(report, top)
     count = len(items)
-    if proc.returncode == 1 and count == 0:
+    if rc == 1 and count == 0:
         raise CheckError(f"DRC of {top} exited 1 but its report has no violation (log {out})")
-    if proc.returncode == 0 and count > 0:
+    if rc == 0 and count > 0:
         raise CheckError(f"DRC of {top} exited 0 but its report has {count} violation(s) (log {out})")
     return DrcResult(count, by_rule, report, items)
 

@@ -30,7 +30,6 @@ substrate are nets of their own inside the cell, joined to VDD and VSS only by t
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -127,11 +126,7 @@ def well_net_cdl(text: str, top: str) -> str:
 def flatten_gds(gds: Path, top: str, out: Path) -> Path:
     """A flat copy of top: every shape of its sub-cells, the labels of the top cell only."""
     import klayout.db as kdb
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as e:
-        raise CheckError(f"LVS input GDS cannot be read ({e}): {gds}") from e
+    layout = kit.read_layout(gds)
     cell = layout.cell(top)
     if cell is None:
         raise CheckError(f"LVS input GDS has no cell {top}: {gds}")
@@ -175,16 +170,9 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, well_nets: bool = 
     cmd = [exe, str(script), f"--layout={layout}", f"--netlist={schematic}", f"--topcell={top}",
            "--run_mode=deep", f"--run_dir={run_dir}"]
     out = run_dir / "run_lvs.out"
-    try:
-        with out.open("w") as f:
-            proc = subprocess.run(cmd, cwd=run_dir, env=kit.kit_env(), stdout=f, stderr=subprocess.STDOUT,
-                                  timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise CheckError(f"LVS of {top} timed out after {timeout} s (log {out})") from e
-    except OSError as e:
-        raise CheckError(f"LVS of {top} could not start: {e}") from e
-    if proc.returncode != 0:
-        raise CheckError(f"LVS of {top} failed to run, exit code {proc.returncode} (log {out})")
+    rc, _ = kit.run(cmd, run_dir, out, f"LVS of {top}", timeout, env=kit.kit_env())
+    if rc != 0:
+        raise CheckError(f"LVS of {top} failed to run, exit code {rc} (log {out})")
     match = read_verdict(log)
     return LvsResult(match, log, schematic, layout, run_dir / f"{stem}_extracted.cir")
 

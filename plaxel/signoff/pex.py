@@ -23,7 +23,6 @@ than the number of gates drawn (GatPoly over Activ) in the GDS; no capacitance a
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -109,11 +108,7 @@ def read_netlist(path: Path, top: str) -> Netlist:
 def layout_facts(gds: Path, top: str) -> tuple[list[str], int]:
     """Pin names (Metal1 text labels of the top cell itself) and the number of gates (GatPoly over Activ)."""
     import klayout.db as kdb
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as e:
-        raise CheckError(f"GDS cannot be read ({e}): {gds}") from e
+    layout = kit.read_layout(gds)
     cell = layout.cell(top)
     if cell is None:
         raise CheckError(f"GDS has no cell {top}: {gds}")
@@ -212,17 +207,10 @@ def extract(gds: Path, top: str, run_dir: Path, timeout: float = TIMEOUT_S, *, w
     script = run_dir / "extract.tcl"
     script.write_text(_script(gds, top, run_dir, out))
     log = run_dir / "magic.out"
-    try:
-        with log.open("w") as f:
-            proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                                  cwd=run_dir, env=kit.kit_env(), stdin=subprocess.DEVNULL, stdout=f,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise CheckError(f"extraction of {top} timed out after {timeout} s (log {log})") from e
-    except OSError as e:
-        raise CheckError(f"extraction of {top} could not start: {e}") from e
-    if proc.returncode != 0:
-        raise CheckError(f"Magic exited {proc.returncode} extracting {top} (log {log})")
+    code, _ = kit.run([magic, "-dnull", "-noconsole", "-rcfile", rc, script], run_dir, log,
+                      f"extraction of {top}", timeout, env=kit.kit_env())
+    if code != 0:
+        raise CheckError(f"Magic exited {code} extracting {top} (log {log})")
     if not out.is_file() or out.stat().st_size == 0:
         raise CheckError(f"Magic wrote no netlist for {top} (log {log})")
     _name_floating_wells(out, top, well_ports)

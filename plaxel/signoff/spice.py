@@ -9,7 +9,6 @@ from __future__ import annotations
 
 import math
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -170,15 +169,9 @@ def run_deck(run_dir: Path, title: str, body: str, measures: list[str], name: st
     ngspice = kit.tool("ngspice")
     deck = write_deck(run_dir, title, body, name)
     log = Path(run_dir) / f"{name}.log"
-    try:
-        proc = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, env=kit.kit_env(),
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"ngspice timed out after {TIMEOUT_S} s on {deck}") from exc
-    text = proc.stdout + "\n" + proc.stderr
-    log.write_text(text)
-    if proc.returncode != 0:
-        raise SpiceError(f"ngspice exit {proc.returncode} on {deck} (log {log})")
+    rc, text = kit.run([ngspice, "-b", deck.name], run_dir, log, f"ngspice on {deck}", TIMEOUT_S, env=kit.kit_env())
+    if rc != 0:
+        raise SpiceError(f"ngspice exit {rc} on {deck} (log {log})")
     try:
         return parse_measurements(text, measures)
     except SpiceError as exc:

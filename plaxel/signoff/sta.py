@@ -14,7 +14,6 @@ path, an unannotated driver.
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -274,15 +273,11 @@ def run_sta(netlist: Path, sdc: Path, spef: Path | None, liberty: Path, top: str
     report.unlink(missing_ok=True)
     tcl.write_text(script(Path(liberty).resolve(), Path(netlist).resolve(), top, Path(sdc).resolve(),
                           Path(spef).resolve() if spef is not None else None))
-    try:
-        proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], cwd=run_dir,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise CheckError(f"OpenSTA timed out after {timeout} s at corner {corner}") from e
-    report.write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise CheckError(f"OpenSTA exited {proc.returncode} at corner {corner} ({report})")
-    return parse_report(proc.stdout + proc.stderr, corner, report, endpoints, spef is not None)
+    rc, text = kit.run([exe, "-no_init", "-no_splash", "-exit", tcl], run_dir, report,
+                       f"OpenSTA at corner {corner}", timeout)
+    if rc != 0:
+        raise CheckError(f"OpenSTA exited {rc} at corner {corner} ({report})")
+    return parse_report(text, corner, report, endpoints, spef is not None)
 
 
 # --- SDC values as OpenSTA reads them -------------------------------------------------------------------
@@ -365,10 +360,9 @@ def sdc_values(sdc: Path, netlist: Path, liberty: Path, top: str, run_dir: Path)
                               f"read_verilog {{{Path(netlist).resolve()}}}", f"link_design {top}",
                               f"read_sdc {{{Path(sdc).resolve()}}}",
                               f"write_sdc -no_timestamp -digits {DIGITS} {{{out}}}", ""]))
-    proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], cwd=run_dir,
-                          capture_output=True, text=True, timeout=TIMEOUT_S)
-    log = proc.stdout + proc.stderr
-    if proc.returncode != 0 or re.search(r"^\s*(Error|Warning)\b", log, re.M) or not out.is_file():
+    rc, log = kit.run([exe, "-no_init", "-no_splash", "-exit", tcl], run_dir, run_dir / "sdc_as_read.log",
+                      "OpenSTA reading the SDC", TIMEOUT_S)
+    if rc != 0 or re.search(r"^\s*(Error|Warning)\b", log, re.M) or not out.is_file():
         raise CheckError(f"OpenSTA could not read the SDC {sdc}: {log.strip()[:500]}")
     return parse_written_sdc(out.read_text())
 

@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from plaxel import CheckError
-from plaxel.kit import KIT, LAYERS, stdcell
+from plaxel.kit import KIT, LAYERS, read_layout, stdcell
 
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 # Orientations a placed row cell may take (LEF SYMMETRY X Y), about the boundary.
@@ -28,18 +28,6 @@ def kit_gds(kit: str = KIT) -> Path:
     if not path.is_file():
         raise CheckError(f"kit standard-cell GDS not found: {path}")
     return path
-
-
-def _read(gds: Path) -> kdb.Layout:
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"GDS not found: {gds}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as exc:
-        raise CheckError(f"cannot read GDS {gds}: {exc}") from exc
-    return layout
 
 
 def _layers(layout: kdb.Layout, cell: kdb.Cell) -> tuple[kdb.Box, dict[str, kdb.Region]]:
@@ -68,7 +56,7 @@ def _aligned(box: kdb.Box, regions: dict[str, kdb.Region], orient: int) -> dict[
 
 @functools.lru_cache(maxsize=4)
 def _kit_cells(path: str, mtime: float) -> dict[str, tuple[kdb.Box, dict[str, kdb.Region]]]:
-    layout = _read(Path(path))
+    layout = read_layout(Path(path))
     cells = {}
     for cell in layout.each_cell():
         if cell.is_top():
@@ -85,7 +73,7 @@ def kit_matches(gds: Path, cell: str, kit: str = KIT) -> list[str]:
     cell with none of the three layers (it cannot be judged).
     """
     path = kit_gds(kit)
-    layout = _read(gds)
+    layout = read_layout(gds)
     if not layout.has_cell(cell):
         raise CheckError(f"cell {cell} not in {gds}")
     box, ours = _layers(layout, layout.cell(cell))
@@ -105,7 +93,7 @@ def kit_matches(gds: Path, cell: str, kit: str = KIT) -> list[str]:
 
 def check_not_kit(gds: Path, kit: str = KIT) -> list[str]:
     """One line for each top cell of `gds` that equals a kit cell (empty when none does)."""
-    layout = _read(gds)
+    layout = read_layout(gds)
     names = sorted(c.name for c in layout.top_cells())
     if not names:
         raise CheckError(f"{gds}: no cells")

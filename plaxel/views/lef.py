@@ -19,7 +19,7 @@ import klayout.db as kdb
 
 from plaxel import CheckError
 from plaxel import template as T
-from plaxel.kit import LAYERS
+from plaxel.kit import LAYERS, read_layout
 
 SITE_NAME = T.SITE_NAME
 SITE_W = round(T.SITE * 1000)  # nm, one site
@@ -88,14 +88,7 @@ def _pt(p: kdb.Point) -> str:
 
 
 def load_layout(gds: Path) -> kdb.Layout:
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"GDS not found: {gds}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as exc:
-        raise CheckError(f"cannot read GDS {gds}: {exc}") from exc
+    layout = read_layout(gds)
     if abs(layout.dbu - DBU_UM) > 1e-12:
         raise CheckError(f"{gds}: database unit {layout.dbu} um, expected {DBU_UM} um")
     return layout

@@ -730,10 +730,10 @@ def liberty_text(cells: dict[str, CellData], corner: Corner, facts: KitFacts) ->
         L.append(f'  {a} : "{facts.attrs[a]}";')
     for a in THRESHOLD_ATTRS:
         L.append(f"  {a} : {facts.attrs[a]};")
-    L += [f"  nom_process : 1;", f"  nom_temperature : {corner.temp:g};", f"  nom_voltage : {corner.vdd:g};",
+    L += ["  nom_process : 1;", f"  nom_temperature : {corner.temp:g};", f"  nom_voltage : {corner.vdd:g};",
           f"  voltage_map (VDD, {corner.vdd:g});", "  voltage_map (VSS, 0);",
           f"  operating_conditions ({corner.name}) {{",
-          f"    process : 1;", f"    temperature : {corner.temp:g};", f"    voltage : {corner.vdd:g};", "  }",
+          "    process : 1;", f"    temperature : {corner.temp:g};", f"    voltage : {corner.vdd:g};", "  }",
           f"  default_operating_conditions : {corner.name};",
           f"  lu_table_template ({tmpl}) {{",
           "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
@@ -981,7 +981,6 @@ STA_DONE = "PLAXEL-STA-READ-DONE"
 def sta_read(paths: list[Path], run_dir: Path) -> str:
     """OpenSTA reads every file; CheckError on a missing sta, a non-zero exit, any Error or Warning line, or
     a script that did not reach its end. Returns sta's output."""
-    import subprocess
     sta = kit.tool("sta")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -991,19 +990,14 @@ def sta_read(paths: list[Path], run_dir: Path) -> str:
         if not p.is_file():
             raise CheckError(f"Liberty file not found: {p}")
         lines.append(f"read_liberty {{{p}}}")
-    lines += [f'puts "cells [llength [get_lib_cells */*]]"', f'puts "{STA_DONE}"']
+    lines += ['puts "cells [llength [get_lib_cells */*]]"', f'puts "{STA_DONE}"']
     script = run_dir / "read_liberty.tcl"
     script.write_text("\n".join(lines) + "\n")
-    try:
-        proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", script.name], cwd=run_dir,
-                              capture_output=True, text=True, timeout=120)
-    except subprocess.TimeoutExpired as exc:
-        raise CheckError("OpenSTA timed out reading Liberty") from exc
-    out = proc.stdout + proc.stderr
-    (run_dir / "sta.log").write_text(out)
+    rc, out = kit.run([sta, "-no_init", "-no_splash", "-exit", script.name], run_dir, run_dir / "sta.log",
+                      "OpenSTA reading Liberty", 120)
     bad = [l for l in out.splitlines() if re.match(r"\s*(Error|Warning)\b", l)]
-    if proc.returncode != 0 or bad or STA_DONE not in out:
-        raise CheckError(f"OpenSTA did not read the Liberty files cleanly (exit {proc.returncode}): "
+    if rc != 0 or bad or STA_DONE not in out:
+        raise CheckError(f"OpenSTA did not read the Liberty files cleanly (exit {rc}): "
                          + "; ".join(bad or out.strip().splitlines()[-3:]))
     return out
 
