@@ -6,7 +6,9 @@ listed in MISSES.md, never both and never neither. The items were typed from the
 import re
 
 
-from plaxel import REPO
+import pytest
+
+from plaxel import REPO, CheckError
 from plaxel.cells import CELLS
 from plaxel.corners import SLOW, TYP
 
@@ -70,6 +72,12 @@ SPEC = {
 }
 
 
+def read_list(path=MISSES) -> list[str]:
+    if not path.is_file():
+        raise CheckError(f"{path} is missing: the list of misses cannot be read")
+    return listed_ids(path.read_text())
+
+
 def listed_ids(text: str) -> list[str]:
     """The ids in the first column of MISSES.md's tables."""
     ids = []
@@ -94,7 +102,12 @@ def verdict(spec: dict, listed: list[str]) -> list[str]:
 
 
 def test_every_item_is_built_or_listed():
-    assert verdict(SPEC, listed_ids(MISSES.read_text())) == []
+    assert verdict(SPEC, read_list()) == []
+
+
+def test_a_missing_list_fails(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        read_list(tmp_path / "MISSES.md")
 
 
 def test_listed_ids_are_items_or_test_misses():

@@ -64,3 +64,4 @@ built. No release is cut while it holds a row.
 | figure:capacitance_min_max_resim | min in place of max in the pin `capacitance`, caught by re-simulation | rise and fall pin capacitance differ by about 2.5 %, under the 5 % limit; the writer's choice of the greater is covered by unit tests in both orders instead |
 | figure:block_edge_swap | a swap of only the rise and fall delay figures of the block's paths, caught by its ngspice comparison | on the block's inverter chains the two edges differ by under 1.2 %, below the 5 % limit; swapped edges with their output edge, and a swapped sense, are caught |
 | figure:liberty_internal_power | internal power tables in Liberty | not characterized yet; the files carry leakage only |
+| figure:lef_antenna | antenna figures (ANTENNAGATEAREA, ANTENNADIFFAREA) in the LEF | not written yet; the block's router runs without them |

@@ -33,8 +33,18 @@ it uses, runs `make test` and prints MISSES.md.
 | views: LEF, Liberty (NLDM), Verilog | `plaxel/views/`, committed in `views/` | Python, ngspice |
 | re-simulation of one arc a cell by an independent bench | `plaxel/signoff/resim.py` | ngspice |
 | not a kit cell: XOR of Activ, GatPoly, Metal1 | `plaxel/signoff/xor.py` | KLayout |
-| a routed block of plaxel cells: DRC, LVS, timing | `platform/`, `blocks/plx_chain/`, `plaxel/signoff/block.py` | OpenROAD-flow-scripts, OpenSTA |
+| a routed block of plaxel cells: DRC, LVS, timing | `platform/`, `blocks/plx_chain/`, `plaxel/signoff/block.py`, `sta.py` | OpenROAD-flow-scripts, OpenSTA |
+| the block's delays against ngspice on the extracted cells and the SPEF | `plaxel/signoff/block_sim.py` | ngspice |
 | sign-off report | `plaxel/report.py`, `reports/signoff.md` | |
+
+## What the tests gate
+
+Each sign-off step is a gate with a case just past its limit on each side beside one just inside, a test
+that removes or garbles its input, and damaged copies: patches under `tests/cases/`, each applied by a test to
+a copy of the repo (a spacing, a width, an enclosure and an extension one grid step below their rules for DRC;
+a removed contact, a cut inner node, W or L one grid step off and two ports swapped for LVS; a LEF pin moved
+off its shape; a Liberty delay halved; a block without taps). Checks that are limited or not built yet are
+listed in MISSES.md with their reasons.
 
 ## Corners
 
