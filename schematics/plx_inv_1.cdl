@@ -1,4 +1,4 @@
-* plx_inv_1: inverter. Written by hand from the cell's intent (not from the layout).
+* plx_inv_1: inverter. Written from the cell's intent, not derived from the layout.
 * Ports in the Verilog model's order (A, Y), then the supplies.
 .SUBCKT plx_inv_1 A Y VDD VSS
 MN0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1

@@ -1,4 +1,4 @@
-"""Generate the rule table from the kit's KLayout DRC deck; never typed by hand.
+"""Generate the rule table from the kit's KLayout DRC deck; never typed in.
 
 Sources, as run_drc.py applies them:
 - the JSON rule files (the pcell library's sg13g2_tech_mod.json, then the deck's sg13g2_tech_default.json,

@@ -52,7 +52,7 @@ built. No release is cut while it holds a row.
 | id | item of the course specification | reason |
 |---|---|---|
 | ci-fault:asymmetric_inputs_swapped | damaged copy: two inputs of an asymmetric cell swapped, must be caught | the library has no cell with two inputs yet (the inverter has one) |
-| check:yosys_gate_level | gate-level checks with Yosys | the block's netlist is written by hand (Yosys/ABC cannot map to an inverter-only library); no Yosys check yet |
+| check:yosys_gate_level | gate-level checks with Yosys | the block's netlist is a structural netlist written for the flow (Yosys/ABC cannot map to an inverter-only library); no Yosys check yet |
 
 ## Figures not met, checks limited
 

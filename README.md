@@ -26,7 +26,7 @@ it uses, runs `make test` and prints MISSES.md.
 | template: 3.36 um rows of 0.48 um sites, rails, wells, tap policy | `plaxel/template.py`, `docs/template.md` | |
 | layout, one module a cell, gdstk polygons | `plaxel/cells/` | gdstk |
 | compositions: inverter between taps, mirrored abutment array | `plaxel/library.py` | gdstk |
-| schematics, written by hand | `schematics/` | CDL |
+| schematics, written from each cell's intent (not from its layout) | `schematics/` | CDL |
 | DRC, LVS | `plaxel/signoff/drc.py`, `lvs.py` | the kit's run_drc.py and run_lvs.py (KLayout) |
 | parasitic extraction | `plaxel/signoff/pex.py` | Magic |
 | simulation at the typical and slow corners | `plaxel/signoff/spice.py`, `logic.py` | ngspice with the kit's models |
