@@ -18,6 +18,7 @@ from plaxel.signoff import sta
 from plaxel.signoff.drc import DrcResult
 from plaxel.signoff.lvs import LvsResult
 from plaxel.views.lef import parse_lef
+from block_common import block_result
 
 CELLS = ("plx_inv_1", "plx_tap", "plx_fill_1")
 N_INVERTERS = 6 + 10 + 14 + 18
@@ -26,7 +27,8 @@ OUTPUTS = ["y0", "y1", "y2", "y3"]
 
 @pytest.fixture(scope="module")
 def result(tmp_path_factory):
-    return block.run_block(tmp_path_factory.mktemp("block") / "run")
+    """The session's one block run, shared with test_block_sim.py when both run in one process."""
+    return block_result(tmp_path_factory)
 
 
 # --- the routed block ------------------------------------------------------------------------------------

@@ -28,7 +28,7 @@ GRID = 0.005
 
 @pytest.fixture(scope="module")
 def runs(built, tmp_path_factory):
-    """Every real DRC of this file, started together (each takes 10-15 s on one core)."""
+    """Every real DRC of this file, started together (each run uses one core)."""
     base = tmp_path_factory.mktemp("drc")
 
     def damaged_build() -> Path:

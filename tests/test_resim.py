@@ -19,6 +19,7 @@ from views_common import INV, attr, drop_group, edit_entries, entry, extracted, 
 from plaxel import CheckError  # noqa: E402
 from plaxel.corners import SLOW, TYP  # noqa: E402
 from plaxel.signoff import resim as R  # noqa: E402
+from plaxel.signoff import spice  # noqa: E402
 from plaxel.views import liberty as L  # noqa: E402
 
 CORNERS = (TYP, SLOW)
@@ -264,9 +265,9 @@ def test_garbled_waveforms_fail(tmp_path):
     p = tmp_path / "waves.txt"
     p.write_text("time v(a)\n1 2\n3\n")
     with pytest.raises(CheckError):
-        R.read_waves(p, 2)
+        spice.read_wrdata(p, ["v(a)"])
     with pytest.raises(CheckError):
-        R.read_waves(tmp_path / "none.txt", 2)
+        spice.read_wrdata(tmp_path / "none.txt", ["v(a)"])
     t = np.linspace(0, 1, 11)
     with pytest.raises(CheckError):
         R.cross(t, t * 0, 0.5, True, 0.0)

@@ -58,6 +58,7 @@ from plaxel import kit
 from plaxel.corners import CORNERS, Corner
 from plaxel.signoff import spice
 from plaxel.signoff import sta as sta_mod
+from plaxel.views.liberty import greatest
 
 REL_LIMIT = 0.05                  # 5 % of the STA figure
 INVERTER = "plx_inv_1"            # the only cell with logic; pins A (in), Y (out)
@@ -400,26 +401,6 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, after: float, before: f
     return float(tc), "rise" if v[k + 1] > v[k] else "fall"
 
 
-def read_waves(path: Path, cols: list[str]) -> dict[str, np.ndarray]:
-    if not path.is_file():
-        raise CheckError(f"ngspice wrote no waveform file {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise CheckError(f"{path} is empty")
-    try:
-        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
-    except ValueError:
-        raise CheckError(f"{path}: a line is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(cols) + 1 or data.shape[0] < 1000:
-        raise CheckError(f"{path}: {data.shape} samples, expected {len(cols) + 1} columns and 1000+ rows")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise CheckError(f"{path}: time does not increase")
-    out = {"time": data[:, 0]}
-    for k, c in enumerate(cols):
-        out[c] = data[:, k + 1]
-    return out
-
-
 @dataclass
 class Timing:
     """One chain, one input edge, at one corner: a delay (ns) and the output's edge."""
@@ -506,7 +487,7 @@ def simulate(chains: list[Chain], wire: dict[str, Wire], netlist: Path, corner: 
     run_dir = Path(run_dir)
     (run_dir / "waves.txt").unlink(missing_ok=True)
     spice.run_deck(run_dir, f"plx_chain chains at {corner.name}", body, [])
-    return measure(read_waves(run_dir / "waves.txt", cols), chains, corner, setup, times)
+    return measure(spice.read_wrdata(run_dir / "waves.txt", cols), chains, corner, setup, times)
 
 
 # --- OpenSTA, one path per chain and input edge ----------------------------------------------------------
@@ -621,13 +602,6 @@ class Figure:
         diff = (self.sta - self.simulated) / self.simulated * 100 if self.simulated else float("inf")
         return (f"{self.what:34s} sim {self.simulated:.4f} ns  STA {self.sta:.4f} ns  ({diff:+.2f} %){edges}  "
                 f"{'ok' if self.ok else 'FAIL'}")
-
-
-def greatest(values) -> float:
-    vals = list(values)
-    if not vals:
-        raise CheckError("no values to take the greatest of")
-    return max(vals)
 
 
 def compare_paths(sim: list[Timing], sta: list[Timing]) -> list[Figure]:

@@ -123,22 +123,6 @@ def at(t: np.ndarray, v: np.ndarray, time: float) -> float:
     return float(np.interp(time, t, v))
 
 
-def read_waves(path: Path, columns: int) -> np.ndarray:
-    if not path.is_file():
-        raise CheckError(f"ngspice wrote no waveform file {path}")
-    rows = []
-    for n, line in enumerate(path.read_text().splitlines()):
-        if n == 0:
-            continue
-        parts = line.split()
-        if len(parts) != columns:
-            raise CheckError(f"{path}: line {n + 1} has {len(parts)} columns, expected {columns}")
-        rows.append([float(x) for x in parts])
-    if len(rows) < 1000:
-        raise CheckError(f"{path}: only {len(rows)} samples")
-    return np.array(rows)
-
-
 # ----------------------------------------------------------------------------------------------------------
 # The bench
 # ----------------------------------------------------------------------------------------------------------
@@ -217,12 +201,7 @@ def simulate(netlists: dict[str, Path], corner: Corner, run_dir: Path, inverter:
     others = {c: spice.read_subckt(p, c) for c, p in netlists.items() if c != inverter}
     body, cols, measures = bench_deck(inv, others, corner)
     powers = spice.run_deck(run_dir, f"resim {corner.name}", body, measures)
-    data = read_waves(Path(run_dir) / "waves.txt", 1 + len(cols))
-    waves = {"time": data[:, 0]}
-    for k, c in enumerate(cols):
-        waves[c] = data[:, k + 1]
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise CheckError("waveform time is not increasing")
+    waves = spice.read_wrdata(Path(run_dir) / "waves.txt", cols)
     waves.update(powers)
     return waves
 

@@ -186,3 +186,25 @@ def run_decks(jobs: list[tuple[Path, str, str, list[str]]], workers: int = 8) ->
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [pool.submit(run_deck, *job) for job in jobs]
         return [f.result() for f in futures]
+
+
+def read_wrdata(path: Path, cols: list[str]) -> dict:
+    """Waveforms that ngspice wrote with wrdata (wr_singlescale, wr_vecnames): {column: array}, time under 'time'."""
+    import numpy as np
+    if not path.is_file():
+        raise CheckError(f"ngspice wrote no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise CheckError(f"{path} is empty")
+    try:
+        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
+    except ValueError:
+        raise CheckError(f"{path}: a line is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(cols) + 1 or data.shape[0] < 1000:
+        raise CheckError(f"{path}: {data.shape} samples, expected {len(cols) + 1} columns and 1000+ rows")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise CheckError(f"{path}: time does not increase")
+    out = {"time": data[:, 0]}
+    for k, c in enumerate(cols):
+        out[c] = data[:, k + 1]
+    return out
