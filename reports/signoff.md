@@ -1,6 +1,6 @@
 # Plaxel sign-off report
 
-Written by `make` at commit 58c33173c043 on 2026-12-17 08:20 UTC; kit ihp-sg13g2.
+Written by `make` at commit acb19767592a on 2026-12-17 08:35 UTC; kit ihp-sg13g2.
 DRC is the kit's run_drc.py with --no_density (maximal deck); LVS the kit's run_lvs.py (deep mode).
 Delays are the Liberty tables' cell_rise / cell_fall of A to Y at an input slew of 0.0966 ns and a load of 0.0234 pF, an index point of both the Plaxel and the kit tables; the kit's figures are read from its own Liberty files at the same corner. A ratio below 1 means smaller or faster than the kit.
 
