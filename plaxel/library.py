@@ -7,14 +7,15 @@ Compositions (each with a CDL that instantiates the cells by position, in the Ve
 - plx_array: four abutted rows, alternate rows mirrored about x, mixing all cells at offsets
   from row to row, with Metal2 straps joining the rails of equal name.
 """
+import re
 import sys
 from pathlib import Path
 
 import gdstk
 
-from plaxel import REPO
+from plaxel import REPO, CheckError
 from plaxel import template as T
-from plaxel.cells import CELLS
+from plaxel.cells import CELLS, SUPPLIES
 from plaxel.cells.draw import rect
 from plaxel.kit import LAYERS
 from plaxel.rules import RULES as R
@@ -68,43 +69,76 @@ def _label(cell, name, x, y):
     cell.add(gdstk.Label(name, (x, y), layer=lay, texttype=dt))
 
 
-def _pin_centres(name: str) -> dict:
-    """Pin name -> centre of its label in the cell's own coordinates."""
-    return {lab.text: lab.origin for lab in CELLS[name].draw().labels}
+def _pin_centres(cell: gdstk.Cell) -> dict:
+    """Pin name -> centre of its Metal1 text label, in the cell's own coordinates."""
+    lay, dt = LAYERS["Metal1.text"]
+    return {lab.text: lab.origin for lab in cell.labels if (lab.layer, lab.texttype) == (lay, dt)}
 
 
-def _compose(top: str, rows, drawn) -> tuple[gdstk.Cell, str]:
-    """Place rows of cells; label every inverter pin at the top as A<i>/Y<i>; return the cell and its CDL."""
+def _sites(cell: gdstk.Cell) -> int:
+    """Width of a cell in sites, from its prBoundary."""
+    lay, dt = LAYERS["prBoundary"]
+    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (lay, dt)]
+    if len(boxes) != 1:
+        raise CheckError(f"{cell.name}: {len(boxes)} prBoundary shapes, expected one")
+    (x0, _), (x1, _) = boxes[0]
+    return round((x1 - x0) / T.SITE)
+
+
+def subckt_ports(cdl: str, name: str) -> list[str]:
+    """The ports of .SUBCKT name in a CDL text, in order ('+' continuations joined)."""
+    text = re.sub(r"\n\s*\+", " ", cdl)
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(name)}((?:[ \t]+[^\s=]+)*)[ \t]*$", text, re.I | re.M)
+    if not m:
+        raise CheckError(f"schematic has no .SUBCKT {name}")
+    return m.group(1).split()
+
+
+# A cell's well ports join the rails in a row: the taps tie the NWell to VDD and the substrate to VSS.
+WELL_NETS = {"VNW": "VDD", "VPW": "VSS"}
+
+
+def compose_rows(top: str, rows, drawn: dict, cdl: dict) -> tuple[gdstk.Cell, str]:
+    """Abut rows of cells (row r mirrored about x when odd) and write the composition's CDL.
+
+    rows: [[(cell name, x in sites), ...], ...], bottom row first; drawn: name -> gdstk cell; cdl: name -> the
+    cell's schematic text. Each instance connects by position in its schematic's .SUBCKT order: a signal pin
+    to a top net labelled <pin><k> (just <pin> when one instance has signal pins), VDD and VSS to the rails,
+    the well ports to the rail their taps tie them to."""
     cell = gdstk.Cell(top)
-    lines, nets, n_inv = [], [], 0
-    width = max(x + CELLS[c].SITES for row in rows for c, x in row) * T.SITE
+    lines, nets = [], []
+    with_signals = [(r, i) for r, row in enumerate(rows) for i, (name, _) in enumerate(row)
+                    if set(subckt_ports(cdl[name], name)) - set(SUPPLIES) - set(WELL_NETS)]
+    width = max(x + _sites(drawn[c]) for row in rows for c, x in row) * T.SITE
     for r, row in enumerate(rows):
         mirrored = r % 2 == 1
         y0 = (r + 1) * T.HEIGHT if mirrored else r * T.HEIGHT
         for i, (name, x) in enumerate(row):
             origin = (x * T.SITE, y0)
             cell.add(gdstk.Reference(drawn[name], origin, x_reflection=mirrored))
+            centres = _pin_centres(drawn[name])
             ports = []
-            for pin in CELLS[name].PINS:
-                if pin in ("VDD", "VSS"):
-                    ports.append(pin)
+            for pin in subckt_ports(cdl[name], name):
+                if pin in SUPPLIES or pin in WELL_NETS:
+                    ports.append(WELL_NETS.get(pin, pin))
                     continue
-                net = f"{pin}{n_inv}" if len(rows) > 1 or n_inv else pin
-                px, py = _pin_centres(name)[pin]
+                if pin not in centres:
+                    raise CheckError(f"{name}: port {pin} of its schematic has no label in its layout")
+                k = with_signals.index((r, i))
+                net = pin if len(with_signals) == 1 else f"{pin}{k}"
+                px, py = centres[pin]
                 _label(cell, net, origin[0] + px, y0 - py if mirrored else y0 + py)
                 ports.append(net)
                 nets.append(net)
-            if name == "plx_inv_1":
-                n_inv += 1
             lines.append(f"X{r}_{i} {' '.join(ports)} {name}")
     if len(rows) > 1:
         _straps(cell, len(rows), width)
     _label(cell, "VSS", T.SITE / 2, 0.0)
     _label(cell, "VDD", T.SITE / 2, T.HEIGHT)
-    cdl = [f"* {top}: composition written by plaxel.library from its placement list.",
-           *[schematic(n) for n in sorted(CELLS)],
-           f".SUBCKT {top} {' '.join(nets)} VDD VSS", *lines, f".ENDS {top}", ""]
-    return cell, "\n".join(cdl)
+    used = sorted({name for row in rows for name, _ in row})
+    text = [f"* {top}: composition written by plaxel.library from its placement list.",
+            *[cdl[n] for n in used], f".SUBCKT {top} {' '.join(nets)} VDD VSS", *lines, f".ENDS {top}", ""]
+    return cell, "\n".join(text)
 
 
 def _straps(cell, n_rows: int, width: float) -> None:
@@ -125,7 +159,7 @@ def compose(out: Path) -> dict:
     result = {}
     for top, rows in (("plx_row_inv", ROW_INV), ("plx_array", ARRAY)):
         drawn = cells()
-        cell, cdl = _compose(top, rows, drawn)
+        cell, cdl = compose_rows(top, rows, drawn, {n: schematic(n) for n in CELLS})
         lib = _library()
         lib.add(cell, *drawn.values())
         gds, net = out / f"{top}.gds", out / f"{top}.cdl"

@@ -32,8 +32,14 @@ def copy_repo(dest: Path) -> Path:
 def patched_repo(patch: str, dest: Path) -> Path:
     """A copy of the repo with the deliberate test bug tests/cases/<patch> applied; fails if it does not apply."""
     copy = copy_repo(dest)
-    subprocess.run(["git", "apply", "--unsafe-paths", "--directory=.", str(CASES / patch)],
-                   cwd=copy, check=True, capture_output=True, text=True)
+    path = CASES / patch
+    if not path.is_file():
+        pytest.fail(f"deliberate test bug {path} is missing")
+    done = subprocess.run(["git", "apply", "--unsafe-paths", "--directory=.", str(path)],
+                          cwd=copy, capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"deliberate test bug {patch} no longer applies to the source (its context lines changed; "
+                    f"write the patch again against today's files): {done.stderr.strip()}")
     return copy
 
 

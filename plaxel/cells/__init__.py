@@ -1,4 +1,34 @@
-"""The cells, one module each; CELLS maps a cell name to its module (draw(), SITES, PINS)."""
+"""The cells, one module each; CELLS maps a cell name to its module.
+
+Each module states the cell's intent beside its layout:
+- NAME; SITES (width in sites); PINS: the signal pins in the Verilog model's port order, then VDD and VSS;
+- KIND: "logic" (has an input), "tie" (a constant output), "tap" or "fill";
+- FUNCTIONS: output pin -> Liberty function ("!A", "A", "1", "0"); every other signal pin is an input;
+- KIT_NEAREST: the kit's nearest cell, for comparison in the reports only (None where the kit has none);
+- draw(): the gdstk cell.
+Cells with devices and no ties ("logic", "tie") are tapless: their schematics carry the well ports VNW and VPW
+after the supplies (docs/template.md, Tap policy).
+"""
 from plaxel.cells import plx_fill_1, plx_inv_1, plx_tap
 
-CELLS = {m.NAME: m for m in (plx_inv_1, plx_tap, plx_fill_1)}
+MODULES = (plx_inv_1, plx_tap, plx_fill_1)
+CELLS = {m.NAME: m for m in MODULES}
+SUPPLIES = ("VDD", "VSS")
+WELL_PORTS = ("VNW", "VPW")          # NWell (PMOS bulks) and substrate (NMOS bulks) of a tapless cell
+
+
+def signal_pins(name: str) -> list[str]:
+    return [p for p in CELLS[name].PINS if p not in SUPPLIES]
+
+
+def outputs(name: str) -> list[str]:
+    return [p for p in signal_pins(name) if p in CELLS[name].FUNCTIONS]
+
+
+def inputs(name: str) -> list[str]:
+    return [p for p in signal_pins(name) if p not in CELLS[name].FUNCTIONS]
+
+
+def tapless(name: str) -> bool:
+    """A cell with devices and no well or substrate tie of its own."""
+    return CELLS[name].KIND in ("logic", "tie")

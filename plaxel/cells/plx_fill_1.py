@@ -4,6 +4,9 @@ from plaxel.cells.draw import frame
 NAME = "plx_fill_1"
 SITES = 1
 PINS = ["VDD", "VSS"]
+KIND = "fill"
+FUNCTIONS = {}
+KIT_NEAREST = "sg13g2_fill_1"
 
 
 def draw():

@@ -11,6 +11,9 @@ from plaxel import template as T
 NAME = "plx_inv_1"
 SITES = 3
 PINS = ["A", "Y", "VDD", "VSS"]
+KIND = "logic"
+FUNCTIONS = {"Y": "!A"}
+KIT_NEAREST = "sg13g2_inv_1"
 L = R["Gat.a"]                         # 0.13, drawn gate length
 
 

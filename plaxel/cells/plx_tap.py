@@ -12,6 +12,9 @@ from plaxel import template as T
 NAME = "plx_tap"
 SITES = 2
 PINS = ["VDD", "VSS"]
+KIND = "tap"
+FUNCTIONS = {}
+KIT_NEAREST = None
 
 
 def _tie(cell, yc: float, w: float) -> None:

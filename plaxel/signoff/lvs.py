@@ -10,22 +10,20 @@ time-out raise CheckError (run_lvs.py itself exits 0 on a mismatch, so its exit 
 signal).
 
 Tapless cells and the hierarchy. A tapless cell (plx_inv_1) has no well or substrate tie: its NWell and its
-substrate are nets of their own inside the cell, joined to VDD and VSS only by the tap cells beside it.
-- Inside a composition (plx_row_inv, plx_array, a placed block): the deck's hierarchical extraction gives the
-  cell's subcircuit two extra pins (its wells), which the schematic's four-pin subcircuit (bulks on the rails)
-  cannot match cell by cell, so every composition failed hierarchically although the flat circuit is right.
-  run_lvs therefore compares a flattened copy of the layout (RUN_DIR/<top>_flat.gds; text labels of the
-  sub-cells dropped, the top cell's own labels kept, so net names come from the top cell as in a hierarchical
-  run); the deck's alignment then flattens the schematic's subcircuits, which have no layout counterpart. The
-  schematic stays as written: bulks on the rails, cells instantiated by position, so a port-order error in a
-  cell's .SUBCKT line connects the wrong nets and fails. flatten=False runs the layout as given.
-- Alone (well_nets=True): a schematic with bulks on VDD/VSS cannot match the cell alone. The comparison then
-  uses a copy of the hand-written schematic, RUN_DIR/<top>_wells.cdl written by well_net_cdl(), in which the
-  bulk of every NMOS moves to a net VPW and that of every PMOS to a net VNW. These are inner nets, not pins:
-  declared as pins (.SUBCKT plx_inv_1 A Y VDD VSS VNW VPW) the compare itself matched, but the deck's strict
-  port mode failed them, as the layout has no label for the wells. The transform is textual and touches
-  nothing else (device names, W, L, the other terminals and the port order stay as written), so a W, L or
-  connection error in the schematic still fails.
+substrate are nets of their own inside the cell, joined to VDD and VSS only by the tap cells beside it. Its
+schematic therefore carries them as ports, VNW (PMOS bulks) and VPW (NMOS bulks), after the supplies, as
+tapless libraries do (docs/template.md, Tap policy); a composition connects them to VDD and VSS.
+- Inside a composition (plx_row_inv, plx_array, a placed block) the deck's hierarchical extraction gives the
+  cell's subcircuit two extra pins (its wells), which match the schematic's VNW and VPW. Compositions match
+  hierarchically (flatten=False) and flattened (flatten=True, the default: RUN_DIR/<top>_flat.gds, text labels
+  of the sub-cells dropped, the top cell's own labels kept; the deck then flattens the schematic's subcircuits,
+  which have no layout counterpart). Cells are instantiated by position, so a port-order error in a cell's
+  .SUBCKT line connects the wrong nets and fails either way.
+- Alone (well_nets=True): the layout of a lone tapless cell has no pin for its wells (the NWell and the
+  substrate carry no label the deck reads), so the comparison uses a copy of the hand-written schematic,
+  RUN_DIR/<top>_wells.cdl written by well_net_cdl(), in which VNW and VPW are inner nets instead of ports.
+  The transform is textual and touches nothing else (device lines, W, L and the port order stay as written),
+  so a W, L or connection error in the schematic still fails.
 """
 from __future__ import annotations
 
@@ -40,7 +38,7 @@ from plaxel import kit
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
 END = "LVS Total Run time"
-WELL_NETS = {"nmos": "VPW", "pmos": "VNW"}
+WELL_PORTS = ("VNW", "VPW")
 
 # Safety net against a hung run (a check that cannot finish fails); not a pass/fail limit.
 TIMEOUT_S = 600
@@ -93,33 +91,20 @@ def _logical_lines(text: str) -> list[str]:
 
 
 def well_net_cdl(text: str, top: str) -> str:
-    """The schematic text with the bulks of subckt top's MOS devices moved to inner nets VPW (NMOS), VNW (PMOS)."""
+    """The schematic text with the well ports VNW and VPW of subckt top made inner nets (a tapless cell alone)."""
     lines = _logical_lines(text)
     start = next((i for i, ln in enumerate(lines)
                   if re.match(rf"\s*\.subckt\s+{re.escape(top)}(\s|$)", ln, re.I)), None)
     if start is None:
         raise CheckError(f"schematic has no .SUBCKT {top}")
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
-    if end is None:
+    if not any(re.match(r"\s*\.ends\b", ln, re.I) for ln in lines[start + 1:]):
         raise CheckError(f"schematic's .SUBCKT {top} has no .ENDS")
-    if set(WELL_NETS.values()) & set(lines[start].split()[2:]):
-        raise CheckError(f"schematic's {top} already has a port named {sorted(WELL_NETS.values())}")
-    moved = 0
-    for i in range(start + 1, end):
-        tok = lines[i].split()
-        if not tok or tok[0][0] not in "Mm":
-            continue
-        if len(tok) < 6:
-            raise CheckError(f"schematic device line cannot be read: {lines[i]!r}")
-        model = tok[5].lower()
-        kind = "nmos" if "nmos" in model else "pmos" if "pmos" in model else None
-        if kind is None:
-            raise CheckError(f"schematic device of unknown type {tok[5]!r}: {lines[i]!r}")
-        tok[4] = WELL_NETS[kind]
-        lines[i] = " ".join(tok)
-        moved += 1
-    if not moved:
-        raise CheckError(f"schematic's {top} has no MOS device whose bulk could move to a well net")
+    head = lines[start].split()
+    missing = [w for w in WELL_PORTS if w not in head[2:]]
+    if missing:
+        raise CheckError(f"schematic's {top} has no well port(s) {missing}: a tapless cell's schematic puts its "
+                         f"PMOS bulks on VNW and its NMOS bulks on VPW, both ports after VDD and VSS")
+    lines[start] = " ".join(w for w in head if w not in WELL_PORTS)
     return "\n".join(lines) + "\n"
 
 

@@ -352,11 +352,15 @@ class CellSpec:
     outputs: tuple[tuple[str, str], ...] = ()  # (pin, Liberty function)
 
 
-SPECS = {
-    "plx_inv_1": CellSpec("logic", ("A",), (("Y", "!A"),)),
-    "plx_tap": CellSpec("tap"),
-    "plx_fill_1": CellSpec("fill"),
-}
+def _specs() -> dict[str, CellSpec]:
+    """Each cell's intent, as its module in plaxel.cells states it."""
+    from plaxel import cells
+    return {name: CellSpec(mod.KIND, tuple(cells.inputs(name)),
+                           tuple((p, mod.FUNCTIONS[p]) for p in cells.outputs(name)))
+            for name, mod in cells.CELLS.items()}
+
+
+SPECS = _specs()
 
 
 def greatest(values) -> float:

@@ -1,0 +1,1 @@
+"""Radiation bench: the collected-charge pulse of the course specification and its ngspice source."""
