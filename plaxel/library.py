@@ -7,7 +7,6 @@ Compositions (each with a CDL that instantiates the cells by position, in the Ve
 - plx_array: four abutted rows, alternate rows mirrored about x, mixing all cells at offsets
   from row to row, with Metal2 straps joining the rails of equal name.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ import gdstk
 
 from plaxel import REPO, CheckError
 from plaxel import template as T
-from plaxel.cells import CELLS, SUPPLIES
+from plaxel.cells import CELLS, SUPPLIES, WELL_PORTS, tapless
 from plaxel.cells.draw import rect
 from plaxel.kit import LAYERS
 from plaxel.rules import RULES as R
@@ -85,30 +84,28 @@ def _sites(cell: gdstk.Cell) -> int:
     return round((x1 - x0) / T.SITE)
 
 
-def subckt_ports(cdl: str, name: str) -> list[str]:
-    """The ports of .SUBCKT name in a CDL text, in order ('+' continuations joined)."""
-    text = re.sub(r"\n\s*\+", " ", cdl)
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(name)}((?:[ \t]+[^\s=]+)*)[ \t]*$", text, re.I | re.M)
-    if not m:
-        raise CheckError(f"schematic has no .SUBCKT {name}")
-    return m.group(1).split()
-
-
 # A cell's well ports join the rails in a row: the taps tie the NWell to VDD and the substrate to VSS.
 WELL_NETS = {"VNW": "VDD", "VPW": "VSS"}
 
 
-def compose_rows(top: str, rows, drawn: dict, cdl: dict) -> tuple[gdstk.Cell, str]:
+def instance_ports(name: str) -> list[str]:
+    """A library cell's ports in the order its instances connect: the Verilog port order (PINS: signal pins,
+    then VDD and VSS), then the well ports of a tapless cell. Never read from the schematic under test, so
+    that a port-order error in a schematic's .SUBCKT line connects the wrong nets."""
+    return list(CELLS[name].PINS) + (list(WELL_PORTS) if tapless(name) else [])
+
+
+def compose_rows(top: str, rows, drawn: dict, cdl: dict, ports: dict) -> tuple[gdstk.Cell, str]:
     """Abut rows of cells (row r mirrored about x when odd) and write the composition's CDL.
 
     rows: [[(cell name, x in sites), ...], ...], bottom row first; drawn: name -> gdstk cell; cdl: name -> the
-    cell's schematic text. Each instance connects by position in its schematic's .SUBCKT order: a signal pin
+    cell's schematic text; ports: name -> its ports in instance order. Each instance connects by position: a signal pin
     to a top net labelled <pin><k> (just <pin> when one instance has signal pins), VDD and VSS to the rails,
     the well ports to the rail their taps tie them to."""
     cell = gdstk.Cell(top)
     lines, nets = [], []
     with_signals = [(r, i) for r, row in enumerate(rows) for i, (name, _) in enumerate(row)
-                    if set(subckt_ports(cdl[name], name)) - set(SUPPLIES) - set(WELL_NETS)]
+                    if set(ports[name]) - set(SUPPLIES) - set(WELL_NETS)]
     width = max(x + _sites(drawn[c]) for row in rows for c, x in row) * T.SITE
     for r, row in enumerate(rows):
         mirrored = r % 2 == 1
@@ -117,20 +114,20 @@ def compose_rows(top: str, rows, drawn: dict, cdl: dict) -> tuple[gdstk.Cell, st
             origin = (x * T.SITE, y0)
             cell.add(gdstk.Reference(drawn[name], origin, x_reflection=mirrored))
             centres = _pin_centres(drawn[name])
-            ports = []
-            for pin in subckt_ports(cdl[name], name):
+            conns = []
+            for pin in ports[name]:
                 if pin in SUPPLIES or pin in WELL_NETS:
-                    ports.append(WELL_NETS.get(pin, pin))
+                    conns.append(WELL_NETS.get(pin, pin))
                     continue
                 if pin not in centres:
-                    raise CheckError(f"{name}: port {pin} of its schematic has no label in its layout")
+                    raise CheckError(f"{name}: pin {pin} has no label in its layout")
                 k = with_signals.index((r, i))
                 net = pin if len(with_signals) == 1 else f"{pin}{k}"
                 px, py = centres[pin]
                 _label(cell, net, origin[0] + px, y0 - py if mirrored else y0 + py)
-                ports.append(net)
+                conns.append(net)
                 nets.append(net)
-            lines.append(f"X{r}_{i} {' '.join(ports)} {name}")
+            lines.append(f"X{r}_{i} {' '.join(conns)} {name}")
     if len(rows) > 1:
         _straps(cell, len(rows), width)
     _label(cell, "VSS", T.SITE / 2, 0.0)
@@ -159,7 +156,8 @@ def compose(out: Path) -> dict:
     result = {}
     for top, rows in (("plx_row_inv", ROW_INV), ("plx_array", ARRAY)):
         drawn = cells()
-        cell, cdl = compose_rows(top, rows, drawn, {n: schematic(n) for n in CELLS})
+        cell, cdl = compose_rows(top, rows, drawn, {n: schematic(n) for n in CELLS},
+                                 {n: instance_ports(n) for n in CELLS})
         lib = _library()
         lib.add(cell, *drawn.values())
         gds, net = out / f"{top}.gds", out / f"{top}.cdl"

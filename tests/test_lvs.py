@@ -53,6 +53,8 @@ def runs(built, tmp_path_factory):
                                                          base / "inv_rails"))
         for top in ("plx_row_inv", "plx_array"):
             job(top, None, False, lambda c, t=top: run_lvs(built / f"{t}.gds", built / f"{t}.cdl", t, base / t))
+            job(f"{top}:hier", None, False, lambda c, t=top: run_lvs(built / f"{t}.gds", built / f"{t}.cdl", t,
+                                                                     base / f"{t}_hier", flatten=False))
         for p in LAYOUT_DAMAGE:
             job(f"{p}:inv", p, True, lambda c, p=p: run_lvs(c / "out/plx_inv_1.gds", c / "schematics/plx_inv_1.cdl",
                                                             "plx_inv_1", base / f"{p}_inv", well_nets=True))
@@ -73,17 +75,19 @@ def runs(built, tmp_path_factory):
 def test_lone_inverter_matches_in_well_net_form(runs):
     res = runs["inv"].result()
     assert res.match, res.log
-    assert "VPW" in res.schematic.read_text() and res.schematic != INV_CDL
+    head = next(ln for ln in res.schematic.read_text().splitlines() if ln.startswith(".SUBCKT plx_inv_1"))
+    assert "VPW" not in head.split() and "VNW" not in head.split() and res.schematic != INV_CDL
 
 
-def test_lone_inverter_with_bulks_on_rails_does_not_match(runs):
-    """Why the well-net form exists: the tapless cell's wells are not VDD/VSS until taps join them."""
+def test_lone_inverter_with_well_ports_as_pins_does_not_match(runs):
+    """Why the well-net form exists: a lone tapless cell has no pins for its wells."""
     assert not runs["inv_rails"].result().match
 
 
 @pytest.mark.parametrize("top", ["plx_row_inv", "plx_array"])
-def test_compositions_match(runs, top):
-    res = runs[top].result()
+@pytest.mark.parametrize("form", ["flat", "hier"])
+def test_compositions_match(runs, top, form):
+    res = runs[top if form == "flat" else f"{top}:hier"].result()
     assert res.match, res.log
 
 
@@ -113,25 +117,25 @@ def test_one_bad_cell_in_the_array_fails(runs):
 
 # ---- the well-net transform ------------------------------------------------------------------------------
 
-def test_well_net_transform_moves_bulks_only():
-    out = well_net_cdl(INV_CDL.read_text(), "plx_inv_1")
+def test_well_net_transform_demotes_the_well_ports_only():
+    text = INV_CDL.read_text()
+    out = well_net_cdl(text, "plx_inv_1")
     assert ".SUBCKT plx_inv_1 A Y VDD VSS\n" in out
-    assert "MN0 Y A VSS VPW sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1" in out
-    assert "MP0 Y A VDD VNW sg13_lv_pmos w=1.14u l=0.13u ng=1 m=1" in out
+    devices = [ln for ln in text.splitlines() if ln.startswith("M")]
+    assert devices and all(ln in out.splitlines() for ln in devices)      # device lines exactly as written
 
 
 def test_well_net_transform_joins_continuations():
-    text = ".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos\n+ w=0.64u l=0.13u\n.ENDS\n"
-    assert "MN0 Y A VSS VPW sg13_lv_nmos w=0.64u l=0.13u" in well_net_cdl(text, "c")
+    text = ".SUBCKT c A Y VDD VSS\n+ VNW VPW\nMN0 Y A VSS VPW sg13_lv_nmos\n+ w=0.64u l=0.13u\n.ENDS\n"
+    out = well_net_cdl(text, "c")
+    assert ".SUBCKT c A Y VDD VSS\n" in out and "MN0 Y A VSS VPW sg13_lv_nmos w=0.64u l=0.13u" in out
 
 
 @pytest.mark.parametrize("text,why", [
-    (".SUBCKT other A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=1u\n.ENDS\n", "no .SUBCKT"),
-    (".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=1u\n", "no .ENDS"),
-    (".SUBCKT c VDD VSS\n.ENDS\n", "no MOS device"),
-    (".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS rppd w=1u l=1u\n.ENDS\n", "unknown type"),
-    (".SUBCKT c A Y VDD VSS\nMN0 Y A\n.ENDS\n", "cannot be read"),
-    (".SUBCKT c A Y VDD VSS VPW\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=1u\n.ENDS\n", "already has a port"),
+    (".SUBCKT other A Y VDD VSS VNW VPW\nMN0 Y A VSS VPW sg13_lv_nmos w=1u l=1u\n.ENDS\n", "no .SUBCKT"),
+    (".SUBCKT c A Y VDD VSS VNW VPW\nMN0 Y A VSS VPW sg13_lv_nmos w=1u l=1u\n", "no .ENDS"),
+    (".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=1u\n.ENDS\n", "no well port"),
+    (".SUBCKT c A Y VDD VSS VPW\nMN0 Y A VSS VPW sg13_lv_nmos w=1u l=1u\n.ENDS\n", "no well port"),
 ])
 def test_well_net_transform_refuses_odd_schematics(text, why):
     with pytest.raises(CheckError, match=why):
