@@ -41,7 +41,6 @@ built. No release is cut while it holds a row.
 
 | id | item of the course specification | reason |
 |---|---|---|
-| seu:pulse | double-exponential pulse generator, Qcoll = 10.8 L LET, with its unit test (18.144 fC at L = 21 nm, LET 80) | later issue |
 | seu:qcrit_bench | charge-injection bench bisecting the critical charge of every storage node, a table per corner | no storage cell yet |
 | seu:node_spacing | node spacing of redundant pairs measured from the layout | no redundant pair yet |
 | seu:hardening_ratio | hardened bit cell's least critical charge above the baseline's at both corners, ratio printed | phase 2 |
