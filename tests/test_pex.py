@@ -11,15 +11,35 @@ import shutil
 import klayout.db as kdb
 import pytest
 
+from conftest import REPO
 from plaxel import CheckError
+from plaxel.cells import CELLS
 from plaxel.kit import LAYERS
 from plaxel.signoff.pex import check_netlist, extract, read_netlist, spice_value
 
-EXPECTED = {  # cell: (ports, NMOS, PMOS, floating wells)
-    "plx_inv_1": ({"A", "Y", "VDD", "VSS"}, 1, 1, {"VNW", "VPW"}),
-    "plx_tap": ({"VDD", "VSS"}, 0, 0, set()),
-    "plx_fill_1": ({"VDD", "VSS"}, 0, 0, {"VNW", "VPW"}),
-}
+def _schematic_devices(name: str) -> list[tuple[str, float, float]]:
+    """(model, total W in um, L in um) of each device line of the cell's hand-written schematic."""
+    devices = []
+    for line in (REPO / "schematics" / f"{name}.cdl").read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Mm":
+            continue
+        params = {k.lower(): v for k, v in (w.split("=", 1) for w in words[6:] if "=" in w)}
+        m = float(params.get("m", "1"))
+        devices.append((words[5], m * spice_value(params["w"]) * 1e6, spice_value(params["l"]) * 1e6))
+    return devices
+
+
+def _expected(name: str):
+    """Ports, device counts by model and floating wells, read from the cell's module and schematic."""
+    mod = CELLS[name]
+    models = [d[0] for d in _schematic_devices(name)]
+    has_nwell = mod.KIND != "tap"                       # every cell but the tap draws a NWell it does not tie
+    wells = {"VNW", "VPW"} if has_nwell else set()
+    return set(mod.PINS), models.count("sg13_lv_nmos"), models.count("sg13_lv_pmos"), wells
+
+
+EXPECTED = {name: _expected(name) for name in CELLS}
 
 
 @pytest.fixture(scope="module")
@@ -47,14 +67,32 @@ def test_well_ports(built, tmp_path, name):
     assert all(net.capacitance(w) > 0 for w in wells)
 
 
-def test_inverter_devices_as_drawn(netlists):
+def _extracted_devices(path) -> list[tuple[str, float, float]]:
+    out = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        model = next((w for w in words if w in ("sg13_lv_nmos", "sg13_lv_pmos")), None)
+        if words and words[0][0] in "Xx" and model:
+            params = {k: v for k, v in (w.split("=", 1) for w in words if "=" in w)}
+            out.append((model, spice_value(params["w"]) * 1e6, spice_value(params["l"]) * 1e6))
+    return out
+
+
+@pytest.mark.parametrize("name", [n for n in EXPECTED if _schematic_devices(n)])
+def test_devices_as_drawn(netlists, name):
+    """Total W per model and the set of L, extracted, equal the hand-written schematic's (read, not typed)."""
+    def totals(devices):
+        return {(m, round(sum(w for mm, w, ll in devices if (mm, ll) == (m, l)), 4), round(l, 4))
+                for m, _, l in devices}
+    assert totals(_extracted_devices(netlists[name])) == totals(_schematic_devices(name))
+
+
+def test_inverter_terminals_as_drawn(netlists):
     net = read_netlist(netlists["plx_inv_1"], "plx_inv_1")
-    text = netlists["plx_inv_1"].read_text()
     assert net.capacitance("Y") > 0 and net.capacitance("A") > 0
     by_model = {model: nodes for _, model, nodes in net.devices}
     assert by_model["sg13_lv_nmos"] == ["Y", "A", "VSS", "VPW"]
     assert by_model["sg13_lv_pmos"] == ["Y", "A", "VDD", "VNW"]
-    assert "w=0.64u l=0.13u" in text and "w=1.14u l=0.13u" in text
 
 
 def _copy_without(src, dst, layers):

@@ -8,12 +8,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import plaxel.cells
 from conftest import REPO, run_in
 from plaxel import CheckError
 from plaxel.kit import LAYERS
 from plaxel.signoff.xor import XOR_LAYERS, check_not_kit, kit_gds, kit_matches
 
-CELLS = ("plx_fill_1", "plx_inv_1", "plx_tap")
+CELLS = tuple(sorted(plaxel.cells.CELLS))
 GRID = 5  # nm
 
 
