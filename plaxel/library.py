@@ -2,10 +2,13 @@
 
     python -m plaxel.library OUT_DIR      writes OUT_DIR/<cell>.gds, plaxel.gds and the compositions
 
-Compositions (each with a CDL that instantiates the cells by position, in the Verilog port order):
-- plx_row_inv: plx_tap | plx_inv_1 | plx_tap, the inverter between two taps;
-- plx_array: four abutted rows, alternate rows mirrored about x, mixing all cells at offsets
-  from row to row, with Metal2 straps joining the rails of equal name.
+Compositions (each with a CDL that instantiates the cells by position, in the Verilog port order), all derived
+from plaxel.cells.CELLS:
+- plx_row_<cell> (plx_row_inv_1, plx_row_buf_1, ...): plx_tap | <cell> | plx_tap, each tapless cell between two
+  taps (a tapless cell alone fails the latch-up rules; docs/template.md, Tap policy);
+- plx_array: four abutted rows, alternate rows mirrored about x, each row holding every cell of the library in
+  another order (rotated row to row, odd rows reversed) and at another site offset, with Metal2 straps joining
+  the rails of equal name.
 """
 import sys
 from pathlib import Path
@@ -53,14 +56,45 @@ def schematic(name: str) -> str:
     return (SCHEMATICS / f"{name}.cdl").read_text()
 
 
-# Rows of the array, bottom first: (cell, x in sites). Odd rows are mirrored about x.
-ARRAY = [
-    [("plx_tap", 0), ("plx_inv_1", 2), ("plx_fill_1", 5), ("plx_inv_1", 6), ("plx_tap", 9)],
-    [("plx_fill_1", 0), ("plx_tap", 1), ("plx_inv_1", 3), ("plx_inv_1", 6), ("plx_tap", 9)],
-    [("plx_inv_1", 0), ("plx_tap", 3), ("plx_fill_1", 5), ("plx_fill_1", 6), ("plx_inv_1", 7), ("plx_fill_1", 10)],
-    [("plx_tap", 0), ("plx_fill_1", 2), ("plx_inv_1", 3), ("plx_tap", 6), ("plx_inv_1", 8)],
-]
-ROW_INV = [[("plx_tap", 0), ("plx_inv_1", 2), ("plx_tap", 5)]]
+TAP = "plx_tap"
+FILL = "plx_fill_1"
+ARRAY_ROWS = 4
+
+
+def row_name(cell: str) -> str:
+    """The between-taps row of a tapless cell: plx_row_<cell without the prefix>."""
+    return "plx_row_" + cell[len(T.CELL_PREFIX):]
+
+
+def row_between_taps(cell: str) -> list:
+    tap_sites = CELLS[TAP].SITES
+    return [[(TAP, 0), (cell, tap_sites), (TAP, tap_sites + CELLS[cell].SITES)]]
+
+
+def array_rows(n_rows: int = ARRAY_ROWS) -> list:
+    """Rows of plx_array, bottom first: (cell, x in sites). Row r: r % 2 fill sites, a tap, every other cell of
+    the library rotated by r (reversed in the odd, mirrored rows), a tap; so each row places the cells at other
+    offsets and beside other neighbours than the row it shares a rail with."""
+    others = [n for n in CELLS if n != TAP]
+    rows = []
+    for r in range(n_rows):
+        k = r % len(others)
+        order = others[k:] + others[:k]
+        if r % 2:
+            order.reverse()
+        row, x = [], 0
+        for name in [FILL] * (r % 2) + [TAP] + order + [TAP]:
+            row.append((name, x))
+            x += CELLS[name].SITES
+        rows.append(row)
+    return rows
+
+
+def compositions() -> dict:
+    """Every composition: top cell name -> rows, the between-taps rows first, then the array."""
+    comps = {row_name(n): row_between_taps(n) for n in CELLS if tapless(n)}
+    comps["plx_array"] = array_rows()
+    return comps
 
 
 def _label(cell, name, x, y):
@@ -144,6 +178,8 @@ def _straps(cell, n_rows: int, width: float) -> None:
     for k, net_rails in ((1, range(0, n_rows + 1, 2)), (3, range(1, n_rows + 1, 2))):
         x = k * T.SITE
         ys = [j * T.HEIGHT for j in net_rails]
+        if len(ys) < 2:
+            continue                          # one rail of this net (two rows share one VDD): nothing to join
         rect(cell, "Metal2", x - m2 / 2, ys[0] - v / 2 - R["M2.c1"], x + m2 / 2, ys[-1] + v / 2 + R["M2.c1"])
         for y in ys:
             rect(cell, "Via1", x - v / 2, y - v / 2, x + v / 2, y + v / 2)
@@ -154,15 +190,16 @@ def compose(out: Path) -> dict:
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     result = {}
-    for top, rows in (("plx_row_inv", ROW_INV), ("plx_array", ARRAY)):
-        drawn = cells()
-        cell, cdl = compose_rows(top, rows, drawn, {n: schematic(n) for n in CELLS},
-                                 {n: instance_ports(n) for n in CELLS})
+    drawn = cells()
+    cdl = {n: schematic(n) for n in CELLS}
+    ports = {n: instance_ports(n) for n in CELLS}
+    for top, rows in compositions().items():
+        cell, cdl_text = compose_rows(top, rows, drawn, cdl, ports)
         lib = _library()
         lib.add(cell, *drawn.values())
         gds, net = out / f"{top}.gds", out / f"{top}.cdl"
         lib.write_gds(gds)
-        net.write_text(cdl)
+        net.write_text(cdl_text)
         result[top] = (gds, net)
     return result
 

@@ -1,63 +1,79 @@
 """Gate: the kit's DRC (run_drc.py, --no_density) through plaxel.signoff.drc.
 
-Real runs: the tap, the fill, the inverter between taps and the array are clean; the lone tapless inverter
-fails only the latch-up rules (SG13G2 Layout Rules 7.2, LU.a/LU.b). Damage: tests/cases/drc_m1b_below_rule.patch
-puts the inverter's A bar one grid step closer to Y than M1.b (fails, naming M1.b) beside the drawn cell, whose
-A-Y space is exactly M1.b (passes); the same damage inside the array is the one dirty cell among clean ones.
+Real runs, over every cell of plaxel.cells.CELLS and every composition of plaxel.library.compositions(): the
+cells with ties or no devices (tap, fill) are clean alone; each tapless cell alone fails only the latch-up rules
+(SG13G2 Layout Rules 7.2, LU.a/LU.b); every between-taps row and the array (every cell, rows mirrored) are clean.
+Damage: tests/cases/drc_m1b_below_rule.patch puts plx_inv_1's A bar one grid step closer to Y than M1.b (fails,
+naming M1.b, in the inverter's row) beside the drawn cell, whose A-Y space is exactly M1.b (passes); the same
+damage inside the array is the one dirty cell among clean ones.
 Garbled input: a stand-in for the kit's Python (PYTHON_EXE) writes chosen reports and exit codes, so that every
 way a run can go wrong is met without the kit; each must raise CheckError, never read as zero.
 """
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from conftest import patched_repo, run_in
+from once import batch
 from plaxel import CheckError
+from plaxel import library
+from plaxel.cells import CELLS, tapless
 from plaxel.kit import LAYERS
 from plaxel.rules import RULES
 from plaxel.signoff import drc
 from plaxel.signoff.drc import parse_lyrdb, run_drc
 
-CLEAN = ["plx_tap", "plx_fill_1", "plx_row_inv", "plx_array"]
-GRID = 0.005
+COMPOSITIONS = list(library.compositions())
+TAPLESS = [n for n in CELLS if tapless(n)]
+CLEAN_ALONE = [n for n in CELLS if not tapless(n)]
+DAMAGED = "plx_inv_1"                          # the cell that drc_m1b_below_rule.patch damages
+DAMAGED_TOPS = [library.row_name(DAMAGED), "plx_array"]
+GRID = RULES["grid"]
 
 
 @pytest.fixture(scope="module")
 def runs(built, tmp_path_factory):
-    """Every real DRC of this file, started together (each run uses one core)."""
-    base = tmp_path_factory.mktemp("drc")
+    """Every real DRC of this file, run together once per session (each run uses one core)."""
+    def jobs(base, submit):
+        def damaged_build():
+            copy = patched_repo("drc_m1b_below_rule.patch", base / "copy")
+            run_in(copy, "-m", "plaxel.library", str(copy / "out"))
+            return copy / "out"
 
-    def damaged_build() -> Path:
-        copy = patched_repo("drc_m1b_below_rule.patch", base / "copy")
-        run_in(copy, "-m", "plaxel.library", str(copy / "out"))
-        return copy / "out"
-
-    def damaged(name):
-        out = copy_built.result()
-        return run_drc(out / f"{name}.gds", name, base / f"damaged_{name}")
-
-    with ThreadPoolExecutor(8) as pool:
-        futures = {name: pool.submit(run_drc, built / f"{name}.gds", name, base / name)
-                   for name in CLEAN + ["plx_inv_1"]}
-        copy_built = pool.submit(damaged_build)
-        for name in ("plx_row_inv", "plx_array"):
-            futures[f"damaged_{name}"] = pool.submit(damaged, name)
-        yield futures
+        for name in list(CELLS) + COMPOSITIONS:
+            submit(name, lambda n=name: run_drc(built / f"{n}.gds", n, base / n))
+        submit("damaged_build", damaged_build)
+        for top in DAMAGED_TOPS:
+            submit(f"damaged_{top}", lambda out, t=top: run_drc(out / f"{t}.gds", t, base / f"damaged_{t}"),
+                   "damaged_build")
+    return batch(tmp_path_factory, "drc", jobs)
 
 
-@pytest.mark.parametrize("name", CLEAN)
+@pytest.mark.parametrize("name", CLEAN_ALONE + COMPOSITIONS)
 def test_clean(runs, name):
     res = runs[name].result()
     assert (res.count, res.by_rule) == (0, {}), res.table()
     assert res.report.is_file()
 
 
-def test_lone_tapless_inverter_fails_latch_up_only(runs):
-    res = runs["plx_inv_1"].result()
+def test_compositions_cover_every_cell():
+    """A row between taps for each tapless cell, and the array holding every cell of the library."""
+    comps = library.compositions()
+    for name in TAPLESS:
+        rows = comps[library.row_name(name)]
+        assert [c for c, _ in rows[0]] == ["plx_tap", name, "plx_tap"]
+    array = comps["plx_array"]
+    assert len(array) >= 2 and all({c for c, _ in row} == set(CELLS) for row in array)
+    offsets = [{c: x for c, x in row} for row in array]
+    assert all(any(a[c] != b[c] for c in CELLS) for a, b in zip(offsets, offsets[1:]))
+
+
+@pytest.mark.parametrize("name", TAPLESS)
+def test_lone_tapless_cell_fails_latch_up_only(runs, name):
+    res = runs[name].result()
     assert set(res.by_rule) == {"LU.a", "LU.b"}, res.table()
     assert res.count == sum(res.by_rule.values()) >= 2
 
@@ -66,7 +82,7 @@ def _a_y_space(gds: Path) -> float:
     """The space between the Metal1 of pins A and Y of plx_inv_1, measured in the GDS (um)."""
     layout = kdb.Layout()
     layout.read(str(gds))
-    cell = layout.cell("plx_inv_1")
+    cell = layout.cell(DAMAGED)
     m1 = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["Metal1"]))).merged()
     texts = {s.text_string: s.text.trans.disp for s in
              cell.shapes(layout.find_layer(*LAYERS["Metal1.text"])).each(kdb.Shapes.STexts)}
@@ -77,27 +93,26 @@ def _a_y_space(gds: Path) -> float:
 
 def test_spacing_exactly_at_rule_passes(runs, built):
     """Just inside: the drawn A-Y space is M1.b exactly, and the row holding it is clean."""
-    assert _a_y_space(built / "plx_inv_1.gds") == pytest.approx(RULES["M1.b"], abs=1e-9)
-    assert runs["plx_row_inv"].result().count == 0
+    assert _a_y_space(built / f"{DAMAGED}.gds") == pytest.approx(RULES["M1.b"], abs=1e-9)
+    assert runs[library.row_name(DAMAGED)].result().count == 0
 
 
 def test_spacing_one_grid_below_rule_fails(runs):
-    res = runs["damaged_plx_row_inv"].result()
+    res = runs[f"damaged_{library.row_name(DAMAGED)}"].result()
     assert set(res.by_rule) == {"M1.b"}, res.table()
-    assert all(item.cell.startswith("plx_inv_1") for item in res.items)
+    assert all(item.cell.startswith(DAMAGED) for item in res.items)
 
 
-def test_damaged_copy_is_one_grid_below(tmp_path):
-    copy = patched_repo("drc_m1b_below_rule.patch", tmp_path / "copy")
-    run_in(copy, "-m", "plaxel.library", str(copy / "out"))
-    assert _a_y_space(copy / "out" / "plx_inv_1.gds") == pytest.approx(RULES["M1.b"] - GRID, abs=1e-9)
+def test_damaged_copy_is_one_grid_below(runs):
+    out = runs["damaged_build"].result()
+    assert _a_y_space(out / f"{DAMAGED}.gds") == pytest.approx(RULES["M1.b"] - GRID, abs=1e-9)
 
 
 def test_one_dirty_cell_among_clean_ones_fails(runs):
-    """The array from the damaged copy: only the inverter is dirty, the taps and fills stay clean."""
+    """The array from the damaged copy: only the inverter is dirty, every other cell stays clean."""
     res = runs["damaged_plx_array"].result()
     assert res.count > 0 and set(res.by_rule) == {"M1.b"}, res.table()
-    assert {item.cell.split(":")[0] for item in res.items} == {"plx_inv_1"}
+    assert {item.cell.split(":")[0] for item in res.items} == {DAMAGED}
 
 
 # ---- garbled input ---------------------------------------------------------------------------------------
@@ -183,7 +198,7 @@ def test_stale_report_is_not_read(fake_kit):
 
 
 def test_truncated_real_report_raises(runs, tmp_path):
-    text = runs["plx_inv_1"].result().report.read_text()
+    text = runs[TAPLESS[0]].result().report.read_text()
     start = text.index("<items>")
     cut = tmp_path / "cut.lyrdb"
     cut.write_text(text[:start + (len(text) - start) // 2])

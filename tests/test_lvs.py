@@ -1,90 +1,108 @@
 """Gate: the kit's LVS (run_lvs.py, --run_mode=deep) through plaxel.signoff.lvs.
 
-Real runs: the lone tapless inverter matches its hand-written schematic in the well-net form (and not with its
-bulks on the rails, which is why that form exists); plx_row_inv and plx_array match their CDL (bulks on the
-rails). Damage, each a tests/cases/lvs_*.patch: the only contact of A removed and the Y strip cut (layout; DRC
-stays clean, LVS alone fails); W of one device one grid step off each way and L one grid step off each way in
-the schematic (fail beside the unchanged schematic, which passes); ports A and Y swapped in the inverter's
-.SUBCKT line (the row, which instantiates it by position, fails); one bad cell in the array among good ones.
+Real runs, over every cell of plaxel.cells.CELLS and every composition of plaxel.library.compositions(): each
+tapless cell alone matches its hand-written schematic in the well-net form (and not with its well ports as
+pins, which is why that form exists); every between-taps row and the array match their CDL (cells instantiated
+by position in the Verilog port order, well ports on the rails), flattened and hierarchical.
+Damage, each a tests/cases/*.patch: in plx_inv_1 the only contact of A removed and the Y strip cut (layout; DRC
+stays clean, LVS alone and in the row fail); W of one device one grid step off each way and L one grid step off
+each way in the plx_inv_1 schematic, W of the buffer's input NMOS and of one inv_2 finger one grid step off
+(each fails beside the unchanged schematic, which passes); ports A and Y swapped in the inverter's .SUBCKT line
+(the cell alone still matches; its row, which instantiates it by position, fails); one bad cell in the array
+among good ones.
 Garbled input: a stand-in for the kit's Python (PYTHON_EXE) writes chosen logs; each odd log raises CheckError.
 """
 import json
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import REPO, patched_repo, run_in
+from conftest import CASES, REPO, patched_repo, run_in
+from once import batch
 from plaxel import CheckError
+from plaxel import library
+from plaxel.cells import CELLS, tapless
+from plaxel.rules import RULES
 from plaxel.signoff import lvs
 from plaxel.signoff.drc import run_drc
 from plaxel.signoff.lvs import MATCH, MISMATCH, END, read_verdict, run_lvs, well_net_cdl
 
-INV_CDL = REPO / "schematics" / "plx_inv_1.cdl"
+INV = "plx_inv_1"                   # the cell that the layout damage, the port swap and lvs_w_plus5 damage
+INV_CDL = REPO / "schematics" / f"{INV}.cdl"
+INV_ROW = library.row_name(INV)
+TAPLESS = [n for n in CELLS if tapless(n)]
+COMPOSITIONS = list(library.compositions())
 LAYOUT_DAMAGE = ["lvs_no_poly_contact", "lvs_y_cut"]
-SCHEMATIC_DAMAGE = ["lvs_w_plus5", "lvs_w_minus5", "lvs_l_plus5", "lvs_l_minus5"]
+SCHEMATIC_DAMAGE = {                # patch -> the cell whose schematic it damages (the file it patches)
+    "lvs_w_plus5": INV, "lvs_w_minus5": INV, "lvs_l_plus5": INV, "lvs_l_minus5": INV,
+    "lvs_buf_1_w_plus5": "plx_buf_1", "lvs_inv_2_w_minus5": "plx_inv_2",
+}
+
+
+def schematic_path(name: str, repo: Path = REPO) -> Path:
+    return repo / "schematics" / f"{name}.cdl"
 
 
 @pytest.fixture(scope="module")
 def runs(built, tmp_path_factory):
-    """Every real LVS (and the two DRC runs) of this file, started together."""
-    base = tmp_path_factory.mktemp("lvs")
+    """Every real LVS (and the two DRC runs) of this file, run together once per session."""
+    def jobs(base, submit):
+        def copy_of(patch: str, build: bool) -> Path:
+            copy = patched_repo(f"{patch}.patch", base / patch)
+            if build:
+                run_in(copy, "-m", "plaxel.library", str(copy / "out"))
+            return copy
 
-    def copy_of(patch: str, build: bool) -> Path:
-        copy = patched_repo(f"{patch}.patch", base / patch)
-        if build:
-            run_in(copy, "-m", "plaxel.library", str(copy / "out"))
-        return copy
-
-    def job(key, patch, build, fn):
-        def go():
-            copy = copies[patch].result() if patch else None
-            return fn(copy)
-        futures[key] = pool.submit(go)
-
-    futures = {}
-    with ThreadPoolExecutor(8) as pool:
-        copies = {p: pool.submit(copy_of, p, True) for p in LAYOUT_DAMAGE + ["lvs_ports_swapped", "lvs_w_plus5"]}
-        copies.update({p: pool.submit(copy_of, p, False) for p in SCHEMATIC_DAMAGE[1:]})
-        job("inv", None, False, lambda c: run_lvs(built / "plx_inv_1.gds", INV_CDL, "plx_inv_1", base / "inv",
-                                                   well_nets=True))
-        job("inv_rails", None, False, lambda c: run_lvs(built / "plx_inv_1.gds", INV_CDL, "plx_inv_1",
-                                                         base / "inv_rails"))
-        for top in ("plx_row_inv", "plx_array"):
-            job(top, None, False, lambda c, t=top: run_lvs(built / f"{t}.gds", built / f"{t}.cdl", t, base / t))
-            job(f"{top}:hier", None, False, lambda c, t=top: run_lvs(built / f"{t}.gds", built / f"{t}.cdl", t,
-                                                                     base / f"{t}_hier", flatten=False))
-        for p in LAYOUT_DAMAGE:
-            job(f"{p}:inv", p, True, lambda c, p=p: run_lvs(c / "out/plx_inv_1.gds", c / "schematics/plx_inv_1.cdl",
-                                                            "plx_inv_1", base / f"{p}_inv", well_nets=True))
-            job(f"{p}:row", p, True, lambda c, p=p: run_lvs(c / "out/plx_row_inv.gds", c / "out/plx_row_inv.cdl",
-                                                            "plx_row_inv", base / f"{p}_row"))
-            job(f"{p}:drc", p, True, lambda c, p=p: run_drc(c / "out/plx_row_inv.gds", "plx_row_inv",
-                                                            base / f"{p}_drc"))
+        for name in TAPLESS:
+            submit(name, lambda n=name: run_lvs(built / f"{n}.gds", schematic_path(n), n, base / n, well_nets=True))
+            submit(f"{name}:rails", lambda n=name: run_lvs(built / f"{n}.gds", schematic_path(n), n,
+                                                           base / f"{n}_rails"))
+        for top in COMPOSITIONS:
+            submit(top, lambda t=top: run_lvs(built / f"{t}.gds", built / f"{t}.cdl", t, base / t))
+            submit(f"{top}:hier", lambda t=top: run_lvs(built / f"{t}.gds", built / f"{t}.cdl", t,
+                                                        base / f"{t}_hier", flatten=False))
+        for p in LAYOUT_DAMAGE + ["lvs_ports_swapped", "lvs_w_plus5"]:
+            submit(f"copy:{p}", lambda p=p: copy_of(p, True))
         for p in SCHEMATIC_DAMAGE:
-            job(f"{p}:inv", p, False, lambda c, p=p: run_lvs(built / "plx_inv_1.gds", c / "schematics/plx_inv_1.cdl",
-                                                             "plx_inv_1", base / f"{p}_inv", well_nets=True))
-        job("lvs_ports_swapped:row", "lvs_ports_swapped", True,
-            lambda c: run_lvs(built / "plx_row_inv.gds", c / "out/plx_row_inv.cdl", "plx_row_inv", base / "swap_row"))
-        job("lvs_w_plus5:array", "lvs_w_plus5", True,
-            lambda c: run_lvs(built / "plx_array.gds", c / "out/plx_array.cdl", "plx_array", base / "w_array"))
-        yield futures
+            if p != "lvs_w_plus5":                         # built above, for the array
+                submit(f"copy:{p}", lambda p=p: copy_of(p, False))
+        for p in LAYOUT_DAMAGE:
+            submit(f"{p}:inv", lambda c, p=p: run_lvs(c / f"out/{INV}.gds", schematic_path(INV, c), INV,
+                                                      base / f"{p}_inv", well_nets=True), f"copy:{p}")
+            submit(f"{p}:row", lambda c, p=p: run_lvs(c / f"out/{INV_ROW}.gds", c / f"out/{INV_ROW}.cdl", INV_ROW,
+                                                      base / f"{p}_row"), f"copy:{p}")
+            submit(f"{p}:drc", lambda c, p=p: run_drc(c / f"out/{INV_ROW}.gds", INV_ROW, base / f"{p}_drc"),
+                   f"copy:{p}")
+        for p, name in SCHEMATIC_DAMAGE.items():
+            submit(f"{p}:cell", lambda c, p=p, n=name: run_lvs(built / f"{n}.gds", schematic_path(n, c), n,
+                                                               base / f"{p}_cell", well_nets=True), f"copy:{p}")
+        submit("lvs_ports_swapped:inv", lambda c: run_lvs(built / f"{INV}.gds", schematic_path(INV, c), INV,
+                                                          base / "swap_inv", well_nets=True), "copy:lvs_ports_swapped")
+        submit("lvs_ports_swapped:row", lambda c: run_lvs(built / f"{INV_ROW}.gds", c / f"out/{INV_ROW}.cdl",
+                                                          INV_ROW, base / "swap_row"), "copy:lvs_ports_swapped")
+        submit("lvs_w_plus5:array", lambda c: run_lvs(built / "plx_array.gds", c / "out/plx_array.cdl", "plx_array",
+                                                      base / "w_array"), "copy:lvs_w_plus5")
+
+    return batch(tmp_path_factory, "lvs", jobs)
 
 
-def test_lone_inverter_matches_in_well_net_form(runs):
-    res = runs["inv"].result()
+@pytest.mark.parametrize("name", TAPLESS)
+def test_lone_tapless_cell_matches_in_well_net_form(runs, name):
+    res = runs[name].result()
     assert res.match, res.log
-    head = next(ln for ln in res.schematic.read_text().splitlines() if ln.startswith(".SUBCKT plx_inv_1"))
-    assert "VPW" not in head.split() and "VNW" not in head.split() and res.schematic != INV_CDL
+    head = next(ln for ln in res.schematic.read_text().splitlines() if ln.upper().startswith(f".SUBCKT {name.upper()} "))
+    assert "VPW" not in head.split() and "VNW" not in head.split() and res.schematic != schematic_path(name)
 
 
-def test_lone_inverter_with_well_ports_as_pins_does_not_match(runs):
+@pytest.mark.parametrize("name", TAPLESS)
+def test_lone_tapless_cell_with_well_ports_as_pins_does_not_match(runs, name):
     """Why the well-net form exists: a lone tapless cell has no pins for its wells."""
-    assert not runs["inv_rails"].result().match
+    assert not runs[f"{name}:rails"].result().match
 
 
-@pytest.mark.parametrize("top", ["plx_row_inv", "plx_array"])
+@pytest.mark.parametrize("top", COMPOSITIONS)
 @pytest.mark.parametrize("form", ["flat", "hier"])
 def test_compositions_match(runs, top, form):
     res = runs[top if form == "flat" else f"{top}:hier"].result()
@@ -98,29 +116,54 @@ def test_layout_damage_fails_lvs_alone(runs, patch):
     assert runs[f"{patch}:drc"].result().count == 0           # DRC cannot see it
 
 
+def _devices(cdl: Path, name: str) -> dict[str, tuple[float, float]]:
+    """Device name -> (W, L) in um of subckt name in a CDL file."""
+    text = cdl.read_text()
+    body = re.search(rf"^\.SUBCKT {name} .*?^\.ENDS", text, re.M | re.S | re.I)
+    assert body, f"{cdl} has no .SUBCKT {name}"
+    out = {}
+    for line in body.group(0).splitlines():
+        if line[:1].upper() == "M":
+            w, l = (float(re.search(rf"\b{k}=([0-9.]+)u", line, re.I).group(1)) for k in "wl")
+            out[line.split()[0]] = (w, l)
+    return out
+
+
 @pytest.mark.parametrize("patch", SCHEMATIC_DAMAGE)
 def test_one_grid_w_or_l_fails_beside_the_drawn_value(runs, patch):
-    assert runs["inv"].result().match                         # the unchanged schematic: just inside
-    assert not runs[f"{patch}:inv"].result().match
+    name = SCHEMATIC_DAMAGE[patch]
+    assert runs[name].result().match                          # the unchanged schematic: just inside
+    assert not runs[f"{patch}:cell"].result().match
+    drawn, damaged = _devices(schematic_path(name), name), _devices(schematic_path(name, runs[f"copy:{patch}"].result()), name)
+    changed = {(d, k) for d in drawn for k in (0, 1) if drawn[d][k] != damaged[d][k]}
+    assert len(changed) == 1, changed                         # one figure of one device, one grid step off
+    (dev, k), = changed
+    assert abs(damaged[dev][k] - drawn[dev][k]) == pytest.approx(RULES["grid"], abs=1e-9)
 
 
 def test_swapped_ports_fail_in_the_row(runs):
-    assert runs["plx_row_inv"].result().match
+    assert runs[INV_ROW].result().match
+    assert runs["lvs_ports_swapped:inv"].result().match       # alone, pins match by name
     assert not runs["lvs_ports_swapped:row"].result().match
 
 
 def test_one_bad_cell_in_the_array_fails(runs):
-    """The array's CDL with the one-grid-wide inverter schematic; taps and fills unchanged."""
+    """The array's CDL with the one-grid-wide inverter schematic; every other cell unchanged."""
     assert runs["plx_array"].result().match
     assert not runs["lvs_w_plus5:array"].result().match
+
+
+@pytest.mark.parametrize("patch", LAYOUT_DAMAGE + ["lvs_ports_swapped"] + list(SCHEMATIC_DAMAGE))
+def test_patch_says_it_is_a_deliberate_bug(patch):
+    assert (CASES / f"{patch}.patch").read_text().startswith("# Deliberate test bug")
 
 
 # ---- the well-net transform ------------------------------------------------------------------------------
 
 def test_well_net_transform_demotes_the_well_ports_only():
     text = INV_CDL.read_text()
-    out = well_net_cdl(text, "plx_inv_1")
-    assert ".SUBCKT plx_inv_1 A Y VDD VSS\n" in out
+    out = well_net_cdl(text, INV)
+    assert f".SUBCKT {INV} {' '.join(CELLS[INV].PINS)}\n" in out
     devices = [ln for ln in text.splitlines() if ln.startswith("M")]
     assert devices and all(ln in out.splitlines() for ln in devices)      # device lines exactly as written
 
@@ -176,7 +219,7 @@ sys.exit(cfg["rc"])
 
     def run(text, rc=0, sleep=0.0, timeout=lvs.TIMEOUT_S):
         Path(str(exe) + ".json").write_text(json.dumps({"log": text, "rc": rc, "sleep": sleep}))
-        return run_lvs(built / "plx_inv_1.gds", INV_CDL, "plx_inv_1", tmp_path / "run", well_nets=True,
+        return run_lvs(built / f"{INV}.gds", INV_CDL, INV, tmp_path / "run", well_nets=True,
                        timeout=timeout)
     return run
 
@@ -214,7 +257,7 @@ def test_stale_log_is_not_read(fake_kit):
 
 
 def test_truncated_real_log_raises(runs, tmp_path):
-    lines = runs["inv"].result().log.read_text().splitlines(keepends=True)
+    lines = runs[INV].result().log.read_text().splitlines(keepends=True)
     at = next(i for i, ln in enumerate(lines) if MATCH in ln)
     for n, why in ((at, "no verdict"), (at + 1, "ends before")):
         cut = tmp_path / f"cut{n}.log"
@@ -225,33 +268,33 @@ def test_truncated_real_log_raises(runs, tmp_path):
 
 def test_missing_cdl_raises(built, tmp_path):
     with pytest.raises(CheckError, match="schematic missing"):
-        run_lvs(built / "plx_inv_1.gds", tmp_path / "none.cdl", "plx_inv_1", tmp_path / "run")
+        run_lvs(built / f"{INV}.gds", tmp_path / "none.cdl", INV, tmp_path / "run")
 
 
 def test_missing_gds_raises(tmp_path):
     with pytest.raises(CheckError, match="GDS missing"):
-        run_lvs(tmp_path / "none.gds", INV_CDL, "plx_inv_1", tmp_path / "run")
+        run_lvs(tmp_path / "none.gds", INV_CDL, INV, tmp_path / "run")
 
 
 def test_gds_without_the_top_cell_raises(built, tmp_path):
     with pytest.raises(CheckError, match="no cell"):
-        run_lvs(built / "plx_tap.gds", INV_CDL, "plx_inv_1", tmp_path / "run")
+        run_lvs(built / "plx_tap.gds", INV_CDL, INV, tmp_path / "run")
 
 
 def test_missing_python_raises(built, tmp_path, monkeypatch):
     monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "no_such_python"))
     with pytest.raises(CheckError):
-        run_lvs(built / "plx_inv_1.gds", INV_CDL, "plx_inv_1", tmp_path / "run")
+        run_lvs(built / f"{INV}.gds", INV_CDL, INV, tmp_path / "run")
 
 
 def test_missing_klayout_raises(built, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CheckError):
-        run_lvs(built / "plx_inv_1.gds", INV_CDL, "plx_inv_1", tmp_path / "run")
+        run_lvs(built / f"{INV}.gds", INV_CDL, INV, tmp_path / "run")
 
 
 def test_cli_exit_codes(fake_kit, built, tmp_path):
-    args = [str(built / "plx_inv_1.gds"), str(INV_CDL), "plx_inv_1", str(tmp_path / "run"), "--well-nets"]
+    args = [str(built / f"{INV}.gds"), str(INV_CDL), INV, str(tmp_path / "run"), "--well-nets"]
     fake_kit(log(MATCH))
     assert lvs.main(args) == 0
     Path(str(tmp_path / "fake_python") + ".json").write_text(json.dumps({"log": log(MISMATCH), "rc": 0, "sleep": 0}))

@@ -5,7 +5,7 @@ import pytest
 
 from plaxel import REPO
 from plaxel import template as T
-from plaxel.cells import CELLS
+from plaxel.cells import CELLS, signal_pins, tapless
 from plaxel.kit import LAYERS
 from plaxel.rules import RULES as R
 
@@ -54,11 +54,67 @@ def test_cell_on_template(name):
     assert all((lab.layer, lab.texttype) == LAYERS["Metal1.text"] for lab in cell.labels)
 
 
-def test_inverter_pins_take_a_via_on_a_metal2_track():
-    cell = CELLS["plx_inv_1"].draw()
-    pins = {lab.text: lab.origin for lab in cell.labels}
+def pin_geometry(name: str) -> dict:
+    """Signal pin -> (Metal2 tracks x where a Via1 with V1.c fits in its Metal1, Metal1 x0..x1, y0..y1, the
+    Metal1 tracks k (y = k * TRACK) that the pin crosses), read from the drawn cell."""
+    mod = CELLS[name]
+    cell = mod.draw()
     boxes = _shapes(cell, "Metal1.pin")
     v, c = R["V1.a"] / 2, R["V1.c"]
-    for name, x in (("A", T.SITE), ("Y", 2 * T.SITE)):
-        box = next(b for b in boxes if b[0][0] <= pins[name][0] <= b[1][0] and b[0][1] <= pins[name][1] <= b[1][1])
-        assert box[0][0] <= x - v - c + 1e-9 and box[1][0] >= x + v + c - 1e-9, name
+    out = {}
+    for lab in cell.labels:
+        if lab.text not in signal_pins(name):
+            continue
+        x, y = lab.origin
+        (box,) = [b for b in boxes if b[0][0] <= x <= b[1][0] and b[0][1] <= y <= b[1][1]]
+        (x0, y0), (x1, y1) = box
+        tracks = [round(k * T.SITE, 2) for k in range(1, mod.SITES)
+                  if x0 <= k * T.SITE - v - c + 1e-9 and x1 >= k * T.SITE + v + c - 1e-9]
+        crossed = [k for k in range(1, 8) if y0 - 1e-9 <= k * T.TRACK <= y1 + 1e-9]
+        out[lab.text] = (tracks, (round(x0, 3), round(x1, 3)), (round(y0, 3), round(y1, 3)), crossed)
+    return out
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_pins_take_a_via_on_a_metal2_track(name):
+    """Every signal pin holds a Via1 (V1.a, V1.c each side) at an inner Metal2 track x = k * SITE."""
+    pins = pin_geometry(name)
+    assert sorted(pins) == sorted(signal_pins(name))
+    for pin, (tracks, _, (y0, y1), _) in pins.items():
+        assert tracks, f"{name} {pin}: no Metal2 track where a Via1 fits"
+        assert y1 - y0 >= R["V1.a"] + 2 * R["V1.c"] - 1e-9, f"{name} {pin}: too low for a Via1"
+
+
+@pytest.mark.parametrize("name", sorted(n for n in CELLS if tapless(n)))
+def test_activ_keeps_its_margin_from_the_sides(name):
+    """Act.b/2 from each side (any two abutted cells keep Act.b) and pSD.c (the pSD band ends at the side)."""
+    mod = CELLS[name]
+    activ = _shapes(mod.draw(), "Activ")
+    m = max(R["Act.b"] / 2, R["pSD.c"])
+    assert activ and min(b[0][0] for b in activ) >= m - 1e-9
+    assert max(b[1][0] for b in activ) <= mod.SITES * T.SITE - m + 1e-9
+
+
+def _doc_pin_rows() -> dict:
+    """(cell, pin) -> the row of the pin-track table in docs/template.md, as text cells."""
+    rows = {}
+    for line in DOC.splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) == 6 and cols[0].startswith(T.CELL_PREFIX):
+            rows[(cols[0], cols[1])] = cols[2:]
+    return rows
+
+
+def _span(lo_hi) -> str:
+    return f"{lo_hi[0]:.3f}..{lo_hi[1]:.3f}"
+
+
+@pytest.mark.parametrize("name", sorted(n for n in CELLS if signal_pins(n)))
+def test_doc_states_the_pin_tracks_as_drawn(name):
+    """docs/template.md's pin-track table holds each signal pin as the layout draws it."""
+    rows = _doc_pin_rows()
+    for pin, (tracks, xs, ys, crossed) in pin_geometry(name).items():
+        assert (name, pin) in rows, f"docs/template.md has no pin-track row for {name} {pin}"
+        want = [", ".join(f"{x:.2f}" for x in tracks), _span(xs), _span(ys),
+                f"{crossed[0]} to {crossed[-1]}" if len(crossed) > 1 else (str(crossed[0]) if crossed else "none")]
+        assert rows[(name, pin)] == want, f"{name} {pin}: doc {rows[(name, pin)]}, drawn {want}"

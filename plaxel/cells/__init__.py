@@ -10,8 +10,10 @@ Cells with devices and no ties ("logic", "tie") are tapless: their schematics ca
 after the supplies (docs/template.md, Tap policy).
 """
 from plaxel.cells import plx_fill_1, plx_inv_1, plx_tap
+from plaxel.cells import plx_tiehi, plx_tielo
+from plaxel.cells import plx_buf_1, plx_buf_2, plx_inv_2
 
-MODULES = (plx_inv_1, plx_tap, plx_fill_1)
+MODULES = (plx_inv_1, plx_tap, plx_fill_1, plx_tiehi, plx_tielo, plx_buf_1, plx_inv_2, plx_buf_2)
 CELLS = {m.NAME: m for m in MODULES}
 SUPPLIES = ("VDD", "VSS")
 WELL_PORTS = ("VNW", "VPW")          # NWell (PMOS bulks) and substrate (NMOS bulks) of a tapless cell

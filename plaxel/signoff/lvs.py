@@ -13,7 +13,7 @@ Tapless cells and the hierarchy. A tapless cell (plx_inv_1) has no well or subst
 substrate are nets of their own inside the cell, joined to VDD and VSS only by the tap cells beside it. Its
 schematic therefore carries them as ports, VNW (PMOS bulks) and VPW (NMOS bulks), after the supplies, as
 tapless libraries do (docs/template.md, Tap policy); a composition connects them to VDD and VSS.
-- Inside a composition (plx_row_inv, plx_array, a placed block) the deck's hierarchical extraction gives the
+- Inside a composition (plx_row_<cell>, plx_array, a placed block) the deck's hierarchical extraction gives the
   cell's subcircuit two extra pins (its wells), which match the schematic's VNW and VPW. Compositions match
   hierarchically (flatten=False) and flattened (flatten=True, the default: RUN_DIR/<top>_flat.gds, text labels
   of the sub-cells dropped, the top cell's own labels kept; the deck then flattens the schematic's subcircuits,
@@ -34,6 +34,7 @@ from pathlib import Path
 
 from plaxel import CheckError
 from plaxel import kit
+from plaxel.signoff.spice import logical_lines
 
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
@@ -79,20 +80,9 @@ def read_verdict(log: Path) -> bool:
     return match
 
 
-def _logical_lines(text: str) -> list[str]:
-    """CDL lines with '+' continuations joined."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        if raw.lstrip().startswith("+") and out:
-            out[-1] += " " + raw.lstrip()[1:].strip()
-        else:
-            out.append(raw.rstrip())
-    return out
-
-
 def well_net_cdl(text: str, top: str) -> str:
     """The schematic text with the well ports VNW and VPW of subckt top made inner nets (a tapless cell alone)."""
-    lines = _logical_lines(text)
+    lines = logical_lines(text, keep_comments=True)
     start = next((i for i, ln in enumerate(lines)
                   if re.match(rf"\s*\.subckt\s+{re.escape(top)}(\s|$)", ln, re.I)), None)
     if start is None:

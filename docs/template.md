@@ -21,8 +21,24 @@ DRC deck); the rule names below are the kit's, as in SG13G2 Layout Rules, chapte
   metal under M1.e (lines wider than 0.30 need 0.22 spacing).
 - Signal pins are Metal1 (drawing and pin purpose), each large enough for a Via1 (V1.a) with V1.c and V1.c1
   enclosure at a Metal2 track. Labels are on Metal1 text (8/25), the only purpose the kit's LVS reads.
-- Pin tracks of plx_inv_1: A at the Metal2 track x = 0.48 (a bar at y = 1.30..1.56), Y at x = 0.96
-  (a strip from y = 0.50 to 2.86 that crosses the Metal1 tracks 1 to 6).
+- Pin tracks of every cell, read from the drawn layout (`tests/test_template.py` compares this table with
+  the geometry): the inner Metal2 tracks x = 0.48 k where a Via1 with V1.c each side fits in the pin's
+  Metal1, the pin's Metal1 extent, and the Metal1 tracks (y = 0.42 k) that it crosses. Y of plx_inv_1
+  spans tracks 2 to 6 (its strip starts at y = 0.50, above track 1 at 0.42). An A bar between the Activ
+  bands (y = 1.30..1.56) lies between tracks 3 and 4 and is reached by its Metal2 track only.
+
+| cell | pin | Metal2 track x (um) | Metal1 x (um) | Metal1 y (um) | Metal1 tracks crossed |
+|---|---|---|---|---|---|
+| plx_inv_1 | A | 0.48 | 0.300..0.675 | 1.300..1.560 | none |
+| plx_inv_1 | Y | 0.96 | 0.855..1.065 | 0.500..2.860 | 2 to 6 |
+| plx_inv_2 | A | 0.48 | 0.300..0.675 | 1.300..1.560 | none |
+| plx_inv_2 | Y | 0.96 | 0.855..1.065 | 0.500..2.860 | 2 to 6 |
+| plx_buf_1 | A | 0.48 | 0.210..0.640 | 2.820..3.030 | 7 |
+| plx_buf_1 | X | 1.44 | 1.335..1.545 | 0.500..2.860 | 2 to 6 |
+| plx_buf_2 | A | 0.48 | 0.210..0.640 | 2.820..3.030 | 7 |
+| plx_buf_2 | X | 1.44 | 1.335..1.545 | 0.500..2.860 | 2 to 6 |
+| plx_tiehi | HI | 0.96 | 0.855..1.065 | 1.760..2.860 | 5 to 6 |
+| plx_tielo | LO | 0.96 | 0.855..1.065 | 0.500..1.100 | 2 |
 
 ## Wells and implants
 | edge | y (um) | rule that sets it |
@@ -38,6 +54,12 @@ DRC deck); the rule names below are the kit's, as in SG13G2 Layout Rules, chapte
   the well is continuous along a row and covers a tie at a row end.
 - The PMOS pSD band is flush with the cell sides; a tap beside a tapless cell leaves a gap of 0.96 um
   (above pSD.b). The PFET gate of plx_inv_1 lies 0.64 um inside the cell, past pSD.i at a row end.
+- Activ keeps max(Act.b / 2, pSD.c) = 0.18 um from each cell side, so any two abutted cells keep Act.b
+  and a PMOS Activ keeps pSD.c inside the pSD band where it ends at a row end
+  (`plaxel.cells.draw.check_fit` refuses a plan that does not).
+- A device narrower than its band (the buffers' input stage) keeps the band's inner edge (NMOS y1 = 1.12,
+  PMOS y0 = 1.74); the output stage's Activ takes the full bands, so the Activ outline steps at the
+  shared source column, Cnt.c left of its contacts and Gat.d right of the input gate.
 - The substrate-tie pSD runs the full tap width plus pSD.c1 each side; in mirrored rows both taps'
   strips have the same y range, so any site offset between them gives one rectangle (no notch).
 
@@ -49,8 +71,9 @@ the NWells of rows that share VDD overlap and merge; the PMOS pSD bands of those
 (pSD.j) from the tie pSD that straddles the shared rail.
 
 ## Tap policy
-- plx_inv_1 and plx_fill_1 are tapless: they carry no tie. Their NWell and substrate are tied by plx_tap,
-  two sites wide, with a substrate tie under VSS and an NWell tie under VDD, each one contact per site.
+- The logic and tie cells (plx_inv_1, plx_inv_2, plx_buf_1, plx_buf_2, plx_tiehi, plx_tielo) and
+  plx_fill_1 are tapless: they carry no tie. Their NWell and substrate are tied by plx_tap, two sites
+  wide, with a substrate tie under VSS and an NWell tie under VDD, each one contact per site.
 - Tie contacts sit at site centres, so taps side by side or in mirrored rows at any site offset
   share Activ and never place contacts closer than one site (0.48 um, above Cnt.b).
 - Maximum tap distance: SG13G2 Layout Rules, 7.2 Latch-up Guidelines, LU.a and LU.b allow no P+ or N+
@@ -58,8 +81,50 @@ the NWells of rows that share VDD overlap and merge; the PMOS pSD bands of those
   every 2 x 7.68 um, so no cell edge lies farther than 16.32 um from a tap of its own row; the block's
   sign-off measures this reach from the routed DEF against the 20 um limit.
 - A tapless cell alone is not DRC-clean: the kit's deck reports LU.a and LU.b for it. It is checked
-  between taps (plx_row_inv) and in abutment arrays.
+  between taps (`plaxel.library` writes plx_row_<cell>: plx_row_inv_1, plx_row_inv_2, plx_row_buf_1,
+  plx_row_buf_2, plx_row_tiehi, plx_row_tielo) and in the abutment array plx_array (four rows, alternate
+  rows mirrored, every cell of the library in each row, in another order and at another site offset from
+  row to row).
+
+## Well ports
+A tapless cell's NWell and substrate are nets of their own inside the cell, joined to VDD and VSS only
+by the taps beside it. So its schematic carries them as ports after the supplies, VNW (the NWell, the
+PMOS bulks) and VPW (the substrate, the NMOS bulks): `.SUBCKT plx_buf_1 A X VDD VSS VNW VPW`. The cells
+with no devices (plx_tap, plx_fill_1) have only VDD and VSS.
+- Compositions and blocks join VNW to VDD and VPW to VSS: the compositions of `plaxel.library` connect
+  the well ports to the rails in their CDL; the block's flow does it by its global connections.
+- Compositions then match the kit's LVS both hierarchically (the deck extracts a tapless cell's wells as
+  two extra pins of its subcircuit, which meet VNW and VPW) and flattened. With the bulks on the rails
+  instead, hierarchical LVS of a row mismatches.
+- A lone tapless cell has no pin for its wells (no label the deck reads), so it is compared alone with a
+  copy of its schematic in which VNW and VPW are inner nets (`plaxel.signoff.lvs.well_net_cdl`).
+
+## Cells
+Areas against the kit's nearest cell from the kit's typical Liberty file (`area`); the kit's row is
+3.78 um high, ours 3.36 um, so a cell of as many sites as the kit's is 0.889 of its area. The library's
+goal (0.75x the area at 1.10x the delay) needs one site fewer than the kit's cell, which no cell with
+more than one gate meets: the Activ of two gates and three contact columns is 1.32 um wide, with
+Act.b to the next cell 1.53 um, more than 3 sites (1.44 um); three gates and four contact columns need
+2.04 um, more than 4 sites.
+
+| cell | sites | area (um2) | devices (W in um, L = Gat.a) | kit's nearest cell, area (um2), ratio |
+|---|---|---|---|---|
+| plx_inv_1 | 3 | 4.8384 | N 0.64, P 1.14 | sg13g2_inv_1 5.4432, 0.889 |
+| plx_inv_2 | 4 | 6.4512 | two fingers of N 0.64, P 1.14 | sg13g2_inv_2 7.2576, 0.889 |
+| plx_buf_1 | 4 | 6.4512 | input N 0.50, P 0.94; output N 0.64, P 1.14 | sg13g2_buf_1 7.2576, 0.889 |
+| plx_buf_2 | 5 | 8.0640 | input N 0.64, P 0.94; output two fingers of N 0.64, P 1.14 | sg13g2_buf_2 9.072, 0.889 |
+
+- Every device takes the template's full bands except the buffers' input stage. The NMOS band (0.64 um)
+  is narrower than the kit's NMOS (0.74 um), so an output falls slower than the kit's at equal fingers;
+  the buffers' input stage is larger than the kit's to make up for it (the sizing and the schematic-level
+  delays measured for it are in each cell's module docstring).
+- The buffers' input contact and pin A sit above the input stage's PMOS, M1.b under the VDD rail, the one
+  place left for a second poly contact in a 4-site buffer; the input PMOS is as wide as that leaves
+  (0.94 um, Cnt.e below the contact).
+- Two-finger devices are written one device a finger in the schematics; the kit's LVS also matched them
+  written as one device with m=2, or as W = the sum with ng=2 (the deck joins parallel devices).
 
 ## Cell names
-Every cell name carries the prefix `plx_`: `plx_inv_1`, `plx_tap`, `plx_fill_1`. No kit cell is copied
+Every cell name carries the prefix `plx_`: `plx_inv_1`, `plx_inv_2`, `plx_buf_1`, `plx_buf_2`, `plx_tiehi`,
+`plx_tielo`, `plx_tap`, `plx_fill_1`. No kit cell is copied
 or renamed; `plaxel/signoff/xor.py` checks that no cell equals a kit cell on Activ, GatPoly and Metal1.
