@@ -6,12 +6,15 @@ export PDK = ihp-sg13g2
 BUILD  := build
 GDS    := $(BUILD)/gds
 DEPS   := $(BUILD)/.deps
+# Progress: each step prints its name and the time it starts (the report prints its runs and a summary).
+STEP   = printf '\n[make %s] %s: %s\n' "$$(date +%H:%M:%S)"
 
 .PHONY: all deps gds rules views lef liberty verilog report block test clean
 
 all: report
 
 $(DEPS): requirements.txt
+	@$(STEP) deps "the Python packages of requirements.txt"
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@mkdir -p $(BUILD) && touch $@
 
@@ -22,29 +25,43 @@ rules: $(DEPS)
 	$(PYTHON) -m plaxel.rules.extract
 
 gds: $(DEPS)
+	@$(STEP) gds "every cell's GDS and the compositions, from source"
 	$(PYTHON) -m plaxel.library $(GDS)
 
 lef: gds
+	@$(STEP) lef "views/plaxel.lef from the GDS"
 	$(PYTHON) -m plaxel.views.lef --gds $(GDS)/plaxel.gds --out views/plaxel.lef
 
 liberty: gds
-	$(PYTHON) -m plaxel.views.liberty --out views --gds $(GDS)
+	@$(STEP) liberty "extraction and ngspice characterization at both corners"
+	$(PYTHON) -m plaxel.characterizer --out views --gds $(GDS)
 
 verilog: liberty
+	@$(STEP) verilog "views/plaxel.v from the Liberty file"
 	$(PYTHON) -m plaxel.views.verilog
 
 views: lef liberty verilog
 
 block: views
+	@$(STEP) block "the routed block and its ngspice comparison"
 	$(PYTHON) -m plaxel.signoff.block
 	$(PYTHON) -m plaxel.signoff.block_sim
 
 # Sign-off of every cell, composition and the block; writes reports/signoff.md.
 report: views
+	@$(STEP) report "DRC and LVS of every cell and composition, the routed block, reports/signoff.md"
 	$(PYTHON) -m plaxel.report --out reports/signoff.md
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
+
+# Grade solution folders of a lab: make grade LAB=lab1 SOLUTION="dir1 dir2" OUT=build/grade (exit 0 when graded).
+LAB      ?= lab1
+SOLUTION ?= plaxel/labs/$(LAB)/reference
+OUT      ?= $(BUILD)/grade
+.PHONY: grade
+grade: $(DEPS)
+	$(PYTHON) -m plaxel grade $(LAB) $(SOLUTION) --out $(OUT)
 
 clean:
 	rm -rf $(BUILD)
