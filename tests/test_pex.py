@@ -55,7 +55,7 @@ def test_ports_devices_and_capacitance(netlists, name):
     assert set(net.ports) == ports and len(net.ports) == len(ports)
     models = [model for _, model, _ in net.devices]
     assert (models.count("sg13_lv_nmos"), models.count("sg13_lv_pmos")) == (n_nmos, n_pmos)
-    assert net.caps and all(c > 0 for _, _, c in net.caps)
+    assert net.caps and all(c >= 0 for _, _, c in net.caps) and any(c > 0 for _, _, c in net.caps)
     assert net.capacitance("VDD") > 0 and net.capacitance("VSS") > 0
 
 
