@@ -26,14 +26,22 @@ export FILL_CELLS = plx_fill_1
 export DONT_USE_CELLS = plx_tap plx_fill_1
 
 #-----------------------------------------------------
-# Synthesis: the library has no NAND/NOR gate and no tie cell, so Yosys/ABC cannot map to it;
-# blocks hand the flow a structural netlist (SYNTH_NETLIST_FILES).
+# Synthesis: the library has no NAND/NOR-type gate, so Yosys/ABC cannot map to it; blocks hand the flow a
+# structural netlist (SYNTH_NETLIST_FILES), which skips synthesis.
 #-----------------------------------------------------
-export SKIP_REPAIR_TIE_FANOUT = 1
-# No buffer cell: ports are not buffered and the resizer inserts no buffer.
-export DONT_BUFFER_PORTS = 1
-export MIN_BUF_CELL_AND_PORTS =
-export ABC_DRIVER_CELL = plx_inv_1
+export MIN_BUF_CELL_AND_PORTS = plx_buf_1 A X
+export ABC_DRIVER_CELL = plx_buf_1
+
+#-----------------------------------------------------
+# Constants and buffers
+#-----------------------------------------------------
+# Constants of the netlist (1'b1, 1'b0) become tie cells before the floorplan (constants.tcl,
+# insert_tiecells); the floorplan's repair_tie_fanout then gives every load a tie cell of its own.
+export TIEHI_CELL_AND_PORT = plx_tiehi HI
+export TIELO_CELL_AND_PORT = plx_tielo LO
+export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/constants.tcl
+# Ports are buffered at global placement (buffer_ports) and the resize step runs repair_design with the
+# library's buffers (slew, capacitance, fanout and wire length against the SDC and Liberty limits).
 
 #-----------------------------------------------------
 # Floorplan
@@ -65,6 +73,5 @@ export GND_NETS_VOLTAGES =
 # Sign-off DRC and LVS run the kit's decks from plaxel.signoff (the flow's own targets are not used).
 export KLAYOUT_DRC_FILE =
 
-# The library has no buffer: no repair_design in the resize step and no clock tree.
-export PRE_RESIZE_TCL = $(PLATFORM_DIR)/no_buffer.tcl
+# Blocks of this platform have no clock net (a virtual clock at most): no clock tree.
 export PRE_CTS_TCL = $(PLATFORM_DIR)/no_cts.tcl

@@ -1,32 +1,101 @@
-"""One routed block run (plaxel.signoff.block.run_block) per test session, shared by the modules that need it.
+"""Routed block runs (plaxel.signoff.block.run_block) shared by the test modules that need them, run side by side.
 
     from block_common import block_result
     @pytest.fixture(scope="module")
     def result(tmp_path_factory):
         return block_result(tmp_path_factory)
 
-A pytest fixture imported into two modules is set up once per module, so the run is cached here instead:
-the first caller runs the block in a folder of the session's tmp dir, later callers get the same result.
-A run that raised is not cached as a result: each caller sees the error again (a run that cannot finish fails).
+The library's block is run once per test session: the first caller runs it in <root>/block_shared/run, where
+<root> is the session's tmp root common to all pytest-xdist workers, under a file lock; it keeps the result
+(pickled) beside the run, and every later caller, in this process or another worker, waits for the lock and
+reads the same result. A run that raised is kept as its error: every caller sees the error again (a run that
+cannot finish fails). Other runs (background) overlap in threads of this process: a flow is mostly one
+process on one core.
 """
 from __future__ import annotations
 
+import os
 import threading
+from concurrent.futures import Future, ThreadPoolExecutor
+from pathlib import Path
 
 _LOCK = threading.Lock()
-_CACHE: dict = {}
+_RUNS: dict[str, Future] = {}
+# Runs at once: each is a flow (one process most of the time), then DRC and LVS; one per two cores, at most 3.
+_POOL = ThreadPoolExecutor(max_workers=max(1, min(3, (os.cpu_count() or 1) // 2)))
+
+
+def background(key: str, fn) -> Future:
+    """The run named key, started with fn() on its first call."""
+    with _LOCK:
+        if key not in _RUNS:
+            _RUNS[key] = _POOL.submit(fn)
+        return _RUNS[key]
+
+
+def _session_root(tmp_path_factory) -> Path:
+    """The session's tmp root: under pytest-xdist each worker's base folder is <root>/popen-gw<N>."""
+    base = Path(tmp_path_factory.getbasetemp())
+    return base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+
+
+def _shared_library_run(root: Path):
+    import fcntl
+    import pickle
+
+    from plaxel.signoff import block
+    folder = root / "block_shared"
+    folder.mkdir(exist_ok=True)
+    kept = folder / "result.pickle"
+    with open(root / "block_shared.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            if not kept.is_file():
+                try:
+                    out = {"result": block.run_block(folder / "run")}
+                except Exception as e:      # noqa: BLE001 - kept and raised again for every caller
+                    out = {"error": e}
+                kept.write_bytes(pickle.dumps(out))
+            out = pickle.loads(kept.read_bytes())
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+    if "error" in out:
+        raise out["error"]
+    return out["result"]
+
+
+def start_block(tmp_path_factory) -> Future:
+    """The library's block (blocks/plx_chain), run once per session (see the module's description)."""
+    root = _session_root(tmp_path_factory)
+    return background("library block", lambda: _shared_library_run(root))
 
 
 def block_result(tmp_path_factory):
-    """The session's BlockResult of plx_chain, run once in <session tmp>/block_shared*/run."""
-    from plaxel.signoff import block
-    with _LOCK:
-        if "result" not in _CACHE:
-            if "error" in _CACHE:
-                raise _CACHE["error"]
-            try:
-                _CACHE["result"] = block.run_block(tmp_path_factory.mktemp("block_shared") / "run")
-            except Exception as e:      # noqa: BLE001 - kept and raised again for every caller
-                _CACHE["error"] = e
-                raise
-        return _CACHE["result"]
+    """The session's BlockResult of the library's block."""
+    return start_block(tmp_path_factory).result()
+
+
+def source_chains(netlist) -> dict[str, tuple[str, list[tuple[str, str]]]]:
+    """Each output port of a block's structural netlist (the file handed to the flow) traced back, read here with
+    its own few lines apart from plaxel.signoff.block_sim: output -> (the input port or the constant 1'b1/1'b0
+    it starts from, [(instance, master), ...] from input to output). Pins by the cell modules (plaxel.cells)."""
+    import re
+
+    from plaxel import cells
+    text = re.sub(r"//[^\n]*", "", Path(netlist).read_text())
+    ins = [n.strip() for d in re.findall(r"\binput\s+([^;]+);", text) for n in d.split(",")]
+    outs = [n.strip() for d in re.findall(r"\boutput\s+([^;]+);", text) for n in d.split(",")]
+    driver = {}
+    for master, name, conns in re.findall(r"^\s*(plx_\w+)\s+(\w+)\s*\((.*?)\)\s*;", text, re.M | re.S):
+        pins = dict(re.findall(r"\.(\w+)\(\s*([^)\s]+)\s*\)", conns))
+        (out,) = cells.outputs(master)
+        (inp,) = cells.inputs(master)
+        driver[pins[out]] = (name, master, pins[inp])
+    chains = {}
+    for o in outs:
+        stages, n = [], o
+        while n not in ins and not n.startswith("1'b"):
+            name, master, n = driver[n]
+            stages.append((name, master))
+        chains[o] = (n, stages[::-1])
+    return chains

@@ -1,5 +1,9 @@
-"""The block: plx_chain routes, its merged GDS is DRC clean and matches LVS, OpenSTA times it at both corners,
-it uses every plaxel cell; garbled inputs make the sign-off raise; its worst values pick min and max right."""
+"""The routed block: the library's block (blocks/plx_chain) routes with every cell of the library, its merged GDS
+is DRC clean and matches LVS flattened and hierarchically, OpenSTA times it at both corners, and what the flow
+did (port buffers, repair_design, tie cells for constants) is accounted for step by step; any block folder routes
+through the same runner (a tiny block written here); garbled inputs make the sign-off raise; its worst values pick
+min and max right. The three flow runs of this module (the library's block, the tiny block, the block without
+taps) run side by side (tests/block_common.py)."""
 import re
 import shutil
 import subprocess
@@ -8,8 +12,10 @@ from pathlib import Path
 
 import pytest
 
+from block_common import background, source_chains, start_block
 from conftest import REPO, patched_repo
 from plaxel import CheckError
+from plaxel import cells as C
 from plaxel import template as T
 from plaxel.corners import CORNERS, SLOW, TYP
 from plaxel.rules import RULES
@@ -18,26 +24,72 @@ from plaxel.signoff import sta
 from plaxel.signoff.drc import DrcResult
 from plaxel.signoff.lvs import LvsResult
 from plaxel.views.lef import parse_lef
-from block_common import block_result
 
-CELLS = ("plx_inv_1", "plx_tap", "plx_fill_1")
-N_INVERTERS = 6 + 10 + 14 + 18
-OUTPUTS = ["y0", "y1", "y2", "y3"]
+BLOCK = REPO / "blocks" / "plx_chain"
+SOURCE = BLOCK / "plx_chain.v"
+LOGIC = sorted(n for n, m in C.CELLS.items() if m.KIND == "logic")
+TIES = sorted(n for n, m in C.CELLS.items() if m.KIND == "tie")
+TINY_V = """// A tiny block written by tests/test_block.py: two inverters between one input and one output.
+module plx_tiny (a, y);
+  input a;
+  output y;
+  wire n0;
+  plx_inv_1 u0 (.A(a), .Y(n0));
+  plx_inv_1 u1 (.A(n0), .Y(y));
+endmodule
+"""
+
+
+def tiny_block(folder: Path, config: str | None = None) -> Path:
+    """A block folder of two cells: config.mk, the netlist and the library block's SDC."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "plx_tiny.v").write_text(TINY_V)
+    shutil.copy(BLOCK / "constraint.sdc", folder / "constraint.sdc")
+    (folder / "config.mk").write_text(config if config is not None else "\n".join([
+        "export DESIGN_NAME = plx_tiny", "export PLATFORM = ihp-sg13g2",
+        "BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))",
+        "export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/plx_tiny.v", "export SDC_FILE = $(BLOCK_DIR)/constraint.sdc",
+        # 36 sites by 4 rows (rows wider than the platform's 2 x 7.68 um tap pitch, so that tapcell puts a
+        # tap in every row), the core's corner on the site, row and track grids as in blocks/plx_chain
+        "export DIE_AREA = 0 0 26.88 26.88", "export CORE_AREA = 4.80 6.72 22.08 20.16",
+        "export PLACE_DENSITY = 0.50", "export OR_SEED = 1", ""]))
+    return folder
 
 
 @pytest.fixture(scope="module")
-def result(tmp_path_factory):
-    """The session's one block run, shared with test_block_sim.py when both run in one process."""
-    return block_result(tmp_path_factory)
+def runs(tmp_path_factory):
+    """The module's three flow runs, started together by the first test that needs one (they overlap; each
+    test waits for the run it reads)."""
+    def tiny():
+        folder = tiny_block(tmp_path_factory.mktemp("tiny") / "plx_tiny")
+        return block.run_block(folder.parent / "run", block_dir=folder)
+
+    def no_taps():
+        tmp = tmp_path_factory.mktemp("no_taps")
+        copy = patched_repo("block_no_taps.patch", tmp / "repo")
+        return block.run_block(tmp / "run", platform_dir=copy / "platform")
+    return {"library": start_block(tmp_path_factory), "tiny": background("tiny block", tiny),
+            "no_taps": background("block without taps", no_taps)}
 
 
-# --- the routed block ------------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def result(runs):
+    """The session's one run of the library's block, shared with test_block_sim.py."""
+    return runs["library"].result()
+
+
+@pytest.fixture(scope="module")
+def source():
+    return source_chains(SOURCE)
+
+
+# --- the library's block ---------------------------------------------------------------------------------
 
 def test_block_routes(result):
-    res = block.results_dir(result.run_dir)
+    assert result.design == "plx_chain"
     for name in ("6_final.gds", "6_final.def", "6_final.odb", "6_final.v", "6_final.spef"):
-        assert (res / name).stat().st_size > 0
-    log = (result.run_dir / "flow" / "logs" / "ihp-sg13g2" / "plx_chain" / "base" / "5_2_route.log").read_text()
+        assert (result.results / name).stat().st_size > 0
+    log = (block.logs_dir(result.run_dir, result.design) / "5_2_route.log").read_text()
     assert re.search(r"Number of violations = 0\.", log)   # the detailed router's own count
 
 
@@ -46,23 +98,53 @@ def test_block_drc_clean(result):
     assert result.drc.report.is_file()
 
 
-def test_block_lvs_matches(result):
+def _ports(cell: str) -> list[str]:
+    """The .SUBCKT ports of a cell's hand-written schematic."""
+    head = re.search(rf"^\.SUBCKT {cell} (.*)$", (REPO / "schematics" / f"{cell}.cdl").read_text(), re.M | re.I)
+    return head.group(1).split()
+
+
+def test_block_lvs_matches_flat_and_hierarchical(result):
     assert result.lvs.match, result.lvs.log
+    assert result.lvs_hier is not None and result.lvs_hier.match, result.lvs_hier
+    assert result.lvs_hier.layout == result.gds            # the routed GDS itself, not a flattened copy
     text = result.cdl.read_text()
     assert re.search(r"^\.SUBCKT plx_chain ", text, re.M)
-    for cell in CELLS:                       # the hand-written schematics precede the routed netlist
+    for cell in C.CELLS:                     # the hand-written schematics precede the routed netlist
         assert re.search(rf"^\.SUBCKT {cell} ", text, re.M)
 
 
-def test_block_sta_both_corners(result):
+def test_block_cdl_ties_wells_to_rails(result):
+    """Each tapless instance's well ports (VNW, VPW) sit on VDD and VSS in the block's CDL (by the position of
+    the ports in the cell's schematic), so the hierarchical comparison sees the wells on the rails."""
+    lines = block.cdl_instances(result.cdl, result.design)
+    assert len(lines) == sum(result.instances.values())
+    seen = 0
+    for line in lines:
+        words = line.split()
+        master, nets = words[-1], words[1:-1]
+        ports = _ports(master)
+        assert len(nets) == len(ports), line
+        conn = dict(zip(ports, nets))
+        if C.tapless(master):
+            assert (conn["VNW"], conn["VPW"]) == (conn["VDD"], conn["VSS"]) == ("VDD", "VSS"), line
+            seen += 1
+        assert not any(n.startswith("_unconnected") for n in nets), line
+    assert seen == sum(n for m, n in result.instances.items() if C.tapless(m)) > 0
+
+
+def test_block_sta_both_corners(result, source):
+    timed = sorted(o for o, (start, _) in source.items() if not start.startswith("1'b"))
+    assert result.constant_outputs == sorted(o for o, (start, _) in source.items() if start.startswith("1'b"))
+    assert result.constant_outputs and timed
     assert set(result.timing) == {TYP.name, SLOW.name}
     for name, t in result.timing.items():
-        assert sorted(p.endpoint for p in t.setup) == OUTPUTS
-        assert sorted(p.endpoint for p in t.hold) == OUTPUTS
+        assert sorted(p.endpoint for p in t.setup) == timed
+        assert sorted(p.endpoint for p in t.hold) == timed
         assert t.worst_setup_slack == min(p.slack for p in t.setup)
         assert abs(t.worst_setup_slack - t.sta_worst_max) < 2e-4
         assert t.met, name
-    # the slow corner is slower on the longest chain
+    # the slow corner is slower on the slowest path
     assert result.timing[SLOW.name].worst_delay > result.timing[TYP.name].worst_delay
     assert result.worst_setup_slack == min(t.worst_setup_slack for t in result.timing.values())
 
@@ -73,10 +155,10 @@ def test_block_signed_off(result):
 
 
 def test_block_uses_every_cell(result, tmp_path):
-    """Instances per master counted by OpenROAD from the routed database, beside the DEF count."""
-    res = block.results_dir(result.run_dir)
+    """Instances per master counted by OpenROAD from the routed database, beside the DEF count; every cell of
+    the LEF and of the library has instances, both drives of the inverter and the buffer among them."""
     tcl = tmp_path / "count.tcl"
-    tcl.write_text(f"read_db {res / '6_final.odb'}\n"
+    tcl.write_text(f"read_db {result.results / '6_final.odb'}\n"
                    "foreach inst [[ord::get_db_block] getInsts] { puts \"INST [[$inst getMaster] getName]\" }\n")
     out = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
                          text=True, check=True).stdout
@@ -84,11 +166,60 @@ def test_block_uses_every_cell(result, tmp_path):
     for master in re.findall(r"^INST (\S+)$", out, re.M):
         counts[master] = counts.get(master, 0) + 1
     assert counts == result.instances
-    for cell in CELLS:
-        assert counts.get(cell, 0) > 0, cell
-    assert counts["plx_inv_1"] == N_INVERTERS
-    assert set(counts) == set(parse_lef(REPO / "views" / "plaxel.lef").macros)
-    assert result.unused_cells == []
+    assert set(counts) == set(parse_lef(REPO / "views" / "plaxel.lef").macros) == set(C.CELLS)
+    assert all(counts[c] > 0 for c in C.CELLS)
+    assert result.unused_cells == [] and result.every_cell
+
+
+def test_block_accounts_for_what_the_flow_did(result, source):
+    """The structural netlist plus what each flow step added, less what it removed, is the routed block,
+    master by master; the tie cells are all the flow's (the netlist has constants, no tie instance), one per
+    constant load; the flow did not resize or remove a cell of the netlist."""
+    start = {}
+    for _, stages in source.values():
+        for name, master in stages:
+            start[name] = master
+    counts = dict.fromkeys(C.CELLS, 0)
+    for m in start.values():
+        counts[m] += 1
+    for s in result.steps:
+        for m, n in s.added.items():
+            counts[m] += n
+        for m, n in s.removed.items():
+            counts[m] -= n
+        assert not s.resized, s
+        assert not s.removed, s
+    assert {m: n for m, n in counts.items() if n} == result.instances
+    constant_loads = sum(1 for o, (st, _) in source.items() if st.startswith("1'b"))
+    ties = {m: n for m, n in result.instances.items() if m in TIES}
+    assert sum(ties.values()) == constant_loads and set(ties) == set(TIES)
+    assert {m: sum(v.get(m, 0) for v in result.inserted("tie").values()) for m in TIES} == ties
+    assert set(result.inserted("tie")) == {"2_1_floorplan"}
+    print("\n".join(str(s) for s in result.steps))
+
+
+def test_block_ports_buffered_by_the_flow(result, source):
+    """Every port of a timed chain has a buffer next to it in the routed netlist: the netlist's own, or one the
+    flow added at global placement (buffer_ports) wherever the netlist's stage next to the port is not a
+    buffer; every buffer that step added sits next to a port."""
+    from plaxel.signoff.block_sim import read_verilog, trace
+    chains, constants = trace(read_verilog(result.results / "6_final.v"))
+    assert sorted(c.out for c in chains) == sorted(o for o, (s, _) in source.items() if not s.startswith("1'b"))
+    start = {name for _, stages in source.values() for name, _ in stages}
+    at_ports = []
+    for ch in chains:
+        own = source[ch.out][1]
+        for k, near in ((0, own[0]), (-1, own[-1])):
+            inst, master = ch.stages[k], ch.masters[k]
+            assert block.cell_role(master) == "buffer", (ch.name, inst, master)
+            if block.cell_role(near[1]) != "buffer":
+                assert inst not in start, (ch.name, inst)        # the flow's buffer
+            if inst not in start:
+                at_ports.append(master)
+    at_ports += [c.masters[-1] for c in constants if c.stages[-1] not in start]     # a constant output's
+    added = result.inserted("buffer").get("3_3_place_gp", {})
+    assert added and sum(added.values()) == len(at_ports)
+    assert {m: at_ports.count(m) for m in set(at_ports)} == added
 
 
 def test_block_tap_reach_within_latch_up_rule(result):
@@ -96,7 +227,69 @@ def test_block_tap_reach_within_latch_up_rule(result):
     assert 0 < result.tap_reach_um <= result.lu_limit_um
 
 
-# --- the platform matches the template -------------------------------------------------------------------
+def test_cell_roles_from_the_cell_modules():
+    for name, mod in C.CELLS.items():
+        role = block.cell_role(name)
+        if mod.KIND != "logic":
+            assert role == mod.KIND
+        else:
+            (out,) = C.outputs(name)
+            (inp,) = C.inputs(name)
+            assert role == {inp: "buffer", f"!{inp}": "inverter"}[mod.FUNCTIONS[out]]
+    assert block.cell_role("plx_nand2_1") == "other"
+
+
+# --- any block folder ---------------------------------------------------------------------------------------
+
+def test_tiny_block_routes_and_signs_off(runs):
+    """A second block folder, written here, through the same runner: its design name from its config.mk."""
+    res = runs["tiny"].result()
+    print(res.summary())
+    assert res.design == "plx_tiny" and not res.every_cell
+    assert res.results == res.run_dir / "flow" / "results" / "ihp-sg13g2" / "plx_tiny" / "base"
+    assert re.search(r"^\.SUBCKT plx_tiny ", res.cdl.read_text(), re.M)
+    assert res.drc.count == 0 and res.lvs.match and res.lvs_hier.match
+    assert res.instances["plx_inv_1"] == 2 and res.constant_outputs == []
+    for t in res.timing.values():
+        assert [p.endpoint for p in t.setup] == ["y"] and t.met
+    assert block.read_record(res.run_dir)["design"] == "plx_tiny"
+    assert res.signed_off
+
+
+def test_block_folder_without_config_fails_before_the_flow(tmp_path):
+    folder = tmp_path / "blk"
+    folder.mkdir()
+    (folder / "plx_tiny.v").write_text(TINY_V)
+    with pytest.raises(CheckError, match="no config.mk"):
+        block.run_block(tmp_path / "run", block_dir=folder)
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("config", ["", "export PLATFORM = ihp-sg13g2\n# DESIGN_NAME = plx_tiny\n",
+                                    "export DESIGN_NAME =\n", "export DESIGN_NAME = $(NAME)\n",
+                                    "export DESIGN_NAME = plx_tiny\nDESIGN_NAME = other\n"])
+def test_block_folder_without_a_design_name_fails_before_the_flow(tmp_path, config):
+    folder = tiny_block(tmp_path / "blk", config)
+    with pytest.raises(CheckError, match="DESIGN_NAME"):
+        block.run_block(tmp_path / "run", block_dir=folder)
+    assert not (tmp_path / "run").exists()
+    assert block.main([str(folder), "--run-dir", str(tmp_path / "run")]) == 2
+
+
+def test_design_name_read_from_config():
+    assert block.design_name(BLOCK) == "plx_chain"
+    assert block.default_run_dir(BLOCK) == block.RUN_DIR
+
+
+def test_results_of_another_design(tmp_path):
+    folder = tiny_block(tmp_path / "blk")
+    assert block.default_run_dir(folder).name == "block_plx_tiny"
+    assert block.results_dir(tmp_path, "plx_tiny").parts[-2:] == ("plx_tiny", "base")
+    with pytest.raises(CheckError, match="no block run"):
+        block.results_dir(tmp_path)          # no record: the design cannot be known
+
+
+# --- the platform matches the template and the library ------------------------------------------------------
 
 def test_platform_tracks_rails_and_tap_distance():
     tracks = (REPO / "platform" / "make_tracks.tcl").read_text()
@@ -116,6 +309,51 @@ def test_platform_tracks_rails_and_tap_distance():
     assert "16.32" in tap and abs(2 * snapped + tap_w - 16.32) < 1e-9
 
 
+def test_platform_joins_well_pins_to_rails():
+    pdn = (REPO / "platform" / "pdn.tcl").read_text()
+    nets = {pin: net for net, pin in
+            re.findall(r"^add_global_connection -net \{(\w+)\} -pin_pattern \{\^(\w+)\$\}", pdn, re.M)}
+    wells = dict(zip(C.WELL_PORTS, C.SUPPLIES))             # VNW -> VDD, VPW -> VSS
+    assert {p: nets.get(p) for p in C.WELL_PORTS} == wells
+    assert nets["VDD"] == "VDD" and nets["VSS"] == "VSS"
+
+
+@pytest.fixture(scope="module")
+def flow_values(tmp_path_factory):
+    run = tmp_path_factory.mktemp("flowvars")
+    names = ("TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT", "SKIP_REPAIR_TIE_FANOUT", "DONT_BUFFER_PORTS",
+             "PRE_RESIZE_TCL", "PRE_FLOORPLAN_TCL", "DONT_USE_CELLS", "REMOVE_ABC_BUFFERS", "MIN_BUF_CELL_AND_PORTS")
+    args = block.make_args(run, block.PLATFORM_DIR, REPO / "views", run / "plaxel.gds", BLOCK)
+    return block.flow_vars(args, names=names, cwd=run)
+
+
+def test_platform_buffers_and_ties_from_the_library(flow_values):
+    """Tie cells named as the cell modules state them (the constant output of each KIND "tie" cell); ports
+    buffered, repair_design run, no buffer removed from the netlist; only tap and fill kept from the resizer."""
+    for value, const in (("TIEHI_CELL_AND_PORT", "1"), ("TIELO_CELL_AND_PORT", "0")):
+        (cell,) = [n for n in TIES if set(C.CELLS[n].FUNCTIONS.values()) == {const}]
+        assert flow_values[value].split() == [cell, *C.CELLS[cell].FUNCTIONS]
+    assert flow_values["SKIP_REPAIR_TIE_FANOUT"] == "0" and flow_values["DONT_BUFFER_PORTS"] == "0"
+    assert flow_values["PRE_RESIZE_TCL"] == "" and flow_values["REMOVE_ABC_BUFFERS"] == "0"
+    assert Path(flow_values["PRE_FLOORPLAN_TCL"]) == REPO / "platform" / "constants.tcl"
+    assert sorted(flow_values["DONT_USE_CELLS"].split()) == sorted(
+        n for n, m in C.CELLS.items() if m.KIND in ("tap", "fill"))
+    buf, pin_in, pin_out = flow_values["MIN_BUF_CELL_AND_PORTS"].split()
+    assert block.cell_role(buf) == "buffer" and (C.inputs(buf), C.outputs(buf)) == ([pin_in], [pin_out])
+
+
+def test_flow_threads_share_the_machine():
+    """NUM_CORES of each flow run times the runs this module overlaps stays within the CPUs (at least one each)."""
+    import os
+    import block_common
+    cores = block.num_cores()
+    assert 1 <= cores <= block.FLOW_THREADS_MAX
+    cpus = os.cpu_count() or 1
+    assert cores <= max(1, cpus // 4)
+    assert block_common._POOL._max_workers * cores <= max(cpus, 2)
+    assert f"NUM_CORES={cores}" in block.make_args(Path("r"), Path("p"), Path("v"), Path("g"), BLOCK)
+
+
 # --- garbled inputs make the sign-off raise --------------------------------------------------------------
 
 def _copy_platform(tmp_path: Path) -> Path:
@@ -126,7 +364,8 @@ def _copy_views(tmp_path: Path) -> Path:
     return Path(shutil.copytree(REPO / "views", tmp_path / "views"))
 
 
-@pytest.mark.parametrize("name", ["make_tracks.tcl", "setRC.tcl", "pdn.tcl", "tapcell.tcl", "no_cts.tcl"])
+@pytest.mark.parametrize("name", ["make_tracks.tcl", "setRC.tcl", "pdn.tcl", "tapcell.tcl", "no_cts.tcl",
+                                  "constants.tcl"])
 def test_missing_platform_file_raises(tmp_path, name):
     platform = _copy_platform(tmp_path)
     (platform / name).unlink()
@@ -165,19 +404,17 @@ def test_unknown_rc_set_raises(tmp_path):
 
 
 def test_sta_missing_spef_raises(result, tmp_path):
-    res = block.results_dir(result.run_dir)
     with pytest.raises(CheckError, match="SPEF"):
-        sta.run_sta(res / "6_final.v", REPO / "blocks" / "plx_chain" / "constraint.sdc", tmp_path / "none.spef",
-                    REPO / "views" / f"plaxel_{TYP.name}.lib", "plx_chain", tmp_path, TYP.name)
+        sta.run_sta(result.results / "6_final.v", BLOCK / "constraint.sdc", tmp_path / "none.spef",
+                    REPO / "views" / f"plaxel_{TYP.name}.lib", result.design, tmp_path, TYP.name)
 
 
 def test_sta_garbled_liberty_raises(result, tmp_path):
-    res = block.results_dir(result.run_dir)
     lib = tmp_path / "garbled.lib"
     lib.write_text((REPO / "views" / f"plaxel_{TYP.name}.lib").read_text().replace("cell (plx_inv_1)", "cell (plx_inv_1"))
     with pytest.raises(CheckError):
-        sta.run_sta(res / "6_final.v", REPO / "blocks" / "plx_chain" / "constraint.sdc", res / "6_final.spef",
-                    lib, "plx_chain", tmp_path, TYP.name)
+        sta.run_sta(result.results / "6_final.v", BLOCK / "constraint.sdc", result.results / "6_final.spef",
+                    lib, result.design, tmp_path, TYP.name)
 
 
 def test_sta_truncated_report_raises(result):
@@ -199,6 +436,16 @@ def test_sta_unannotated_spef_raises(result):
                          TYP.name, Path("x.rpt"))
 
 
+def test_sta_path_to_a_constant_output_is_an_unexpected_endpoint(result):
+    """An endpoint list that included a constant output (or missed a timed one) fails the STA parse."""
+    text = result.timing[TYP.name].report.read_text()
+    timed = sorted({p.endpoint for p in result.timing[TYP.name].setup})
+    with pytest.raises(CheckError, match="endpoint"):
+        sta.parse_report(text, TYP.name, Path("x.rpt"), endpoints=timed + result.constant_outputs[:1])
+    with pytest.raises(CheckError, match="endpoint"):
+        sta.parse_report(text, TYP.name, Path("x.rpt"), endpoints=timed[1:])
+
+
 def test_def_parser_rejects_unplaced_component():
     text = _def([("c0", "plx_inv_1", 0, 0)]).replace("+ PLACED ( 0 0 ) N", "+ UNPLACED")
     with pytest.raises(CheckError, match="not placed"):
@@ -209,6 +456,24 @@ def test_def_parser_rejects_wrong_count():
     text = _def([("c0", "plx_inv_1", 0, 0)]).replace("COMPONENTS 1 ;", "COMPONENTS 2 ;")
     with pytest.raises(CheckError, match="states 2"):
         block.parse_def(text)
+
+
+def test_step_changes_added_removed_resized():
+    snaps = [("1_synth", "netlist", {"u0": "plx_inv_1", "u1": "plx_buf_1"}),
+             ("2_1_floorplan", "ties", {"u0": "plx_inv_1", "u1": "plx_buf_1", "t0": "plx_tiehi"}),
+             ("3_4_place_resized", "resize", {"u0": "plx_inv_2", "t0": "plx_tiehi", "b0": "plx_buf_1",
+                                              "b1": "plx_buf_1"})]
+    first, second = block.step_changes(snaps)
+    assert (first.added, first.removed, first.resized) == ({"plx_tiehi": 1}, {}, {})
+    assert second.added == {"plx_buf_1": 2} and second.removed == {"plx_buf_1": 1}
+    assert second.resized == {"plx_inv_1->plx_inv_2": 1}
+    with pytest.raises(CheckError):
+        block.step_changes([])
+
+
+def test_step_instances_missing_database_raises(tmp_path):
+    with pytest.raises(CheckError, match="no database"):
+        block.step_instances(tmp_path)
 
 
 # --- worst values: min and max on unequal inputs, in both orders -----------------------------------------
@@ -286,11 +551,13 @@ def _sta(setup_slack: float, hold_slack: float = 1.0, slew=(0.5, 0.1)) -> sta.St
     return sta.parse_report(_report([setup], [hold], limits=(slew, (0.1, 0.01), (8, 1))), "x", Path("x.rpt"))
 
 
-def _block(timing: dict, tap_reach: float = 15.0, unused=(), drc_count: int = 0, match: bool = True):
+def _block(timing: dict, tap_reach: float = 15.0, unused=(), drc_count: int = 0, match: bool = True,
+           hier: bool | None = True, every_cell: bool = True):
+    lvs = LvsResult(match, Path("l.log"), Path("c.cdl"), Path("g.gds"), Path("e.cir"))
+    lvs_hier = None if hier is None else LvsResult(hier, Path("h.log"), Path("c.cdl"), Path("g.gds"), Path("e.cir"))
     return block.BlockResult(Path("run"), Path("g.gds"), Path("c.cdl"), {"plx_inv_1": 1}, list(unused), 1.0, 1.0,
-                             1.0, tap_reach, DrcResult(drc_count, {}, Path("r.lyrdb")),
-                             LvsResult(match, Path("l.log"), Path("c.cdl"), Path("g.gds"), Path("e.cir")),
-                             timing, {}, 20.0)
+                             1.0, tap_reach, DrcResult(drc_count, {}, Path("r.lyrdb")), lvs, timing, {}, 20.0,
+                             design="x", lvs_hier=lvs_hier, every_cell=every_cell)
 
 
 @pytest.mark.parametrize("order", [(0.5, 1.5), (1.5, 0.5)])
@@ -321,14 +588,20 @@ def test_block_verdict_limits():
     assert _block(timing, tap_reach=20.0).signed_off
     assert not _block(timing, tap_reach=20.001).signed_off
     assert not _block(timing, unused=["plx_fill_1"]).signed_off
+    assert _block(timing, unused=["plx_fill_1"], every_cell=False).signed_off     # a block of one's own
     assert not _block(timing, drc_count=1).signed_off
     assert not _block(timing, match=False).signed_off
+    assert not _block(timing, hier=False).signed_off           # flat match, hierarchical mismatch
+    assert not _block(timing, hier=None).signed_off            # hierarchical LVS not run
 
 
 def test_unused_cells_single_missing():
-    assert block.unused_cells({"plx_inv_1": 3, "plx_tap": 1, "plx_fill_1": 2}, list(CELLS)) == []
-    assert block.unused_cells({"plx_inv_1": 3, "plx_tap": 1}, list(CELLS)) == ["plx_fill_1"]
-    assert block.unused_cells({"plx_inv_1": 3, "plx_tap": 1, "plx_fill_1": 0}, list(CELLS)) == ["plx_fill_1"]
+    every = list(C.CELLS)
+    full = dict.fromkeys(every, 1)
+    assert block.unused_cells(full, every) == []
+    for cell in every:                               # one cell missing, the rest used
+        assert block.unused_cells({m: n for m, n in full.items() if m != cell}, every) == [cell]
+        assert block.unused_cells(dict(full, **{cell: 0}), every) == [cell]
 
 
 def _def(comps, rows=((0, 0, 60, 480), (0, 3360, 60, 480))) -> str:
@@ -373,10 +646,9 @@ def test_run_folder_of_something_else_is_not_removed(tmp_path):
     assert keep.read_text() == "not a block run"
 
 
-def test_block_without_taps_fails_latch_up_drc(tmp_path):
+def test_block_without_taps_fails_latch_up_drc(runs):
     """Damaged copy: a tap distance wider than the rows leaves the block without ties."""
-    copy = patched_repo("block_no_taps.patch", tmp_path / "repo")
-    res = block.run_block(tmp_path / "run", platform_dir=copy / "platform")
+    res = runs["no_taps"].result()
     print(res.summary())
     assert res.instances.get("plx_tap", 0) == 0 and res.unused_cells == ["plx_tap"]
     assert {"LU.a", "LU.b"} <= set(res.drc.by_rule)

@@ -34,7 +34,7 @@ EXPECTED_LIBERTY = {
     "slow_1p08V_125C": {"library": "plaxel_slow_1p08V_125C", "nom_process": 1.0, "nom_voltage": 1.08,
                         "nom_temperature": 125.0, "time_unit": "1ns", "capacitive_load_unit": "1,pf"},
 }
-INPUTS, OUTPUTS = ["a0", "a1", "a2", "a3"], ["y0", "y1", "y2", "y3"]
+INPUTS, OUTPUTS = ["a0", "a1", "a2", "a3"], ["y0", "y1", "y2", "y3", "k0", "k1", "k2", "k3"]
 EXPECTED_SDC = {
     "clocks": {"vclk": {"period": 4.0, "waveform": None, "sources": []}},   # waveform None: the default
     "input_delay": {p: (0.8, "vclk", ()) for p in INPUTS},

@@ -1,3 +1,3 @@
-# Inputs on the left edge, outputs on the right edge (Metal3, horizontal).
+# Inputs on the left edge, outputs (the chains' and the constants') on the right edge (Metal3, horizontal).
 set_io_pin_constraint -pin_names {a0 a1 a2 a3} -region left:*
-set_io_pin_constraint -pin_names {y0 y1 y2 y3} -region right:*
+set_io_pin_constraint -pin_names {y0 y1 y2 y3 k0 k1 k2 k3} -region right:*

@@ -1,60 +1,61 @@
-// plx_chain: four chains of plx_inv_1, 6, 10, 14 and 18 stages long (even, so y<i> = a<i>).
-// Structural netlist of plaxel cells, handed to the flow as SYNTH_NETLIST_FILES
-// (Yosys/ABC cannot map to a library without a NAND/NOR-type gate).
+// plx_chain: the library's block, a structural netlist of plaxel cells handed to the flow as
+// SYNTH_NETLIST_FILES (Yosys/ABC cannot map to a library without a NAND/NOR-type gate).
+// Four chains from a<i> to y<i> mixing both drives of the inverter (plx_inv_1, plx_inv_2) and of the
+// buffer (plx_buf_1, plx_buf_2): chain 0 six plx_inv_1 (y0 = a0); chain 1 five stages, three of them
+// inverting (y1 = !a1); chain 2 twelve stages (y2 = a2); chain 3 seventeen stages (y3 = !a3).
 // Instance c<i>_<k> is stage k of chain i; net n<i>_<k> is its output.
-module plx_chain (a0, a1, a2, a3, y0, y1, y2, y3);
+// Four constant outputs k0..k3, each a cell with a constant input (1'b1, 1'b0): the flow turns the constants
+// into tie cells (platform/constants.tcl, insert_tiecells; then repair_tie_fanout, one tie cell per load).
+// The flow also buffers the ports (buffer_ports); the stages here are the netlist's own.
+module plx_chain (a0, a1, a2, a3, y0, y1, y2, y3, k0, k1, k2, k3);
   input a0, a1, a2, a3;
-  output y0, y1, y2, y3;
+  output y0, y1, y2, y3, k0, k1, k2, k3;
   wire n0_0, n0_1, n0_2, n0_3, n0_4;
-  wire n1_0, n1_1, n1_2, n1_3, n1_4, n1_5, n1_6, n1_7, n1_8;
-  wire n2_0, n2_1, n2_2, n2_3, n2_4, n2_5, n2_6, n2_7, n2_8, n2_9, n2_10, n2_11, n2_12;
-  wire n3_0, n3_1, n3_2, n3_3, n3_4, n3_5, n3_6, n3_7, n3_8, n3_9, n3_10, n3_11, n3_12, n3_13, n3_14, n3_15, n3_16;
+  wire n1_0, n1_1, n1_2, n1_3;
+  wire n2_0, n2_1, n2_2, n2_3, n2_4, n2_5, n2_6, n2_7, n2_8, n2_9, n2_10;
+  wire n3_0, n3_1, n3_2, n3_3, n3_4, n3_5, n3_6, n3_7, n3_8, n3_9, n3_10, n3_11, n3_12, n3_13, n3_14, n3_15;
   plx_inv_1 c0_0 (.A(a0), .Y(n0_0));
   plx_inv_1 c0_1 (.A(n0_0), .Y(n0_1));
   plx_inv_1 c0_2 (.A(n0_1), .Y(n0_2));
   plx_inv_1 c0_3 (.A(n0_2), .Y(n0_3));
   plx_inv_1 c0_4 (.A(n0_3), .Y(n0_4));
   plx_inv_1 c0_5 (.A(n0_4), .Y(y0));
-  plx_inv_1 c1_0 (.A(a1), .Y(n1_0));
+  plx_buf_1 c1_0 (.A(a1), .X(n1_0));
   plx_inv_1 c1_1 (.A(n1_0), .Y(n1_1));
-  plx_inv_1 c1_2 (.A(n1_1), .Y(n1_2));
-  plx_inv_1 c1_3 (.A(n1_2), .Y(n1_3));
-  plx_inv_1 c1_4 (.A(n1_3), .Y(n1_4));
-  plx_inv_1 c1_5 (.A(n1_4), .Y(n1_5));
-  plx_inv_1 c1_6 (.A(n1_5), .Y(n1_6));
-  plx_inv_1 c1_7 (.A(n1_6), .Y(n1_7));
-  plx_inv_1 c1_8 (.A(n1_7), .Y(n1_8));
-  plx_inv_1 c1_9 (.A(n1_8), .Y(y1));
-  plx_inv_1 c2_0 (.A(a2), .Y(n2_0));
-  plx_inv_1 c2_1 (.A(n2_0), .Y(n2_1));
-  plx_inv_1 c2_2 (.A(n2_1), .Y(n2_2));
-  plx_inv_1 c2_3 (.A(n2_2), .Y(n2_3));
-  plx_inv_1 c2_4 (.A(n2_3), .Y(n2_4));
-  plx_inv_1 c2_5 (.A(n2_4), .Y(n2_5));
-  plx_inv_1 c2_6 (.A(n2_5), .Y(n2_6));
-  plx_inv_1 c2_7 (.A(n2_6), .Y(n2_7));
+  plx_inv_2 c1_2 (.A(n1_1), .Y(n1_2));
+  plx_buf_2 c1_3 (.A(n1_2), .X(n1_3));
+  plx_inv_2 c1_4 (.A(n1_3), .Y(y1));
+  plx_inv_2 c2_0 (.A(a2), .Y(n2_0));
+  plx_inv_2 c2_1 (.A(n2_0), .Y(n2_1));
+  plx_inv_2 c2_2 (.A(n2_1), .Y(n2_2));
+  plx_inv_2 c2_3 (.A(n2_2), .Y(n2_3));
+  plx_buf_1 c2_4 (.A(n2_3), .X(n2_4));
+  plx_buf_1 c2_5 (.A(n2_4), .X(n2_5));
+  plx_buf_2 c2_6 (.A(n2_5), .X(n2_6));
+  plx_buf_2 c2_7 (.A(n2_6), .X(n2_7));
   plx_inv_1 c2_8 (.A(n2_7), .Y(n2_8));
   plx_inv_1 c2_9 (.A(n2_8), .Y(n2_9));
   plx_inv_1 c2_10 (.A(n2_9), .Y(n2_10));
-  plx_inv_1 c2_11 (.A(n2_10), .Y(n2_11));
-  plx_inv_1 c2_12 (.A(n2_11), .Y(n2_12));
-  plx_inv_1 c2_13 (.A(n2_12), .Y(y2));
+  plx_inv_1 c2_11 (.A(n2_10), .Y(y2));
   plx_inv_1 c3_0 (.A(a3), .Y(n3_0));
-  plx_inv_1 c3_1 (.A(n3_0), .Y(n3_1));
-  plx_inv_1 c3_2 (.A(n3_1), .Y(n3_2));
-  plx_inv_1 c3_3 (.A(n3_2), .Y(n3_3));
+  plx_buf_1 c3_1 (.A(n3_0), .X(n3_1));
+  plx_inv_2 c3_2 (.A(n3_1), .Y(n3_2));
+  plx_buf_2 c3_3 (.A(n3_2), .X(n3_3));
   plx_inv_1 c3_4 (.A(n3_3), .Y(n3_4));
-  plx_inv_1 c3_5 (.A(n3_4), .Y(n3_5));
-  plx_inv_1 c3_6 (.A(n3_5), .Y(n3_6));
-  plx_inv_1 c3_7 (.A(n3_6), .Y(n3_7));
+  plx_buf_1 c3_5 (.A(n3_4), .X(n3_5));
+  plx_inv_2 c3_6 (.A(n3_5), .Y(n3_6));
+  plx_buf_2 c3_7 (.A(n3_6), .X(n3_7));
   plx_inv_1 c3_8 (.A(n3_7), .Y(n3_8));
-  plx_inv_1 c3_9 (.A(n3_8), .Y(n3_9));
-  plx_inv_1 c3_10 (.A(n3_9), .Y(n3_10));
-  plx_inv_1 c3_11 (.A(n3_10), .Y(n3_11));
+  plx_buf_1 c3_9 (.A(n3_8), .X(n3_9));
+  plx_inv_2 c3_10 (.A(n3_9), .Y(n3_10));
+  plx_buf_2 c3_11 (.A(n3_10), .X(n3_11));
   plx_inv_1 c3_12 (.A(n3_11), .Y(n3_12));
-  plx_inv_1 c3_13 (.A(n3_12), .Y(n3_13));
-  plx_inv_1 c3_14 (.A(n3_13), .Y(n3_14));
-  plx_inv_1 c3_15 (.A(n3_14), .Y(n3_15));
-  plx_inv_1 c3_16 (.A(n3_15), .Y(n3_16));
-  plx_inv_1 c3_17 (.A(n3_16), .Y(y3));
+  plx_buf_1 c3_13 (.A(n3_12), .X(n3_13));
+  plx_inv_2 c3_14 (.A(n3_13), .Y(n3_14));
+  plx_buf_2 c3_15 (.A(n3_14), .X(n3_15));
+  plx_inv_1 c3_16 (.A(n3_15), .Y(y3));
+  plx_buf_1 t0 (.A(1'b1), .X(k0));
+  plx_inv_1 t1 (.A(1'b0), .Y(k1));
+  plx_buf_2 t2 (.A(1'b0), .X(k2));
+  plx_inv_2 t3 (.A(1'b1), .Y(k3));
 endmodule

@@ -3,45 +3,55 @@
     python -m plaxel.signoff.block_sim [BLOCK_RUN_DIR] [RUN_DIR]
                     prints every figure; exit 0 within the limit, 1 a figure is past it, 2 could not decide
 
-Inputs, all from a finished block run (plaxel.signoff.block, build/runs/block by default): the routed netlist
-6_final.v and the SPEF 6_final.spef of its results folder, the plx_inv_1 GDS it was built from (gds/), and the
-OpenSTA reports it wrote (sta/sta_<corner>.rpt), whose worst delay per corner is what reports/signoff.md prints.
-The block's SDC (input transition, output load) is read by OpenSTA itself (plaxel.signoff.sta.sdc_values).
+Inputs, all from a finished block run (plaxel.signoff.block, build/runs/block by default): its record
+(block.json: the design, the SDC), the routed netlist 6_final.v and the SPEF 6_final.spef of its results
+folder, the GDS of every cell it was built from (gds/), and the OpenSTA reports it wrote
+(sta/sta_<corner>.rpt), whose worst delay per corner is what reports/signoff.md prints. The block's SDC
+(input transition, output load) is read by OpenSTA itself (plaxel.signoff.sta.sdc_values).
 
-Simulation. Every chain of the netlist (input port, plx_inv_1 stages, output port) is traced from the
-routed netlist; one deck per corner holds all chains, each stage the Magic-extracted plx_inv_1 with its
-floating well and substrate tied to VDD and VSS (pex.extract(..., well_ports=True)), each net a pi model
-of its SPEF parasitics: half the net's total capacitance (ground plus coupling, the coupling grounded, as
-OpenSTA reads a SPEF by default) at the driver, half at the sink, between them the resistance of the SPEF's
-resistor path from driver to sink. The input port is an ideal linear ramp whose time between the slew
-thresholds of the Liberty file is the SDC's input transition; the output port carries the SDC's set_load.
-The input rises, the chains settle, the input falls, they settle again; the delay of each edge is the time
-from the input's crossing of the input threshold to the output's crossing of the output threshold (both
-50 % of VDD in the Liberty files), and the output's edge (rise or fall) is read from the waveform.
+Cells. A stage is any logic cell of the library with one input and one output whose function (the cell
+module's FUNCTIONS, plaxel.cells) is that input or its complement: inverting ("!A", plx_inv_*) or not ("A",
+plx_buf_*). A tie cell (KIND "tie", function "1" or "0") drives a constant. Tap and fill cells have no signal
+pin. Any other cell in the netlist, or a cell whose function is none of these, raises CheckError.
+
+Chains. Every output port is traced back from stage to stage: to an input port (a timing chain), or to a tie
+cell (a constant chain: not a timing path, OpenSTA has none; its output level is checked instead). Each chain
+net has one driver and one sink.
+
+Simulation. One deck per corner holds all chains, each stage the Magic-extracted cell of its master with its
+floating well and substrate tied to VDD and VSS (pex.extract(..., well_ports=True)), each net a pi model of its
+SPEF parasitics: half the net's total capacitance (ground plus coupling, the coupling grounded, as OpenSTA
+reads a SPEF by default) at the driver, half at the sink, between them the resistance of the SPEF's resistor
+path from driver to sink. The input port is an ideal linear ramp whose time between the slew thresholds of
+the Liberty file is the SDC's input transition; the output port carries the SDC's set_load. The input rises,
+the chains settle, the input falls, they settle again; the delay of each edge is the time from the input's
+crossing of the input threshold to the output's crossing of the output threshold (both 50 % of VDD in the
+Liberty files), and the output's edge (rise or fall) is read from the waveform.
 
 STA. OpenSTA reports each chain with `report_checks -rise_from/-fall_from <input> -to <output>` on the same
 netlist, SPEF, SDC and Liberty file; the path's delay is its arrival less the input external delay, and its
 endpoint edge is read from the path.
 
 Checks (limit REL_LIMIT, 5 %, of the STA figure):
-  - each chain, each input edge, each corner: the simulated delay within the limit of OpenSTA's, and the
-    output edge the same (a swapped sense fails);
+  - each timing chain, each input edge, each corner: the simulated delay within the limit of OpenSTA's, and
+    the output edge the same in the simulation, in OpenSTA and by the cells' functions (an odd number of
+    inverting stages turns the edge over; a swapped sense fails);
   - each corner: the worst delay of the block's STA report (the figure reports/signoff.md prints) within
     the limit of the greatest simulated delay of that corner, and the greatest over corners within the limit
-    of the greatest simulated over corners.
+    of the greatest simulated over corners;
+  - each constant chain, each corner: its output at the level of its tie cell's constant through the chain's
+    functions, within SETTLE_FRAC of VDD of that rail at the end of the run.
 Why 5 %: the Liberty tables are held to 5 % of an independent re-simulation (issue 2, item 8), and each
 stage delay of a path is read from them, so a path built of such stages lies within 5 % as well; a factor
-of 2 (100 %) lies 20 times past this limit, and the shortest chain's delay (under 40 % of the longest's) far
-past it. On plx_chain the STA-to-simulation differences seen were 3.0 % at most: the linear input ramp makes
-the first two stages 4-7 ps faster than the tables (characterized with a driver-shaped edge), and along the
-chain the real output transitions at these light loads (about 3 fF) run 4-11 % above the transition tables,
-which puts the simulated stages 1-2.5 ps (up to 5 %) above OpenSTA's at the slow corner; over 18 stages the
-two give -2.8 % (the simulation slower). A swapped edge moves a figure by the difference of the chain's rise
-and fall delays, which on these even chains is under 1.2 %: under the limit, so exchanged delays alone are
-not caught; exchanged edges are (the output edge is compared too).
-Anything missing or unreadable raises CheckError: a missing netlist, SPEF, GDS or STA report, a line of the
-netlist or SPEF not understood, a chain net without parasitics, a SPEF net whose capacitances do not add up
-to its total, an OpenSTA report without its paths, a chain that does not settle.
+of 2 (100 %) lies 20 times past this limit. On plx_chain built of plx_inv_1 only, the STA-to-simulation
+differences seen were 3.0 % at most: the linear input ramp makes the first two stages 4-7 ps faster than the
+tables (characterized with a driver-shaped edge), and at these light loads (about 3 fF) the real output
+transitions run 4-11 % above the transition tables. A swapped edge moves a figure by the difference of the
+chain's rise and fall delays, which may lie under the limit, so exchanged delays alone are not always caught;
+exchanged edges are (the output edge is compared too).
+Anything missing or unreadable raises CheckError: a missing record, netlist, SPEF, GDS or STA report, a line
+of the netlist or SPEF not understood, a chain net without parasitics, a SPEF net whose capacitances do not
+add up to its total, an OpenSTA report without its paths, a chain that does not settle.
 """
 from __future__ import annotations
 
@@ -61,9 +71,6 @@ from plaxel.signoff import sta as sta_mod
 from plaxel.views.liberty import greatest
 
 REL_LIMIT = 0.05                  # 5 % of the STA figure
-INVERTER = "plx_inv_1"            # the only cell with logic; pins A (in), Y (out)
-PIN_IN, PIN_OUT = "A", "Y"
-PHYSICAL = ("plx_tap", "plx_fill_1")   # cells without signal pins (not in the routed Verilog as a rule)
 RUN_DIR = BUILD / "runs" / "block_sim"
 EDGE_WINDOW_S = 3e-9              # after each input edge, for the chains to settle (checked)
 # ngspice maximum step: 1 ps moved no delay of plx_chain by more than 0.03 % from 2 ps, 5 ps by 0.14 %.
@@ -72,12 +79,69 @@ SETTLE_FRAC = 0.02                # settled: within 2 % of VDD of a rail before 
 DIGITS = sta_mod.DIGITS
 MARK = "PLAXEL-EDGE"
 EDGES = ("rise", "fall")
+FLIP = {"rise": "fall", "fall": "rise"}
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BlockSimMismatch(CheckError):
     """A reported timing figure lies further from its simulation than the limit."""
+
+
+# --- the cells, by their functions ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class StageCell:
+    """A logic cell with one input and one output, inverting or not (read from its cell module)."""
+    master: str
+    pin_in: str
+    pin_out: str
+    inverting: bool
+
+
+def cell_module(master: str):
+    from plaxel.cells import CELLS
+    if master not in CELLS:
+        raise CheckError(f"{master} is not a cell of the library (plaxel.cells)")
+    return CELLS[master]
+
+
+def is_physical(master: str) -> bool:
+    """A cell without signal pins (tap, fill)."""
+    return cell_module(master).KIND in ("tap", "fill")
+
+
+def tie_value(master: str) -> str | None:
+    """"1" or "0" for a tie cell, None for any other cell."""
+    mod = cell_module(master)
+    if mod.KIND != "tie":
+        return None
+    vals = set(mod.FUNCTIONS.values())
+    if len(mod.FUNCTIONS) != 1 or not vals <= {"1", "0"}:
+        raise CheckError(f"tie cell {master}: function {mod.FUNCTIONS} is not one constant output")
+    return vals.pop()
+
+
+def tie_pin(master: str) -> str:
+    return next(iter(cell_module(master).FUNCTIONS))
+
+
+def stage_cell(master: str) -> StageCell:
+    """The stage a logic cell makes; CheckError for a cell whose function is not its one input or its complement."""
+    from plaxel import cells
+    mod = cell_module(master)
+    if mod.KIND != "logic":
+        raise CheckError(f"{master} ({mod.KIND}) is not a logic cell")
+    ins, outs = cells.inputs(master), cells.outputs(master)
+    if len(ins) != 1 or len(outs) != 1:
+        raise CheckError(f"{master}: inputs {ins}, outputs {outs}; only one-input, one-output cells are followed")
+    func = mod.FUNCTIONS[outs[0]].replace(" ", "")
+    if func == ins[0]:
+        return StageCell(master, ins[0], outs[0], False)
+    if func in (f"!{ins[0]}", f"!({ins[0]})", f"{ins[0]}'"):
+        return StageCell(master, ins[0], outs[0], True)
+    raise CheckError(f"{master}: function {outs[0]} = {mod.FUNCTIONS[outs[0]]!r} is neither {ins[0]} nor its "
+                     f"complement; this bench follows only those")
 
 
 # --- the routed netlist ---------------------------------------------------------------------------------
@@ -93,7 +157,6 @@ class Netlist:
 def _unescape(name: str) -> str:
     name = name.strip()
     return name[1:] if name.startswith("\\") else name
-
 
 def read_verilog(path: Path) -> Netlist:
     """A flat structural Verilog netlist (OpenROAD's write_verilog): ports and named-pin instances."""
@@ -144,65 +207,145 @@ def read_verilog(path: Path) -> Netlist:
     return Netlist(top, inputs, outputs, insts)
 
 
+
+
+def _drivers(net: Netlist) -> dict[str, tuple[str, str]]:
+    """net -> (instance, output pin) for every signal net an instance drives; CheckError on two drivers."""
+    from plaxel import cells
+    drivers: dict[str, tuple[str, str]] = {}
+    for name, (master, pins) in net.instances.items():
+        if is_physical(master):
+            continue
+        for pin in cells.outputs(master):
+            n = pins.get(pin)
+            if n is None:
+                continue
+            if n in drivers:
+                raise CheckError(f"net {n} has two drivers ({drivers[n][0]}, {name})")
+            drivers[n] = (name, pin)
+    return drivers
+
+
+def constant_outputs(net: Netlist) -> list[str]:
+    """The output ports that no input port reaches (held by tie cells), for any netlist of library cells."""
+    from plaxel import cells
+    drivers = _drivers(net)
+    memo: dict[str, bool] = {}
+
+    def reached(n: str, depth: int = 0) -> bool:
+        if n in net.inputs:
+            return True
+        if n in memo:
+            return memo[n]
+        if depth > len(net.instances):
+            raise CheckError(f"net {n}: the netlist loops")
+        if n not in drivers:
+            raise CheckError(f"net {n} has no driver and is no input port")
+        inst, _ = drivers[n]
+        master, pins = net.instances[inst]
+        memo[n] = any(reached(pins[p], depth + 1) for p in cells.inputs(master) if p in pins)
+        return memo[n]
+    return sorted(o for o in net.outputs if not reached(o))
+
+
 @dataclass
 class Chain:
-    inp: str                        # input port
+    inp: str                        # input port, or the tie instance of a constant chain
     out: str                        # output port
     stages: list[str]               # instance names, input to output
     nets: list[str]                 # nets, input port net first, output port net last (len(stages) + 1)
+    masters: list[str] = field(default_factory=list)   # the master of each stage
+    tie: str = ""                   # the tie cell's master of a constant chain ("" for a timing chain)
 
     @property
     def name(self) -> str:
         return f"{self.inp}->{self.out}"
 
+    @property
+    def inverting(self) -> bool:
+        """An odd number of inverting stages."""
+        return sum(stage_cell(m).inverting for m in self.masters) % 2 == 1
 
-def find_chains(net: Netlist) -> list[Chain]:
-    """Every output port traced back through plx_inv_1 stages to an input port; each chain net has one driver
-    and one sink. CheckError on any other structure (the block is made of inverter chains only)."""
+    def out_edge(self, edge: str) -> str:
+        """The output edge that the cells' functions give for an input edge."""
+        return FLIP[edge] if self.inverting else edge
+
+    @property
+    def level(self) -> str:
+        """A constant chain's output level by its tie cell and its stages' functions ("1" or "0")."""
+        v = tie_value(self.tie)
+        if v is None:
+            raise CheckError(f"chain {self.name} is not a constant chain")
+        return {"1": "0", "0": "1"}[v] if self.inverting else v
+
+
+def trace(net: Netlist) -> tuple[list[Chain], list[Chain]]:
+    """Every output port traced back through stage cells to an input port (timing chains) or to a tie cell
+    (constant chains); each chain net has one driver and one sink. CheckError on any other structure."""
     drivers: dict[str, str] = {}
     sinks: dict[str, list[str]] = {}
     for name, (master, pins) in net.instances.items():
-        if master in PHYSICAL:
+        if is_physical(master):
             continue
-        if master != INVERTER:
-            raise CheckError(f"instance {name} of {master}: only {INVERTER} chains are simulated")
-        if set(pins) != {PIN_IN, PIN_OUT}:
-            raise CheckError(f"instance {name} connects pins {sorted(pins)}, expected {PIN_IN} and {PIN_OUT}")
-        y, a = pins[PIN_OUT], pins[PIN_IN]
+        if tie_value(master) is not None:
+            pin = tie_pin(master)
+            if set(pins) != {pin}:
+                raise CheckError(f"tie instance {name} connects pins {sorted(pins)}, expected {pin}")
+            y = pins[pin]
+        else:
+            cell = stage_cell(master)
+            if set(pins) != {cell.pin_in, cell.pin_out}:
+                raise CheckError(f"instance {name} of {master} connects pins {sorted(pins)}, expected "
+                                 f"{cell.pin_in} and {cell.pin_out}")
+            y = pins[cell.pin_out]
+            sinks.setdefault(pins[cell.pin_in], []).append(name)
         if y in drivers:
             raise CheckError(f"net {y} has two drivers ({drivers[y]}, {name})")
         drivers[y] = name
-        sinks.setdefault(a, []).append(name)
-    chains = []
+    chains, constants = [], []
     for out in net.outputs:
         stages, nets = [], [out]
-        n = out
+        n, tie = out, ""
         while n not in net.inputs:
             if n not in drivers:
                 raise CheckError(f"net {n} on the path to {out} has no driver")
             inst = drivers[n]
+            master, pins = net.instances[inst]
+            if tie_value(master) is not None:
+                tie = inst
+                break
             if len(stages) > len(net.instances):
                 raise CheckError(f"the path to {out} loops")
             stages.append(inst)
-            n = net.instances[inst][1][PIN_IN]
+            n = pins[stage_cell(master).pin_in]
             nets.append(n)
         stages.reverse()
         nets.reverse()
+        src = tie or nets[0]
         for k, n in enumerate(nets[:-1]):
             want = stages[k]
             if sinks.get(n) != [want] or n in net.outputs:
-                raise CheckError(f"net {n} of chain {nets[0]}->{out} has sinks {sinks.get(n)}; a chain net has one")
+                raise CheckError(f"net {n} of chain {src}->{out} has sinks {sinks.get(n)}; a chain net has one")
         if not stages:
-            raise CheckError(f"output {out} is an input port directly")
+            raise CheckError(f"output {out} is {'a tie cell' if tie else 'an input port'} directly; a chain "
+                             f"has a stage")
         if sinks.get(out):
             raise CheckError(f"output net {out} also drives {sinks[out]}; a chain ends at its port")
-        chains.append(Chain(nets[0], out, stages, nets))
-    used = {s for c in chains for s in c.stages}
-    unused = sorted(n for n, (m, _) in net.instances.items() if m == INVERTER and n not in used)
+        masters = [net.instances[s][0] for s in stages]
+        if tie:
+            constants.append(Chain(tie, out, stages, nets, masters, net.instances[tie][0]))
+        else:
+            chains.append(Chain(nets[0], out, stages, nets, masters))
+    used = {s for c in chains + constants for s in c.stages} | {c.inp for c in constants}
+    unused = sorted(n for n, (m, _) in net.instances.items() if not is_physical(m) and n not in used)
     if unused:
-        raise CheckError(f"inverters on no input-to-output chain: {unused[:5]}")
-    return chains
+        raise CheckError(f"instances on no chain to an output: {unused[:5]}")
+    return chains, constants
 
+
+def find_chains(net: Netlist) -> list[Chain]:
+    """The timing chains of trace() (input port to output port)."""
+    return trace(net)[0]
 
 # --- SPEF ---------------------------------------------------------------------------------------------
 
@@ -310,6 +453,7 @@ def read_spef(path: Path) -> dict[str, SpefNet]:
     return nets
 
 
+
 # --- the deck ------------------------------------------------------------------------------------------
 
 @dataclass
@@ -320,6 +464,13 @@ class Wire:
     r_ohm: float         # driver-to-sink resistance
 
 
+def _driver_pin(ch: Chain, k: int) -> str:
+    """The SPEF node that drives chain net k: the input port, the tie cell's output or a stage's output."""
+    if k == 0:
+        return f"{ch.inp}:{tie_pin(ch.tie)}" if ch.tie else ch.inp
+    return f"{ch.stages[k - 1]}:{stage_cell(ch.masters[k - 1]).pin_out}"
+
+
 def wires(chains: list[Chain], spef: dict[str, SpefNet]) -> dict[str, Wire]:
     """The pi model of every chain net from its SPEF net, between the driver pin (or input port) and the sink."""
     out = {}
@@ -328,8 +479,8 @@ def wires(chains: list[Chain], spef: dict[str, SpefNet]) -> dict[str, Wire]:
             if n not in spef:
                 raise CheckError(f"chain net {n} has no parasitics in the SPEF")
             s = spef[n]
-            drv = ch.inp if k == 0 else f"{ch.stages[k - 1]}:{PIN_OUT}"
-            snk = ch.out if k == len(ch.stages) else f"{ch.stages[k]}:{PIN_IN}"
+            drv = _driver_pin(ch, k)
+            snk = ch.out if k == len(ch.stages) else f"{ch.stages[k]}:{stage_cell(ch.masters[k]).pin_in}"
             for end in (drv, snk):
                 if end not in s.conns:
                     raise CheckError(f"SPEF net {n} does not connect {end} (it connects {sorted(s.conns)})")
@@ -353,15 +504,20 @@ class SimSetup:
     derate: float
 
 
-def deck(chains: list[Chain], wire: dict[str, Wire], sub: spice.Subckt, corner: Corner,
+def deck(chains: list[Chain], wire: dict[str, Wire], subs: dict[str, spice.Subckt], corner: Corner,
          setup: SimSetup) -> tuple[str, list[str], dict]:
-    """One deck of every chain at one corner; the columns written and the input edge times."""
+    """One deck of every chain (timing and constant) at one corner; the columns written and the input edge
+    times. subs: the extracted subcircuit of every master the chains use."""
     vdd = corner.vdd
     full = setup.slew_ns * 1e-9 * setup.derate / (setup.slew_hi - setup.slew_lo)   # 0-100 % ramp time
     t_r = 0.2e-9
     t_f = t_r + full + EDGE_WINDOW_S
     t_end = t_f + full + EDGE_WINDOW_S
-    lines = [spice.corner_lines(corner), sub.text, f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    used = sorted({m for ch in chains for m in ch.masters + ([ch.tie] if ch.tie else [])})
+    missing = [m for m in used if m not in subs]
+    if missing:
+        raise CheckError(f"no extracted subcircuit for {missing}")
+    lines = [spice.corner_lines(corner), *(subs[m].text for m in used), f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     cols = []
     names = set()
     for ch in chains:
@@ -374,12 +530,18 @@ def deck(chains: list[Chain], wire: dict[str, Wire], sub: spice.Subckt, corner: 
             lines += [f"R_{d} {d} {s} {max(w.r_ohm, 1e-3):.6g}",
                       f"Cd_{d} {d} 0 {w.c_f / 2:.6e}", f"Cs_{d} {s} 0 {w.c_f / 2:.6e}"]
         src = _node(ch.nets[0], "d")
-        lines.append(f"V_{src} {src} 0 PWL(0 0 {t_r:.6e} 0 {t_r + full:.6e} {vdd} "
-                     f"{t_f:.6e} {vdd} {t_f + full:.6e} 0)")
-        for k, inst in enumerate(ch.stages):
-            lines.append(sub.instance(re.sub(r"\W", "_", inst), {PIN_IN: _node(ch.nets[k], "s"),
-                                                                 PIN_OUT: _node(ch.nets[k + 1], "d"),
-                                                                 "VDD": "vdd", "VSS": "vss"}))
+        if ch.tie:
+            lines.append(subs[ch.tie].instance(re.sub(r"\W", "_", ch.inp), {tie_pin(ch.tie): src,
+                                                                             "VDD": "vdd", "VSS": "vss"}))
+        else:
+            lines.append(f"V_{src} {src} 0 PWL(0 0 {t_r:.6e} 0 {t_r + full:.6e} {vdd} "
+                         f"{t_f:.6e} {vdd} {t_f + full:.6e} 0)")
+        for k, (inst, master) in enumerate(zip(ch.stages, ch.masters)):
+            cell = stage_cell(master)
+            lines.append(subs[master].instance(re.sub(r"\W", "_", inst),
+                                               {cell.pin_in: _node(ch.nets[k], "s"),
+                                                cell.pin_out: _node(ch.nets[k + 1], "d"),
+                                                "VDD": "vdd", "VSS": "vss"}))
         out = _node(ch.nets[-1], "s")
         lines.append(f"Cload_{out} {out} 0 {setup.load_pf * 1e-12:.6e}")
         cols += [f"v({src})"] + [f"v({_node(n, 'd')})" for n in ch.nets[1:]] + [f"v({out})"]
@@ -412,6 +574,26 @@ class Timing:
     stages_ns: list[float] = field(default_factory=list)    # arrival at each stage output, from the input
 
 
+@dataclass
+class Level:
+    """A constant chain's output at one corner: the level its functions give and the voltage simulated."""
+    corner: str
+    chain: str
+    want: str            # "1" or "0"
+    volts: float         # V, at the end of the run
+    worst_v: float       # V, the greatest distance from the rail of want over the run's second half
+    vdd: float
+
+    @property
+    def ok(self) -> bool:
+        return self.worst_v <= SETTLE_FRAC * self.vdd
+
+    def __str__(self) -> str:
+        return (f"{self.corner} {self.chain}: constant {self.want}, {self.volts:.4f} V at the end, at most "
+                f"{self.worst_v * 1e6:.1f} uV from its rail (limit {SETTLE_FRAC * self.vdd * 1e3:.1f} mV)  "
+                f"{'ok' if self.ok else 'FAIL'}")
+
+
 def measure(waves: dict, chains: list[Chain], corner: Corner, setup: SimSetup, times: dict) -> list[Timing]:
     t = waves["time"]
     vdd = corner.vdd
@@ -435,9 +617,22 @@ def measure(waves: dict, chains: list[Chain], corner: Corner, setup: SimSetup, t
     return out
 
 
-def sim_setup(sdc: sta_mod.SdcValues, liberty: Path, chains: list[Chain]) -> SimSetup:
-    """The SDC's input transition and load on the chains' ports, the Liberty file's thresholds; both in the
-    Liberty file's units, which must be ns and pF."""
+def measure_levels(waves: dict, constants: list[Chain], corner: Corner, times: dict) -> list[Level]:
+    """Each constant chain's output over the second half of the run (the input edges come and go meanwhile)."""
+    t = waves["time"]
+    k0 = int(np.searchsorted(t, times["t_end"] / 2))
+    out = []
+    for ch in constants:
+        v = waves[f"v({_node(ch.nets[-1], 's')})"][k0:]
+        rail = corner.vdd if ch.level == "1" else 0.0
+        out.append(Level(corner.name, ch.name, ch.level, float(v[-1]), float(np.max(np.abs(v - rail))), corner.vdd))
+    return out
+
+
+def sim_setup(sdc: sta_mod.SdcValues, liberty: Path, chains: list[Chain],
+              constants: list[Chain] = ()) -> SimSetup:
+    """The SDC's input transition on the chains' inputs and load on every chain's output port, the Liberty
+    file's thresholds; both in the Liberty file's units, which must be ns and pF."""
     from plaxel.views import liberty as lib_mod
     lib = lib_mod.read(Path(liberty))
     if lib.simple("time_unit", required=True).strip('"').lower() != "1ns":
@@ -468,7 +663,7 @@ def sim_setup(sdc: sta_mod.SdcValues, liberty: Path, chains: list[Chain]) -> Sim
             raise CheckError(f"the SDC's {what} differs between ports: {sorted(vals)}")
         return vals.pop()
     slew = one(sdc.input_transition, [c.inp for c in chains], "input transition")
-    load = one(sdc.load, [c.out for c in chains], "load")
+    load = one(sdc.load, [c.out for c in [*chains, *constants]], "load")
     if not slew > 0:
         raise CheckError(f"the SDC's input transition is {slew}")
     return SimSetup(slew, load, pct("input_threshold_pct_rise"), pct("output_threshold_pct_rise"),
@@ -476,18 +671,44 @@ def sim_setup(sdc: sta_mod.SdcValues, liberty: Path, chains: list[Chain]) -> Sim
                     lib.number("slew_derate_from_library"))
 
 
-def simulate(chains: list[Chain], wire: dict[str, Wire], netlist: Path, corner: Corner, setup: SimSetup,
-             run_dir: Path) -> list[Timing]:
-    """Run the deck of every chain at one corner (one ngspice process, one thread); measure every edge."""
-    sub = spice.read_subckt(netlist, INVERTER)
-    for well in spice.WELL_TIES:
-        if well not in sub.ports:
-            raise CheckError(f"{netlist}: {INVERTER} has no port {well}; extract it with well_ports=True")
-    body, cols, times = deck(chains, wire, sub, corner, setup)
+
+
+def extracted_cells(masters: list[str], gds_dir: Path, run_dir: Path) -> dict[str, Path]:
+    """Each master's Magic-extracted netlist, wells as ports, from its GDS in gds_dir."""
+    from plaxel.signoff import pex
+    out = {}
+    for m in masters:
+        gds = Path(gds_dir) / f"{m}.gds"
+        if not gds.is_file():
+            raise CheckError(f"block simulation input missing (GDS of {m}): {gds}")
+        out[m] = pex.extract(gds, m, Path(run_dir) / m, well_ports=True)
+    return out
+
+
+def subckts(netlists: dict[str, Path]) -> dict[str, spice.Subckt]:
+    subs = {}
+    for m, path in netlists.items():
+        sub = spice.read_subckt(path, m)
+        for well in spice.WELL_TIES:
+            if well not in sub.ports:
+                raise CheckError(f"{path}: {m} has no port {well}; extract it with well_ports=True")
+        subs[m] = sub
+    return subs
+
+
+def simulate(chains: list[Chain], wire: dict[str, Wire], netlists: dict[str, Path], corner: Corner,
+             setup: SimSetup, run_dir: Path, constants: list[Chain] = (), title: str = "block"
+             ) -> tuple[list[Timing], list[Level]]:
+    """Run the deck of every chain at one corner (one ngspice process, one thread); measure every edge of the
+    timing chains and the level of the constant chains."""
+    subs = subckts(netlists)
+    body, cols, times = deck([*chains, *constants], wire, subs, corner, setup)
     run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "waves.txt").unlink(missing_ok=True)
-    spice.run_deck(run_dir, f"plx_chain chains at {corner.name}", body, [])
-    return measure(spice.read_wrdata(run_dir / "waves.txt", cols), chains, corner, setup, times)
+    spice.run_deck(run_dir, f"{title} chains at {corner.name}", body, [], corner=corner)
+    waves = spice.read_wrdata(run_dir / "waves.txt", cols)
+    return measure(waves, chains, corner, setup, times), measure_levels(waves, list(constants), corner, times)
 
 
 # --- OpenSTA, one path per chain and input edge ----------------------------------------------------------
@@ -529,13 +750,14 @@ def parse_sta_edges(text: str, chains: list[Chain], corner: str) -> list[Timing]
             rows = [m.groups() for m in map(_ROW.match, part.splitlines()) if m]
             start = [r for r in rows if r[3] == ch.inp and r[4] == "in"]
             end = [r for r in rows if r[3] == ch.out and r[4] == "out"]
-            stage_rows = [r for r in rows if r[4] == INVERTER]
+            stage_rows = [r for r in rows if r[4] not in ("in", "out")]
             if len(start) != 1 or len(end) != 1:
                 raise CheckError(f"OpenSTA path {ch.name} {edge} at {corner}: input or output row missing")
             e_in = "rise" if start[0][2] == "^" else "fall"
             if e_in != edge:
                 raise CheckError(f"OpenSTA path {ch.name} asked from {edge} starts with a {e_in} edge")
-            if [r[3] for r in stage_rows] != [f"{s}/{PIN_OUT}" for s in ch.stages]:
+            want_rows = [(f"{s}/{stage_cell(m).pin_out}", m) for s, m in zip(ch.stages, ch.masters)]
+            if [(r[3], r[4]) for r in stage_rows] != want_rows:
                 raise CheckError(f"OpenSTA path {ch.name} {edge} at {corner} does not run through the chain's stages")
             if abs(float(end[0][1]) - paths[0].arrival) > sta_mod.TOL:
                 raise CheckError(f"OpenSTA path {ch.name} {edge}: output row and arrival time differ")
@@ -581,6 +803,7 @@ class Figure:
     sta: float           # ns
     sim_edge: str = ""   # output edges, when the figure is one path's
     sta_edge: str = ""
+    want_edge: str = ""  # the output edge by the cells' functions ("" when not stated)
 
     @property
     def limit(self) -> float:
@@ -589,7 +812,7 @@ class Figure:
     @property
     def excess(self) -> float:
         """|sta - simulated| / limit (over 1 fails); infinite when the output edges differ."""
-        if self.sim_edge != self.sta_edge:
+        if self.sim_edge != self.sta_edge or (self.want_edge and self.sim_edge != self.want_edge):
             return float("inf")
         return abs(self.sta - self.simulated) / self.limit if self.limit > 0 else float("inf")
 
@@ -599,21 +822,32 @@ class Figure:
 
     def __str__(self) -> str:
         edges = f"  out {self.sim_edge} / {self.sta_edge}" if self.sim_edge or self.sta_edge else ""
+        if self.want_edge:
+            edges += f" (functions: {self.want_edge})"
         diff = (self.sta - self.simulated) / self.simulated * 100 if self.simulated else float("inf")
         return (f"{self.what:34s} sim {self.simulated:.4f} ns  STA {self.sta:.4f} ns  ({diff:+.2f} %){edges}  "
                 f"{'ok' if self.ok else 'FAIL'}")
 
 
-def compare_paths(sim: list[Timing], sta: list[Timing]) -> list[Figure]:
-    """Each simulated path and edge beside OpenSTA's for the same corner, chain and input edge."""
+def compare_paths(sim: list[Timing], sta: list[Timing], chains: list[Chain] | None = None) -> list[Figure]:
+    """Each simulated path and edge beside OpenSTA's for the same corner, chain and input edge; with chains,
+    each output edge also beside the one the cells' functions give."""
     by_key = {(s.corner, s.chain, s.edge): s for s in sta}
     if len(by_key) != len(sta):
         raise CheckError("OpenSTA states one path twice")
     keys = [(s.corner, s.chain, s.edge) for s in sim]
     if sorted(keys) != sorted(by_key) or len(set(keys)) != len(keys):
         raise CheckError(f"simulated paths {sorted(keys)} are not OpenSTA's {sorted(by_key)}")
+    want = {}
+    if chains is not None:
+        by_name = {c.name: c for c in chains}
+        missing = sorted({s.chain for s in sim} - set(by_name))
+        if missing:
+            raise CheckError(f"simulated chains {missing} are not the block's")
+        want = {(s.chain, s.edge): by_name[s.chain].out_edge(s.edge) for s in sim}
     return [Figure(f"{s.corner} {s.chain} {s.edge}", s.delay_ns, by_key[s.corner, s.chain, s.edge].delay_ns,
-                   s.out_edge, by_key[s.corner, s.chain, s.edge].out_edge) for s in sim]
+                   s.out_edge, by_key[s.corner, s.chain, s.edge].out_edge, want.get((s.chain, s.edge), ""))
+            for s in sim]
 
 
 def compare_reported(reported: dict[str, float], sim: list[Timing]) -> list[Figure]:
@@ -639,6 +873,13 @@ def verdict(figures: list[Figure]) -> Figure:
     return worst
 
 
+def verdict_levels(levels: list[Level]) -> None:
+    """BlockSimMismatch when a constant output strays from its rail."""
+    bad = [lv for lv in levels if not lv.ok]
+    if bad:
+        raise BlockSimMismatch("constant outputs off their rail:\n" + "\n".join(str(lv) for lv in bad))
+
+
 # --- the whole check -----------------------------------------------------------------------------------
 
 @dataclass
@@ -652,6 +893,8 @@ class BlockSimResult:
     paths: list[Figure]
     worst: list[Figure]
     run_dir: Path
+    constants: list[Chain] = field(default_factory=list)
+    levels: list[Level] = field(default_factory=list)
 
     @property
     def figures(self) -> list[Figure]:
@@ -659,7 +902,12 @@ class BlockSimResult:
 
     @property
     def ok(self) -> bool:
-        return all(f.ok for f in self.figures)
+        return all(f.ok for f in self.figures) and all(lv.ok for lv in self.levels)
+
+    @property
+    def worst_error(self) -> float:
+        """The greatest |STA - simulated| / STA over the path and worst-delay figures (a fraction)."""
+        return max(abs(f.sta - f.simulated) / abs(f.sta) for f in self.figures)
 
     def longest(self) -> Chain:
         return max(self.chains, key=lambda c: len(c.stages))
@@ -669,16 +917,22 @@ class BlockSimResult:
 
     def summary(self) -> str:
         rc = max(sum(self.wires[n].r_ohm * (self.wires[n].c_f / 2) for n in c.nets) for c in self.chains)
-        lines = ["chains: " + ", ".join(f"{c.name} ({len(c.stages)} stages)" for c in self.chains),
+        lines = ["chains: " + ", ".join(f"{c.name} ({len(c.stages)} stages: "
+                                        + " ".join(m for m in c.masters) + ")" for c in self.chains),
+                 "constant chains (not timed): " + (", ".join(f"{c.name} ({c.tie} " + " ".join(c.masters)
+                                                              + f" = {c.level})" for c in self.constants) or "none"),
                  f"SDC: input transition {self.setup.slew_ns} ns, load {self.setup.load_pf} pF; limit "
                  f"{REL_LIMIT:.0%} of the STA figure",
                  f"wire RC: greatest sum over a chain of R x C/2 {rc * 1e12:.4f} ps"]
         lines += [str(f) for f in self.figures]
+        lines += [str(lv) for lv in self.levels]
         for c in sorted({s.corner for s in self.sim}):
             for ch in self.chains:
                 r = {s.edge: s.delay_ns for s in self.sim if s.corner == c and s.chain == ch.name}
                 lines.append(f"{c} {ch.name}: simulated rise {r['rise']:.4f} ns, fall {r['fall']:.4f} ns, "
                              f"differ by {abs(r['rise'] - r['fall']) / max(r.values()) * 100:.2f} %")
+        lines.append(f"greatest difference STA to simulation: {self.worst_error * 100:.2f} % "
+                     f"(limit {REL_LIMIT:.0%})")
         return "\n".join(lines)
 
 
@@ -686,42 +940,51 @@ def run_block_sim(block_run: Path = BUILD / "runs" / "block", run_dir: Path = RU
                   corners: dict[str, Corner] = CORNERS, sdc: Path | None = None, views: Path | None = None,
                   workers: int = 2) -> BlockSimResult:
     """Simulate every chain of a finished block run at each corner and compare with OpenSTA; see the module's
-    description. Returns the result (its .ok and verdict(result.figures) judge it)."""
+    description. Returns the result (its .ok, verdict(result.figures) and verdict_levels judge it)."""
     from concurrent.futures import ThreadPoolExecutor
 
     from plaxel.signoff import block as block_mod
-    from plaxel.signoff import pex
     block_run, run_dir = Path(block_run).resolve(), Path(run_dir).resolve()
-    res = block_mod.results_dir(block_run)
+    record = block_mod.read_record(block_run)
+    res = block_mod.results_dir(block_run, record["design"])
     netlist_v, spef_path = res / "6_final.v", res / "6_final.spef"
-    sdc = Path(sdc) if sdc is not None else block_mod.BLOCK_DIR / "constraint.sdc"
-    views = Path(views) if views is not None else block_mod.VIEWS
-    gds = block_run / "gds" / f"{INVERTER}.gds"
+    sdc = Path(sdc) if sdc is not None else Path(record["sdc"])
+    views = Path(views) if views is not None else Path(record.get("views") or block_mod.VIEWS)
     libs = {c.name: block_mod.liberty(views, c) for c in corners.values()}
-    for what, p in (("routed netlist", netlist_v), ("SPEF", spef_path), ("SDC", sdc), ("GDS", gds),
+    for what, p in (("routed netlist", netlist_v), ("SPEF", spef_path), ("SDC", sdc),
                     *((f"Liberty {n}", p) for n, p in libs.items())):
         if not Path(p).is_file():
             raise CheckError(f"block simulation input missing ({what}): {p}")
     netlist = read_verilog(netlist_v)
-    chains = find_chains(netlist)
-    wire = wires(chains, read_spef(spef_path))
+    chains, constants = trace(netlist)
+    if not chains:
+        raise CheckError(f"{netlist_v}: no chain from an input port to an output port")
+    masters = sorted({m for c in chains + constants for m in c.masters + ([c.tie] if c.tie else [])})
+    gds_dir = block_run / "gds"
+    for m in masters:
+        if not (gds_dir / f"{m}.gds").is_file():
+            raise CheckError(f"block simulation input missing (GDS of {m}): {gds_dir / f'{m}.gds'}")
+    wire = wires(chains + constants, read_spef(spef_path))
     reported = {c.name: reported_worst(block_run / "sta" / f"sta_{c.name}.rpt", c.name) for c in corners.values()}
     run_dir.mkdir(parents=True, exist_ok=True)
     first = next(iter(corners.values()))
     sdc_vals = sta_mod.sdc_values(sdc, netlist_v, libs[first.name], netlist.top, run_dir / "sdc")
-    setups = {c.name: sim_setup(sdc_vals, libs[c.name], chains) for c in corners.values()}
-    extracted = pex.extract(gds, INVERTER, run_dir / "pex", well_ports=True)
+    setups = {c.name: sim_setup(sdc_vals, libs[c.name], chains, constants) for c in corners.values()}
+    extracted = extracted_cells(masters, gds_dir, run_dir / "pex")
 
     def one(c: Corner):
-        sim = simulate(chains, wire, extracted, c, setups[c.name], run_dir / "spice" / c.name)
+        sim, lv = simulate(chains, wire, extracted, c, setups[c.name], run_dir / "spice" / c.name, constants,
+                           netlist.top)
         sta = run_sta_edges(netlist_v, sdc, spef_path, libs[c.name], netlist.top, chains, run_dir / "sta", c.name)
-        return sim, sta
+        return sim, sta, lv
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         done = list(pool.map(one, corners.values()))
-    sim = [t for s, _ in done for t in s]
-    sta = [t for _, s in done for t in s]
+    sim = [t for s, _, _ in done for t in s]
+    sta = [t for _, s, _ in done for t in s]
+    levels = [lv for _, _, ls in done for lv in ls]
     return BlockSimResult(chains, wire, setups[first.name], sim, sta, reported,
-                          compare_paths(sim, sta), compare_reported(reported, sim), run_dir)
+                          compare_paths(sim, sta, chains), compare_reported(reported, sim), run_dir,
+                          constants, levels)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -736,6 +999,7 @@ def main(argv: list[str] | None = None) -> int:
     print(res.summary())
     try:
         verdict(res.figures)
+        verdict_levels(res.levels)
     except BlockSimMismatch as e:
         print(e, file=sys.stderr)
         return 1
