@@ -1,0 +1,1 @@
+"""Graded layout labs, one package each (labN: README.md the handout, starter/, reference/, grader.py)."""

@@ -9,8 +9,6 @@ built. No release is cut while it holds a row.
 
 | id | item of the course specification | reason |
 |---|---|---|
-| cell:buffer | lab 1 buffer cell | not drawn yet; the spine issue built the inverter, tap and fill first |
-| cell:tie | lab 1 tie cell | not drawn yet; the spine issue built the inverter, tap and fill first |
 | cell:config_bit | lab 2 configuration bit cell (cross-coupled pair with write access) | later issue |
 | cell:tg_switch | lab 3 transmission-gate routing switch driven by a configuration bit | later issue |
 | cell:mux2 | lab 4 2:1 routing multiplexer | later issue |
@@ -27,7 +25,6 @@ built. No release is cut while it holds a row.
 
 | id | item of the course specification | reason |
 |---|---|---|
-| lab:1 | lab 1 (inverter, buffer, tie, tap, fill): package of the lab and its automatic grader | the reference cells inverter, tap and fill exist; no lab package or grader yet |
 | lab:2 | lab 2 (configuration bit cell) with its grader | later issue |
 | lab:3 | lab 3 (transmission-gate switch) with its grader | later issue |
 | lab:4 | lab 4 (2:1 and 4:1 multiplexers) with its grader | later issue |
