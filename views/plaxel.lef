@@ -9,6 +9,110 @@ SITE plx_site
   SIZE 0.480 BY 3.360 ;
 END plx_site
 
+MACRO plx_buf_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN plx_buf_1 0 0 ;
+  SIZE 1.920 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE plx_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.210 2.820 0.640 3.030 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.210 1.920 3.510 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.150 1.920 0.150 ;
+    END
+  END VSS
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 0.500 1.545 2.860 ;
+    END
+  END X
+  OBS
+    LAYER Metal1 ;
+      RECT 0.310 0.740 0.470 1.300 ;
+      RECT 0.310 1.300 1.155 1.560 ;
+      RECT 0.310 1.560 0.470 2.640 ;
+      RECT 0.850 0.150 1.010 1.100 ;
+      RECT 0.850 1.760 1.010 3.210 ;
+  END
+END plx_buf_1
+
+MACRO plx_buf_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN plx_buf_2 0 0 ;
+  SIZE 2.400 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE plx_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.210 2.820 0.640 3.030 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.210 2.400 3.510 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.150 2.400 0.150 ;
+    END
+  END VSS
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 0.500 1.545 2.860 ;
+    END
+  END X
+  OBS
+    LAYER Metal1 ;
+      RECT 0.310 0.500 0.470 1.300 ;
+      RECT 0.310 1.300 1.155 1.560 ;
+      RECT 0.310 1.560 0.470 2.640 ;
+      RECT 0.850 0.150 1.010 1.100 ;
+      RECT 0.850 1.760 1.010 3.210 ;
+      RECT 1.870 0.150 2.030 1.100 ;
+      RECT 1.870 1.760 2.030 3.210 ;
+  END
+END plx_buf_2
+
 MACRO plx_fill_1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;
@@ -84,6 +188,56 @@ MACRO plx_inv_1
   END
 END plx_inv_1
 
+MACRO plx_inv_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN plx_inv_2 0 0 ;
+  SIZE 1.920 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE plx_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.300 1.300 0.675 1.560 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.210 1.920 3.510 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.150 1.920 0.150 ;
+    END
+  END VSS
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 0.500 1.065 2.860 ;
+    END
+  END Y
+  OBS
+    LAYER Metal1 ;
+      RECT 0.370 0.150 0.530 1.100 ;
+      RECT 0.370 1.760 0.530 3.210 ;
+      RECT 1.390 0.150 1.550 1.100 ;
+      RECT 1.390 1.760 1.550 3.210 ;
+  END
+END plx_inv_2
+
 MACRO plx_tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
@@ -110,5 +264,87 @@ MACRO plx_tap
     END
   END VSS
 END plx_tap
+
+MACRO plx_tiehi
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN plx_tiehi 0 0 ;
+  SIZE 1.440 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE plx_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 1.760 1.065 2.860 ;
+    END
+  END HI
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.210 1.440 3.510 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.150 1.440 0.150 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.370 0.150 0.530 1.100 ;
+      RECT 0.370 1.760 0.530 3.210 ;
+      RECT 0.880 0.840 1.040 1.560 ;
+  END
+END plx_tiehi
+
+MACRO plx_tielo
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN plx_tielo 0 0 ;
+  SIZE 1.440 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE plx_site ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 0.500 1.065 1.100 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.210 1.440 3.510 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.150 1.440 0.150 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.370 0.150 0.530 1.100 ;
+      RECT 0.370 1.760 0.530 3.210 ;
+      RECT 0.880 1.300 1.040 2.020 ;
+  END
+END plx_tielo
 
 END LIBRARY

@@ -1,10 +1,16 @@
 """Logic of the extracted cells at both corners against the truth table of the Verilog models.
 
 The truth table comes from simulating views/plaxel.v with Icarus (every input vector, outputs read back),
-never typed here. Each logic cell's extracted netlist is simulated with ngspice at each corner in two ways:
-a DC operating point per input vector (ideal sources), and a transient that steps through the vectors
-(VECTOR_PERIOD_S each) and samples the outputs at the end of each step. A level reads 1 at or above
-HIGH_FRAC of VDD and 0 at or below LOW_FRAC; anything between fails, as does any difference from the table.
+never typed here. Each cell with an output (logic and tie cells) is simulated from its extracted netlist with
+ngspice at each corner in two ways: a DC operating point per input vector (ideal sources), and a transient
+that steps through the vectors (VECTOR_PERIOD_S each) and samples the outputs at the end of each step.
+
+Levels are bounded on both sides by that corner's supply: a 1 lies within [HIGH_FRAC * VDD, VDD + MARGIN_FRAC
+* VDD], a 0 within [-MARGIN_FRAC * VDD, LOW_FRAC * VDD] (the margin: 2 % of VDD, 24 mV at 1.20 V, 21.6 mV at
+1.08 V; a settled CMOS output sits at its rail within microvolts, and a deck run at another corner's supply
+lies 10 % off). Anything else fails, as does any difference from the table. Before a deck's result is read,
+the deck file as written is checked for the corner's own models (.lib section), supply and temperature
+(plaxel.signoff.spice.check_corner), and every source level of the logic decks for 0 or that VDD.
 
 Tap and fill have no logic; their stated DC test: the extracted netlist holds no device, and the current
 from VDD to VSS at each corner's supply voltage and temperature is below LEAK_BOUND_A in magnitude.
@@ -25,6 +31,7 @@ from plaxel.signoff import spice
 
 HIGH_FRAC = 0.9          # a 1 is at least 90 % of VDD
 LOW_FRAC = 0.1           # a 0 is at most 10 % of VDD
+MARGIN_FRAC = 0.02       # and neither lies further than 2 % of VDD outside the rails
 LEAK_BOUND_A = 1e-12     # tap and fill: |I(VDD -> VSS)| below 1 pA
 VECTOR_PERIOD_S = 5e-9
 EDGE_S = 50e-12
@@ -119,12 +126,45 @@ class CornerResult:
 
 
 def level(v: float, vdd: float) -> int | None:
-    """1, 0, or None for a voltage between the thresholds."""
-    if v >= HIGH_FRAC * vdd:
+    """1 within [HIGH_FRAC, 1 + MARGIN_FRAC] x VDD, 0 within [-MARGIN_FRAC, LOW_FRAC] x VDD, None otherwise
+    (between the thresholds, or outside the supply by more than the margin)."""
+    margin = MARGIN_FRAC * vdd
+    if HIGH_FRAC * vdd <= v <= vdd + margin:
         return 1
-    if v <= LOW_FRAC * vdd:
+    if -margin <= v <= LOW_FRAC * vdd:
         return 0
     return None
+
+
+def source_levels(text: str) -> list[tuple[str, float]]:
+    """(source, level) of every independent voltage source's DC value or PWL level in a deck's text."""
+    out = []
+    for line in spice.logical_lines(text):
+        words = line.split()
+        if words[0][0].lower() != "v" or len(words) < 4:
+            continue
+        rest = " ".join(words[3:])
+        m = re.fullmatch(r"(?i)pwl\s*\((.*)\)", rest)
+        if m:
+            nums = m.group(1).split()
+            out += [(words[0], float(x)) for x in nums[1::2]]
+        else:
+            vals = [w for w in words[3:] if w.lower() != "dc"]
+            if len(vals) != 1:
+                raise CheckError(f"source not understood: {line!r}")
+            out.append((words[0], float(vals[0])))
+    return out
+
+
+def check_deck(deck: Path, corner: Corner) -> None:
+    """A written logic deck is the corner's: models, temperature and supply (spice.check_corner), and every
+    source at 0 or the corner's VDD; spice.CornerMismatch otherwise."""
+    spice.check_corner(deck, corner)
+    bad = [(n, v) for n, v in source_levels(Path(deck).read_text())
+           if abs(v) > 1e-9 and abs(v - corner.vdd) > 1e-9]
+    if bad:
+        raise spice.CornerMismatch(f"{deck} is not a {corner.name} deck: source levels {bad}, "
+                                   f"the corner's are 0 and {corner.vdd:g} V")
 
 
 def transient_sequence(vectors: list[tuple[int, ...]]) -> list[tuple[int, ...]]:
@@ -186,7 +226,10 @@ def check_logic(netlist: Path, cell: str, corner: Corner, ins: list[str], outs: 
     vectors = sorted(table)
     res = {}
     for folder, body, names in logic_decks(sub, corner, ins, outs, vectors):
-        res.update(spice.run_deck(Path(run_dir) / folder, f"logic {folder} {cell} {corner.name}", body, names))
+        got = spice.run_deck(Path(run_dir) / folder, f"logic {folder} {cell} {corner.name}", body, names,
+                             corner=corner)
+        check_deck(Path(run_dir) / folder / "deck.cir", corner)
+        res.update(got)
     ok, rows = True, []
     runs = [("dc", k, vec) for k, vec in enumerate(vectors)]
     runs += [("tr", k, vec) for k, vec in enumerate(transient_sequence(vectors))]
@@ -219,7 +262,8 @@ def check_no_logic(netlist: Path, cell: str, corner: Corner, run_dir: Path) -> C
                       sub.instance("c", dict(VDD="vdd", VSS="vss")),
                       "Vdum dum 0 0", "Rdum dum 0 1k", ".dc Vdum 0 1 1",
                       ".meas dc ivdd FIND i(Vdd) AT=0", ".meas dc ivss FIND i(Vss) AT=0"]) + "\n"
-    res = spice.run_deck(run_dir, f"dc test {cell} {corner.name}", body, ["ivdd", "ivss"])
+    res = spice.run_deck(run_dir, f"dc test {cell} {corner.name}", body, ["ivdd", "ivss"], corner=corner)
+    check_deck(Path(run_dir) / "deck.cir", corner)
     leak = greatest_current(res["ivdd"], res["ivss"])
     rows.append(f"|I(VDD)| {abs(res['ivdd']):.3e} A, |I(VSS)| {abs(res['ivss']):.3e} A, bound {LEAK_BOUND_A:.0e} A")
     ok = not sub.devices and leak < LEAK_BOUND_A
@@ -249,24 +293,36 @@ def check_all(netlists: dict[str, Path], verilog: Path, run_dir: Path, corners=(
 
 
 def main(argv=None) -> int:
-    from plaxel.views import liberty as lib_mod
     ap = argparse.ArgumentParser(prog="python -m plaxel.signoff.logic", description=__doc__.splitlines()[0])
     ap.add_argument("--verilog", type=Path, default=REPO / "views" / "plaxel.v")
     ap.add_argument("--run", type=Path, default=BUILD / "runs" / "logic")
     ap.add_argument("--gds", type=Path, default=None, help="folder with <cell>.gds (default: build them)")
+    ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                    help="an extracted netlist (with well ports) to check instead of extracting every cell")
     args = ap.parse_args(argv)
-    gds = args.gds
-    if gds is None:
-        from plaxel import library
-        gds = args.run / "gds"
-        library.build(gds)
-    netlists = lib_mod.extracted_netlists(gds, args.run)
     try:
-        for r in check_all(netlists, args.verilog, args.run):
-            print(r)
+        if args.netlist:
+            netlists = {}
+            for item in args.netlist:
+                cell, sep, path = item.partition("=")
+                if not sep or not cell or not path:
+                    raise CheckError(f"--netlist takes CELL=PATH, not {item!r}")
+                netlists[cell] = Path(path)
+        else:
+            from plaxel.characterizer.run import extracted_netlists
+            gds = args.gds
+            if gds is None:
+                from plaxel import library
+                gds = args.run / "gds"
+                library.build(gds)
+            netlists = extracted_netlists(gds, args.run)
+        results = check_all(netlists, args.verilog, args.run)
     except CheckError as exc:
         print(f"FAIL {exc}", file=sys.stderr)
         return 1
+    for r in results:
+        print(r)
+    print(f"logic: {len(results)} cell-corner checks passed")
     return 0
 
 

@@ -29,6 +29,7 @@ from pathlib import Path
 
 from plaxel import CheckError
 from plaxel import kit
+from plaxel.signoff.spice import logical_lines
 
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 WELL_PORT, SUB_PORT = "VNW", "VPW"
@@ -60,28 +61,13 @@ class Netlist:
         return sum(c for a, b, c in self.caps if net in (a, b))
 
 
-def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise CheckError(f"continuation line with nothing before it: {raw!r}")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def read_netlist(path: Path, top: str) -> Netlist:
     """The .subckt top of an extracted netlist: ports, kit devices, capacitors; CheckError on any odd line."""
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise CheckError(f"extracted netlist missing or empty: {path}")
     net: Netlist | None = None
-    for line in _logical_lines(path.read_text(errors="replace")):
+    for line in logical_lines(path.read_text(errors="replace")):
         words = line.split()
         key = words[0].lower()
         if net is None:

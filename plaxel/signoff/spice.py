@@ -66,19 +66,26 @@ class Subckt:
         return f"X{inst} " + " ".join(by_upper[p.upper()] for p in self.ports) + f" {self.name}"
 
 
-def _logical_lines(text: str) -> list[str]:
-    """Netlist lines with `+` continuations joined and comments dropped."""
+def logical_lines(text: str, keep_comments: bool = False) -> list[str]:
+    """Netlist lines with `+` continuations joined to the statement they continue (comment and blank lines
+    between them are skipped over); comment and blank lines dropped, or kept in place with keep_comments
+    (for a writer that gives the text back). CheckError on a continuation with no statement before it."""
     out: list[str] = []
+    last = None                                   # index in out of the last statement line
     for raw in text.splitlines():
         line = raw.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
+        body = line.strip()
+        if not body or body.startswith("*"):
+            if keep_comments:
+                out.append(line)
             continue
-        if line.lstrip().startswith("+"):
-            if not out:
+        if body.startswith("+"):
+            if last is None:
                 raise CheckError(f"continuation line with nothing before it: {raw!r}")
-            out[-1] += " " + line.lstrip()[1:].strip()
+            out[last] += " " + body[1:].strip()
         else:
-            out.append(line.strip())
+            out.append(line if keep_comments else body)
+            last = len(out) - 1
     return out
 
 
@@ -87,7 +94,7 @@ def read_subckt(netlist: Path, name: str) -> Subckt:
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CheckError(f"netlist not found: {netlist}")
-    lines = _logical_lines(netlist.read_text())
+    lines = logical_lines(netlist.read_text())
     body: list[str] | None = None
     ports: list[str] = []
     devices: list[str] = []
@@ -124,6 +131,73 @@ def read_subckt(netlist: Path, name: str) -> Subckt:
 def corner_lines(corner: Corner) -> str:
     """The kit's MOS corner section and the temperature (always set: ngspice's default is 27 C)."""
     return f".lib cornerMOSlv.lib {corner.mos_lib}\n.temp {corner.temp:g}\n"
+
+
+MOS_CORNER_LIB = "cornerMOSlv.lib"
+SUPPLY_SOURCE = re.compile(r"^vdd\w*$", re.I)      # supply sources: Vdd, Vdd0, Vdd_x ... (value: the corner's VDD)
+
+
+def _dc_value(words: list[str]) -> float | None:
+    """The DC value of a source line's words after its two nodes: `0.9`, `DC 0.9`; None for other forms."""
+    rest = words[3:]
+    if rest and rest[0].lower() == "dc":
+        rest = rest[1:]
+    if len(rest) == 1:
+        try:
+            return float(rest[0])
+        except ValueError:
+            return None
+    return None
+
+
+def corner_problems(text: str, corner: Corner) -> list[str]:
+    """What in a deck's text disagrees with the corner: exactly one `.lib cornerMOSlv.lib <section>` with the
+    corner's section, exactly one `.temp` equal to its temperature, and every supply source (a V source named
+    Vdd...) at its VDD, with at least one of them. [] when the deck is the corner's."""
+    problems = []
+    libs, temps, supplies = [], [], []
+    for line in logical_lines(text):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".lib":
+            libs.append(words[1:])
+        elif key == ".temp":
+            temps.append(words[1:])
+        elif key[0] == "v" and SUPPLY_SOURCE.match(words[0]) and len(words) >= 4:
+            supplies.append((words[0], _dc_value(words)))
+    if len(libs) != 1 or len(libs[0]) != 2 or Path(libs[0][0]).name != MOS_CORNER_LIB:
+        problems.append(f"expected one `.lib {MOS_CORNER_LIB} <section>`, found {[' '.join(x) for x in libs]}")
+    elif libs[0][1] != corner.mos_lib:
+        problems.append(f"models {libs[0][1]}, the corner's are {corner.mos_lib}")
+    if len(temps) != 1 or len(temps[0]) != 1:
+        problems.append(f"expected one `.temp`, found {[' '.join(x) for x in temps]}")
+    else:
+        try:
+            t = float(temps[0][0])
+        except ValueError:
+            t = None
+        if t is None or abs(t - corner.temp) > 1e-9:
+            problems.append(f"temperature {temps[0][0]}, the corner's is {corner.temp:g} C")
+    if not supplies:
+        problems.append("no supply source (Vdd...)")
+    for name, v in supplies:
+        if v is None or abs(v - corner.vdd) > 1e-9:
+            problems.append(f"supply {name} at {v} V, the corner's VDD is {corner.vdd:g} V")
+    return problems
+
+
+class CornerMismatch(CheckError):
+    """A deck written for one corner holds another corner's models, temperature or supply."""
+
+
+def check_corner(deck: Path, corner: Corner) -> None:
+    """The written deck file is the corner's (corner_problems); CornerMismatch otherwise."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise CheckError(f"deck not found: {deck}")
+    problems = corner_problems(deck.read_text(), corner)
+    if problems:
+        raise CornerMismatch(f"{deck} is not a {corner.name} deck: " + "; ".join(problems))
 
 
 def spiceinit_text() -> str:
@@ -164,27 +238,39 @@ def parse_measurements(log: str, names: list[str]) -> dict[str, float]:
     return out
 
 
-def run_deck(run_dir: Path, title: str, body: str, measures: list[str], name: str = "deck") -> dict[str, float]:
-    """Write and run one deck in batch mode; return the named measurements."""
+def run_deck(run_dir: Path, title: str, body: str, measures: list[str], name: str = "deck",
+             corner: Corner | None = None) -> dict[str, float]:
+    """Write and run one deck in batch mode; return the named measurements. With a corner, the deck file as
+    written is checked to be that corner's (check_corner) before any result is read."""
     ngspice = kit.tool("ngspice")
     deck = write_deck(run_dir, title, body, name)
     log = Path(run_dir) / f"{name}.log"
     rc, text = kit.run([ngspice, "-b", deck.name], run_dir, log, f"ngspice on {deck}", TIMEOUT_S, env=kit.kit_env())
     if rc != 0:
         raise SpiceError(f"ngspice exit {rc} on {deck} (log {log})")
+    if corner is not None:
+        check_corner(deck, corner)
     try:
         return parse_measurements(text, measures)
     except SpiceError as exc:
         raise SpiceError(f"{exc} (deck {deck}, log {log})") from None
 
 
-def run_decks(jobs: list[tuple[Path, str, str, list[str]]], workers: int = 8) -> list[dict[str, float]]:
-    """Several decks in parallel, one ngspice process (one thread) each, each in its own folder."""
+def run_decks(jobs: list[tuple], workers: int = 8, progress: str | None = None) -> list[dict[str, float]]:
+    """Several decks in parallel, one ngspice process (one thread) each, each in its own folder. A job is
+    (run_dir, title, body, measures) or (run_dir, title, body, measures, corner) (run_deck's arguments).
+    With progress, a line `<progress>: k/n decks` is printed as about every tenth deck finishes."""
+    from concurrent.futures import as_completed
     dirs = [Path(j[0]).resolve() for j in jobs]
     if len(set(dirs)) != len(dirs):
         raise CheckError("two decks share a run folder")
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(run_deck, *job) for job in jobs]
+        futures = [pool.submit(run_deck, *job[:4], "deck", *job[4:]) for job in jobs]
+        if progress:
+            step = max(1, len(futures) // 10)
+            for k, _ in enumerate(as_completed(futures), 1):
+                if k % step == 0 or k == len(futures):
+                    print(f"{progress}: {k}/{len(futures)} decks", flush=True)
         return [f.result() for f in futures]
 
 

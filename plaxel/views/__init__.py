@@ -1,1 +1,2 @@
-"""Views of the library: Liberty timing (liberty.py), Verilog models (verilog.py), LEF abstracts (lef.py)."""
+"""Views of the library: Liberty files (liberty.py: read, write, compare; plaxel.characterizer measures the
+figures), Verilog models (verilog.py), LEF abstracts (lef.py)."""

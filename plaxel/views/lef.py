@@ -1,9 +1,14 @@
-"""The LEF view: views/plaxel.lef written from the cell GDS, and its check against the GDS.
+"""The LEF view: views/plaxel.lef written from the cell GDS, and its check against the GDS and the Liberty files.
 
 Pins come from the Metal1 pin shapes (8/2) named by the Metal1 text (8/25) that lies on them;
-OBS is the rest of Metal1 (8/0); SIZE is the prBoundary (189/4) box. Output is sorted and every
-number is printed in microns with three decimals, so the committed file can be compared byte for
-byte with a regenerated one.
+OBS is the rest of Metal1 (8/0); SIZE is the prBoundary (189/4) box. DIRECTION and USE come from the
+cell's intent (plaxel.cells: an output has a FUNCTION, every other signal pin is an input; VDD is
+POWER, VSS GROUND); CLASS from its KIND. Output is sorted and every number is printed in microns with
+three decimals, so the committed file can be compared byte for byte with a regenerated one.
+
+The check (check_lef) holds the geometry against the GDS, and each macro's pins, DIRECTION, USE and
+CLASS against sources the writer does not read: the Liberty files (pin `direction`, pg_pin `pg_type`,
+is_tap_cell / is_filler_cell) and the schematic's ports (without the well ports VNW and VPW).
 """
 from __future__ import annotations
 
@@ -17,8 +22,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from plaxel import CheckError
+from plaxel import REPO, CheckError
 from plaxel import template as T
+from plaxel.cells import CELLS, SUPPLIES, WELL_PORTS, inputs, outputs
+from plaxel.corners import SLOW, TYP
 from plaxel.kit import LAYERS, read_layout
 
 SITE_NAME = T.SITE_NAME
@@ -26,23 +33,26 @@ SITE_W = round(T.SITE * 1000)  # nm, one site
 SITE_H = round(T.HEIGHT * 1000)  # nm, 8 tracks
 DBU_UM = 0.001  # the GDS database unit the view is written in (1 nm)
 
-# DIRECTION and USE by pin name; SHAPE ABUTMENT for the rails.
-PIN_ROLES = {
-    "A": ("INPUT", "SIGNAL"),
-    "Y": ("OUTPUT", "SIGNAL"),
-    "VDD": ("INOUT", "POWER"),
-    "VSS": ("INOUT", "GROUND"),
-}
-RAILS = {"VDD", "VSS"}
+RAILS = {"VDD", "VSS"}            # SHAPE ABUTMENT
+SUPPLY_ROLES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}     # every other KIND: CORE (tie cells as the kit's)
+
+
+def pin_roles(cell: str) -> dict[str, tuple[str, str]]:
+    """DIRECTION and USE of each pin of a cell, from its intent (plaxel.cells)."""
+    if cell not in CELLS:
+        return {}
+    roles = {p: ("INPUT", "SIGNAL") for p in inputs(cell)}
+    roles.update({p: ("OUTPUT", "SIGNAL") for p in outputs(cell)})
+    roles.update({p: SUPPLY_ROLES[p] for p in SUPPLIES if p in CELLS[cell].PINS})
+    return roles
 
 
 def macro_class(cell: str) -> str:
-    """LEF CLASS by the cell's role: tap cells are WELLTAP, fill cells SPACER."""
-    if cell.startswith("plx_tap"):
-        return "CORE WELLTAP"
-    if cell.startswith("plx_fill"):
-        return "CORE SPACER"
-    return "CORE"
+    """LEF CLASS by the cell's KIND: tap cells are WELLTAP, fill cells SPACER, the rest CORE."""
+    if cell not in CELLS:
+        raise CheckError(f"{cell}: not a cell of plaxel.cells")
+    return CLASSES.get(CELLS[cell].KIND, "CORE")
 
 
 @dataclass
@@ -141,10 +151,13 @@ def read_gds(gds: Path) -> dict[str, GdsCell]:
                 continue
             net = label.pop()
             info.pins.setdefault(net, kdb.Region()).insert(poly)
+        roles = pin_roles(cell.name)
+        if cell.name not in CELLS:
+            info.defects.append(f"{cell.name}: not a cell of plaxel.cells (no DIRECTION or CLASS known)")
         for net in sorted(info.pins):
             info.pins[net].merge()
-            if net not in PIN_ROLES:
-                info.defects.append(f"{cell.name}: no DIRECTION known for pin {net} (add it to PIN_ROLES)")
+            if net not in roles and cell.name in CELLS:
+                info.defects.append(f"{cell.name}: pin {net} is not one of its PINS {CELLS[cell.name].PINS}")
         info.obs = (metal - pin_shapes).merged()
     return cells
 
@@ -189,8 +202,9 @@ def lef_text(gds: Path) -> str:
             "  SYMMETRY X Y ;",
             f"  SITE {SITE_NAME} ;",
         ]
+        roles = pin_roles(name)
         for net in sorted(cell.pins):
-            direction, use = PIN_ROLES[net]
+            direction, use = roles[net]
             out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
             if net in RAILS:
                 out.append("    SHAPE ABUTMENT ;")
@@ -429,11 +443,86 @@ def _box_region(rects) -> kdb.Region:
     return region
 
 
-def check_lef(lef: Path, gds: Path) -> list[str]:
-    """Every disagreement between the LEF and the GDS (empty when the LEF is right).
+LIBERTY_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+PG_ROLES = {"primary_power": ("INOUT", "POWER"), "primary_ground": ("INOUT", "GROUND")}
+SCHEMATICS = REPO / "schematics"
 
-    A LEF pin rectangle must lie on the GDS pin shape (8/2) of the same net; each GDS pin
-    shape must have a LEF rectangle; SIZE must equal the prBoundary; every GDS cell needs a macro.
+
+def default_liberty() -> list[Path]:
+    from plaxel.views.liberty import liberty_path
+    return [liberty_path(REPO / "views", k) for k in (TYP, SLOW)]
+
+
+@dataclass
+class Stated:
+    """What sources apart from the LEF writer state about one cell: pins with DIRECTION and USE, and CLASS."""
+    roles: dict[str, tuple[str, str]]
+    cls: str
+    ports: list[str]                 # the schematic's ports without the well ports
+
+
+def liberty_roles(paths: list[Path]) -> dict[str, tuple[dict[str, tuple[str, str]], str]]:
+    """{cell: ({pin: (DIRECTION, USE)}, CLASS)} from Liberty files (pin direction, pg_pin pg_type, is_tap_cell,
+    is_filler_cell); CheckError when a file is missing or garbled, a value is unknown, or the files differ."""
+    from plaxel.views.liberty import read
+    found: dict = {}
+    for path in paths:
+        lib = read(path)
+        here = {}
+        for c in lib.sub("cell"):
+            roles = {}
+            for g in c.sub("pg_pin"):
+                t = g.simple("pg_type", required=True)
+                if t not in PG_ROLES:
+                    raise CheckError(f"{Path(path).name}: {c.name} pg_pin {g.name}: pg_type {t} has no LEF USE here")
+                roles[g.name] = PG_ROLES[t]
+            for g in c.sub("pin"):
+                d = g.simple("direction", required=True).strip('"')
+                if d not in LIBERTY_DIRECTIONS:
+                    raise CheckError(f"{Path(path).name}: {c.name} pin {g.name}: direction {d} has no LEF DIRECTION")
+                roles[g.name] = (LIBERTY_DIRECTIONS[d], "SIGNAL")
+            cls = ("CORE WELLTAP" if c.simple("is_tap_cell") == "true" else
+                   "CORE SPACER" if c.simple("is_filler_cell") == "true" else "CORE")
+            here[c.name] = (roles, cls)
+        for name, v in here.items():
+            if found.setdefault(name, v) != v:
+                raise CheckError(f"{name}: the Liberty files state different pins or class: {found[name]} vs {v}")
+        if found and set(here) != set(found):
+            raise CheckError(f"{Path(path).name}: cells {sorted(set(here) ^ set(found))} are not in every file")
+    return found
+
+
+def schematic_ports(cell: str, folder: Path = SCHEMATICS) -> list[str]:
+    """Ports of the cell's .SUBCKT in folder/<cell>.cdl, without the well ports; CheckError when missing."""
+    path = Path(folder) / f"{cell}.cdl"
+    if not path.is_file():
+        raise CheckError(f"schematic not found: {path}")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise CheckError(f"{path}: no .SUBCKT {cell}")
+    return [w for w in m.group(1).split() if "=" not in w and w not in WELL_PORTS]
+
+
+def stated(names, liberty: list[Path] | None = None, schematics: Path = SCHEMATICS) -> dict[str, Stated]:
+    lib = liberty_roles(liberty or default_liberty())
+    out = {}
+    for name in names:
+        if name not in lib:
+            raise CheckError(f"{name}: no cell of that name in the Liberty files")
+        roles, cls = lib[name]
+        out[name] = Stated(roles, cls, schematic_ports(name, schematics))
+    return out
+
+
+def check_lef(lef: Path, gds: Path, liberty: list[Path] | None = None, schematics: Path = SCHEMATICS) -> list[str]:
+    """Every disagreement of the LEF with the GDS, the Liberty files and the schematics (empty when right).
+
+    A LEF pin rectangle must lie on the GDS pin shape (8/2) of the same net; each GDS pin shape must have a
+    LEF rectangle; SIZE must equal the prBoundary; every GDS cell needs a macro. Each macro's pins are the
+    schematic's ports (without VNW, VPW), with the DIRECTION and USE that the Liberty files state (pin
+    direction, pg_pin pg_type) and the CLASS they imply (is_tap_cell, is_filler_cell). Default Liberty files:
+    views/plaxel_<corner>.lib of both corners.
     """
     parsed = parse_lef(lef)
     cells = read_gds(gds)
@@ -446,21 +535,24 @@ def check_lef(lef: Path, gds: Path) -> list[str]:
                         f"template {_fmt(SITE_W)} BY {_fmt(SITE_H)}")
     for name in sorted(set(parsed.macros) - set(cells)):
         problems.append(f"MACRO {name}: no cell of that name in the GDS")
+    facts = stated(sorted(set(cells) & set(parsed.macros)), liberty, schematics)
     for name in sorted(cells):
         cell = cells[name]
         macro = parsed.macros.get(name)
         if macro is None:
             problems.append(f"MACRO {name}: missing from the LEF")
             continue
-        problems += _check_macro(macro, cell)
+        problems += _check_macro(macro, cell, facts[name])
     return problems
 
 
-def _check_macro(macro: LefMacro, cell: GdsCell) -> list[str]:
+def _check_macro(macro: LefMacro, cell: GdsCell, facts: Stated) -> list[str]:
     name = macro.name
     problems = []
-    if macro.cls != macro_class(name):
-        problems.append(f"{name}: CLASS {macro.cls}, expected {macro_class(name)}")
+    if macro.cls != facts.cls:
+        problems.append(f"{name}: CLASS {macro.cls}, the Liberty file implies {facts.cls}")
+    if sorted(macro.pins) != sorted(facts.ports):
+        problems.append(f"{name}: pins {sorted(macro.pins)}, the schematic's ports are {sorted(facts.ports)}")
     if macro.origin != (0, 0):
         problems.append(f"{name}: ORIGIN {macro.origin}, expected 0 0")
     if macro.site != SITE_NAME:
@@ -474,13 +566,16 @@ def _check_macro(macro: LefMacro, cell: GdsCell) -> list[str]:
         problems.append(f"{name}: GDS pin {net} missing from the LEF")
     for net in sorted(macro.pins):
         pin = macro.pins[net]
+        role = facts.roles.get(net)
+        if role is None:
+            problems.append(f"{name} pin {net}: not a pin or pg_pin of the Liberty cell")
+        elif (pin.direction, pin.use) != role:
+            problems.append(f"{name} pin {net}: DIRECTION {pin.direction} USE {pin.use}, the Liberty file states "
+                            f"{role[0]} {role[1]}")
         shape = cell.pins.get(net)
         if shape is None:
             problems.append(f"{name}: LEF pin {net} has no Metal1 pin shape of that name in the GDS")
             continue
-        role = PIN_ROLES.get(net)
-        if role and (pin.direction, pin.use) != role:
-            problems.append(f"{name} pin {net}: DIRECTION {pin.direction} USE {pin.use}, expected {role[0]} {role[1]}")
         if (pin.shape == "ABUTMENT") != (net in RAILS):
             problems.append(f"{name} pin {net}: SHAPE {pin.shape}; SHAPE ABUTMENT is for the rails only")
         if not pin.rects:
@@ -523,8 +618,10 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--gds", type=Path, required=True, help="library GDS (build/gds/plaxel.gds)")
     parser.add_argument("--out", type=Path, help="write the LEF here (views/plaxel.lef)")
-    parser.add_argument("--check", type=Path, help="check this committed LEF: equal to the regenerated one "
-                        "and every pin on its GDS shape")
+    parser.add_argument("--check", type=Path, help="check this committed LEF: equal to the regenerated one, "
+                        "every pin on its GDS shape, pins and roles as the Liberty files and schematics state")
+    parser.add_argument("--liberty", type=Path, action="append", default=None,
+                        help="Liberty file stating pin directions (default: views/plaxel_<corner>.lib, both corners)")
     args = parser.parse_args(argv)
     if not args.out and not args.check:
         parser.error("give --out and/or --check")
@@ -533,7 +630,7 @@ def main(argv: list[str] | None = None) -> int:
             write_lef(args.gds, args.out)
             print(f"wrote {args.out}")
         if args.check:
-            problems = check_lef(args.check, args.gds)
+            problems = check_lef(args.check, args.gds, args.liberty)
             for p in problems:
                 print(f"LEF: {p}", file=sys.stderr)
             compare_lef(args.check, args.gds)

@@ -4,8 +4,9 @@ For each cell of the typical-corner Liberty file: the module with its signal pin
 (which is the cell's CDL port order without the supplies; power is left out, as in every module here), each
 output as a continuous assignment of the Liberty `function`, and a specify block whose path delays
 (rise, fall) are the cell_rise and cell_fall table entries at the middle index of each table axis
-(SPECIFY_POINT). Cells with no signal pins (tap, fill) become modules with no ports: they have no logic,
-and a netlist from the placer instantiates them without connections.
+(SPECIFY_POINT). Tie cells (an output whose function is a constant, no timing arc) become a constant
+assignment with no specify block. Cells with no signal pins (tap, fill) become modules with no ports: they
+have no logic, and a netlist from the placer instantiates them without connections.
 """
 from __future__ import annotations
 

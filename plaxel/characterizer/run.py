@@ -1,0 +1,168 @@
+"""The characterizer's flow: GDS -> extracted netlists -> ngspice decks in parallel -> Liberty files.
+
+Phase 1, per corner: the driver shape of each logic cell, and one DC deck of every cell in every input state.
+Phase 2, per corner, logic cell and slew index: one table deck holding every load index.
+Decks run in parallel, one ngspice process with one thread each, each in its own folder; the number of
+workers defaults to os.cpu_count(). Each written deck is checked to be its corner's (models, temperature,
+supply: plaxel.signoff.spice.check_corner) before its results are read.
+"""
+from __future__ import annotations
+
+import os
+import time
+from pathlib import Path
+
+from plaxel import BUILD, CheckError
+from plaxel.cells import CELLS
+from plaxel.corners import SLOW, TYP
+from plaxel.signoff import spice
+from plaxel.views.liberty import (TABLES, CellData, Table, cell_area, fmt, kit_facts, liberty_path, liberty_text,
+                                  parse, read, table_of)
+from plaxel.characterizer import decks
+from plaxel.characterizer.shape import read_shape, shape_deck
+
+CELL_NAMES = tuple(CELLS)
+
+
+def default_workers() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+def extracted_netlists(gds_dir: Path, run_dir: Path, cells=CELL_NAMES) -> dict[str, Path]:
+    """Magic netlists of each cell, with the floating well and substrate of tapless cells as ports (VNW, VPW),
+    which the benches tie to VDD and VSS as the taps of a row do (plaxel.signoff.spice.WELL_TIES)."""
+    from plaxel.signoff import pex
+    return {c: Path(pex.extract(Path(gds_dir) / f"{c}.gds", c, Path(run_dir) / "pex" / c, well_ports=True))
+            for c in cells}
+
+
+def _log(msg: str) -> None:
+    print(msg, flush=True)
+
+
+def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TYP, SLOW),
+                 run_dir: Path | None = None, workers: int | None = None) -> dict[str, dict[str, CellData]]:
+    """Characterize every cell at every corner: {corner.name: {cell: CellData}}."""
+    run_dir = Path(run_dir or BUILD / "runs" / "liberty")
+    workers = workers or default_workers()
+    subs = {c: spice.read_subckt(Path(p), c) for c, p in netlists.items()}
+    for c in subs:
+        if c not in CELLS:
+            raise CheckError(f"no cell module for {c} in plaxel.cells")
+    facts = {k.name: kit_facts(k) for k in corners}
+    logic = [c for c in subs if CELLS[c].KIND == "logic"]
+    for c in logic:
+        decks.arc_of(c)                           # single-input arcs only, with a unate function
+
+    # Phase 1: the driver shape per corner and logic cell, and the DC states of every cell.
+    jobs, meta = [], []
+    for k in corners:
+        for c in logic:
+            pin_in, pin_out, _, _ = decks.arc_of(c)
+            body, names, (t1, t2) = shape_deck(subs[c], pin_in, pin_out, k, facts[k.name])
+            jobs.append((decks.deck_dir(run_dir, k, c, "shape"), f"{c} shape {k.name}", body, names, k))
+            meta.append(("shape", k, c, t2))
+        body, names, states = decks.dc_deck(subs, k)
+        jobs.append((decks.deck_dir(run_dir, k, "dc"), f"dc states {k.name}", body, names, k))
+        meta.append(("dc", k, None, states))
+    t0 = time.monotonic()
+    _log(f"characterizer: phase 1, {len(jobs)} decks (driver shapes, DC states) on {workers} workers")
+    results = spice.run_decks(jobs, workers, progress="characterizer phase 1")
+
+    data = {k.name: {c: CellData(c, areas[c]) for c in subs} for k in corners}
+    shapes = {}
+    for (what, k, c, extra), res, job in zip(meta, results, jobs):
+        f = facts[k.name]
+        if what == "shape":
+            shapes[(k.name, c)] = read_shape(job[0], k, f, extra, res)
+        else:
+            for cell, leak in decks.read_dc(extra, res, k, f.power_w).items():
+                data[k.name][cell].leakage = leak
+
+    # Phase 2: the tables, one deck per corner, cell and slew, every load in each deck.
+    jobs, meta = [], []
+    for k in corners:
+        f = facts[k.name]
+        for c in logic:
+            for i, slew in enumerate(f.index_1):
+                body, names, times = decks.table_deck(subs[c], c, k, f, shapes[(k.name, c)], slew, f.index_2)
+                jobs.append((decks.deck_dir(run_dir, k, c, f"slew{i}"), f"{c} {k.name} slew {slew}", body, names, k))
+                meta.append((k, c, i, times))
+    _log(f"characterizer: phase 2, {len(jobs)} table decks ({len(logic)} logic cells x {len(corners)} corners "
+         f"x slews) on {workers} workers")
+    results = spice.run_decks(jobs, workers, progress="characterizer phase 2")
+    acc: dict = {}
+    seen: dict = {}
+    for (k, c, i, times), res in zip(meta, results):
+        f = facts[k.name]
+        pin_in, pin_out, _, _ = decks.arc_of(c)
+        a = acc.setdefault((k.name, c), {n: [[0.0] * len(f.index_2) for _ in f.index_1] for n in TABLES})
+        for j in range(len(f.index_2)):
+            sense, figs = decks.read_table_point(c, res, j, k.vdd)
+            seen.setdefault((k.name, c), set()).add(sense)
+            for n in ("cell_rise", "cell_fall"):
+                a[n][i][j] = figs[n] / f.time_s
+            for n in ("rise_transition", "fall_transition"):
+                a[n][i][j] = figs[n] / f.derate / f.time_s
+        if i == len(f.index_1) // 2:
+            j = len(f.index_2) // 2
+            cr = decks.pin_charge_cap(res[f"qr{j}"], times["dv_r"])
+            cf = decks.pin_charge_cap(res[f"qf{j}"], times["dv_f"])
+            data[k.name][c].cap[pin_in] = (cr / f.cap_f, cf / f.cap_f)
+    for (kname, c), tabs in acc.items():
+        f = facts[kname]
+        pin_in, pin_out, _, _ = decks.arc_of(c)
+        senses = seen[(kname, c)]
+        if len(senses) != 1:
+            raise CheckError(f"{c} at {kname}: the measured timing_sense differs between table points: {senses}")
+        arc = (pin_out, pin_in)
+        data[kname][c].tables[arc] = {n: Table(list(f.index_1), list(f.index_2), v) for n, v in tabs.items()}
+        data[kname][c].senses[arc] = senses.pop()
+    _log(f"characterizer: {len(subs)} cells at {len(corners)} corners in {time.monotonic() - t0:.0f} s")
+    return data
+
+
+def generate(out_dir: Path, run_dir: Path | None = None, gds_dir: Path | None = None,
+             netlists: dict[str, Path] | None = None, corners=(TYP, SLOW), workers: int | None = None
+             ) -> dict[str, Path]:
+    """Build (or take) the GDS, extract, characterize and write one Liberty file per corner."""
+    run_dir = Path(run_dir or BUILD / "runs" / "liberty")
+    if gds_dir is None:
+        from plaxel import library
+        gds_dir = run_dir / "gds"
+        library.build(gds_dir)
+    gds_dir = Path(gds_dir)
+    if netlists is None:
+        _log(f"characterizer: extracting {len(CELL_NAMES)} cells from {gds_dir}")
+        netlists = extracted_netlists(gds_dir, run_dir)
+    areas = {c: cell_area(gds_dir / f"{c}.gds", c) for c in netlists}
+    data = characterize(netlists, areas, corners, run_dir / "char", workers)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for k in corners:
+        p = liberty_path(out_dir, k)
+        p.write_text(liberty_text(data[k.name], k, kit_facts(k)))
+        parse(p.read_text())
+        paths[k.name] = p
+    return paths
+
+
+def summary(paths: dict[str, Path]) -> str:
+    """One line per cell and corner: area, leakage (mean), and for logic cells the sense and the delays at
+    the middle of the tables."""
+    rows = [f"{'cell':12s} {'corner':16s} {'area um2':>9s} {'leak pW':>9s} {'sense':15s} {'rise ns':>8s} {'fall ns':>8s}"]
+    for kname, p in paths.items():
+        lib = read(p)
+        for cell in lib.sub("cell"):
+            sense = rise = fall = ""
+            for pin in cell.sub("pin"):
+                for t in pin.sub("timing"):
+                    sense = t.simple("timing_sense") or ""
+                    r, f = table_of(t.one("cell_rise")), table_of(t.one("cell_fall"))
+                    i, j = len(r.index_1) // 2, len(r.index_2) // 2
+                    rise, fall = fmt(r.values[i][j]), fmt(f.values[i][j])
+            rows.append(f"{cell.name:12s} {kname:16s} {fmt(cell.number('area')):>9s} "
+                        f"{fmt(cell.number('cell_leakage_power')):>9s} {sense:15s} {rise:>8s} {fall:>8s}")
+    return "\n".join(rows)
+
