@@ -18,11 +18,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from conftest import CASES, REPO, patched_repo, run_in  # noqa: E402
 from views_common import INV, TAP, arc  # noqa: E402
 from plaxel import CheckError  # noqa: E402
-from plaxel.cells import CELLS, SUPPLIES, inputs, outputs  # noqa: E402
+from plaxel.cells import CELLS, SUPPLIES, WELL_PORTS, inputs, outputs, tapless  # noqa: E402
 from plaxel.corners import SLOW, TYP  # noqa: E402
 from plaxel.views import liberty as L  # noqa: E402
 from plaxel.views.lef import (check_lef, compare_lef, lef_text, parse_lef, pin_roles, read_gds,  # noqa: E402
-                              schematic_ports, write_lef)
+                              schematic_ports, well_roles, write_lef)
 
 LEF = REPO / "views" / "plaxel.lef"
 GRID = 5  # nm, manufacturing grid
@@ -89,7 +89,9 @@ def test_every_cell_is_a_macro_with_its_pins(gds):
     assert sorted(lef.macros) == sorted(CELLS)
     for name, mod in CELLS.items():
         macro = lef.macros[name]
-        assert set(macro.pins) == set(mod.PINS)
+        wells = set(WELL_PORTS) if tapless(name) else set()
+        assert set(macro.pins) == set(mod.PINS) | wells
+        assert all(not macro.pins[w].rects for w in wells)
         for p in inputs(name):
             assert (macro.pins[p].direction, macro.pins[p].use) == ("INPUT", "SIGNAL")
         for p in outputs(name):
@@ -97,7 +99,7 @@ def test_every_cell_is_a_macro_with_its_pins(gds):
         assert macro.pins["VDD"].use == "POWER" and macro.pins["VSS"].use == "GROUND"
         want = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(mod.KIND, "CORE")
         assert macro.cls == want
-        assert set(schematic_ports(name)) == set(mod.PINS)
+        assert set(schematic_ports(name)) == set(mod.PINS) | wells
     assert lef.sites["plx_site"]["SIZE"] == (480, 3360)
 
 
@@ -193,6 +195,33 @@ def test_writer_with_a_flipped_table_is_caught(gds, tmp_path):
     assert "differs from the LEF regenerated" not in done.stderr
     assert not re.search(r"pin (VDD|VSS): DIRECTION", done.stderr)
     assert {r[1] for c in CELLS for r in pin_roles(c).values()} <= {"SIGNAL", "POWER", "GROUND"}
+
+
+@pytest.mark.parametrize("cell", [c for c in sorted(CELLS) if tapless(c)])
+@pytest.mark.parametrize("well", WELL_PORTS)
+def test_one_well_pin_use_swapped_fails(gds, tmp_path, cell, well):
+    value = {"VNW": "GROUND", "VPW": "POWER"}[well]
+    bad = _write(tmp_path, _set_in_pin(LEF.read_text(), cell, well, "USE", value))
+    problems = check_lef(bad, gds)
+    assert len(problems) == 1 and problems[0].startswith(f"{cell} pin {well}: DIRECTION"), problems
+
+
+def test_a_well_pin_with_a_port_fails(gds, tmp_path):
+    text = LEF.read_text()
+    start, _ = _macro_span(text, INV)
+    at = text.index("    USE POWER ;\n  END VNW\n", start) + len("    USE POWER ;\n")
+    bad = _write(tmp_path, text[:at] + "    PORT\n      LAYER Metal1 ;\n        RECT 0 0 0.1 0.1 ;\n    END\n"
+                 + text[at:])
+    problems = check_lef(bad, gds)
+    assert problems == [f"{INV} pin VNW: a well pin has no PORT and no Metal1 pin shape"], problems
+
+
+def test_well_roles_come_from_the_schematic_bulks(tmp_path):
+    src = (REPO / "schematics" / f"{INV}.cdl").read_text()
+    assert well_roles(INV) == {"VNW": ("INOUT", "POWER"), "VPW": ("INOUT", "GROUND")}
+    (tmp_path / f"{INV}.cdl").write_text(src.replace(" VSS VPW sg13_lv_nmos", " VSS VNW sg13_lv_nmos"))
+    with pytest.raises(CheckError, match="well port VNW is the bulk of"):
+        well_roles(INV, tmp_path)
 
 
 def test_pins_against_the_schematic(gds, tmp_path):
@@ -310,8 +339,8 @@ def test_gds_pin_missing_from_lef(gds, tmp_path, pin):
     p1 = text.index(f"  END {pin}\n", p0) + len(f"  END {pin}\n")
     problems = check_lef(_write(tmp_path, text[:p0] + text[p1:]), gds)
     assert sorted(problems) == sorted([f"{INV}: GDS pin {pin} missing from the LEF",
-                                       f"{INV}: pins {sorted(set(CELLS[INV].PINS) - {pin})}, the schematic's ports "
-                                       f"are {sorted(CELLS[INV].PINS)}"])
+                                       f"{INV}: pins {sorted(set(CELLS[INV].PINS) - {pin} | set(WELL_PORTS))}, the "
+                                       f"schematic's ports are {sorted(set(CELLS[INV].PINS) | set(WELL_PORTS))}"])
 
 
 def test_pins_swapped(gds, tmp_path):

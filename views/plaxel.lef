@@ -50,6 +50,14 @@ MACRO plx_buf_1
         RECT 1.335 0.500 1.545 2.860 ;
     END
   END X
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VNW
+  PIN VPW
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VPW
   OBS
     LAYER Metal1 ;
       RECT 0.310 0.740 0.470 1.300 ;
@@ -101,6 +109,14 @@ MACRO plx_buf_2
         RECT 1.335 0.500 1.545 2.860 ;
     END
   END X
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VNW
+  PIN VPW
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VPW
   OBS
     LAYER Metal1 ;
       RECT 0.310 0.500 0.470 1.300 ;
@@ -181,6 +197,14 @@ MACRO plx_inv_1
         RECT 0.855 0.500 1.065 2.860 ;
     END
   END Y
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VNW
+  PIN VPW
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VPW
   OBS
     LAYER Metal1 ;
       RECT 0.370 0.150 0.530 1.100 ;
@@ -229,6 +253,14 @@ MACRO plx_inv_2
         RECT 0.855 0.500 1.065 2.860 ;
     END
   END Y
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VNW
+  PIN VPW
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VPW
   OBS
     LAYER Metal1 ;
       RECT 0.370 0.150 0.530 1.100 ;
@@ -298,6 +330,14 @@ MACRO plx_tiehi
         RECT 0.000 -0.150 1.440 0.150 ;
     END
   END VSS
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VNW
+  PIN VPW
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VPW
   OBS
     LAYER Metal1 ;
       RECT 0.370 0.150 0.530 1.100 ;
@@ -339,6 +379,14 @@ MACRO plx_tielo
         RECT 0.000 -0.150 1.440 0.150 ;
     END
   END VSS
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VNW
+  PIN VPW
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VPW
   OBS
     LAYER Metal1 ;
       RECT 0.370 0.150 0.530 1.100 ;

@@ -8,7 +8,14 @@ three decimals, so the committed file can be compared byte for byte with a regen
 
 The check (check_lef) holds the geometry against the GDS, and each macro's pins, DIRECTION, USE and
 CLASS against sources the writer does not read: the Liberty files (pin `direction`, pg_pin `pg_type`,
-is_tap_cell / is_filler_cell) and the schematic's ports (without the well ports VNW and VPW).
+is_tap_cell / is_filler_cell) and the schematic's ports.
+
+Well pins. A tapless cell (plaxel.cells.tapless) has two more pins, VNW (its NWell, USE POWER) and VPW (its
+substrate, USE GROUND), with no PORT: the kit's technology LEF has no NWell or substrate layer, and a Metal1
+port would claim a connection to the rail that the cell does not have. They let a placer join the wells to
+the rails by global connections (platform/pdn.tcl), so that the routed block's CDL (OpenROAD write_cdl)
+connects the schematics' well ports and the block matches hierarchically. The check takes their USE from the
+schematic: the port on which every PMOS bulk lies is POWER, the one of every NMOS bulk GROUND.
 """
 from __future__ import annotations
 
@@ -24,7 +31,7 @@ import klayout.db as kdb
 
 from plaxel import REPO, CheckError
 from plaxel import template as T
-from plaxel.cells import CELLS, SUPPLIES, WELL_PORTS, inputs, outputs
+from plaxel.cells import CELLS, SUPPLIES, WELL_PORTS, inputs, outputs, tapless
 from plaxel.corners import SLOW, TYP
 from plaxel.kit import LAYERS, read_layout
 
@@ -36,6 +43,8 @@ DBU_UM = 0.001  # the GDS database unit the view is written in (1 nm)
 RAILS = {"VDD", "VSS"}            # SHAPE ABUTMENT
 SUPPLY_ROLES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}     # every other KIND: CORE (tie cells as the kit's)
+WELL_ROLES = {"VNW": ("INOUT", "POWER"), "VPW": ("INOUT", "GROUND")}   # pins without a PORT (see above)
+BULK_USE = {"pmos": "POWER", "nmos": "GROUND"}
 
 
 def pin_roles(cell: str) -> dict[str, tuple[str, str]]:
@@ -211,6 +220,9 @@ def lef_text(gds: Path) -> str:
             out += ["    PORT", "      LAYER Metal1 ;"]
             out += [f"        RECT {' '.join(_fmt(v) for v in r)} ;" for r in _rects(cell.pins[net])]
             out += ["    END", f"  END {net}"]
+        for net in (WELL_PORTS if name in CELLS and tapless(name) else ()):
+            direction, use = WELL_ROLES[net]
+            out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", f"  END {net}"]
         if not cell.obs.is_empty():
             out += ["  OBS", "    LAYER Metal1 ;"]
             out += [f"      RECT {' '.join(_fmt(v) for v in r)} ;" for r in _rects(cell.obs)]
@@ -458,7 +470,7 @@ class Stated:
     """What sources apart from the LEF writer state about one cell: pins with DIRECTION and USE, and CLASS."""
     roles: dict[str, tuple[str, str]]
     cls: str
-    ports: list[str]                 # the schematic's ports without the well ports
+    ports: list[str]                 # the schematic's ports, the well ports included
 
 
 def liberty_roles(paths: list[Path]) -> dict[str, tuple[dict[str, tuple[str, str]], str]]:
@@ -492,16 +504,39 @@ def liberty_roles(paths: list[Path]) -> dict[str, tuple[dict[str, tuple[str, str
     return found
 
 
-def schematic_ports(cell: str, folder: Path = SCHEMATICS) -> list[str]:
-    """Ports of the cell's .SUBCKT in folder/<cell>.cdl, without the well ports; CheckError when missing."""
+def _subckt(cell: str, folder: Path) -> tuple[Path, list[str], list[str]]:
+    """(path, ports, body lines) of the cell's .SUBCKT in folder/<cell>.cdl; CheckError when missing."""
     path = Path(folder) / f"{cell}.cdl"
     if not path.is_file():
         raise CheckError(f"schematic not found: {path}")
     text = re.sub(r"\n\+", " ", path.read_text())
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b([^\n]*)$", text, re.I | re.M)
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b([^\n]*)$(.*?)^\s*\.ends\b", text, re.I | re.M | re.S)
     if not m:
-        raise CheckError(f"{path}: no .SUBCKT {cell}")
-    return [w for w in m.group(1).split() if "=" not in w and w not in WELL_PORTS]
+        raise CheckError(f"{path}: no .SUBCKT {cell} ... .ENDS")
+    return path, [w for w in m.group(1).split() if "=" not in w], m.group(2).splitlines()
+
+
+def schematic_ports(cell: str, folder: Path = SCHEMATICS) -> list[str]:
+    """Ports of the cell's .SUBCKT in folder/<cell>.cdl, the well ports included."""
+    return _subckt(cell, folder)[1]
+
+
+def well_roles(cell: str, folder: Path = SCHEMATICS) -> dict[str, tuple[str, str]]:
+    """DIRECTION and USE of the schematic's well ports, from the devices whose bulk lies on each: every PMOS
+    (an NWell: POWER) or every NMOS (the substrate: GROUND); CheckError for a port of both kinds or of none."""
+    path, ports, body = _subckt(cell, folder)
+    roles = {}
+    for port in (p for p in ports if p in WELL_PORTS):
+        kinds = set()
+        for line in body:
+            words = line.split()
+            if words and words[0][0] in "Mm" and len(words) >= 6 and words[4] == port:
+                kinds |= {k for k in BULK_USE if k in words[5].lower()}
+        if len(kinds) != 1:
+            raise CheckError(f"{path}: well port {port} is the bulk of {sorted(kinds) or 'no device'}; "
+                             "it must be the bulk of PMOS only (VNW) or NMOS only (VPW)")
+        roles[port] = ("INOUT", BULK_USE[kinds.pop()])
+    return roles
 
 
 def stated(names, liberty: list[Path] | None = None, schematics: Path = SCHEMATICS) -> dict[str, Stated]:
@@ -511,6 +546,7 @@ def stated(names, liberty: list[Path] | None = None, schematics: Path = SCHEMATI
         if name not in lib:
             raise CheckError(f"{name}: no cell of that name in the Liberty files")
         roles, cls = lib[name]
+        roles = {**roles, **well_roles(name, schematics)}
         out[name] = Stated(roles, cls, schematic_ports(name, schematics))
     return out
 
@@ -520,8 +556,9 @@ def check_lef(lef: Path, gds: Path, liberty: list[Path] | None = None, schematic
 
     A LEF pin rectangle must lie on the GDS pin shape (8/2) of the same net; each GDS pin shape must have a
     LEF rectangle; SIZE must equal the prBoundary; every GDS cell needs a macro. Each macro's pins are the
-    schematic's ports (without VNW, VPW), with the DIRECTION and USE that the Liberty files state (pin
-    direction, pg_pin pg_type) and the CLASS they imply (is_tap_cell, is_filler_cell). Default Liberty files:
+    schematic's ports, with the DIRECTION and USE that the Liberty files state (pin direction, pg_pin pg_type)
+    or, for the well ports, the schematic's bulks, and the CLASS the Liberty files imply (is_tap_cell,
+    is_filler_cell). A well pin has no PORT and no GDS shape. Default Liberty files:
     views/plaxel_<corner>.lib of both corners.
     """
     parsed = parse_lef(lef)
@@ -573,6 +610,10 @@ def _check_macro(macro: LefMacro, cell: GdsCell, facts: Stated) -> list[str]:
             problems.append(f"{name} pin {net}: DIRECTION {pin.direction} USE {pin.use}, the Liberty file states "
                             f"{role[0]} {role[1]}")
         shape = cell.pins.get(net)
+        if net in WELL_PORTS:
+            if pin.rects or shape is not None:
+                problems.append(f"{name} pin {net}: a well pin has no PORT and no Metal1 pin shape")
+            continue
         if shape is None:
             problems.append(f"{name}: LEF pin {net} has no Metal1 pin shape of that name in the GDS")
             continue

@@ -1,9 +1,11 @@
 # Plaxel
 
 An open standard-cell library and graded layout labs for the IHP SG13G2 open process kit
-(`ihp-sg13g2` under `$PDK_ROOT`). Today the library holds its spine: an inverter (`plx_inv_1`), a tap
-(`plx_tap`) and a fill cell (`plx_fill_1`) on the project's own 8-track template, carried through
-every sign-off step. What the course specification asks for and is not built yet is listed in
+(`ihp-sg13g2` under `$PDK_ROOT`). The library holds lab 1's cells on the project's own 8-track template, each
+carried through every sign-off step: inverters (`plx_inv_1`, `plx_inv_2`), buffers (`plx_buf_1`, `plx_buf_2`),
+tie cells (`plx_tiehi`, `plx_tielo`), a tap (`plx_tap`) and a fill cell (`plx_fill_1`). Lab 1 has its handout,
+starter, reference solution and automatic grader (`python -m plaxel grade`), and the radiation bench has its
+pulse generator. What the course specification asks for and is not built or met yet is listed in
 [MISSES.md](MISSES.md).
 
 ## Two commands
@@ -12,39 +14,63 @@ On a fresh machine of this project's kind (the EDA tools and the kit are install
 
 ```
 make          # builds the library: every cell's GDS in build/, the views in views/, reports/signoff.md
-make test     # passes the tests: every sign-off gate and its damaged copies
+make test     # passes the tests: every sign-off gate, its damaged copies, the grader and its broken solutions
 ```
 
 Both install the Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs what
-it uses, runs `make test` and prints MISSES.md.
+it uses (Debian's bubblewrap for the grader's sandbox, the Python packages), runs `make test` and prints
+MISSES.md.
+
+## One command line
+
+`python -m plaxel` runs what a user runs: `build`, `characterize`, `lef`, `verilog`, each sign-off runner
+(`drc`, `lvs`, `pex`, `logic`, `resim`, `xor`, `tie`), `block [BLOCK_DIR]`, `block-sim`, `report`, and
+`grade LAB SOLUTION_DIR ... --out OUT_DIR` (also `make grade LAB=lab1 SOLUTION=dir OUT=dir`).
 
 ## The flow
 
 | step | where | tool |
 |---|---|---|
 | rule table, generated from the kit's KLayout DRC deck | `plaxel/rules/` (`make rules`) | Python |
-| template: 3.36 um rows of 0.48 um sites, rails, wells, tap policy | `plaxel/template.py`, `docs/template.md` | |
-| layout, one module a cell, gdstk polygons | `plaxel/cells/` | gdstk |
-| compositions: inverter between taps, mirrored abutment array | `plaxel/library.py` | gdstk |
+| template: 3.36 um rows of 0.48 um sites, rails, wells, pin tracks, tap policy, well ports | `plaxel/template.py`, `docs/template.md` | |
+| layout, one module a cell, with its intent (pins, function, kind, kit's nearest cell) | `plaxel/cells/` | gdstk |
+| compositions: each tapless cell between taps, a mirrored abutment array of every cell | `plaxel/library.py` | gdstk |
 | schematics, written from each cell's intent (not from its layout) | `schematics/` | CDL |
-| DRC, LVS | `plaxel/signoff/drc.py`, `lvs.py` | the kit's run_drc.py and run_lvs.py (KLayout) |
+| DRC, LVS (alone, and in rows flattened and hierarchical) | `plaxel/signoff/drc.py`, `lvs.py` | the kit's run_drc.py and run_lvs.py (KLayout) |
 | parasitic extraction | `plaxel/signoff/pex.py` | Magic |
-| simulation at the typical and slow corners | `plaxel/signoff/spice.py`, `logic.py` | ngspice with the kit's models |
-| views: LEF, Liberty (NLDM), Verilog | `plaxel/views/`, committed in `views/` | Python, ngspice |
-| re-simulation of one arc a cell by an independent bench | `plaxel/signoff/resim.py` | ngspice |
+| simulation at the typical and slow corners against the Verilog model | `plaxel/signoff/spice.py`, `logic.py` | ngspice with the kit's models, Icarus Verilog |
+| the tie check: a tie output reaches its rail through a device | `plaxel/signoff/tie.py` | |
+| characterization (NLDM tables, pin capacitance, leakage per state) | `plaxel/characterizer/` | ngspice |
+| views: LEF, Liberty, Verilog, committed in `views/` | `plaxel/views/` | Python |
+| re-simulation of one arc a logic cell by an independent bench | `plaxel/signoff/resim.py` | ngspice |
 | not a kit cell: XOR of Activ, GatPoly, Metal1 | `plaxel/signoff/xor.py` | KLayout |
-| a routed block of plaxel cells: DRC, LVS, timing | `platform/`, `blocks/plx_chain/`, `plaxel/signoff/block.py`, `sta.py` | OpenROAD-flow-scripts, OpenSTA |
+| a routed block of every cell: DRC, LVS (flat and hierarchical), timing at both corners | `platform/`, `blocks/plx_chain/`, `plaxel/signoff/block.py`, `sta.py` | OpenROAD-flow-scripts, OpenSTA |
 | the block's delays against ngspice on the extracted cells and the SPEF | `plaxel/signoff/block_sim.py` | ngspice |
-| sign-off report | `plaxel/report.py`, `reports/signoff.md` | |
+| sign-off report with each cell's area and delay against the kit's nearest cell | `plaxel/report/`, `reports/signoff.md` | |
+| labs: handout, starter, reference solution, grader | `plaxel/labs/lab1/`, `plaxel/grade/` | the runners above, bubblewrap |
+| radiation bench: the double-exponential pulse, Qcoll = 10.8 L LET | `plaxel/seu/pulse.py` | Python, ngspice |
+
+## The grader
+
+`python -m plaxel grade lab1 SOLUTION_DIR ... --out OUT_DIR` scores each solution folder item by item as the
+handout (`plaxel/labs/lab1/README.md`) states: template conformance, kit DRC between taps and in a mirrored
+array beside the reference cells, kit LVS against the student's schematic, function of the extracted
+netlist at both corners, area and delay against the reference, and the tie item. It writes, per solution,
+report.md (the reason for every lost point), a PNG of each cell with its DRC markers, the KLayout marker
+database and scores.json, and scores.csv for several solutions. A student's module runs under bubblewrap
+with CPU-time, memory and file-size limits, no network, its solution folder read-only and only its run
+folder writable; if the sandbox cannot start, the module is not run and its items score zero with the reason.
 
 ## What the tests gate
 
 Each sign-off step is a gate with a case just past its limit on each side beside one just inside, a test
-that removes or garbles its input, and damaged copies: patches under `tests/cases/`, each applied by a test to
-a copy of the repo (a spacing, a width, an enclosure and an extension one grid step below their rules for DRC;
-a removed contact, a cut inner node, W or L one grid step off and two ports swapped for LVS; a LEF pin moved
-off its shape; a Liberty delay halved; a block without taps). Checks that are limited or not built yet are
-listed in MISSES.md with their reasons.
+that removes or garbles its input, and damaged copies: patches under `tests/cases/`, each applied by a test
+to a copy of the repo (a spacing, a width, an enclosure and an extension one grid step below their rules for
+DRC; a removed contact, a cut inner node, W or L one grid step off and two ports swapped for LVS; a LEF pin
+moved off its shape and a pin direction flipped; a Liberty delay halved; a slow-corner deck run at the typical
+supply; a tie output wired to its rail; a block without taps; and the broken student solutions of lab 1,
+each of which must lose its item's points). A patch that no longer applies fails its test with a message.
+Checks that are limited or not built yet are listed in MISSES.md with their reasons.
 
 ## Corners
 
@@ -57,4 +83,4 @@ listed in MISSES.md with their reasons.
 
 The course specification names gdstk, klayout, numpy, scipy, pytest and matplotlib, with Yosys and
 Icarus Verilog for gate-level checks and OpenSTA for timing; all are served here and used as named.
-pytest-xdist runs the tests on all cores.
+pytest-xdist runs the tests on all cores; bubblewrap (Debian) is the grader's sandbox.
