@@ -36,6 +36,24 @@ def extracted_netlists(gds_dir: Path, run_dir: Path, cells=CELL_NAMES) -> dict[s
             for c in cells}
 
 
+def netlists_for(items: list[str], gds_dir: Path | None, run_dir: Path, cells=CELL_NAMES) -> dict[str, Path]:
+    """The netlists a command line names (CELL=PATH items), else the cells extracted from gds_dir (built into
+    run_dir/gds when None); CheckError on an item that is not CELL=PATH."""
+    if items:
+        netlists = {}
+        for item in items:
+            cell, sep, path = item.partition("=")
+            if not sep or not cell or not path:
+                raise CheckError(f"--netlist takes CELL=PATH, not {item!r}")
+            netlists[cell] = Path(path)
+        return netlists
+    if gds_dir is None:
+        from plaxel import library
+        gds_dir = Path(run_dir) / "gds"
+        library.build(gds_dir)
+    return extracted_netlists(gds_dir, run_dir, cells)
+
+
 def _log(msg: str) -> None:
     print(msg, flush=True)
 

@@ -301,21 +301,8 @@ def main(argv=None) -> int:
                     help="an extracted netlist (with well ports) to check instead of extracting every cell")
     args = ap.parse_args(argv)
     try:
-        if args.netlist:
-            netlists = {}
-            for item in args.netlist:
-                cell, sep, path = item.partition("=")
-                if not sep or not cell or not path:
-                    raise CheckError(f"--netlist takes CELL=PATH, not {item!r}")
-                netlists[cell] = Path(path)
-        else:
-            from plaxel.characterizer.run import extracted_netlists
-            gds = args.gds
-            if gds is None:
-                from plaxel import library
-                gds = args.run / "gds"
-                library.build(gds)
-            netlists = extracted_netlists(gds, args.run)
+        from plaxel.characterizer.run import netlists_for
+        netlists = netlists_for(args.netlist, args.gds, args.run)
         results = check_all(netlists, args.verilog, args.run)
     except CheckError as exc:
         print(f"FAIL {exc}", file=sys.stderr)

@@ -520,21 +520,8 @@ def main(argv=None) -> int:
         unknown = sorted(set(cells) - set(CELLS))
         if unknown:
             raise CheckError(f"no cell {unknown} in plaxel.cells")
-        if args.netlist:
-            netlists = {}
-            for item in args.netlist:
-                cell, sep, path = item.partition("=")
-                if not sep or not cell or not path:
-                    raise CheckError(f"--netlist takes CELL=PATH, not {item!r}")
-                netlists[cell] = Path(path)
-        else:
-            from plaxel.characterizer.run import extracted_netlists
-            gds = args.gds
-            if gds is None:
-                from plaxel import library
-                gds = args.run / "gds"
-                library.build(gds)
-            netlists = extracted_netlists(gds, args.run, cells)
+        from plaxel.characterizer.run import netlists_for
+        netlists = netlists_for(args.netlist, args.gds, args.run, cells)
         if not set(cells) <= set(netlists):
             raise CheckError(f"netlists for {sorted(netlists)}; the cells to re-simulate are {sorted(cells)}")
     except CheckError as exc:

@@ -47,17 +47,29 @@ built. No release is cut while it holds a row.
 
 | id | item of the course specification | reason |
 |---|---|---|
-| ci-fault:asymmetric_inputs_swapped | damaged copy: two inputs of an asymmetric cell swapped, must be caught | the library has no cell with two inputs yet (the inverter has one) |
-| check:yosys_gate_level | gate-level checks with Yosys | the block's netlist is a structural netlist written for the flow (Yosys/ABC cannot map to an inverter-only library); no Yosys check yet |
+| ci-fault:asymmetric_inputs_swapped | damaged copy: two inputs of an asymmetric cell swapped, must be caught | no cell of the library has two inputs yet (inverters and buffers have one, tie cells none) |
+| check:yosys_gate_level | gate-level checks with Yosys | the block's netlist is a structural netlist written for the flow (Yosys/ABC cannot map to a library without a NAND/NOR-type gate); no Yosys check yet |
 
 ## Figures not met, checks limited
+
+Figures are from the runs named in each row, on the commit that last changed this file unless a row says
+otherwise.
 
 | id | what | reason |
 |---|---|---|
 | corner:slow_rc | a separate RC set paired with the slow corner | the kit ships one RC set (its OpenRCX rules hold one model, and one setRC.tcl); both corners use it |
-| figure:block_cts_repair | clock-tree synthesis and buffer repair in the routed block | the library has no buffer cell yet (cell:buffer); the platform skips both steps (platform/no_buffer.tcl, no_cts.tcl) |
-| figure:fast_light_transitions | Liberty output transitions at a fast input (under 0.04 ns) into a light load (under 0.01 pF) | a real driving inverter gave transitions 5-10 % (2-4 ps) above the tables at both corners (the characterizer's ideal source carries no Miller charge of the cell); the re-simulation bench has no point there, so the 2 ps branch of its limit is tested on the gate function only; in the block's chains (about 3 fF a stage) the real transitions run 4-11 % above the tables and OpenSTA's path delays up to 2.8 % below ngspice at the slow corner |
-| figure:capacitance_min_max_resim | min in place of max in the pin `capacitance`, caught by re-simulation | rise and fall pin capacitance differ by about 2.5 %, under the 5 % limit; the writer's choice of the greater is covered by unit tests in both orders instead |
-| figure:block_edge_swap | a swap of only the rise and fall delay figures of the block's paths, caught by its ngspice comparison | on the block's inverter chains the two edges differ by under 1.2 %, below the 5 % limit; swapped edges with their output edge, and a swapped sense, are caught |
+| figure:area_target_plx_inv_1 | the library's area target: area at most 0.75x the kit's nearest cell at a delay at most 1.10x | plx_inv_1 against sg13g2_inv_1: area 0.889x; delay (cell_fall) 1.104x typ, 1.122x slow (`python -m plaxel.report`, reports/signoff.md). Each cell has as many sites as its kit cell, so the area ratio is the row heights' 3.36/3.78; one site fewer does not hold the Activ of its gates (docs/template.md) |
+| figure:area_target_plx_inv_2 | the area target (0.75x area at 1.10x delay) | plx_inv_2 against sg13g2_inv_2: area 0.889x; cell_fall 1.098x typ, 1.115x slow (reports/signoff.md) |
+| figure:area_target_plx_buf_1 | the area target (0.75x area at 1.10x delay) | plx_buf_1 against sg13g2_buf_1: area 0.889x; delay met (at most 1.086x) (reports/signoff.md) |
+| figure:area_target_plx_buf_2 | the area target (0.75x area at 1.10x delay) | plx_buf_2 against sg13g2_buf_2: area 0.889x; cell_fall 1.096x typ, 1.114x slow (reports/signoff.md) |
+| figure:area_target_plx_fill_1 | the area target (0.75x area) | plx_fill_1 against sg13g2_fill_1: area 0.889x, one site as the kit's (reports/signoff.md) |
+| figure:block_cts | clock-tree synthesis in the routed block | the library has no sequential cell yet (plx_cfgdff, lab 5), so the block has no clock net to build a tree on; platform/no_cts.tcl skips the step. Buffer repair runs (port buffers and repair_design with plx_buf_*) |
+| figure:fast_light_transitions | Liberty output transitions at a fast input (under 0.04 ns) into a light load (under 0.01 pF) | measured on the spine's inverter: a real driving inverter gave transitions 5-10 % (2-4 ps) above the tables at both corners (the characterizer's ideal source carries no Miller charge of the cell); the re-simulation bench has no point there, so the 2 ps branch of its limit is tested on the gate function only |
+| figure:capacitance_min_max_resim | min in place of max in the pin `capacitance` of plx_buf_1, caught by re-simulation | its rise and fall pin capacitance differ by 0.26 % (typ) and 0.19 % (slow), inside the bench's 1 % limit, so the swap changes nothing the bench can see (tests/test_resim.py); it is caught on the other logic cells, and the writer's choice of the greater is covered by unit tests in both orders |
+| figure:buffer_transition_swap_slow | a swap of rise_transition and fall_transition of plx_buf_1 and plx_buf_2 at the slow corner, caught by re-simulation | the two tables lie 4.6-4.9 % apart at the bench's points, inside the 5 % limit (tests/test_resim.py); caught at the typical corner |
+| figure:buffer_input_cap_slew | one input capacitance for plx_buf_1 over all slews | its input capacitance runs from 2.8 to 3.6 fF over input slews of 0.12-0.36 ns at the slow corner (the first stage's Miller charge); Liberty holds the value at 0.174 ns |
+| figure:block_edge_swap | a swap of only the rise and fall delay figures of the block's paths, caught by its ngspice comparison | measured on the spine's inverter chains: the two edges differ by under 1.2 %, below the 5 % limit; swapped edges with their output edge, and a swapped sense, are caught |
 | figure:liberty_internal_power | internal power tables in Liberty | not characterized yet; the files carry leakage only |
 | figure:lef_antenna | antenna figures (ANTENNAGATEAREA, ANTENNADIFFAREA) in the LEF | not written yet; the block's router runs without them |
+| test:grader_lab1_other_items | each broken solution of lab 1 loses its named item and keeps the others | three lose more (tests/test_grade.py states each loss): the tie output on its rail also loses LVS and function (HI and VDD become one net, which no schematic can draw and Magic names once); the swapped inverter pins and the missing buffer stage also lose the delay item, which is graded only for a cell whose function has full points |
+| figure:sandbox_limits | the grader's sandbox | a student module may write any number of files (each at most 64 MiB) within its 10 s of CPU, and no process count is limited (RLIMIT_NPROC does not bind root, the user the grader runs as here); a student's GDS file is read by gdstk and KLayout in the grader's own process, not in the sandbox |
