@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from plaxel import CheckError
 from plaxel.figures import greatest
+from plaxel.report.paths import shown
 
 # What BlockResult must expose for the report to say what the flow did with the cells.
 FLOW_FIELDS = ("design", "roles", "inserted", "steps", "constant_outputs", "lvs_hier")
@@ -63,13 +64,13 @@ def block_lines(block, bsim) -> list[str]:
     ]
     text = [f"## Routed block ({block.design})", "",
             "Run by this command through plaxel.signoff.block (OpenROAD-flow-scripts, then the kit's DRC and LVS "
-            f"on the merged GDS, OpenSTA at both corners) in {block.run_dir}.", "",
+            f"on the merged GDS, OpenSTA at both corners) in {shown(block.run_dir)}.", "",
             "| figure | value |", "|---|---|", *(f"| {a} | {b} |" for a, b in rows), ""]
     if bsim is not None:
         worst = {f.what: f for f in bsim.worst}
         text += [
             "The block's delays were compared with ngspice (plaxel.signoff.block_sim, in "
-            f"{bsim.run_dir}): every chain, both input edges, both corners, extracted cells and the SPEF's wire "
+            f"{shown(bsim.run_dir)}): every chain, both input edges, both corners, extracted cells and the SPEF's wire "
             "RC, limit 5 % of the OpenSTA figure.",
             "",
             "| compared | OpenSTA (ns) | ngspice (ns) |",

@@ -8,6 +8,7 @@ from pathlib import Path
 from plaxel import CheckError, cells
 from plaxel.corners import CORNERS
 from plaxel.report import ratios as F
+from plaxel.report.paths import shown
 from plaxel.report.runs import Composition, Job, has_devices
 
 # The rules a tapless cell alone is expected to fire (no tie within reach: SG13G2 Layout Rules, 7.2 Latch-up
@@ -188,7 +189,7 @@ def render(prov: Provenance, figs: dict[str, F.CellFigures], comps: dict[str, Co
         "# Plaxel sign-off report",
         "",
         f"Written by {prov.command} at commit {prov.commit} on {prov.date}; kit {prov.kit}; run folder "
-        f"{prov.run_dir}.",
+        f"{shown(prov.run_dir)}.",
         "DRC, LVS and the routed block were run by this command; areas and delays were read from the Liberty "
         "files of views/ and the kit's:",
         *lib_lines,

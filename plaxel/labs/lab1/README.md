@@ -67,7 +67,7 @@ report.
 | Template | 2 | all | the template rules above, read from your GDS before any kit tool runs |
 | DRC | 3 | all | the kit's DRC (run_drc.py, --no_density) finds nothing, with your cell in a two-row array of the reference cells, the second row mirrored: between the reference taps and beside the reference inverter (your tap: as the taps of the array) |
 | LVS | 3 | all | the kit's LVS matches your layout with your schematic, whose `.SUBCKT` ports are in the handout's order; a tapless cell alone (its wells as inner nets), tap and fill inside the array, instantiated by position |
-| Function | 3 | inverter, buffer, ties | the Magic-extracted netlist of your layout, simulated with ngspice at typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C), gives the outputs of the library's Verilog model (views/plaxel.v) for every input vector (DC and transient; a 1 is at least 90 % of VDD, a 0 at most 10 %) |
+| Function | 3 | inverter, buffer, ties | the Magic-extracted netlist of your layout, simulated with ngspice at typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C), gives the outputs of the library's Verilog model (views/plaxel.v) for every input vector (DC and transient; a 1 lies between 90 % of VDD and VDD plus 2 %, a 0 between 2 % of VDD below VSS and 10 % of VDD) |
 | Area | 2 | all | your cell's boundary area against the reference cell's |
 | Delay | 2 | inverter, buffer | ngspice on your extracted netlist at typ: an ideal 100 ps input ramp (0 to 100 %), a 10 fF load, 50 % to 50 %, both input edges, against the reference cell's delay on the same bench |
 | Tie output | 2 | ties | the tie output reaches its rail through a transistor's channel and is a net of its own, never a wire to the rail |
