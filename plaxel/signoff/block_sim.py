@@ -56,6 +56,7 @@ add up to its total, an OpenSTA report without its paths, a chain that does not 
 from __future__ import annotations
 
 import heapq
+import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -938,7 +939,7 @@ class BlockSimResult:
 
 def run_block_sim(block_run: Path = BUILD / "runs" / "block", run_dir: Path = RUN_DIR, *,
                   corners: dict[str, Corner] = CORNERS, sdc: Path | None = None, views: Path | None = None,
-                  workers: int = 2) -> BlockSimResult:
+                  workers: int | None = None) -> BlockSimResult:
     """Simulate every chain of a finished block run at each corner and compare with OpenSTA; see the module's
     description. Returns the result (its .ok, verdict(result.figures) and verdict_levels judge it)."""
     from concurrent.futures import ThreadPoolExecutor
@@ -977,7 +978,7 @@ def run_block_sim(block_run: Path = BUILD / "runs" / "block", run_dir: Path = RU
                            netlist.top)
         sta = run_sta_edges(netlist_v, sdc, spef_path, libs[c.name], netlist.top, chains, run_dir / "sta", c.name)
         return sim, sta, lv
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, workers or os.cpu_count() or 1)) as pool:
         done = list(pool.map(one, corners.values()))
     sim = [t for s, _, _ in done for t in s]
     sta = [t for _, s, _ in done for t in s]

@@ -108,9 +108,12 @@ def parse_lyrdb(path: Path, top: str | None = None) -> tuple[dict[str, int], lis
     return dict(Counter(i.rule for i in items)), items
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, timeout: float = TIMEOUT_S, threads: int | None = None) -> DrcResult:
+def run_drc(gds: Path, top: str, run_dir: Path, timeout: float = TIMEOUT_S, threads: int = 1) -> DrcResult:
     """Run the kit's DRC (--no_density) on top in gds, in run_dir; violations counted from the merged report.
-    threads: KLayout threads of the deck (run_drc.py's --density_thr, which sets them; default all cores)."""
+
+    threads: KLayout threads of the deck (run_drc.py passes its --density_thr to the deck as its thread count;
+    unset, it takes every core). One by default: the deck in deep mode crashed (signal 11 in KLayout 0.30.8's
+    worker threads) on the routed block at 5 threads, and parallel work runs several decks at once instead."""
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
     if not gds.is_file():
@@ -125,8 +128,7 @@ def run_drc(gds: Path, top: str, run_dir: Path, timeout: float = TIMEOUT_S, thre
     for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
         old.unlink()                          # a report left by an earlier run is never read
     cmd = [exe, str(script), f"--path={gds}", f"--topcell={top}", "--no_density", f"--run_dir={run_dir}"]
-    if threads is not None:
-        cmd.append(f"--density_thr={threads}")
+    cmd.append(f"--density_thr={max(1, int(threads))}")
     out = run_dir / "run_drc.out"
     rc, _ = kit.run(cmd, run_dir, out, f"DRC of {top}", timeout, env=kit.kit_env())
     if rc not in (0, 1):

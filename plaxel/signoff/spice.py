@@ -8,6 +8,7 @@ CheckError; a measurement is never read as zero.
 from __future__ import annotations
 
 import math
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -256,7 +257,7 @@ def run_deck(run_dir: Path, title: str, body: str, measures: list[str], name: st
         raise SpiceError(f"{exc} (deck {deck}, log {log})") from None
 
 
-def run_decks(jobs: list[tuple], workers: int = 8, progress: str | None = None) -> list[dict[str, float]]:
+def run_decks(jobs: list[tuple], workers: int | None = None, progress: str | None = None) -> list[dict[str, float]]:
     """Several decks in parallel, one ngspice process (one thread) each, each in its own folder. A job is
     (run_dir, title, body, measures) or (run_dir, title, body, measures, corner) (run_deck's arguments).
     With progress, a line `<progress>: k/n decks` is printed as about every tenth deck finishes."""
@@ -264,6 +265,7 @@ def run_decks(jobs: list[tuple], workers: int = 8, progress: str | None = None) 
     dirs = [Path(j[0]).resolve() for j in jobs]
     if len(set(dirs)) != len(dirs):
         raise CheckError("two decks share a run folder")
+    workers = workers or os.cpu_count() or 1          # one ngspice thread a deck: runs <= cores
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [pool.submit(run_deck, *job[:4], "deck", *job[4:]) for job in jobs]
         if progress:
