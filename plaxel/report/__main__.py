@@ -29,8 +29,9 @@ def git(*args) -> str:
 
 
 def commit() -> str:
+    """HEAD, and whether the source differs from it (the report's own outputs in reports/ do not count)."""
     head = git("rev-parse", "--short=12", "HEAD") or "no commit"
-    dirty = git("status", "--porcelain", "--untracked-files=no")
+    dirty = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports")
     return head + (" with uncommitted changes" if dirty else "")
 
 
