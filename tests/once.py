@@ -92,7 +92,9 @@ def batch(tmp_path_factory, key: str, jobs) -> dict[str, Outcome]:
             for name, fut in futures.items():
                 try:
                     outcomes[name] = Outcome(fut.result())
-                except Exception as exc:          # kept: the test that reads it re-raises it
+                except (KeyboardInterrupt, SystemExit):
+                    raise
+                except BaseException as exc:      # kept (pytest.fail too): the test that reads it re-raises it
                     outcomes[name] = Outcome(error=exc)
         try:
             stored.write_bytes(pickle.dumps(outcomes))
