@@ -125,7 +125,7 @@ def run_job(job: Job, cell_gds: dict[str, Path], comps: dict[str, Composition], 
     where = Path(run_dir) / job.check / f"{job.top}_{job.mode}"
     if job.check == "drc":
         gds = cell_gds[job.top] if job.mode == "alone" else comps[job.top].gds
-        return run_drc(gds, job.top, where)
+        return run_drc(gds, job.top, where, threads=1)
     if job.mode == "alone":
         cdl = library.SCHEMATICS / f"{job.top}.cdl"
         return run_lvs(cell_gds[job.top], cdl, job.top, where, well_nets=cells.tapless(job.top))
