@@ -669,8 +669,8 @@ def run_block(run_dir: Path | None = None, *, platform_dir: Path = PLATFORM_DIR,
     def sta_all():
         return {c.name: sta_mod.run_sta(netlist, sdc, res / "6_final.spef", liberty(views, c), design,
                                         run_dir / "sta", c.name, endpoints=ends) for c in corners.values()}
-    # DRC, two LVS and STA side by side, one thread each.
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    # DRC, two LVS and STA side by side, one thread each, no more at once than cores.
+    with ThreadPoolExecutor(max_workers=max(1, min(4, os.cpu_count() or 1))) as pool:
         drc_f = pool.submit(timed, "drc", run_drc, gds, design, run_dir / "drc")
         lvs_f = pool.submit(timed, "lvs", run_lvs, gds, cdl, design, run_dir / "lvs")
         hier_f = pool.submit(timed, "lvs_hier", run_lvs, gds, cdl, design, run_dir / "lvs_hier", flatten=False)
