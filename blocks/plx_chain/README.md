@@ -24,10 +24,10 @@ hierarchical, on the merged GDS; OpenSTA at both corners), its delays held again
 
 ## What the flow did with the cells
 
-Measured on one run of this folder (views regenerated at 10:37 with every cell, the LEF given the well pins
-VNW/VPW that the platform joins to the rails; flow settings of this commit). The runner reports these figures
-on every run (BlockResult.steps, .roles, .inserted): the instances of each step's database against the step
-before.
+Measured by the block step of `make -o views report` (`python -m plaxel.report`, which runs
+plaxel.signoff.block and block_sim) at commit 825f72b; reports/signoff.md holds the same figures. The runner
+reports them on every run (BlockResult.steps, .roles, .inserted): the instances of each step's database
+against the step before.
 
 | cell | in the netlist | added by the flow | in the final DEF |
 |---|---|---|---|
