@@ -4,12 +4,13 @@ Real runs, over every cell of plaxel.cells.CELLS and every composition of plaxel
 tapless cell alone matches its hand-written schematic in the well-net form (and not with its well ports as
 pins, which is why that form exists); every between-taps row and the array match their CDL (cells instantiated
 by position in the Verilog port order, well ports on the rails), flattened and hierarchical.
-Damage, each a tests/cases/*.patch: in plx_inv_1 the only contact of A removed and the Y strip cut (layout; DRC
-stays clean, LVS alone and in the row fail); W of one device one grid step off each way and L one grid step off
-each way in the plx_inv_1 schematic, W of the buffer's input NMOS and of one inv_2 finger one grid step off
-(each fails beside the unchanged schematic, which passes); ports A and Y swapped in the inverter's .SUBCKT line
-(the cell alone still matches; its row, which instantiates it by position, fails); one bad cell in the array
-among good ones.
+Damage, each a tests/cases/*.patch: in plx_inv_1 the only contact of A removed and the Y strip cut, in
+plx_cfgbit the poly contact of the Q gate's cross-coupling left out (layout; DRC stays clean, LVS alone and in
+the row fail); W of one device one grid step off each way and L one grid step off each way in the plx_inv_1
+schematic, W of the buffer's input NMOS, of one inv_2 finger and of a plx_cfgbit pull-up one grid step off
+(each fails beside the unchanged schematic, which passes); ports A and Y swapped in the inverter's .SUBCKT line,
+and inputs D and WE in plx_cfgbit's (an asymmetric cell) (each cell alone still matches; its row, which
+instantiates it by position, fails); one bad cell in the array among good ones.
 Garbled input: a stand-in for the kit's Python (PYTHON_EXE) writes chosen logs; each odd log raises CheckError.
 """
 import json
@@ -34,10 +35,12 @@ INV_CDL = REPO / "schematics" / f"{INV}.cdl"
 INV_ROW = library.row_name(INV)
 TAPLESS = [n for n in CELLS if tapless(n)]
 COMPOSITIONS = list(library.compositions())
-LAYOUT_DAMAGE = ["lvs_no_poly_contact", "lvs_y_cut"]
+CFG = "plx_cfgbit"
+LAYOUT_DAMAGE = {"lvs_no_poly_contact": INV, "lvs_y_cut": INV, "lvs_cfgbit_cross_cut": CFG}   # patch -> cell
+PORT_SWAPS = {"lvs_ports_swapped": INV, "lvs_cfgbit_inputs_swapped": CFG}                  # patch -> cell
 SCHEMATIC_DAMAGE = {                # patch -> the cell whose schematic it damages (the file it patches)
     "lvs_w_plus5": INV, "lvs_w_minus5": INV, "lvs_l_plus5": INV, "lvs_l_minus5": INV,
-    "lvs_buf_1_w_plus5": "plx_buf_1", "lvs_inv_2_w_minus5": "plx_inv_2",
+    "lvs_buf_1_w_plus5": "plx_buf_1", "lvs_inv_2_w_minus5": "plx_inv_2", "lvs_cfgbit_w_plus5": CFG,
 }
 
 
@@ -63,25 +66,28 @@ def runs(built, tmp_path_factory):
             submit(top, lambda t=top: run_lvs(built / f"{t}.gds", built / f"{t}.cdl", t, base / t))
             submit(f"{top}:hier", lambda t=top: run_lvs(built / f"{t}.gds", built / f"{t}.cdl", t,
                                                         base / f"{t}_hier", flatten=False))
-        for p in LAYOUT_DAMAGE + ["lvs_ports_swapped", "lvs_w_plus5"]:
+        for p in [*LAYOUT_DAMAGE, *PORT_SWAPS, "lvs_w_plus5"]:
             submit(f"copy:{p}", lambda p=p: copy_of(p, True))
         for p in SCHEMATIC_DAMAGE:
             if p != "lvs_w_plus5":                         # built above, for the array
                 submit(f"copy:{p}", lambda p=p: copy_of(p, False))
-        for p in LAYOUT_DAMAGE:
-            submit(f"{p}:inv", lambda c, p=p: run_lvs(c / f"out/{INV}.gds", schematic_path(INV, c), INV,
-                                                      base / f"{p}_inv", well_nets=True), f"copy:{p}")
-            submit(f"{p}:row", lambda c, p=p: run_lvs(c / f"out/{INV_ROW}.gds", c / f"out/{INV_ROW}.cdl", INV_ROW,
-                                                      base / f"{p}_row"), f"copy:{p}")
-            submit(f"{p}:drc", lambda c, p=p: run_drc(c / f"out/{INV_ROW}.gds", INV_ROW, base / f"{p}_drc"),
+        for p, n in LAYOUT_DAMAGE.items():
+            row = library.row_name(n)
+            submit(f"{p}:cell", lambda c, p=p, n=n: run_lvs(c / f"out/{n}.gds", schematic_path(n, c), n,
+                                                            base / f"{p}_cell", well_nets=True), f"copy:{p}")
+            submit(f"{p}:row", lambda c, p=p, r=row: run_lvs(c / f"out/{r}.gds", c / f"out/{r}.cdl", r,
+                                                             base / f"{p}_row"), f"copy:{p}")
+            submit(f"{p}:drc", lambda c, p=p, r=row: run_drc(c / f"out/{r}.gds", r, base / f"{p}_drc"),
                    f"copy:{p}")
         for p, name in SCHEMATIC_DAMAGE.items():
             submit(f"{p}:cell", lambda c, p=p, n=name: run_lvs(built / f"{n}.gds", schematic_path(n, c), n,
                                                                base / f"{p}_cell", well_nets=True), f"copy:{p}")
-        submit("lvs_ports_swapped:inv", lambda c: run_lvs(built / f"{INV}.gds", schematic_path(INV, c), INV,
-                                                          base / "swap_inv", well_nets=True), "copy:lvs_ports_swapped")
-        submit("lvs_ports_swapped:row", lambda c: run_lvs(built / f"{INV_ROW}.gds", c / f"out/{INV_ROW}.cdl",
-                                                          INV_ROW, base / "swap_row"), "copy:lvs_ports_swapped")
+        for p, n in PORT_SWAPS.items():
+            row = library.row_name(n)
+            submit(f"{p}:cell", lambda c, p=p, n=n: run_lvs(built / f"{n}.gds", schematic_path(n, c), n,
+                                                            base / f"{p}_cell", well_nets=True), f"copy:{p}")
+            submit(f"{p}:row", lambda c, p=p, r=row: run_lvs(built / f"{r}.gds", c / f"out/{r}.cdl", r,
+                                                             base / f"{p}_row"), f"copy:{p}")
         submit("lvs_w_plus5:array", lambda c: run_lvs(built / "plx_array.gds", c / "out/plx_array.cdl", "plx_array",
                                                       base / "w_array"), "copy:lvs_w_plus5")
 
@@ -111,7 +117,7 @@ def test_compositions_match(runs, top, form):
 
 @pytest.mark.parametrize("patch", LAYOUT_DAMAGE)
 def test_layout_damage_fails_lvs_alone(runs, patch):
-    assert not runs[f"{patch}:inv"].result().match
+    assert not runs[f"{patch}:cell"].result().match
     assert not runs[f"{patch}:row"].result().match
     assert runs[f"{patch}:drc"].result().count == 0           # DRC cannot see it
 
@@ -141,10 +147,12 @@ def test_one_grid_w_or_l_fails_beside_the_drawn_value(runs, patch):
     assert abs(damaged[dev][k] - drawn[dev][k]) == pytest.approx(RULES["grid"], abs=1e-9)
 
 
-def test_swapped_ports_fail_in_the_row(runs):
-    assert runs[INV_ROW].result().match
-    assert runs["lvs_ports_swapped:inv"].result().match       # alone, pins match by name
-    assert not runs["lvs_ports_swapped:row"].result().match
+@pytest.mark.parametrize("patch", PORT_SWAPS)
+def test_swapped_ports_fail_in_the_row(runs, patch):
+    name = PORT_SWAPS[patch]
+    assert runs[library.row_name(name)].result().match
+    assert runs[f"{patch}:cell"].result().match               # alone, pins match by name
+    assert not runs[f"{patch}:row"].result().match
 
 
 def test_one_bad_cell_in_the_array_fails(runs):
@@ -153,7 +161,7 @@ def test_one_bad_cell_in_the_array_fails(runs):
     assert not runs["lvs_w_plus5:array"].result().match
 
 
-@pytest.mark.parametrize("patch", LAYOUT_DAMAGE + ["lvs_ports_swapped"] + list(SCHEMATIC_DAMAGE))
+@pytest.mark.parametrize("patch", [*LAYOUT_DAMAGE, *PORT_SWAPS, *SCHEMATIC_DAMAGE])
 def test_patch_says_it_is_a_deliberate_bug(patch):
     assert (CASES / f"{patch}.patch").read_text().startswith("# Deliberate test bug")
 

@@ -275,6 +275,25 @@ def test_target_limits_are_the_issues():
     assert (R.AREA_TARGET, R.DELAY_TARGET) == (0.75, 1.10)
 
 
+@pytest.mark.parametrize("a, met", [
+    (R.LATCH_AREA_GOAL - EPS, True),                    # just inside
+    (R.LATCH_AREA_GOAL + EPS, False),                   # just past
+    (None, None),                                       # no kit cell: not judged
+])
+def test_latch_area_goal_at_its_limit(a, met):
+    v = R.latch_target(a)
+    assert v.met is met
+    assert v.text().startswith({True: "met", False: "missed", None: "not judged"}[met])
+    if met is not None:
+        assert "no arc" not in v.text() and "critical charge" in v.text()
+
+
+def test_latch_goal_is_the_issues():
+    assert R.LATCH_AREA_GOAL == 0.5
+    fig = R.CellFigures("plx_cfgbit", "latch", 7, 11.2896, "sg13g2_dlhq_1", 30.8448)
+    assert R.verdict(fig).met is True and R.verdict(fig).area_ratio == pytest.approx(0.366, abs=1e-3)
+
+
 # ------------------------------------------------------------------ compositions and runs
 
 def test_every_cell_is_in_a_composition_and_every_tapless_cell_between_taps(built):

@@ -129,6 +129,88 @@ MACRO plx_buf_2
   END
 END plx_buf_2
 
+MACRO plx_cfgbit
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN plx_cfgbit 0 0 ;
+  SIZE 3.360 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE plx_site ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.775 0.500 3.020 1.100 ;
+    END
+  END D
+  PIN DB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.340 0.500 0.585 1.100 ;
+    END
+  END DB
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.295 0.500 2.505 2.260 ;
+    END
+  END Q
+  PIN QB
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 0.500 1.065 2.260 ;
+    END
+  END QB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.210 3.360 3.510 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.150 3.360 0.150 ;
+    END
+  END VSS
+  PIN WE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.155 2.820 1.585 3.030 ;
+    END
+  END WE
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VNW
+  PIN VPW
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VPW
+  OBS
+    LAYER Metal1 ;
+      RECT 1.065 1.600 2.115 1.760 ;
+      RECT 1.245 1.260 2.295 1.420 ;
+      RECT 1.600 0.150 1.760 0.760 ;
+      RECT 1.765 2.000 1.925 3.210 ;
+  END
+END plx_cfgbit
+
 MACRO plx_fill_1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;

@@ -14,7 +14,10 @@ to 0.0648 pF, estimating the 0.039 pF entry) came within 1.5 % of the entry. A p
 extrapolation) raises CheckError. A cell with no kit cell is read at (SLEW_NS, LOAD_PF).
 Computed: ratio() (ours over the kit's), delay_ratio() (the greatest ratio over rise, fall and corners) and
 target() (the library's area target: area at most 0.75x the kit's nearest cell at a delay at most 1.10x;
-issue 5, section 1: a goal, not a gate).
+issue 5, section 1: a goal, not a gate). A storage cell (KIND "latch") has its own goal instead (issue 6,
+section 1): at most LATCH_AREA_GOAL of the kit latch's area, with a least critical charge at least the kit
+latch's; its delays are not compared with the kit latch's (its arcs differ: a write port, not a latch
+clocked by GATE), and its critical charges are in its SEU report (reports/seu_<cell>.md).
 """
 from __future__ import annotations
 
@@ -39,6 +42,7 @@ DELAY_TABLES = ("cell_rise", "cell_fall")
 AREA_TARGET = 0.75      # area at most 0.75x the kit's nearest cell ...
 DELAY_TARGET = 1.10     # ... at a delay at most 1.10x
 AREA_TOL_UM2 = 1e-6     # Liberty area against SITES x SITE x HEIGHT
+LATCH_AREA_GOAL = 0.5   # a storage cell: area at most 0.5x the kit's nearest latch (issue 6, section 1)
 
 
 @dataclass(frozen=True)
@@ -165,6 +169,8 @@ def read_cell(name: str, libs: dict[str, tuple[lib.Group, lib.Group]]) -> CellFi
     kit = mod.KIT_NEAREST
     kit_area = _cell(kits_typ, kit, "kit").number("area") if kit else None
     fig = CellFigures(name, mod.KIND, mod.SITES, area, kit, kit_area)
+    if mod.KIND == "latch":
+        return fig                               # judged on its area here, its critical charge in its SEU report
 
     outs, ins = cells.outputs(name), cells.inputs(name)
     if mod.KIND == "logic" and not (outs and ins):
@@ -229,12 +235,13 @@ class Verdict:
     met: bool | None          # None: not judged (no kit cell)
     area_ratio: float | None
     delay_ratio: float | None
+    note: str = "no arc"      # said in place of a delay ratio when there is none
 
     def text(self) -> str:
         if self.met is None:
             return "not judged (no kit cell)"
         parts = [f"area {self.area_ratio:.3f}"]
-        parts.append("no arc" if self.delay_ratio is None else f"delay {self.delay_ratio:.3f}")
+        parts.append(self.note if self.delay_ratio is None else f"delay {self.delay_ratio:.3f}")
         return ("met" if self.met else "missed") + " (" + ", ".join(parts) + ")"
 
 
@@ -247,5 +254,16 @@ def target(a_ratio: float | None, d_ratio: float | None) -> Verdict:
     return Verdict(met, a_ratio, d_ratio)
 
 
+def latch_target(a_ratio: float | None) -> Verdict:
+    """A storage cell's area goal: at most LATCH_AREA_GOAL of the kit latch's area (its critical-charge goal is
+    judged in its SEU report)."""
+    if a_ratio is None:
+        return Verdict(None, None, None)
+    return Verdict(a_ratio <= LATCH_AREA_GOAL, a_ratio, None,
+                   f"goal {LATCH_AREA_GOAL:.2f}x; critical charge in the SEU report")
+
+
 def verdict(fig: CellFigures) -> Verdict:
+    if fig.kind == "latch":
+        return latch_target(area_ratio(fig))
     return target(area_ratio(fig), delay_ratio(fig))

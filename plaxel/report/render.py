@@ -210,7 +210,10 @@ def render(prov: Provenance, figs: dict[str, F.CellFigures], comps: dict[str, Co
         f"Area target of the library (a goal, not a gate): area at most {F.AREA_TARGET:.2f}x the kit's nearest cell "
         f"at a delay at most {F.DELAY_TARGET:.2f}x. The delay ratio judged is the greatest of the rise and fall "
         "ratios over both corners (each is listed); a cell with no arc (tie, fill) is judged on its area alone; "
-        "a cell with no kit counterpart is not judged.",
+        "a cell with no kit counterpart is not judged. A storage cell (kind latch) has its own goal: area at "
+        f"most {F.LATCH_AREA_GOAL:.2f}x the kit's nearest latch with a least critical charge at least the kit "
+        "latch's; its area is judged here, its critical charge in its SEU report (reports/seu_<cell>.md), and "
+        "its delays are not compared with the kit latch's.",
         "",
         *table(["cell", "kind", "sites", "area (um2)", "kit's nearest cell (area, um2)", "area ratio",
                 "delay point: slew / load (ns / pF)",

@@ -87,7 +87,7 @@ def build(gds_dir: Path) -> tuple[dict[str, Path], dict[str, Composition]]:
 
 
 def has_devices(name: str) -> bool:
-    return cells.CELLS[name].KIND in ("logic", "tie")
+    return cells.tapless(name)
 
 
 def plan(cell_names, comps: dict[str, Composition]) -> list[Job]:

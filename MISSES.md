@@ -9,7 +9,6 @@ built. No release is cut while it holds a row.
 
 | id | item of the course specification | reason |
 |---|---|---|
-| cell:config_bit | lab 2 configuration bit cell (cross-coupled pair with write access) | later issue |
 | cell:tg_switch | lab 3 transmission-gate routing switch driven by a configuration bit | later issue |
 | cell:mux2 | lab 4 2:1 routing multiplexer | later issue |
 | cell:mux4 | lab 4 4:1 routing multiplexer | later issue |
@@ -47,7 +46,6 @@ built. No release is cut while it holds a row.
 
 | id | item of the course specification | reason |
 |---|---|---|
-| ci-fault:asymmetric_inputs_swapped | damaged copy: two inputs of an asymmetric cell swapped, must be caught | no cell of the library has two inputs yet (inverters and buffers have one, tie cells none) |
 | check:yosys_gate_level | gate-level checks with Yosys | the block's netlist is a structural netlist written for the flow (Yosys/ABC cannot map to a library without a NAND/NOR-type gate); no Yosys check yet |
 
 ## Figures not met, checks limited

@@ -39,6 +39,11 @@ DRC deck); the rule names below are the kit's, as in SG13G2 Layout Rules, chapte
 | plx_buf_2 | X | 1.44 | 1.335..1.545 | 0.500..2.860 | 2 to 6 |
 | plx_tiehi | HI | 0.96 | 0.855..1.065 | 1.760..2.860 | 5 to 6 |
 | plx_tielo | LO | 0.96 | 0.855..1.065 | 0.500..1.100 | 2 |
+| plx_cfgbit | D | 2.88 | 2.775..3.020 | 0.500..1.100 | 2 |
+| plx_cfgbit | DB | 0.48 | 0.340..0.585 | 0.500..1.100 | 2 |
+| plx_cfgbit | WE | 1.44 | 1.155..1.585 | 2.820..3.030 | 7 |
+| plx_cfgbit | Q | 2.40 | 2.295..2.505 | 0.500..2.260 | 2 to 5 |
+| plx_cfgbit | QB | 0.96 | 0.855..1.065 | 0.500..2.260 | 2 to 5 |
 
 ## Wells and implants
 | edge | y (um) | rule that sets it |
@@ -71,9 +76,9 @@ the NWells of rows that share VDD overlap and merge; the PMOS pSD bands of those
 (pSD.j) from the tie pSD that straddles the shared rail.
 
 ## Tap policy
-- The logic and tie cells (plx_inv_1, plx_inv_2, plx_buf_1, plx_buf_2, plx_tiehi, plx_tielo) and
-  plx_fill_1 are tapless: they carry no tie. Their NWell and substrate are tied by plx_tap, two sites
-  wide, with a substrate tie under VSS and an NWell tie under VDD, each one contact per site.
+- The logic, tie and storage cells (plx_inv_1, plx_inv_2, plx_buf_1, plx_buf_2, plx_tiehi, plx_tielo,
+  plx_cfgbit) and plx_fill_1 are tapless: they carry no tie. Their NWell and substrate are tied by plx_tap,
+  two sites wide, with a substrate tie under VSS and an NWell tie under VDD, each one contact per site.
 - Tie contacts sit at site centres, so taps side by side or in mirrored rows at any site offset
   share Activ and never place contacts closer than one site (0.48 um, above Cnt.b).
 - Maximum tap distance: SG13G2 Layout Rules, 7.2 Latch-up Guidelines, LU.a and LU.b allow no P+ or N+
@@ -82,9 +87,9 @@ the NWells of rows that share VDD overlap and merge; the PMOS pSD bands of those
   sign-off measures this reach from the routed DEF against the 20 um limit.
 - A tapless cell alone is not DRC-clean: the kit's deck reports LU.a and LU.b for it. It is checked
   between taps (`plaxel.library` writes plx_row_<cell>: plx_row_inv_1, plx_row_inv_2, plx_row_buf_1,
-  plx_row_buf_2, plx_row_tiehi, plx_row_tielo) and in the abutment array plx_array (four rows, alternate
-  rows mirrored, every cell of the library in each row, in another order and at another site offset from
-  row to row).
+  plx_row_buf_2, plx_row_tiehi, plx_row_tielo, plx_row_cfgbit) and in the abutment array plx_array (four
+  rows, alternate rows mirrored, every cell of the library in each row, in another order and at another
+  site offset from row to row).
 
 ## Well ports
 A tapless cell's NWell and substrate are nets of their own inside the cell, joined to VDD and VSS only
@@ -113,6 +118,7 @@ Act.b to the next cell 1.53 um, more than 3 sites (1.44 um); three gates and fou
 | plx_inv_2 | 4 | 6.4512 | two fingers of N 0.64, P 1.14 | sg13g2_inv_2 7.2576, 0.889 |
 | plx_buf_1 | 4 | 6.4512 | input N 0.50, P 0.94; output N 0.64, P 1.14 | sg13g2_buf_1 7.2576, 0.889 |
 | plx_buf_2 | 5 | 8.0640 | input N 0.64, P 0.94; output two fingers of N 0.64, P 1.14 | sg13g2_buf_2 9.072, 0.889 |
+| plx_cfgbit | 7 | 11.2896 | access and pull-down N 0.64, pull-up P 0.42 | sg13g2_dlhq_1 30.8448, 0.366 |
 
 - Every device takes the template's full bands except the buffers' input stage. The NMOS band (0.64 um)
   is narrower than the kit's NMOS (0.74 um), so an output falls slower than the kit's at equal fingers;
@@ -124,7 +130,18 @@ Act.b to the next cell 1.53 um, more than 3 sites (1.44 um); three gates and fou
 - Two-finger devices are written one device a finger in the schematics; the kit's LVS also matched them
   written as one device with m=2, or as W = the sum with ng=2 (the deck joins parallel devices).
 
+## The configuration bit
+plx_cfgbit (lab 2) keeps the template's rails, NWell, pSD band and NMOS band; its PMOS pair is narrower
+(0.42 um) and starts at y = 1.92 instead of 1.74, inside the same pSD band and NWell (NW.c 0.49 um). That
+leaves the gap between the Activ bands room for two rows of poly contacts, Cnt.e from each Activ, whose
+Metal1 bars cross each other's gates M1.b apart: the Q gate's contact (y = 1.26) with its bar right to the
+Q strip, the QB gate's contact (y = 1.60) with its bar left to the QB strip. The VSS contact between the
+storage gates is a single one, low in the NMOS band, so that the Q bar passes above it. The two WE gates
+rise past the PMOS pair, Gat.d from its Activ, and are joined by GatPoly across its top, where pin WE takes
+a poly contact under the VDD rail as the buffers' input does. The module's docstring
+(`plaxel/cells/plx_cfgbit.py`) states the topology and sizing.
+
 ## Cell names
 Every cell name carries the prefix `plx_`: `plx_inv_1`, `plx_inv_2`, `plx_buf_1`, `plx_buf_2`, `plx_tiehi`,
-`plx_tielo`, `plx_tap`, `plx_fill_1`. No kit cell is copied
+`plx_tielo`, `plx_cfgbit`, `plx_tap`, `plx_fill_1`. No kit cell is copied
 or renamed; `plaxel/signoff/xor.py` checks that no cell equals a kit cell on Activ, GatPoly and Metal1.
