@@ -5,8 +5,10 @@
     python -m plaxel characterize --out views ...    Liberty at both corners (plaxel.characterizer)
     python -m plaxel lef | verilog ...               the other views (plaxel.views.lef, plaxel.views.verilog)
     python -m plaxel drc | lvs | pex | xor | tie ...  one sign-off runner (plaxel.signoff.<step>)
+    python -m plaxel latch-sta ...                   OpenSTA times a path through each latch cell
     python -m plaxel block [BLOCK_DIR]               place, route and sign off a block (plaxel.signoff.block)
     python -m plaxel report [--out reports/signoff.md]
+    python -m plaxel qcrit [--netlist N] ...         critical charge of plx_cfgbit, reports/seu_plx_cfgbit.md
 Each command other than grade passes its arguments on to the module named; `python -m plaxel CMD --help`
 prints that module's usage.
 """
@@ -24,12 +26,14 @@ COMMANDS = {
     "lvs": "plaxel.signoff.lvs",
     "pex": "plaxel.signoff.pex",
     "logic": "plaxel.signoff.logic",
+    "latch-sta": "plaxel.signoff.latch_sta",
     "resim": "plaxel.signoff.resim",
     "xor": "plaxel.signoff.xor",
     "tie": "plaxel.signoff.tie",
     "block": "plaxel.signoff.block",
     "block-sim": "plaxel.signoff.block_sim",
     "report": "plaxel.report.__main__",
+    "qcrit": "plaxel.seu.qcrit",
 }
 
 

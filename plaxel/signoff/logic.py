@@ -14,6 +14,9 @@ the deck file as written is checked for the corner's own models (.lib section), 
 
 Tap and fill have no logic; their stated DC test: the extracted netlist holds no device, and the current
 from VDD to VSS at each corner's supply voltage and temperature is below LEAK_BOUND_A in magnitude.
+
+Storage cells (KIND "latch") have no truth table: plaxel.signoff.storage checks them (write 0, write 1, hold
+both) against the same Verilog file, driven by the library's own cells, whose netlists must be given too.
 """
 from __future__ import annotations
 
@@ -274,9 +277,13 @@ def check_all(netlists: dict[str, Path], verilog: Path, run_dir: Path, corners=(
               tables: dict[str, TruthTable] | None = None) -> list[CornerResult]:
     """Every cell at every corner; LogicMismatch when any fails. `tables` (by corner name) replaces the
     Verilog table at that corner (for tests that plant a wrong expectation at one corner)."""
+    from plaxel.signoff import storage
     run_dir = Path(run_dir)
     results = []
     for cell, netlist in sorted(netlists.items()):
+        if storage.is_storage(cell):
+            results += storage.check_cell(netlists, cell, verilog, run_dir / "storage" / cell, corners)
+            continue
         ins, outs = module_ports(verilog, cell)
         if outs:
             ins, outs, model = verilog_truth_table(verilog, cell, run_dir / "verilog" / cell)

@@ -6,7 +6,8 @@ output as a continuous assignment of the Liberty `function`, and a specify block
 (rise, fall) are the cell_rise and cell_fall table entries at the middle index of each table axis
 (SPECIFY_POINT). Tie cells (an output whose function is a constant, no timing arc) become a constant
 assignment with no specify block. Cells with no signal pins (tap, fill) become modules with no ports: they
-have no logic, and a netlist from the placer instantiates them without connections.
+have no logic, and a netlist from the placer instantiates them without connections. Latch cells (a Liberty
+`latch` group): plaxel.views.verilog_latch writes their body (state, delays, timing checks).
 """
 from __future__ import annotations
 
@@ -18,6 +19,7 @@ from pathlib import Path
 from plaxel import REPO, CheckError
 from plaxel.corners import TYP
 from plaxel.views import liberty as lib_mod
+from plaxel.views import verilog_latch
 from plaxel.views.liberty import Group
 
 SPECIFY_CORNER = TYP
@@ -28,6 +30,7 @@ def specify_indices(table: lib_mod.Table) -> tuple[int, int]:
     return len(table.index_1) // 2, len(table.index_2) // 2
 
 
+_FUNC_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 _FUNC_TOKEN = re.compile(r"\s*(?:(?P<id>[A-Za-z_][A-Za-z0-9_]*)|(?P<op>[!&*|+^()])|(?P<const>[01]))")
 
 
@@ -79,12 +82,21 @@ def verilog_text(lib: Group, source: str) -> str:
         lines.append(f"module {cell.name} ({', '.join(names)});" if names else f"module {cell.name};")
         for p in pins:
             lines.append(f"  {p.simple('direction')} {p.name};")
+        if verilog_latch.is_latch(cell):
+            lines += [*verilog_latch.latch_body(cell, pins), "endmodule", "`endcelldefine", ""]
+            continue
         paths = []
         for p in outputs:
             func = p.simple("function", required=True)
+            unknown = sorted(set(_FUNC_NAME.findall(func)) - set(inputs))
+            if unknown:       # a state name (IQ) of a cell without its latch group, or a pin that is no input
+                raise CheckError(f"{cell.name}/{p.name}: function {func!r} names {unknown}, not inputs")
             lines.append(f"  assign {p.name} = {function_to_verilog(func)};")
             for t in p.sub("timing"):
                 rel = t.simple("related_pin", required=True)
+                if (t.simple("timing_type") or "combinational") != "combinational":
+                    raise CheckError(f"{cell.name}/{p.name}: timing_type {t.simple('timing_type')} on a cell "
+                                     "without a latch group")
                 rise = lib_mod.table_of(t.one("cell_rise"), f"{cell.name}/{p.name}: ")
                 fall = lib_mod.table_of(t.one("cell_fall"), f"{cell.name}/{p.name}: ")
                 i, j = specify_indices(rise)
@@ -107,14 +119,18 @@ def write(lib_path: Path, out: Path) -> Path:
     return out
 
 
+_PATH = re.compile(r"\(\s*(?:(?:posedge|negedge)\s+)?(\w+)\s*=>\s*(?:\(\s*(\w+)\s*[-+]?:\s*\w+\s*\)|(\w+))\s*\)"
+                   r"\s*=\s*\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*\)")
+
+
 def specify_delays(verilog: Path) -> dict[tuple[str, str, str], tuple[float, float]]:
-    """(module, input, output) -> (rise, fall) read back from a written plaxel.v."""
+    """(module, input, output) -> (rise, fall) read back from a written plaxel.v (an edge-sensitive path
+    `(posedge WE => (Q +: D))` as (module, WE, Q))."""
     text = Path(verilog).read_text()
     out = {}
     for m in re.finditer(r"module\s+(\w+)(.*?)endmodule", text, re.S):
-        for p in re.finditer(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*\)",
-                             m.group(2)):
-            out[(m.group(1), p.group(1), p.group(2))] = (float(p.group(3)), float(p.group(4)))
+        for p in _PATH.finditer(m.group(2)):
+            out[(m.group(1), p.group(1), p.group(2) or p.group(3))] = (float(p.group(4)), float(p.group(5)))
     return out
 
 
