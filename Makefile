@@ -9,9 +9,9 @@ DEPS   := $(BUILD)/.deps
 # Progress: each step prints its name and the time it starts (the report prints its runs and a summary).
 STEP   = printf '\n[make %s] %s: %s\n' "$$(date +%H:%M:%S)"
 
-.PHONY: all deps gds rules views lef liberty verilog report block test clean
+.PHONY: all deps gds rules views lef liberty verilog report seu block test clean
 
-all: report
+all: report seu
 
 $(DEPS): requirements.txt
 	@$(STEP) deps "the Python packages of requirements.txt"
@@ -51,6 +51,11 @@ block: views
 report: views
 	@$(STEP) report "DRC and LVS of every cell and composition, the routed block, reports/signoff.md"
 	$(PYTHON) -m plaxel.report --out reports/signoff.md
+
+# The charge-injection bench on the extracted plx_cfgbit; writes reports/seu_plx_cfgbit.md.
+seu: gds
+	@$(STEP) seu "critical charge of every storage node of plx_cfgbit at both corners, reports/seu_plx_cfgbit.md"
+	$(PYTHON) -m plaxel.seu.qcrit --gds-dir $(GDS)
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q -n auto --dist loadfile tests

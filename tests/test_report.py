@@ -275,23 +275,70 @@ def test_target_limits_are_the_issues():
     assert (R.AREA_TARGET, R.DELAY_TARGET) == (0.75, 1.10)
 
 
-@pytest.mark.parametrize("a, met", [
-    (R.LATCH_AREA_GOAL - EPS, True),                    # just inside
-    (R.LATCH_AREA_GOAL + EPS, False),                   # just past
-    (None, None),                                       # no kit cell: not judged
+@pytest.mark.parametrize("a, q, met", [
+    (R.LATCH_AREA_GOAL - EPS, 1 + EPS, True),           # both just inside
+    (R.LATCH_AREA_GOAL + EPS, 1 + EPS, False),          # area just past
+    (R.LATCH_AREA_GOAL - EPS, 1 - EPS, False),          # critical charge just under the kit latch's
+    (None, None, None),                                 # no kit latch: not judged
 ])
-def test_latch_area_goal_at_its_limit(a, met):
-    v = R.latch_target(a)
+def test_latch_goal_at_its_limits(a, q, met):
+    v = R.latch_target(a, q)
     assert v.met is met
     assert v.text().startswith({True: "met", False: "missed", None: "not judged"}[met])
     if met is not None:
         assert "no arc" not in v.text() and "critical charge" in v.text()
 
 
-def test_latch_goal_is_the_issues():
+@pytest.mark.parametrize("typ, slow, want", [((30.0, 15.0), (20.0, 11.0), 20.0 / 11.0),
+                                             ((20.0, 11.0), (30.0, 15.0), 20.0 / 11.0)])
+def test_qcrit_ratio_is_the_least_over_corners_in_both_orders(typ, slow, want):
+    fig = R.CellFigures("plx_cfgbit", "latch", 7, 11.2896, "sg13g2_dlhq_1", 30.8448,
+                        qcrit={TYP.name: typ, SLOW.name: slow})
+    assert R.qcrit_ratio(fig) == pytest.approx(want)
+
+
+def test_latch_goal_is_the_issues_and_the_committed_cell_meets_it():
     assert R.LATCH_AREA_GOAL == 0.5
-    fig = R.CellFigures("plx_cfgbit", "latch", 7, 11.2896, "sg13g2_dlhq_1", 30.8448)
-    assert R.verdict(fig).met is True and R.verdict(fig).area_ratio == pytest.approx(0.366, abs=1e-3)
+    libs = R.read_libraries(R.liberty_files())
+    for name in [n for n, m in CELLS.items() if m.KIND == "latch"]:
+        fig = R.read_cell(name, libs)
+        assert set(fig.qcrit) == {TYP.name, SLOW.name} and not fig.arcs
+        assert R.verdict(fig).area_ratio == pytest.approx(fig.area / fig.kit_area)
+
+
+SEU_ROWS = ("| typ_1p20V_25C | 30.395 (Q=1 n-hit) | 15.691 | 1.937 | met |\n"
+            "| slow_1p08V_125C | 21.522 (Q=1 n-hit) | 10.790 | 1.995 | met |\n")
+
+
+def _seu(tmp_path, rows=SEU_ROWS, heading=True):
+    head = "## Against the kit's nearest storage cell\n\n" if heading else ""
+    (tmp_path / "seu_plx_cfgbit.md").write_text(
+        "# x\n\n" + head + "| corner | a | b | ratio | goal |\n|---|---|---|---|---|\n" + rows + "\n## next\n")
+    return tmp_path
+
+
+def test_seu_figures_read_both_corners(tmp_path):
+    from plaxel.report import seu_figures
+    got = seu_figures.read("plx_cfgbit", _seu(tmp_path))
+    assert got == {TYP.name: (30.395, 15.691), SLOW.name: (21.522, 10.790)}
+
+
+@pytest.mark.parametrize("rows, heading, why", [
+    (SEU_ROWS, False, "no section"),
+    (SEU_ROWS.splitlines(True)[0], True, "corners"),                               # one corner missing
+    (SEU_ROWS.replace("1.937", "1.837"), True, "is not"),                          # ratio not ours / kit's
+    (SEU_ROWS.replace("30.395 (Q=1 n-hit)", "> 200"), True, "does not parse"),
+])
+def test_seu_figures_refuse_a_bad_report(tmp_path, rows, heading, why):
+    from plaxel.report import seu_figures
+    with pytest.raises(CheckError, match=why):
+        seu_figures.read("plx_cfgbit", _seu(tmp_path, rows, heading))
+
+
+def test_seu_figures_missing_report_raises(tmp_path):
+    from plaxel.report import seu_figures
+    with pytest.raises(CheckError, match="missing"):
+        seu_figures.read("plx_cfgbit", tmp_path)
 
 
 # ------------------------------------------------------------------ compositions and runs

@@ -16,8 +16,8 @@ Computed: ratio() (ours over the kit's), delay_ratio() (the greatest ratio over 
 target() (the library's area target: area at most 0.75x the kit's nearest cell at a delay at most 1.10x;
 issue 5, section 1: a goal, not a gate). A storage cell (KIND "latch") has its own goal instead (issue 6,
 section 1): at most LATCH_AREA_GOAL of the kit latch's area, with a least critical charge at least the kit
-latch's; its delays are not compared with the kit latch's (its arcs differ: a write port, not a latch
-clocked by GATE), and its critical charges are in its SEU report (reports/seu_<cell>.md).
+latch's at every corner (read from its SEU report, reports/seu_<cell>.md, by plaxel.report.seu_figures); its
+delays are not compared with the kit latch's (its arcs differ: a write port, not a latch clocked by GATE).
 """
 from __future__ import annotations
 
@@ -29,7 +29,8 @@ from plaxel import REPO, CheckError
 from plaxel import cells
 from plaxel import template as T
 from plaxel.corners import CORNERS, TYP
-from plaxel.figures import greatest
+from plaxel.figures import greatest, least
+from plaxel.report import seu_figures
 from plaxel.views import liberty as lib
 
 VIEWS = REPO / "views"
@@ -70,6 +71,8 @@ class CellFigures:
     delays: dict[tuple[str, str, str], tuple[float, float | None]] = field(default_factory=dict)
     # (corner name, arc name) -> (slew ns, load pF, ours interpolated)
     points: dict[tuple[str, str], tuple[float, float, bool]] = field(default_factory=dict)
+    # a storage cell: corner name -> (our least critical charge, the kit latch's), fC, from its SEU report
+    qcrit: dict[str, tuple[float, float]] = field(default_factory=dict)
 
 
 # ---------------------------------------------------------------------------------------------- reading
@@ -170,7 +173,9 @@ def read_cell(name: str, libs: dict[str, tuple[lib.Group, lib.Group]]) -> CellFi
     kit_area = _cell(kits_typ, kit, "kit").number("area") if kit else None
     fig = CellFigures(name, mod.KIND, mod.SITES, area, kit, kit_area)
     if mod.KIND == "latch":
-        return fig                               # judged on its area here, its critical charge in its SEU report
+        if kit:
+            fig.qcrit = seu_figures.read(name)   # its critical charge, from its SEU report; no delay arcs
+        return fig
 
     outs, ins = cells.outputs(name), cells.inputs(name)
     if mod.KIND == "logic" and not (outs and ins):
@@ -254,16 +259,21 @@ def target(a_ratio: float | None, d_ratio: float | None) -> Verdict:
     return Verdict(met, a_ratio, d_ratio)
 
 
-def latch_target(a_ratio: float | None) -> Verdict:
-    """A storage cell's area goal: at most LATCH_AREA_GOAL of the kit latch's area (its critical-charge goal is
-    judged in its SEU report)."""
-    if a_ratio is None:
-        return Verdict(None, None, None)
-    return Verdict(a_ratio <= LATCH_AREA_GOAL, a_ratio, None,
-                   f"goal {LATCH_AREA_GOAL:.2f}x; critical charge in the SEU report")
+def qcrit_ratio(fig: CellFigures) -> float | None:
+    """A storage cell's least ratio of its least critical charge to the kit latch's over the corners."""
+    return least(ratio(ours, kits) for ours, kits in fig.qcrit.values()) if fig.qcrit else None
+
+
+def latch_target(a_ratio: float | None, q_ratio: float | None) -> Verdict:
+    """A storage cell's goal: area at most LATCH_AREA_GOAL of the kit latch's, and a least critical charge at
+    least the kit latch's at every corner (q_ratio, the least ratio over the corners, at least 1)."""
+    if a_ratio is None or q_ratio is None:
+        return Verdict(None, a_ratio, None, "no kit latch")
+    return Verdict(a_ratio <= LATCH_AREA_GOAL and q_ratio >= 1.0, a_ratio, None,
+                   f"critical charge {q_ratio:.3f}x the kit latch's at least")
 
 
 def verdict(fig: CellFigures) -> Verdict:
     if fig.kind == "latch":
-        return latch_target(area_ratio(fig))
+        return latch_target(area_ratio(fig), qcrit_ratio(fig))
     return target(area_ratio(fig), delay_ratio(fig))

@@ -164,6 +164,21 @@ def plain_table(head: list[str], rows: list[list[str]]) -> str:
     return "\n".join([fmt.format(*head), fmt.format(*("-" * w for w in widths)), *(fmt.format(*r) for r in rows)])
 
 
+def storage_lines(figs: dict[str, F.CellFigures]) -> list[str]:
+    """Each storage cell's least critical charge beside the kit latch's, per corner (from its SEU report)."""
+    rows = [[n, f.kit, corner, f"{ours:.3f}", f"{kits:.3f}", r3(F.ratio(ours, kits))]
+            for n, f in figs.items() if f.qcrit for corner, (ours, kits) in f.qcrit.items()]
+    if not rows:
+        return []
+    return ["## Storage cells: critical charge against the kit's nearest latch", "",
+            "The least critical charge of every storage node (n-hits on high nodes, p-hits on low nodes) as the "
+            "charge-injection bench found it on the extracted cell, beside the same bench's figure for the kit "
+            "latch's storage node qint under an n-hit on the kit's schematic, read from each cell's SEU report "
+            "(reports/seu_<cell>.md, which names its command and commit).", "",
+            *table(["cell", "kit's nearest latch", "corner", "least Qcrit (fC)", "kit latch's Qcrit (fC)",
+                    "ratio"], rows), ""]
+
+
 def missed(figs: dict[str, F.CellFigures]) -> list[str]:
     return [n for n, f in figs.items() if F.verdict(f).met is False]
 
@@ -224,6 +239,7 @@ def render(prov: Provenance, figs: dict[str, F.CellFigures], comps: dict[str, Co
         "Cells that miss the area target: " + (", ".join(
             f"{n} {F.verdict(figs[n]).text().removeprefix('missed ')}" for n in miss) if miss else "none") + ".",
         "",
+        *storage_lines(figs),
         "## Cells: DRC and LVS",
         "",
         "DRC is the kit's run_drc.py with --no_density (maximal deck), figures are violation counts; LVS the "
