@@ -73,5 +73,6 @@ export GND_NETS_VOLTAGES =
 # Sign-off DRC and LVS run the kit's decks from plaxel.signoff (the flow's own targets are not used).
 export KLAYOUT_DRC_FILE =
 
-# Blocks of this platform have no clock net (a virtual clock at most): no clock tree.
+# Blocks of this platform build no clock tree: a clock is virtual or comes from a port through the block's
+# own cells (no_cts.tcl).
 export PRE_CTS_TCL = $(PLATFORM_DIR)/no_cts.tcl

@@ -75,27 +75,47 @@ def block_result(tmp_path_factory):
     return start_block(tmp_path_factory).result()
 
 
-def source_chains(netlist) -> dict[str, tuple[str, list[tuple[str, str]]]]:
-    """Each output port of a block's structural netlist (the file handed to the flow) traced back, read here with
-    its own few lines apart from plaxel.signoff.block_sim: output -> (the input port or the constant 1'b1/1'b0
-    it starts from, [(instance, master), ...] from input to output). Pins by the cell modules (plaxel.cells)."""
+def source_netlist(netlist) -> tuple[list[str], list[str], dict[str, tuple[str, dict[str, str]]]]:
+    """A block's structural netlist (the file handed to the flow) read here with its own few lines apart from
+    plaxel.signoff.block_sim: inputs, outputs and instance -> (master, pin -> net)."""
     import re
-
-    from plaxel import cells
     text = re.sub(r"//[^\n]*", "", Path(netlist).read_text())
     ins = [n.strip() for d in re.findall(r"\binput\s+([^;]+);", text) for n in d.split(",")]
     outs = [n.strip() for d in re.findall(r"\boutput\s+([^;]+);", text) for n in d.split(",")]
+    insts = {name: (master, dict(re.findall(r"\.(\w+)\(\s*([^)\s]+)\s*\)", conns)))
+             for master, name, conns in re.findall(r"^\s*(plx_\w+)\s+(\w+)\s*\((.*?)\)\s*;", text, re.M | re.S)}
+    return ins, outs, insts
+
+
+def source_chains(netlist) -> dict[str, tuple[str, list[tuple[str, str]]]]:
+    """Each output port of a block's structural netlist traced back: output -> (the input port, the constant
+    1'b1/1'b0 or the latch output inst/pin it starts from, [(instance, master), ...] from there to the output).
+    Pins by the cell modules (plaxel.cells)."""
+    ins, outs, _ = source_netlist(netlist)
+    return {o: _back(netlist, o) for o in outs}
+
+
+def source_latch_inputs(netlist) -> dict[str, tuple[str, list[tuple[str, str]]]]:
+    """Each input pin of a latch instance (inst/pin) traced back as source_chains traces an output."""
+    from plaxel import cells
+    _, _, insts = source_netlist(netlist)
+    return {f"{name}/{p}": _back(netlist, pins[p]) for name, (master, pins) in insts.items()
+            if cells.CELLS[master].KIND == "latch" for p in cells.inputs(master)}
+
+
+def _back(netlist, net: str) -> tuple[str, list[tuple[str, str]]]:
+    from plaxel import cells
+    ins, _, insts = source_netlist(netlist)
     driver = {}
-    for master, name, conns in re.findall(r"^\s*(plx_\w+)\s+(\w+)\s*\((.*?)\)\s*;", text, re.M | re.S):
-        pins = dict(re.findall(r"\.(\w+)\(\s*([^)\s]+)\s*\)", conns))
-        (out,) = cells.outputs(master)
+    for name, (master, pins) in insts.items():
+        for out in cells.outputs(master):
+            driver[pins[out]] = (name, master, out, pins)
+    stages, n = [], net
+    while n not in ins and not n.startswith("1'b"):
+        name, master, out, pins = driver[n]
+        if cells.CELLS[master].KIND == "latch":
+            return f"{name}/{out}", stages[::-1]
+        stages.append((name, master))
         (inp,) = cells.inputs(master)
-        driver[pins[out]] = (name, master, pins[inp])
-    chains = {}
-    for o in outs:
-        stages, n = [], o
-        while n not in ins and not n.startswith("1'b"):
-            name, master, n = driver[n]
-            stages.append((name, master))
-        chains[o] = (n, stages[::-1])
-    return chains
+        n = pins[inp]
+    return n, stages[::-1]

@@ -1,9 +1,10 @@
 """The routed block: the library's block (blocks/plx_chain) routes with every cell of the library, its merged GDS
-is DRC clean and matches LVS flattened and hierarchically, OpenSTA times it at both corners, and what the flow
-did (port buffers, repair_design, tie cells for constants) is accounted for step by step; any block folder routes
-through the same runner (a tiny block written here); garbled inputs make the sign-off raise; its worst values pick
-min and max right. The three flow runs of this module (the library's block, the tiny block, the block without
-taps) run side by side (tests/block_common.py)."""
+is DRC clean and matches LVS flattened and hierarchically, OpenSTA times it at both corners (the configuration
+bit's setup and hold at its write enable among the checks), and what the flow did (port buffers, repair_design,
+tie cells for constants) is accounted for step by step; any block folder routes through the same runner (a tiny
+block written here); garbled inputs make the sign-off raise; its worst values pick min and max right, and a
+latch check that is missing or at the wrong edge raises. The three flow runs of this module (the library's
+block, the tiny block, the block without taps) run side by side (tests/block_common.py)."""
 import re
 import shutil
 import subprocess
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from block_common import background, source_chains, start_block
+from block_common import background, source_chains, source_latch_inputs, source_netlist, start_block
 from conftest import REPO, patched_repo
 from plaxel import CheckError
 from plaxel import cells as C
@@ -38,13 +39,23 @@ module plx_tiny (a, y);
   plx_inv_1 u1 (.A(n0), .Y(y));
 endmodule
 """
+TINY_SDC = """# A tiny block's constraints, written by tests/test_block.py: the library block's values for its chains.
+create_clock -name vclk -period 4.0
+set_input_delay 0.8 -clock vclk [all_inputs]
+set_output_delay 0.8 -clock vclk [all_outputs]
+set_input_transition 0.1 [all_inputs]
+set_load 0.005 [all_outputs]
+set_max_transition 0.5 [current_design]
+set_max_capacitance 0.1 [current_design]
+set_max_fanout 8 [current_design]
+"""
 
 
 def tiny_block(folder: Path, config: str | None = None) -> Path:
-    """A block folder of two cells: config.mk, the netlist and the library block's SDC."""
+    """A block folder of two cells: config.mk, the netlist and its SDC."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "plx_tiny.v").write_text(TINY_V)
-    shutil.copy(BLOCK / "constraint.sdc", folder / "constraint.sdc")
+    (folder / "constraint.sdc").write_text(TINY_SDC)
     (folder / "config.mk").write_text(config if config is not None else "\n".join([
         "export DESIGN_NAME = plx_tiny", "export PLATFORM = ihp-sg13g2",
         "BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))",
@@ -81,6 +92,12 @@ def result(runs):
 @pytest.fixture(scope="module")
 def source():
     return source_chains(SOURCE)
+
+
+def latch_data_pins() -> list[str]:
+    """inst/pin of each latch input of the structural netlist but its enable (read here from the cell modules)."""
+    return sorted(pin for pin in source_latch_inputs(SOURCE)
+                  if pin.split("/")[1] != C.CELLS[source_netlist(SOURCE)[2][pin.split("/")[0]][0]].LATCH["enable"])
 
 
 # --- the library's block ---------------------------------------------------------------------------------
@@ -134,19 +151,50 @@ def test_block_cdl_ties_wells_to_rails(result):
 
 
 def test_block_sta_both_corners(result, source):
+    """Every output an input reaches and every latch data pin is an endpoint of one setup and one hold path at
+    each corner; the worst delay is that of the chains from input ports to output ports through no latch."""
     timed = sorted(o for o, (start, _) in source.items() if not start.startswith("1'b"))
+    chained = sorted(o for o, (start, _) in source.items() if start in source_netlist(SOURCE)[0])
     assert result.constant_outputs == sorted(o for o, (start, _) in source.items() if start.startswith("1'b"))
-    assert result.constant_outputs and timed
+    assert result.constant_outputs and timed and chained
+    assert result.latch_pins == latch_data_pins() == ["b0/D", "b0/DB"]
     assert set(result.timing) == {TYP.name, SLOW.name}
     for name, t in result.timing.items():
-        assert sorted(p.endpoint for p in t.setup) == timed
-        assert sorted(p.endpoint for p in t.hold) == timed
+        assert sorted(p.end_pin for p in t.setup) == sorted(timed + result.latch_pins)
+        assert sorted(p.end_pin for p in t.hold) == sorted(timed + result.latch_pins)
         assert t.worst_setup_slack == min(p.slack for p in t.setup)
         assert abs(t.worst_setup_slack - t.sta_worst_max) < 2e-4
+        assert sorted(p.end_pin for p in t.setup if p.port_to_port) == chained
+        assert t.worst_delay == max(p.delay for p in t.setup if p.end_pin in chained)
         assert t.met, name
     # the slow corner is slower on the slowest path
     assert result.timing[SLOW.name].worst_delay > result.timing[TYP.name].worst_delay
     assert result.worst_setup_slack == min(t.worst_setup_slack for t in result.timing.values())
+
+
+def test_block_times_the_configuration_bit(result):
+    """The latch is written through its write port from the block's ports, and OpenSTA checks it at both corners:
+    hold of D and DB at WE's falling (closing) edge, setup of DB there and of D (the latch's data_in) against the
+    rising edge with its time to borrow up to the falling edge; all met. q and qb are timed from WE."""
+    _, _, insts = source_netlist(SOURCE)
+    latches = {n: m for n, (m, _) in insts.items() if C.CELLS[m].KIND == "latch"}
+    assert latches == {"b0": "plx_cfgbit"} and result.instances["plx_cfgbit"] == 1
+    ins = source_latch_inputs(SOURCE)
+    assert {pin: start for pin, (start, _) in ins.items()} == {"b0/D": "d", "b0/DB": "d", "b0/WE": "we"}
+    assert [m for _, m in ins["b0/DB"][1]][-1] == "plx_inv_1"          # DB: the complement of D
+    assert block.cell_role("plx_cfgbit") == "latch" and result.roles["latch"] == {"plx_cfgbit": 1}
+    for name, t in result.timing.items():
+        sta.check_latch_paths(t, result.latch_pins)
+        checks = {(p.kind, p.end_pin): p for p in t.latch_paths}
+        assert {k: (p.check, p.capture_edge) for k, p in checks.items()} == {
+            ("max", "b0/D"): ("borrow", "rise"), ("max", "b0/DB"): ("setup", "fall"),
+            ("min", "b0/D"): ("hold", "fall"), ("min", "b0/DB"): ("hold", "fall")}
+        assert all(p.slack >= 0 for p in checks.values()), name
+        d = checks["max", "b0/D"]
+        assert d.borrowed == 0 and 0 < d.max_borrow < 1.0 and d.closing_margin > d.slack
+        from_we = [p for p in t.setup + t.hold if p.end_pin in ("q", "qb") and p.startpoint == "b0"]
+        assert sorted(p.end_pin for p in from_we) == ["q", "qb"]          # hold paths from WE through Q/QB
+        print(name, "; ".join(block.latch_check_text(p) for p in t.latch_paths))
 
 
 def test_block_signed_off(result):
@@ -175,10 +223,7 @@ def test_block_accounts_for_what_the_flow_did(result, source):
     """The structural netlist plus what each flow step added, less what it removed, is the routed block,
     master by master; the tie cells are all the flow's (the netlist has constants, no tie instance), one per
     constant load; the flow did not resize or remove a cell of the netlist."""
-    start = {}
-    for _, stages in source.values():
-        for name, master in stages:
-            start[name] = master
+    start = {name: master for name, (master, _) in source_netlist(SOURCE)[2].items()}
     counts = dict.fromkeys(C.CELLS, 0)
     for m in start.values():
         counts[m] += 1
@@ -199,27 +244,31 @@ def test_block_accounts_for_what_the_flow_did(result, source):
 
 
 def test_block_ports_buffered_by_the_flow(result, source):
-    """Every port of a timed chain has a buffer next to it in the routed netlist: the netlist's own, or one the
-    flow added at global placement (buffer_ports) wherever the netlist's stage next to the port is not a
-    buffer; every buffer that step added sits next to a port."""
-    from plaxel.signoff.block_sim import read_verilog, trace
-    chains, constants = trace(read_verilog(result.results / "6_final.v"))
-    assert sorted(c.out for c in chains) == sorted(o for o, (s, _) in source.items() if not s.startswith("1'b"))
-    start = {name for _, stages in source.values() for name, _ in stages}
-    at_ports = []
-    for ch in chains:
-        own = source[ch.out][1]
-        for k, near in ((0, own[0]), (-1, own[-1])):
+    """Every port of a timed chain or of a path to or from the latch has a buffer next to it in the routed
+    netlist: the netlist's own, or one the flow added at global placement (buffer_ports) wherever the netlist's
+    stage next to the port is not a buffer; every buffer that step added sits next to a port."""
+    from plaxel.signoff.block_sim import read_verilog, trace_all
+    chains, constants, latched = trace_all(read_verilog(result.results / "6_final.v"))
+    ins = source_netlist(SOURCE)[0]
+    assert sorted(c.out for c in chains) == sorted(o for o, (s, _) in source.items() if s in ins)
+    start = set(source_netlist(SOURCE)[2])
+    own_paths = {**source, **source_latch_inputs(SOURCE)}
+    at_ports = {}                       # instance -> master (a path to D and one to DB share a buffer)
+    for ch in chains + latched:
+        own = own_paths[ch.out][1]
+        ends = ([(0, own[0])] if ch.inp in ins else []) + ([(-1, own[-1])] if "/" not in ch.out else [])
+        assert ends, ch.name
+        for k, near in ends:
             inst, master = ch.stages[k], ch.masters[k]
             assert block.cell_role(master) == "buffer", (ch.name, inst, master)
             if block.cell_role(near[1]) != "buffer":
                 assert inst not in start, (ch.name, inst)        # the flow's buffer
             if inst not in start:
-                at_ports.append(master)
-    at_ports += [c.masters[-1] for c in constants if c.stages[-1] not in start]     # a constant output's
+                at_ports[inst] = master
+    at_ports.update({c.stages[-1]: c.masters[-1] for c in constants if c.stages[-1] not in start})  # a constant's
     added = result.inserted("buffer").get("3_3_place_gp", {})
     assert added and sum(added.values()) == len(at_ports)
-    assert {m: at_ports.count(m) for m in set(at_ports)} == added
+    assert {m: list(at_ports.values()).count(m) for m in set(at_ports.values())} == added
 
 
 def test_block_tap_reach_within_latch_up_rule(result):
@@ -439,11 +488,35 @@ def test_sta_unannotated_spef_raises(result):
 def test_sta_path_to_a_constant_output_is_an_unexpected_endpoint(result):
     """An endpoint list that included a constant output (or missed a timed one) fails the STA parse."""
     text = result.timing[TYP.name].report.read_text()
-    timed = sorted({p.endpoint for p in result.timing[TYP.name].setup})
+    timed = sorted({p.end_pin for p in result.timing[TYP.name].setup})
     with pytest.raises(CheckError, match="endpoint"):
         sta.parse_report(text, TYP.name, Path("x.rpt"), endpoints=timed + result.constant_outputs[:1])
     with pytest.raises(CheckError, match="endpoint"):
         sta.parse_report(text, TYP.name, Path("x.rpt"), endpoints=timed[1:])
+
+
+def test_sta_latch_check_removed_or_moved_raises(result):
+    """The block's own report with the hold path to DB left out fails the endpoint list; with D's hold check moved
+    to WE's rising edge it fails the latch check."""
+    text = result.timing[TYP.name].report.read_text()
+    setup, rest = text.split(f"{sta.MARK} hold\n", 1)
+    hold, tail = rest.split(f"{sta.MARK} worst_max", 1)
+    blocks = re.split(r"^(?=Startpoint: )", hold, flags=re.M)
+    (db,) = [b for b in blocks if re.search(r"^\s.* b0/DB \(plx_cfgbit\)$", b, re.M)]
+    ends = sorted({p.end_pin for p in result.timing[TYP.name].setup})
+    cut = setup + f"{sta.MARK} hold\n" + hold.replace(db, "") + f"{sta.MARK} worst_max" + tail
+    with pytest.raises(CheckError, match="endpoint"):
+        sta.parse_report(cut, TYP.name, Path("x.rpt"), endpoints=ends)
+    res = sta.parse_report(cut, TYP.name, Path("x.rpt"))
+    with pytest.raises(CheckError, match="latch checks"):
+        sta.check_latch_paths(res, result.latch_pins)
+    (d,) = [b for b in blocks if re.search(r"^\s.* b0/D \(plx_cfgbit\)$", b, re.M)]
+    moved = d.split("data arrival time", 1)
+    moved = moved[0] + "data arrival time" + moved[1].replace("(fall edge)", "(rise edge)")
+    res = sta.parse_report(text.replace(d, moved), TYP.name, Path("x.rpt"), endpoints=ends)
+    with pytest.raises(CheckError, match="closing edge"):
+        sta.check_latch_paths(res, result.latch_pins)
+    sta.check_latch_paths(result.timing[TYP.name], result.latch_pins)
 
 
 def test_def_parser_rejects_unplaced_component():
@@ -543,6 +616,124 @@ def test_parsed_worst_must_equal_opensta_worst():
 def test_missing_endpoint_raises():
     with pytest.raises(CheckError, match="endpoint"):
         sta.parse_report(_report([SETUP_A], [HOLD_A]), "x", Path("x.rpt"), endpoints=["y0", "y1"])
+
+
+def _latch_path(pin: str, kind: str, check: str, edge: str, slack: float, arrival: float = 1.9) -> str:
+    """A path from input d to latch pin b0/<pin> as OpenSTA writes it (clock we, high from 0 to 1 ns): check
+    "borrow" (against the opening edge, with its Time Borrowing Information), "setup" or "hold"."""
+    required = arrival + slack if kind == "max" else arrival - slack
+    line = {"borrow": "time borrowed from endpoint", "setup": "library setup time", "hold": "library hold time"}
+    info = ("\nTime Borrowing Information\n" + "-" * 46 + "\nwe nominal pulse width                  1.0000\n"
+            "library setup time                     -0.0455\n" + "-" * 46 + "\n"
+            "max time borrow                         0.9545\nactual time borrow                      0.0000\n"
+            + "-" * 46 + "\n") if check == "borrow" else ""
+    return (f"Startpoint: d (input port clocked by we)\nEndpoint: b0 (positive level-sensitive latch clocked by we)\n"
+            f"Path Group: we\nPath Type: {kind}\n\n    Delay      Time   Description\n" + "-" * 61 + "\n"
+            "   1.0000    1.0000   clock we (fall edge)\n   0.8000    1.8000 ^ input external delay\n"
+            f"   0.0000    1.8000 ^ d (in)\n   {arrival - 1.8:.4f}    {arrival:.4f} ^ b0/{pin} (plx_cfgbit)\n"
+            f"             {arrival:.4f}   data arrival time\n\n   0.0000    0.0000   clock we ({edge} edge)\n"
+            f"   0.0000    {required:.4f}   {line[check]}\n             {required:.4f}   data required time\n"
+            + "-" * 61 + f"\n             {required:.4f}   data required time\n"
+            f"             {-arrival:.4f}   data arrival time\n" + "-" * 61 + "\n"
+            f"             {slack:.4f}   slack ({'MET' if slack >= 0 else 'VIOLATED'})\n\n{info}\n")
+
+
+def _with_latch(checks: list[tuple], through: float | None = None) -> str:
+    """A report of one chain (a0 to y0) and the latch checks (pin, kind, check, edge, slack); with through, also a
+    path of that delay from input a0 to output q through the latch's pin QB (not a port-to-port chain)."""
+    text = _report([SETUP_A], [HOLD_A])
+    setup = "".join(_latch_path(*c) for c in checks if c[1] == "max")
+    hold = "".join(_latch_path(*c) for c in checks if c[1] == "min")
+    smax = [2.0] + [c[4] for c in checks if c[1] == "max"]
+    if through is not None:
+        arrival = 0.8 + through
+        out_row = f"   {through:.4f}    {arrival:.4f} ^ q (out)"
+        setup += _path("q", arrival, 3.2).replace(out_row, f"   {through:.4f}    {arrival:.4f} v b0/QB (plx_cfgbit)\n"
+                                                           f"   0.0000    {arrival:.4f} ^ q (out)")
+        smax.append(3.2 - arrival)
+    smin = min([2.0] + [c[4] for c in checks if c[1] == "min"])
+    text = text.replace(f"{sta.MARK} hold\n", setup + f"{sta.MARK} hold\n")
+    text = text.replace(f"{sta.MARK} worst_max", hold + f"{sta.MARK} worst_max")
+    text = re.sub(r"worst slack max \S+", f"worst slack max {min(smax):.4f}", text)
+    return re.sub(r"worst slack min \S+", f"worst slack min {smin:.4f}", text)
+
+
+LATCH_OK = [("D", "max", "borrow", "rise", 2.19), ("DB", "max", "setup", "fall", 3.13),
+            ("D", "min", "hold", "fall", 0.79), ("DB", "min", "hold", "fall", 0.81)]
+LATCH_PINS = ["b0/D", "b0/DB"]
+
+
+def test_latch_checks_read_from_the_report():
+    res = sta.parse_report(_with_latch(LATCH_OK), "x", Path("x.rpt"), endpoints=["y0", *LATCH_PINS])
+    sta.check_latch_paths(res, LATCH_PINS)
+    got = {(p.kind, p.end_pin): (p.check, p.capture_edge, p.slack) for p in res.latch_paths}
+    assert got == {("max", "b0/D"): ("borrow", "rise", 2.19), ("max", "b0/DB"): ("setup", "fall", 3.13),
+                   ("min", "b0/D"): ("hold", "fall", 0.79), ("min", "b0/DB"): ("hold", "fall", 0.81)}
+    d = next(p for p in res.latch_paths if p.check == "borrow")
+    assert (d.borrowed, d.max_borrow) == (0.0, 0.9545) and d.closing_margin == pytest.approx(2.19 + 0.9545)
+    assert res.worst_hold_slack == pytest.approx(0.79) and res.worst_delay == pytest.approx(0.4)
+    assert "borrows 0.0000 of 0.9545 ns" in block.latch_check_text(d)
+
+
+@pytest.mark.parametrize("bad,match", [
+    ({("D", "min"): ("hold", "rise")}, "closing edge"),          # hold at the opening edge
+    ({("DB", "max"): ("setup", "rise")}, "closing edge"),        # setup at the opening edge
+    ({("D", "max"): ("borrow", "fall")}, "closing edge"),        # a borrow check at the closing edge
+    ({("DB", "min"): None}, "latch checks"),                     # a hold check missing
+])
+def test_latch_check_missing_or_at_the_wrong_edge_raises(bad, match):
+    checks = []
+    for c in LATCH_OK:
+        key = (c[0], c[1])
+        if key in bad and bad[key] is None:
+            continue
+        checks.append((c[0], c[1], *bad.get(key, c[2:4]), c[4]))
+    res = sta.parse_report(_with_latch(checks), "x", Path("x.rpt"))
+    with pytest.raises(CheckError, match=match):
+        sta.check_latch_paths(res, LATCH_PINS)
+
+
+def test_borrow_without_its_information_raises():
+    text = _with_latch(LATCH_OK).replace("max time borrow", "most time borrow")
+    with pytest.raises(CheckError, match="max time borrow"):
+        sta.parse_report(text, "x", Path("x.rpt"))
+
+
+@pytest.mark.parametrize("order", [(0.3, 2.19), (2.19, 0.3)])
+def test_least_latch_or_chain_slack_is_the_worst(order):
+    """The latch's setup slack against the chain's (2.0 ns): the least of all decides, in both orders."""
+    checks = [(c[0], c[1], c[2], c[3], order[k]) if c[1] == "max" else c for k, c in enumerate(LATCH_OK)]
+    res = sta.parse_report(_with_latch(checks), "x", Path("x.rpt"))
+    assert res.worst_setup_slack == pytest.approx(min(0.3, 2.0))
+
+
+@pytest.mark.parametrize("through", [0.2, 3.0])
+def test_worst_delay_counts_no_path_through_a_latch(through):
+    """A path from d to q through the latch, shorter or longer than the chain (0.4 ns), is no port-to-port chain:
+    the worst delay stays the chain's."""
+    res = sta.parse_report(_with_latch(LATCH_OK, through=through), "x", Path("x.rpt"))
+    q = next(p for p in res.setup if p.end_pin == "q")
+    assert q.cells == ("plx_cfgbit",) and not q.port_to_port and q.delay == pytest.approx(through)
+    assert res.worst_delay == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("bad", ["typ", "slow"])
+def test_latch_hold_just_past_zero_fails(bad):
+    def corner(slack):
+        checks = [(c[0], c[1], c[2], c[3], slack) if c[:2] == ("D", "min") else c for c in LATCH_OK]
+        return sta.parse_report(_with_latch(checks), "x", Path("x.rpt"))
+    assert not _block({c: corner(-0.0001 if c == bad else 0.0) for c in ("typ", "slow")}).signed_off
+    assert _block({c: corner(0.0) for c in ("typ", "slow")}).signed_off
+
+
+def test_latch_data_pins_of_a_netlist():
+    from plaxel.signoff.block_sim import Netlist
+    net = Netlist("x", ["d", "we"], ["q"], {"b0": ("plx_cfgbit", {"D": "n0", "DB": "n1", "WE": "we", "Q": "q"}),
+                                           "u0": ("plx_buf_1", {"A": "d", "X": "n0"})})
+    assert block.latch_data_pins(net) == ["b0/D", "b0/DB"]
+    del net.instances["b0"][1]["WE"]
+    with pytest.raises(CheckError, match="enable"):
+        block.latch_data_pins(net)
 
 
 def _sta(setup_slack: float, hold_slack: float = 1.0, slew=(0.5, 0.1)) -> sta.StaResult:

@@ -1,9 +1,10 @@
 """The block's reported timing against an independent ngspice simulation of its chains (plaxel.signoff.block_sim):
 every chain (inverters and buffers of both drives, the flow's port buffers), edge and corner within 5 % of
 OpenSTA, each output edge as the cells' functions give it, the reported worst delay equal to the simulated
-greatest, each constant output (tie cells) on its rail; a factor of 2, min for max, swapped edges, a swapped
-sense, a function of the other sense, one path or corner just past the limit on each side, and a missing or
-garbled input are caught. The block is run once per session (tests/block_common.py)."""
+greatest, each constant output (tie cells) on its rail; the paths to and from the configuration bit (a latch)
+found and not compared; a factor of 2, min for max, swapped edges, a swapped sense, a function of the other
+sense, one path or corner just past the limit on each side, a chain net that also feeds a latch, and a missing
+or garbled input are caught. The block is run once per session (tests/block_common.py)."""
 import re
 import shutil
 import types
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from block_common import block_result, source_chains
+from block_common import block_result, source_chains, source_latch_inputs, source_netlist
 from conftest import REPO
 from plaxel import CheckError
 from plaxel import cells as C
@@ -21,9 +22,13 @@ from plaxel.signoff import block
 from plaxel.signoff import block_sim as B
 
 LIMIT = B.REL_LIMIT
-SOURCE = source_chains(REPO / "blocks" / "plx_chain" / "plx_chain.v")
-TIMED = {o: s for o, s in SOURCE.items() if not s[0].startswith("1'b")}
+NETLIST = REPO / "blocks" / "plx_chain" / "plx_chain.v"
+SOURCE = source_chains(NETLIST)
+TIMED = {o: s for o, s in SOURCE.items() if s[0] in source_netlist(NETLIST)[0]}     # from an input port
 CONSTANT = {o: s for o, s in SOURCE.items() if s[0].startswith("1'b")}
+# paths that start from a latch output (to an output port) or end at a latch input: not compared
+LATCHED = {**{f"{s[0]}->{o}": s[1] for o, s in SOURCE.items() if "/" in s[0]},
+           **{f"{s[0]}->{pin}": s[1] for pin, s in source_latch_inputs(NETLIST).items()}}
 
 
 @pytest.fixture(scope="module")
@@ -109,6 +114,59 @@ def test_chains_are_the_netlist_and_the_flow_buffers(res, blk):
         assert all(block.cell_role(m) == "buffer" for m in added), (ch.name, added)
         masters |= set(ch.masters)
     assert masters == {n for n, m in C.CELLS.items() if m.KIND == "logic"}
+
+
+def test_paths_of_the_latch_are_found_and_not_compared(res):
+    """The paths to the configuration bit's inputs (d to D and DB, we to WE) and from its outputs (Q, QB to qb, q)
+    are traced through the netlist's stages and the flow's buffers, and none is simulated or compared."""
+    start = {name for name in source_netlist(NETLIST)[2]}
+    assert sorted(c.name for c in res.latched) == sorted(LATCHED) == [
+        "b0/Q->qb", "b0/QB->q", "d->b0/D", "d->b0/DB", "we->b0/WE"]
+    for ch in res.latched:
+        assert [(s, m) for s, m in zip(ch.stages, ch.masters) if s in start] == LATCHED[ch.name], ch.name
+        assert all(block.cell_role(m) == "buffer" for s, m in zip(ch.stages, ch.masters) if s not in start)
+    compared = {t.chain for t in res.sim} | {t.chain for t in res.sta} | {f.what.split()[1] for f in res.paths}
+    assert not compared & set(LATCHED) and not {c.out for c in res.chains} & {"q", "qb"}
+    assert "b0/QB->q" in res.summary()
+
+
+def _latch_netlist(**extra) -> B.Netlist:
+    """A chain a -> y of two inverters beside a latch written from d (D, DB through an inverter) and we."""
+    insts = {"u0": ("plx_inv_1", {"A": "a", "Y": "n0"}), "u1": ("plx_inv_1", {"A": "n0", "Y": "y"}),
+             "w0": ("plx_buf_1", {"A": "d", "X": "bd"}), "w1": ("plx_inv_1", {"A": "bd", "Y": "bdb"}),
+             "b0": ("plx_cfgbit", {"D": "bd", "DB": "bdb", "WE": "we", "Q": "bq", "QB": "bqb"}),
+             "w3": ("plx_inv_1", {"A": "bqb", "Y": "q"})}
+    insts.update(extra)
+    return B.Netlist("x", ["a", "d", "we"], ["y", "q"], insts)
+
+
+def test_trace_stops_at_a_latch():
+    chains, constants, latched = B.trace_all(_latch_netlist())
+    assert [c.name for c in chains] == ["a->y"] and constants == []
+    assert sorted((c.name, tuple(c.stages)) for c in latched) == [
+        ("b0/QB->q", ("w3",)), ("d->b0/D", ("w0",)), ("d->b0/DB", ("w0", "w1")), ("we->b0/WE", ())]
+    assert B.trace(_latch_netlist()) == (chains, constants)
+
+
+def test_chain_net_that_feeds_a_latch_raises():
+    """A compared chain's net has one sink: a chain net that also reaches the latch is refused."""
+    net = _latch_netlist()
+    net.instances["b0"][1]["WE"] = "n0"
+    with pytest.raises(CheckError, match="a chain net has one"):
+        B.trace_all(net)
+
+
+def test_latch_with_an_open_input_or_a_bare_output_raises():
+    net = _latch_netlist()
+    del net.instances["b0"][1]["DB"]
+    del net.instances["w1"]
+    with pytest.raises(CheckError, match="unconnected"):
+        B.trace_all(net)
+    bare = _latch_netlist()
+    bare.instances["b0"][1]["QB"] = "q"
+    del bare.instances["w3"]
+    with pytest.raises(CheckError, match="latch output directly"):
+        B.trace_all(bare)
 
 
 def test_constant_outputs_on_their_rails(res):
@@ -259,8 +317,12 @@ def test_stage_cells_read_from_the_cell_modules(monkeypatch):
             assert B.tie_value(name) in ("1", "0")
             with pytest.raises(CheckError, match="not a logic cell"):
                 B.stage_cell(name)
+        elif mod.KIND == "latch":
+            assert B.is_latch(name) and not B.is_physical(name) and B.tie_value(name) is None
+            with pytest.raises(CheckError, match="not a logic cell"):
+                B.stage_cell(name)
         else:
-            assert B.is_physical(name)
+            assert B.is_physical(name) and not B.is_latch(name)
     # a cell whose function is neither its input nor the complement is not followed; an unknown cell fails
     nand = types.SimpleNamespace(NAME="plx_nand2_1", PINS=["A", "B", "Y", "VDD", "VSS"], KIND="logic",
                                  FUNCTIONS={"Y": "!(A&B)"})

@@ -7,7 +7,8 @@ Sources of the typed values:
 - Liberty headers: the same voltages and temperatures; nom_process 1, as the kit's Liberty of each corner
   states it;
 - SDC: the course specification and the issue name no clock or figure for the block, so the values are the
-  block's own, stated in blocks/plx_chain/README.md; derates: none stated, none used;
+  block's own, stated in blocks/plx_chain/README.md (the chains' virtual clock, the configuration bit's write
+  enable clock); derates: none stated, none used;
 - RC: the kit has one RC set (its platform's setRC.tcl and OpenRCX rules with one model), paired with both
   corners.
 """
@@ -35,15 +36,17 @@ EXPECTED_LIBERTY = {
                         "nom_temperature": 125.0, "time_unit": "1ns", "capacitive_load_unit": "1,pf"},
 }
 INPUTS, OUTPUTS = ["a0", "a1", "a2", "a3"], ["y0", "y1", "y2", "y3", "k0", "k1", "k2", "k3"]
+BIT_INPUTS, BIT_OUTPUTS = ["d", "we"], ["q", "qb"]          # the configuration bit's ports
 EXPECTED_SDC = {
-    "clocks": {"vclk": {"period": 4.0, "waveform": None, "sources": []}},   # waveform None: the default
-    "input_delay": {p: (0.8, "vclk", ()) for p in INPUTS},
-    "output_delay": {p: (0.8, "vclk", ()) for p in OUTPUTS},
-    "input_transition": {p: (0.1, ()) for p in INPUTS},
-    "load": {p: (0.005, ()) for p in OUTPUTS},
+    "clocks": {"vclk": {"period": 4.0, "waveform": None, "sources": []},   # waveform None: the default
+               "we": {"period": 4.0, "waveform": [0.0, 1.0], "sources": ["we"]}},
+    "input_delay": {**{p: (0.8, "vclk", ()) for p in INPUTS}, "d": (0.8, "we", ("-clock_fall",))},
+    "output_delay": {**{p: (0.8, "vclk", ()) for p in OUTPUTS}, **{p: (0.8, "we", ()) for p in BIT_OUTPUTS}},
+    "input_transition": {p: (0.1, ()) for p in INPUTS + BIT_INPUTS},
+    "load": {p: (0.005, ()) for p in OUTPUTS + BIT_OUTPUTS},
     "limits": {"max_transition": 0.5, "max_capacitance": 0.1, "max_fanout": 8.0},
     "derates": [],
-    "other": [],
+    "other": ["set_propagated_clock [get_clocks {we}]"],
 }
 EXPECTED_RC = {"typ": "kit_rcx_model0", "slow": "kit_rcx_model0"}
 KIT_RC_SET = block.RcSet("setRC.tcl", "rcx_patterns.rules", 0)
@@ -203,12 +206,18 @@ def test_no_derate_in_platform():
     ("set clk_period 4.0", "set clk_period 4.001", "clocks"),
     ("-period $clk_period", "-period $clk_period -waveform {0 1.0}", "clocks"),
     ("set io_delay 0.8", "set io_delay 0.801", ("input_delay", "output_delay")),
-    ("set_input_delay $io_delay -clock vclk [all_inputs]",
-     "set_input_delay $io_delay -clock vclk [all_inputs]\nset_input_delay 0.7 -clock vclk [get_ports a2]", "input_delay"),
-    ("set_input_delay $io_delay -clock vclk [all_inputs]",
-     "set_input_delay $io_delay -clock vclk -max [all_inputs]", "input_delay"),
-    ("set_output_delay $io_delay -clock vclk [all_outputs]",
-     "set_output_delay 0.799 -clock vclk [all_outputs]", "output_delay"),
+    ("set_input_delay $io_delay -clock vclk [get_ports {a0 a1 a2 a3}]",
+     "set_input_delay $io_delay -clock vclk [get_ports {a0 a1 a2 a3}]\nset_input_delay 0.7 -clock vclk [get_ports a2]",
+     "input_delay"),
+    ("set_input_delay $io_delay -clock vclk [get_ports {a0 a1 a2 a3}]",
+     "set_input_delay $io_delay -clock vclk -max [get_ports {a0 a1 a2 a3}]", "input_delay"),
+    ("set_output_delay $io_delay -clock vclk [get_ports {y0 y1 y2 y3 k0 k1 k2 k3}]",
+     "set_output_delay 0.799 -clock vclk [get_ports {y0 y1 y2 y3 k0 k1 k2 k3}]", "output_delay"),
+    ("set we_high 1.0", "set we_high 1.001", "clocks"),
+    ("-clock we -clock_fall [get_ports d]", "-clock we [get_ports d]", "input_delay"),
+    ("set_output_delay $io_delay -clock we [get_ports {q qb}]",
+     "set_output_delay $io_delay -clock vclk [get_ports {q qb}]", "output_delay"),
+    ("set_propagated_clock [get_clocks we]\n", "", "other"),
     ("set_input_transition 0.1 [all_inputs]", "set_input_transition 0.1001 [all_inputs]", "input_transition"),
     ("set_load 0.005 [all_outputs]", "set_load 0.0051 [all_outputs]", "load"),
     ("set_load 0.005 [all_outputs]", "set_load 0.005 [get_ports {y0 y1 y2}]", "load"),

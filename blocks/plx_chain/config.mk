@@ -1,6 +1,6 @@
-# plx_chain: the library's block, every plaxel cell (inverters and buffers of both drives, tie, tap and
-# fill cells), placed and routed by OpenROAD-flow-scripts with PLATFORM_DIR = <repo>/platform
-# (see plaxel/signoff/block.py and README.md here).
+# plx_chain: the library's block, every plaxel cell (inverters and buffers of both drives, tie cells, the
+# configuration bit plx_cfgbit, tap and fill cells), placed and routed by OpenROAD-flow-scripts with
+# PLATFORM_DIR = <repo>/platform (see plaxel/signoff/block.py and README.md here).
 export DESIGN_NAME = plx_chain
 export PLATFORM = ihp-sg13g2
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))

@@ -29,7 +29,9 @@ Steps, all in RUN_DIR, each a CheckError when it cannot run or its report lacks 
 6. OpenSTA (plaxel.signoff.sta) at both corners with views/plaxel_<corner>.lib, the routed netlist, the
    block's SDC and the SPEF that the flow extracted with the kit's OpenRCX rules (the RC set of each corner);
    every output port is an endpoint except those held constant by a tie cell (no input reaches them: not a
-   timing path).
+   timing path), and so is every data pin of a latch instance (KIND "latch": each input but its enable), each
+   with its setup and hold check against the enable (plaxel.signoff.sta.check_latch_paths; the block's SDC
+   makes the enable's port a clock).
 DRC, the two LVS runs and STA run side by side (one process each).
 """
 from __future__ import annotations
@@ -148,9 +150,9 @@ def rc_set(corner: Corner) -> RcSet:
 # --- what the flow did ------------------------------------------------------------------------------------
 
 def cell_role(master: str) -> str:
-    """A master's role by its cell module's intent (plaxel.cells): its KIND, and for a logic cell "inverter" or
-    "buffer" by its function as plaxel.signoff.block_sim follows it ("logic" for any other function);
-    "other" for a master that is no cell of the library."""
+    """A master's role by its cell module's intent (plaxel.cells): its KIND ("tie", "latch", "tap", "fill"), and
+    for a logic cell "inverter" or "buffer" by its function as plaxel.signoff.block_sim follows it ("logic" for
+    any other function); "other" for a master that is no cell of the library."""
     from plaxel.cells import CELLS
     from plaxel.signoff.block_sim import stage_cell
     mod = CELLS.get(master)
@@ -254,6 +256,7 @@ class BlockResult:
     steps: list[StepChange] = field(default_factory=list)
     constant_outputs: list[str] = field(default_factory=list)   # outputs held by tie cells (not timed)
     every_cell: bool = True             # the block must use every cell of the LEF (the library's block)
+    latch_pins: list[str] = field(default_factory=list)   # data pins of latch instances (inst/pin), timed
 
     @property
     def results(self) -> Path:
@@ -271,7 +274,7 @@ class BlockResult:
 
     @property
     def roles(self) -> dict[str, dict[str, int]]:
-        """Instances of the routed block by role (inverter, buffer, tie, tap, fill), each by master."""
+        """Instances of the routed block by role (inverter, buffer, tie, latch, tap, fill), each by master."""
         out: dict[str, dict[str, int]] = {}
         for m, n in sorted(self.instances.items()):
             out.setdefault(cell_role(m), {})[m] = n
@@ -339,9 +342,36 @@ class BlockResult:
             lines.append(f"STA {name}: worst setup slack {t.worst_setup_slack:.4f} ns, worst hold slack "
                          f"{t.worst_hold_slack:.4f} ns, worst delay {t.worst_delay:.4f} ns, "
                          f"limit slacks {t.limit_slacks} ({t.report})")
+            lines += [f"STA {name} latch check {latch_check_text(p)}" for p in t.latch_paths]
         lines.append("seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in self.seconds.items()))
         lines.append(f"signed off: {self.signed_off}")
         return "\n".join(lines)
+
+
+def latch_check_text(p: sta_mod.TimingPath) -> str:
+    """One latch check of an OpenSTA result in words."""
+    what = {"setup": "setup", "hold": "hold", "borrow": "setup"}.get(p.check, p.check)
+    text = f"{p.end_pin}: {what} at the enable's {p.capture_edge} edge, slack {p.slack:.4f} ns"
+    if p.check == "borrow":
+        text += (f" (borrows {p.borrowed:.4f} of {p.max_borrow:.4f} ns to the closing edge: "
+                 f"{p.closing_margin:.4f} ns to spare there)")
+    return text
+
+
+def latch_data_pins(netlist) -> list[str]:
+    """inst/pin of every data pin of a latch instance (KIND "latch": each connected input but its enable) of a
+    netlist read by plaxel.signoff.block_sim.read_verilog."""
+    from plaxel import cells
+    out = []
+    for name, (master, pins) in netlist.instances.items():
+        mod = cells.CELLS.get(master)
+        if mod is None or mod.KIND != "latch":
+            continue
+        enable = mod.LATCH["enable"]
+        if enable not in pins:
+            raise CheckError(f"latch instance {name} ({master}) has no net on its enable {enable}")
+        out += [f"{name}/{p}" for p in cells.inputs(master) if p != enable and p in pins]
+    return sorted(out)
 
 
 # --- the flow ---------------------------------------------------------------------------------------------
@@ -652,8 +682,10 @@ def run_block(run_dir: Path | None = None, *, platform_dir: Path = PLATFORM_DIR,
     steps = step_changes(snapshots)
 
     netlist = res / "6_final.v"
-    constants = constant_outputs(read_verilog(netlist))
-    ends = [o for o in outputs_of(netlist) if o not in constants]
+    routed = read_verilog(netlist)
+    constants = constant_outputs(routed)
+    latches = latch_data_pins(routed)
+    ends = [o for o in outputs_of(netlist) if o not in constants] + latches
     gds = res / "6_final.gds"
     cdl = write_cdl(res / "6_final.odb", Path(values["TECH_LEF"]), Path(values["SC_LEF"]), run_dir, design)
     n_x = len(cdl_instances(cdl, design))
@@ -667,8 +699,11 @@ def run_block(run_dir: Path | None = None, *, platform_dir: Path = PLATFORM_DIR,
         return out
 
     def sta_all():
-        return {c.name: sta_mod.run_sta(netlist, sdc, res / "6_final.spef", liberty(views, c), design,
-                                        run_dir / "sta", c.name, endpoints=ends) for c in corners.values()}
+        out = {c.name: sta_mod.run_sta(netlist, sdc, res / "6_final.spef", liberty(views, c), design,
+                                       run_dir / "sta", c.name, endpoints=ends) for c in corners.values()}
+        for t in out.values():
+            sta_mod.check_latch_paths(t, latches)
+        return out
     # DRC, two LVS and STA side by side, one thread each, no more at once than cores.
     with ThreadPoolExecutor(max_workers=max(1, min(4, os.cpu_count() or 1))) as pool:
         drc_f = pool.submit(timed, "drc", run_drc, gds, design, run_dir / "drc")
@@ -680,7 +715,7 @@ def run_block(run_dir: Path | None = None, *, platform_dir: Path = PLATFORM_DIR,
     lu = min(RULES["LU.a"], RULES["LU.b"])
     return BlockResult(run_dir, gds, cdl, counts, unused_cells(counts, sorted(lef.macros)), die_area, core_area,
                        cell_area, reach, drc, lvs, timing, seconds, lu, design=design, lvs_hier=lvs_hier,
-                       steps=steps, constant_outputs=sorted(constants), every_cell=every_cell)
+                       steps=steps, constant_outputs=sorted(constants), every_cell=every_cell, latch_pins=latches)
 
 
 def main(argv: list[str] | None = None) -> int:

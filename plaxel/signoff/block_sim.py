@@ -11,12 +11,18 @@ folder, the GDS of every cell it was built from (gds/), and the OpenSTA reports 
 
 Cells. A stage is any logic cell of the library with one input and one output whose function (the cell
 module's FUNCTIONS, plaxel.cells) is that input or its complement: inverting ("!A", plx_inv_*) or not ("A",
-plx_buf_*). A tie cell (KIND "tie", function "1" or "0") drives a constant. Tap and fill cells have no signal
-pin. Any other cell in the netlist, or a cell whose function is none of these, raises CheckError.
+plx_buf_*). A tie cell (KIND "tie", function "1" or "0") drives a constant. A latch cell (KIND "latch",
+plx_cfgbit) ends the paths that reach its inputs and starts none that is compared. Tap and fill cells have no
+signal pin. Any other cell in the netlist, or a cell whose function is none of these, raises CheckError.
 
-Chains. Every output port is traced back from stage to stage: to an input port (a timing chain), or to a tie
-cell (a constant chain: not a timing path, OpenSTA has none; its output level is checked instead). Each chain
-net has one driver and one sink.
+Chains. Only paths made of logic cells from input ports to output ports are compared. Every output port is
+traced back from stage to stage: to an input port (a timing chain), to a tie cell (a constant chain: not a
+timing path, OpenSTA has none; its output level is checked instead) or to a latch's output (a path from the
+latch: not compared). Each chain net has one driver and one sink. Every input of a latch is traced back the
+same way (a path to the latch, which ends there: not compared; its nets may have other sinks, as D feeds the
+inverter that makes DB). The latch's own timing (setup and hold at its enable, its paths to the outputs) is
+OpenSTA's alone: plaxel.signoff.block holds those checks, and the block's worst delay, which is compared here,
+counts no path through a latch (plaxel.signoff.sta.StaResult.worst_delay).
 
 Simulation. One deck per corner holds all chains, each stage the Magic-extracted cell of its master with its
 floating well and substrate tied to VDD and VSS (pex.extract(..., well_ports=True)), each net a pi model of its
@@ -125,6 +131,10 @@ def tie_value(master: str) -> str | None:
 
 def tie_pin(master: str) -> str:
     return next(iter(cell_module(master).FUNCTIONS))
+
+
+def is_latch(master: str) -> bool:
+    return cell_module(master).KIND == "latch"
 
 
 def stage_cell(master: str) -> StageCell:
@@ -251,8 +261,8 @@ def constant_outputs(net: Netlist) -> list[str]:
 
 @dataclass
 class Chain:
-    inp: str                        # input port, or the tie instance of a constant chain
-    out: str                        # output port
+    inp: str                        # input port, the tie instance of a constant chain, or inst/pin of a latch output
+    out: str                        # output port, or inst/pin of a latch input (a path to a latch)
     stages: list[str]               # instance names, input to output
     nets: list[str]                 # nets, input port net first, output port net last (len(stages) + 1)
     masters: list[str] = field(default_factory=list)   # the master of each stage
@@ -281,67 +291,104 @@ class Chain:
 
 
 def trace(net: Netlist) -> tuple[list[Chain], list[Chain]]:
-    """Every output port traced back through stage cells to an input port (timing chains) or to a tie cell
-    (constant chains); each chain net has one driver and one sink. CheckError on any other structure."""
+    """The compared chains of trace_all: timing chains (input port to output port) and constant chains."""
+    chains, constants, _ = trace_all(net)
+    return chains, constants
+
+
+def trace_all(net: Netlist) -> tuple[list[Chain], list[Chain], list[Chain]]:
+    """Every output port traced back through stage cells to an input port (timing chains), to a tie cell
+    (constant chains) or to a latch output, and every latch input traced back the same way; returns the timing
+    chains, the constant chains and the paths to and from latches (not compared). Each compared chain net has
+    one driver and one sink. CheckError on any other structure."""
+    from plaxel import cells
     drivers: dict[str, str] = {}
+    latch_out: dict[str, str] = {}              # net -> inst/pin of the latch output driving it
+    latch_in: list[tuple[str, str]] = []        # (inst/pin, net) of every latch input
     sinks: dict[str, list[str]] = {}
     for name, (master, pins) in net.instances.items():
         if is_physical(master):
             continue
-        if tie_value(master) is not None:
+        if is_latch(master):
+            missing = [p for p in cells.inputs(master) if p not in pins]
+            if missing:
+                raise CheckError(f"latch instance {name} of {master} leaves input(s) {missing} unconnected")
+            for p in cells.inputs(master):
+                sinks.setdefault(pins[p], []).append(name)
+                latch_in.append((f"{name}/{p}", pins[p]))
+            outs = [(p, pins[p]) for p in cells.outputs(master) if p in pins]
+        elif tie_value(master) is not None:
             pin = tie_pin(master)
             if set(pins) != {pin}:
                 raise CheckError(f"tie instance {name} connects pins {sorted(pins)}, expected {pin}")
-            y = pins[pin]
+            outs = [(pin, pins[pin])]
         else:
             cell = stage_cell(master)
             if set(pins) != {cell.pin_in, cell.pin_out}:
                 raise CheckError(f"instance {name} of {master} connects pins {sorted(pins)}, expected "
                                  f"{cell.pin_in} and {cell.pin_out}")
-            y = pins[cell.pin_out]
+            outs = [(cell.pin_out, pins[cell.pin_out])]
             sinks.setdefault(pins[cell.pin_in], []).append(name)
-        if y in drivers:
-            raise CheckError(f"net {y} has two drivers ({drivers[y]}, {name})")
-        drivers[y] = name
-    chains, constants = [], []
-    for out in net.outputs:
-        stages, nets = [], [out]
-        n, tie = out, ""
+        for pin, y in outs:
+            if y in drivers:
+                raise CheckError(f"net {y} has two drivers ({drivers[y]}, {name})")
+            drivers[y] = name
+            if is_latch(master):
+                latch_out[y] = f"{name}/{pin}"
+
+    def back(end: str, n: str) -> tuple[list[str], list[str], str, str]:
+        """Stages and nets from where the path to end starts (input port, tie or latch output); the tie
+        instance and the latch output pin ("" when none)."""
+        stages, nets = [], [n]
+        tie = src = ""
         while n not in net.inputs:
             if n not in drivers:
-                raise CheckError(f"net {n} on the path to {out} has no driver")
+                raise CheckError(f"net {n} on the path to {end} has no driver")
+            if n in latch_out:
+                src = latch_out[n]
+                break
             inst = drivers[n]
             master, pins = net.instances[inst]
             if tie_value(master) is not None:
                 tie = inst
                 break
             if len(stages) > len(net.instances):
-                raise CheckError(f"the path to {out} loops")
+                raise CheckError(f"the path to {end} loops")
             stages.append(inst)
             n = pins[stage_cell(master).pin_in]
             nets.append(n)
-        stages.reverse()
-        nets.reverse()
-        src = tie or nets[0]
-        for k, n in enumerate(nets[:-1]):
-            want = stages[k]
-            if sinks.get(n) != [want] or n in net.outputs:
-                raise CheckError(f"net {n} of chain {src}->{out} has sinks {sinks.get(n)}; a chain net has one")
+        return stages[::-1], nets[::-1], tie, src
+
+    chains, constants, latched = [], [], []
+    for out in net.outputs:
+        stages, nets, tie, src = back(out, out)
         if not stages:
-            raise CheckError(f"output {out} is {'a tie cell' if tie else 'an input port'} directly; a chain "
-                             f"has a stage")
+            what = "a tie cell" if tie else "a latch output" if src else "an input port"
+            raise CheckError(f"output {out} is {what} directly; a chain has a stage")
         if sinks.get(out):
             raise CheckError(f"output net {out} also drives {sinks[out]}; a chain ends at its port")
         masters = [net.instances[s][0] for s in stages]
+        if src:
+            latched.append(Chain(src, out, stages, nets, masters))
+            continue
+        for k, n in enumerate(nets[:-1]):
+            if sinks.get(n) != [stages[k]] or n in net.outputs:
+                raise CheckError(f"net {n} of chain {tie or nets[0]}->{out} has sinks {sinks.get(n)}; a chain "
+                                 f"net has one")
         if tie:
             constants.append(Chain(tie, out, stages, nets, masters, net.instances[tie][0]))
         else:
             chains.append(Chain(nets[0], out, stages, nets, masters))
-    used = {s for c in chains + constants for s in c.stages} | {c.inp for c in constants}
+    for pin, n in latch_in:
+        stages, nets, tie, src = back(pin, n)
+        latched.append(Chain(src or tie or nets[0], pin, stages, nets, [net.instances[s][0] for s in stages],
+                             net.instances[tie][0] if tie else ""))
+    used = {s for c in chains + constants + latched for s in c.stages} | {c.inp for c in constants}
+    used |= {c.inp for c in latched if c.tie} | {p.split("/")[0] for p, _ in latch_in}
     unused = sorted(n for n, (m, _) in net.instances.items() if not is_physical(m) and n not in used)
     if unused:
         raise CheckError(f"instances on no chain to an output: {unused[:5]}")
-    return chains, constants
+    return chains, constants, latched
 
 
 def find_chains(net: Netlist) -> list[Chain]:
@@ -896,6 +943,7 @@ class BlockSimResult:
     run_dir: Path
     constants: list[Chain] = field(default_factory=list)
     levels: list[Level] = field(default_factory=list)
+    latched: list[Chain] = field(default_factory=list)      # paths to and from latches, not compared
 
     @property
     def figures(self) -> list[Figure]:
@@ -922,6 +970,8 @@ class BlockSimResult:
                                         + " ".join(m for m in c.masters) + ")" for c in self.chains),
                  "constant chains (not timed): " + (", ".join(f"{c.name} ({c.tie} " + " ".join(c.masters)
                                                               + f" = {c.level})" for c in self.constants) or "none"),
+                 "paths to and from latches (not compared): " + (", ".join(
+                     f"{c.name} (" + (" ".join(c.masters) or "no stage") + ")" for c in self.latched) or "none"),
                  f"SDC: input transition {self.setup.slew_ns} ns, load {self.setup.load_pf} pF; limit "
                  f"{REL_LIMIT:.0%} of the STA figure",
                  f"wire RC: greatest sum over a chain of R x C/2 {rc * 1e12:.4f} ps"]
@@ -957,7 +1007,7 @@ def run_block_sim(block_run: Path = BUILD / "runs" / "block", run_dir: Path = RU
         if not Path(p).is_file():
             raise CheckError(f"block simulation input missing ({what}): {p}")
     netlist = read_verilog(netlist_v)
-    chains, constants = trace(netlist)
+    chains, constants, latched = trace_all(netlist)
     if not chains:
         raise CheckError(f"{netlist_v}: no chain from an input port to an output port")
     masters = sorted({m for c in chains + constants for m in c.masters + ([c.tie] if c.tie else [])})
@@ -985,7 +1035,7 @@ def run_block_sim(block_run: Path = BUILD / "runs" / "block", run_dir: Path = RU
     levels = [lv for _, _, ls in done for lv in ls]
     return BlockSimResult(chains, wire, setups[first.name], sim, sta, reported,
                           compare_paths(sim, sta, chains), compare_reported(reported, sim), run_dir,
-                          constants, levels)
+                          constants, levels, latched)
 
 
 def main(argv: list[str] | None = None) -> int:

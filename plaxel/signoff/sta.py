@@ -7,9 +7,16 @@ One OpenSTA run per corner reads the corner's Liberty file, the routed netlist, 
 extracted SPEF, and reports every endpoint's worst setup path and hold path in full, OpenSTA's own worst
 slacks, the slew/capacitance/fanout limit checks and the parasitic annotation. The worst slack is the least
 slack over all parsed paths; it must equal OpenSTA's `report_worst_slack` (to the printed digits) and each
-path's slack must equal its required minus arrival time. Anything missing or unreadable raises CheckError:
-a missing file or tool, an OpenSTA error, a section marker or path field missing, an endpoint without a
-path, an unannotated driver.
+path's slack must equal its required minus arrival time. The worst delay is the greatest delay of a path from
+an input port to an output port through no latch cell (KIND "latch", plaxel.cells).
+
+Latches. An endpoint is an output port or a pin of a cell (a latch's data pin, named inst/pin from the path's
+last row). A path that ends at a latch is one of its checks: a setup check at the enable's closing edge (the
+falling edge of a positive latch: `library setup time`), a hold check there (`library hold time`), or, for the
+latch's data_in pin, OpenSTA's check against the opening edge with the time it may borrow up to the closing edge
+(`time borrowed from endpoint`, with its Time Borrowing Information); check_latch_paths holds each latch data
+pin to these. Anything missing or unreadable raises CheckError: a missing file or tool, an OpenSTA error, a
+section marker or path field missing, an endpoint without a path, an unannotated driver.
 """
 from __future__ import annotations
 
@@ -39,11 +46,37 @@ class TimingPath:
     required: float      # ns, data required time
     slack: float         # ns
     input_delay: float   # ns, the path's input external delay (0 when it starts at a register)
+    start_kind: str = ""     # OpenSTA's words after the startpoint, e.g. "input port clocked by vclk"
+    end_kind: str = ""       # after the endpoint, e.g. "output port clocked by vclk"
+    end_pin: str = ""        # the pin the path ends at: an output port, or inst/pin of a cell
+    cells: tuple[str, ...] = ()  # the master of each cell pin on the data path, in order
+    check: str = ""          # "output" (output external delay), "setup", "hold", "borrow" or "" (none read)
+    capture_edge: str = ""   # "rise" or "fall": the capture clock's edge
+    borrowed: float | None = None    # ns, a borrow check's time borrowed
+    max_borrow: float | None = None  # ns, the greatest time it may borrow (to the closing edge less setup)
 
     @property
     def delay(self) -> float:
         """Arrival less the input external delay: the path's delay through the block."""
         return self.arrival - self.input_delay
+
+    @property
+    def port_to_port(self) -> bool:
+        """From an input port to an output port through no latch cell."""
+        return (self.start_kind.startswith("input port") and self.end_kind.startswith("output port")
+                and not any(m in latch_masters() for m in self.cells))
+
+    @property
+    def at_latch(self) -> bool:
+        """The path ends at a latch (one of its checks)."""
+        return "level-sensitive latch" in self.end_kind
+
+    @property
+    def closing_margin(self) -> float:
+        """A borrow check's slack to the closing edge: its slack plus the time it could still borrow."""
+        if self.check != "borrow" or self.max_borrow is None or self.borrowed is None:
+            raise CheckError(f"path to {self.end_pin or self.endpoint} is no borrow check")
+        return self.slack + self.max_borrow - self.borrowed
 
 
 @dataclass
@@ -75,7 +108,13 @@ class StaResult:
 
     @property
     def worst_delay(self) -> float:
-        return max_delay(self.setup)
+        """The greatest delay of a path from an input port to an output port through no latch."""
+        return max_delay([p for p in self.setup if p.port_to_port])
+
+    @property
+    def latch_paths(self) -> list[TimingPath]:
+        """The setup and hold paths that end at a latch (its checks)."""
+        return [p for p in self.setup + self.hold if p.at_latch]
 
     @property
     def limit_slacks(self) -> dict[str, float]:
@@ -89,6 +128,33 @@ class StaResult:
     def met(self) -> bool:
         return (self.worst_setup_slack >= 0 and self.worst_hold_slack >= 0
                 and all(s >= 0 for s in self.limit_slacks.values()))
+
+
+def latch_masters() -> set[str]:
+    """The library's latch cells (KIND "latch", plaxel.cells)."""
+    from plaxel.cells import CELLS
+    return {n for n, m in CELLS.items() if m.KIND == "latch"}
+
+
+def check_latch_paths(res: StaResult, pins: list[str]) -> None:
+    """Each latch data pin (inst/pin) has a setup and a hold check against its latch's enable: hold at the closing
+    edge (the falling edge of a positive latch, the rising of a negative one), setup there or, as OpenSTA times a
+    latch's data_in, against the opening edge with its time to borrow up to the closing edge; no other path ends
+    at a latch. CheckError otherwise."""
+    got = sorted((p.kind, p.end_pin) for p in res.latch_paths)
+    want = sorted((k, pin) for pin in pins for k in ("max", "min"))
+    if got != want:
+        raise CheckError(f"OpenSTA at {res.corner}: latch checks at {got}, expected setup and hold at {pins}")
+    for p in res.latch_paths:
+        opening, closing = {"positive": ("rise", "fall"), "negative": ("fall", "rise")}.get(
+            p.end_kind.split(" ", 1)[0], ("", ""))
+        ok = {"min": p.check == "hold" and p.capture_edge == closing,
+              "max": (p.check == "setup" and p.capture_edge == closing)
+              or (p.check == "borrow" and p.capture_edge == opening)}[p.kind]
+        if not closing or not ok:
+            raise CheckError(f"OpenSTA at {res.corner}: the {'setup' if p.kind == 'max' else 'hold'} path to "
+                             f"{p.end_pin} ({p.end_kind}) is a {p.check or 'unnamed'} check at the "
+                             f"{p.capture_edge or 'unnamed'} edge, not a latch check at its closing edge")
 
 
 def worst_slack(paths: list[TimingPath]) -> float:
@@ -153,8 +219,8 @@ def parse_paths(text: str, kind: str) -> list[TimingPath]:
         raise CheckError(f"OpenSTA path report has unparsed text before its first path: {head.strip()[:200]!r}")
     paths = []
     for block in blocks:
-        start = re.search(r"^Startpoint: (\S+)", block, re.M)
-        end = re.search(r"^Endpoint: (\S+)", block, re.M)
+        start = re.search(r"^Startpoint: (\S+)(?: \((.*)\))?[ \t]*$", block, re.M)
+        end = re.search(r"^Endpoint: (\S+)(?: \((.*)\))?[ \t]*$", block, re.M)
         ptype = re.search(r"^Path Type: (\w+)", block, re.M)
         if not (start and end and ptype):
             raise CheckError(f"OpenSTA path lacks Startpoint/Endpoint/Path Type: {block[:200]!r}")
@@ -188,8 +254,49 @@ def parse_paths(text: str, kind: str) -> list[TimingPath]:
         if (verdict == "MET") != (slack >= 0):
             raise CheckError(f"OpenSTA path to {end.group(1)}: slack {slack} marked {verdict}")
         paths.append(TimingPath(kind, start.group(1), end.group(1), arrival, required, slack,
-                                values.get("input_delay", 0.0)))
+                                values.get("input_delay", 0.0), start.group(2) or "", end.group(2) or "",
+                                **_path_detail(block, end.group(1), end.group(2) or "")))
     return paths
+
+
+# A pin row (delay, time, optionally a slew column before them; edge; pin; cell or in/out) and the lines of a
+# path's required side that name its check.
+_PIN_ROW = re.compile(rf"^\s*(?:{_NUM}\s+){{1,3}}([\^v])\s+(\S+) \(([^)]*)\)\s*$")
+_CAPTURE = re.compile(r"\sclock \S+ \((rise|fall) edge\)\s*$")
+_CHECKS = (("output external delay", "output"), ("library setup time", "setup"), ("library hold time", "hold"),
+           ("time borrowed from endpoint", "borrow"))
+
+
+def _path_detail(block: str, endpoint: str, end_kind: str) -> dict:
+    """The end pin, the masters on the data path, the check, the capture edge and any borrow of one path."""
+    lines = block.splitlines()
+    cut = next((i for i, ln in enumerate(lines) if re.search(r"\sdata arrival time\s*$", ln)), None)
+    if cut is None:
+        raise CheckError(f"OpenSTA path to {endpoint} has no data arrival time")
+    rows = [m for m in map(_PIN_ROW.match, lines[:cut]) if m]
+    if not rows:
+        raise CheckError(f"OpenSTA path to {endpoint} names no pin")
+    end_pin = rows[-1].group(2)
+    port = end_kind.startswith("output port")
+    if (end_pin != endpoint) if port else not end_pin.startswith(endpoint + "/"):
+        raise CheckError(f"OpenSTA path to {endpoint} ({end_kind}) ends at pin {end_pin}")
+    cells = tuple(m.group(3) for m in rows if m.group(3) not in ("in", "out"))
+    check, edge, borrowed, max_borrow = "", "", None, None
+    for ln in lines[cut + 1:]:
+        if not edge and _CAPTURE.search(ln):
+            edge = _CAPTURE.search(ln).group(1)
+        for words, name in _CHECKS:
+            if ln.rstrip().endswith(words) and not check:
+                check = name
+                if name == "borrow":
+                    borrowed = float(re.findall(_NUM, ln[: ln.rindex(words)])[-2])
+        m = re.match(rf"^max time borrow\s+({_NUM})\s*$", ln.strip())
+        if m:
+            max_borrow = float(m.group(1))
+    if check == "borrow" and max_borrow is None:
+        raise CheckError(f"OpenSTA borrow check at {end_pin} without its max time borrow")
+    return {"end_pin": end_pin, "cells": cells, "check": check, "capture_edge": edge, "borrowed": borrowed,
+            "max_borrow": max_borrow}
 
 
 def parse_worst(text: str, kind: str) -> float:
@@ -233,7 +340,8 @@ def parse_annotation(text: str) -> None:
 
 def parse_report(text: str, corner: str, report: Path, endpoints: list[str] | None = None,
                  spef: bool = True) -> StaResult:
-    """A StaResult from the text of one run of script(); checks it against OpenSTA's own worst slacks."""
+    """A StaResult from the text of one run of script(); checks it against OpenSTA's own worst slacks and, with
+    endpoints (output ports and latch data pins inst/pin), that each has one setup and one hold path."""
     for line in text.splitlines():
         if re.match(r"^\s*Error\b", line):
             raise CheckError(f"OpenSTA error at corner {corner}: {line.strip()} ({report})")
@@ -243,7 +351,7 @@ def parse_report(text: str, corner: str, report: Path, endpoints: list[str] | No
         raise CheckError(f"OpenSTA found no constrained path at corner {corner} ({report})")
     if endpoints is not None:
         for kind, paths in (("setup", setup), ("hold", hold)):
-            got = sorted(p.endpoint for p in paths)
+            got = sorted(p.end_pin for p in paths)
             if got != sorted(endpoints):
                 raise CheckError(f"OpenSTA {kind} paths end at {got}, expected one per endpoint {sorted(endpoints)}")
     wmax, wmin = parse_worst(sec["worst_max"], "max"), parse_worst(sec["worst_min"], "min")

@@ -13,7 +13,7 @@ blocks/plx_chain, the library's block; any folder whose config.mk states `DESIGN
 | pdn.tcl | Metal1 followpins 0.30 um wide on the rails, extended to a Metal3/Metal4 ring around the core (its Metal4 sides are the VDD/VSS pins; the rails meet it through via stacks outside the rows); global connections join VDD, VSS and a tapless cell's well pins (VNW to VDD, VPW to VSS) |
 | setRC.tcl | layer RC for placement and routing: sources the kit platform's setRC.tcl |
 | fastroute.tcl | global-routing layers Metal2 to Metal4 |
-| no_cts.tcl | hook before CTS: no clock tree (blocks of this platform have a virtual clock at most) |
+| no_cts.tcl | hook before CTS: no clock tree (a clock of these blocks is virtual, or comes from a port and reaches its few sinks through the block's own cells; a clock on any other source fails the step) |
 
 Buffers: the flow's defaults apply. Global placement buffers every port (`buffer_ports`) and the resize step
 runs `repair_design` (slew, capacitance, fanout, wire length) with the library's buffers; tap and fill cells

@@ -11,6 +11,13 @@ hierarchical, on the merged GDS; OpenSTA at both corners), its delays held again
   mixing both drives of the inverter (`plx_inv_1`, `plx_inv_2`) and of the buffer (`plx_buf_1`, `plx_buf_2`):
   6 stages (y0 = a0), 5 (y1 = !a1), 12 (y2 = a2) and 17 (y3 = !a3). Four constant outputs `k0`..`k3`, each a
   cell whose input is a constant (`1'b1`, `1'b0`): k0 = k1 = 1, k2 = k3 = 0.
+- Storage: a configuration bit `b0` (`plx_cfgbit`) written through its write port: D from input `d` through a
+  `plx_buf_1` (`w0`), DB the complement of D through a `plx_inv_1` (`w1`), WE from input `we` through a
+  `plx_buf_2` (`w2`); the outputs `q` = Q and `qb` = QB, each through a `plx_inv_1` from the other storage node
+  (`w3` from QB, `w4` from Q). OpenSTA times it with `we` as a clock (below): the latch's setup and hold at WE's
+  falling edge, and WE through Q and QB to the outputs. block_sim compares only the paths made of logic cells
+  from input ports to output ports: the paths to the latch's D, DB and WE end there, and its outputs start
+  no compared path.
 - Constants: the flow turns them into tie cells (platform/constants.tcl runs `insert_tiecells` with
   `plx_tiehi`/`plx_tielo`, then the floorplan's `repair_tie_fanout` gives each load its own tie cell). The
   constant outputs are not timing paths: OpenSTA has no path to them, and block_sim checks their level instead.
@@ -18,38 +25,52 @@ hierarchical, on the merged GDS; OpenSTA at both corners), its delays held again
   (`buffer_ports` at global placement) and runs `repair_design` in the resize step.
 - Physical cells: `plx_tap` placed by `tapcell` (platform/tapcell.tcl, distance from SG13G2 Layout Rules 7.2,
   LU.a/LU.b), `plx_fill_1` placed by `filler_placement` in every free site.
+- Clock tree: none. `we` reaches the latch's WE pin through the netlist's own `plx_buf_2`; platform/no_cts.tcl
+  skips clock-tree synthesis (a clock from a port is allowed, any other clock source fails the step).
 - Floorplan: die 41.28 x 47.04 um, core 31.68 x 33.60 um (66 sites by 10 rows) at (4.80, 6.72); inputs on
   the left edge and outputs on the right edge (Metal3); power grid of Metal1 followpins joined to a
-  Metal3/Metal4 ring around the core, whose Metal4 sides are the VDD/VSS pins (platform/pdn.tcl).
+  Metal3/Metal4 ring around the core, whose Metal4 sides are the VDD/VSS pins (platform/pdn.tcl). The
+  configuration bit fits this core (about 44 % of its sites hold cells with devices or taps).
 
 ## What the flow did with the cells
 
-Measured by the block step of `make -o views report` (`python -m plaxel.report`, which runs
-plaxel.signoff.block and block_sim) at commit 825f72b; reports/signoff.md holds the same figures. The runner
-reports them on every run (BlockResult.steps, .roles, .inserted): the instances of each step's database
-against the step before.
+Measured by `plaxel.signoff.block.run_block` on this block (then `plaxel.signoff.block_sim`) on the working tree
+of commit 3140724 with the configuration bit added, with Liberty files that hold a hand-made `plx_cfgbit` entry
+in the shape the cell's contract gives it (tests/cases/plx_cfgbit_<corner>.lib added to
+views/plaxel_<corner>.lib), before the characterized entry existed: the latch's slacks below come from those
+hand-made tables. The runner reports these figures on every run (BlockResult.steps, .roles, .inserted): the
+instances of each step's database against the step before.
 
 | cell | in the netlist | added by the flow | in the final DEF |
 |---|---|---|---|
-| plx_inv_1 | 17 | 0 | 17 |
+| plx_inv_1 | 20 | 0 | 20 |
 | plx_inv_2 | 11 | 0 | 11 |
-| plx_buf_1 | 8 | 7 (port buffers) | 15 |
-| plx_buf_2 | 8 | 0 | 8 |
+| plx_buf_1 | 9 | 9 (port buffers) | 18 |
+| plx_buf_2 | 9 | 0 | 9 |
+| plx_cfgbit | 1 | 0 | 1 |
 | plx_tiehi | 0 | 2 (ties) | 2 |
 | plx_tielo | 0 | 2 (ties) | 2 |
 | plx_tap | 0 | 24 (tapcell) | 24 |
-| plx_fill_1 | 0 | 405 (filler_placement) | 405 |
+| plx_fill_1 | 0 | 372 (filler_placement) | 372 |
 
 - Ties: `insert_tiecells` made one tie cell per constant net, `repair_tie_fanout` one per load: 2 `plx_tiehi`
   (k0, k3) and 2 `plx_tielo` (k1, k2).
-- Port buffers: `buffer_ports` put a `plx_buf_1` after 3 of the 4 inputs and before the 4 timed outputs
-  (y0..y3); it left `a1`, whose first stage is already a `plx_buf_1`, and the constant outputs k0..k3.
+- Port buffers: `buffer_ports` put a `plx_buf_1` after 3 of the 6 inputs (a0, a2, a3) and before the 6 timed
+  outputs (y0..y3, q, qb); it left `a1` and `d`, whose first stage is already a `plx_buf_1`, the clock input
+  `we`, and the constant outputs k0..k3.
 - repair_design inserted no buffer and resized no cell: the block has no slew, capacitance, fanout or wire
   length violation to repair (worst max-slew slack 0.40 ns of 0.5 ns). The floorplan's timing repair found no
   setup violation. No cell of the netlist was removed or resized.
-- Sign-off of that run: kit DRC 0; kit LVS match flattened and hierarchical; worst setup slack 1.3316 ns at
-  typ_1p20V_25C and 0.7718 ns at slow_1p08V_125C (worst delay 1.0684 / 1.6282 ns); block_sim: every chain,
-  edge and corner within 3.8 % of OpenSTA (limit 5 %), the constant outputs on their rails at both corners.
+- Sign-off of that run: kit DRC 0; kit LVS match flattened and hierarchical; tap reach 15.36 um (limit 20 um).
+  Worst setup slack 1.0400 ns at typ_1p20V_25C and 0.7729 ns at slow_1p08V_125C, worst hold slack 0.7884 /
+  0.7857 ns. The chains' worst delay (y3) 1.0678 / 1.6271 ns, setup slack 1.3322 / 0.7729 ns. The worst setup
+  slack at typ is the path d -> DB -> QB -> q (1.0400 ns): the contract's DB-to-Q/QB arcs are combinational,
+  and OpenSTA treats only D as the latch's data_in, so it times DB through the latch as always transparent.
+- The latch's checks (typ / slow): D setup against WE's rising edge 2.1942 / 2.1905 ns, with 0.9642 / 0.9404 ns
+  it could borrow up to the falling edge; DB setup at WE's falling edge 3.1298 / 3.0849 ns; hold at WE's falling
+  edge D 0.7884 / 0.7857 ns, DB 0.8137 / 0.8259 ns. block_sim: every chain, edge and corner within 3.8 % of
+  OpenSTA (limit 5 %), the constant outputs on their rails at both corners; the paths d -> D, d -> DB,
+  we -> WE, Q -> qb and QB -> q found and not compared.
 
 ## Timing constraints (constraint.sdc)
 
@@ -58,10 +79,12 @@ values, and tests/test_spec_values.py compares the SDC as OpenSTA reads it with 
 
 | constraint | value | why |
 |---|---|---|
-| clock | virtual `vclk`, period 4.0 ns | the block has no clock pin; a virtual clock times every port-to-port path |
-| input delay | 0.8 ns on every input, clock `vclk` | 20 % of the period spent outside the block before it |
-| output delay | 0.8 ns on every output, clock `vclk` | 20 % of the period spent after it |
-| input transition | 0.1 ns on every input | an edge from a driver like the cells' own |
+| clock | virtual `vclk`, period 4.0 ns | the chains have no clock pin; a virtual clock times every port-to-port path |
+| clock | `we` on port `we`, period 4.0 ns, high from 0 to 1.0 ns, propagated | the latch's write enable: it is transparent while WE is high and holds from WE's falling edge; the delay of its buffer counts |
+| input delay | 0.8 ns on a0..a3, clock `vclk` | 20 % of the period spent outside the block before it |
+| input delay | 0.8 ns on d after the falling edge of `we` | the data change after the write before has ended, and are checked against the next write (setup and hold at WE's falling edge) |
+| output delay | 0.8 ns on y0..y3 and k0..k3, clock `vclk`; on q and qb, clock `we` | 20 % of the period spent after it (q and qb wanted before WE rises again) |
+| input transition | 0.1 ns on every input (`we` too) | an edge from a driver like the cells' own |
 | load | 0.005 pF on every output | about one inverter input and a short wire |
 | max transition | 0.5 ns | design limit |
 | max capacitance | 0.1 pF | design limit |
