@@ -5,6 +5,7 @@ from __future__ import annotations
 from plaxel import CheckError
 from plaxel.figures import greatest
 from plaxel.report.paths import shown
+from plaxel.signoff.block import latch_check_text
 
 # What BlockResult must expose for the report to say what the flow did with the cells.
 FLOW_FIELDS = ("design", "roles", "inserted", "steps", "constant_outputs", "lvs_hier")
@@ -61,6 +62,7 @@ def block_lines(block, bsim) -> list[str]:
         ["LVS flat / hierarchical (the flow's CDL)", f"{_lvs(block.lvs)} / {_lvs(block.lvs_hier)}"],
         *[[f"{name}: worst setup slack / worst delay (ns)", f"{t.worst_setup_slack:.4f} / {t.worst_delay:.4f}"]
           for name, t in block.timing.items()],
+        *[[f"{name}: latch check", latch_check_text(p)] for name, t in block.timing.items() for p in t.latch_paths],
     ]
     text = [f"## Routed block ({block.design})", "",
             "Run by this command through plaxel.signoff.block (OpenROAD-flow-scripts, then the kit's DRC and LVS "

@@ -61,7 +61,7 @@ otherwise.
 | figure:area_target_plx_buf_1 | the area target (0.75x area at 1.10x delay) | plx_buf_1 against sg13g2_buf_1: area 0.889x; delay met (at most 1.086x) (reports/signoff.md) |
 | figure:area_target_plx_buf_2 | the area target (0.75x area at 1.10x delay) | plx_buf_2 against sg13g2_buf_2: area 0.889x; cell_fall 1.096x typ, 1.114x slow (reports/signoff.md) |
 | figure:area_target_plx_fill_1 | the area target (0.75x area) | plx_fill_1 against sg13g2_fill_1: area 0.889x, one site as the kit's (reports/signoff.md) |
-| figure:block_cts | clock-tree synthesis in the routed block | the library has no sequential cell yet (plx_cfgdff, lab 5), so the block has no clock net to build a tree on; platform/no_cts.tcl skips the step. Buffer repair runs (port buffers and repair_design with plx_buf_*) |
+| figure:block_cts | clock-tree synthesis in the routed block | the block's one clock (`we`, the write enable of plx_cfgbit) comes from a port through the netlist's own plx_buf_2; `platform/no_cts.tcl` skips clock-tree synthesis and refuses a clock on any other source. The clock has one sink in the block (one plx_cfgbit), so there is no tree to build; the flip-flop chain of lab 5 (plx_cfgdff) will need one |
 | figure:fast_light_transitions | Liberty output transitions at a fast input (under 0.04 ns) into a light load (under 0.01 pF) | measured on the spine's inverter: a real driving inverter gave transitions 5-10 % (2-4 ps) above the tables at both corners (the characterizer's ideal source carries no Miller charge of the cell); the re-simulation bench has no point there, so the 2 ps branch of its limit is tested on the gate function only |
 | figure:capacitance_min_max_resim | min in place of max in the pin `capacitance` of plx_buf_1, caught by re-simulation | its rise and fall pin capacitance differ by 0.26 % (typ) and 0.19 % (slow), inside the bench's 1 % limit, so the swap changes nothing the bench can see (tests/test_resim.py); it is caught on the other logic cells, and the writer's choice of the greater is covered by unit tests in both orders |
 | figure:buffer_transition_swap_slow | a swap of rise_transition and fall_transition of plx_buf_1 and plx_buf_2 at the slow corner, caught by re-simulation | the two tables lie 4.6-4.9 % apart at the bench's points, inside the 5 % limit (tests/test_resim.py); caught at the typical corner |
