@@ -64,13 +64,25 @@ class Reference:
     area: dict[str, float] = field(default_factory=dict)
     delays: dict[str, dict[str, float]] = field(default_factory=dict)
     problems: dict[str, str] = field(default_factory=dict)
+    netlists: dict[str, Path] = field(default_factory=dict)             # extracted by a lab's prepare step
+    figures: dict[tuple[str, str], object] = field(default_factory=dict)    # (cell, item) -> a lab step's figure
+    failed: dict[tuple[str, str], str] = field(default_factory=dict)        # (cell, item) -> why its step failed
 
     def need(self, cell: str, what: str) -> None:
         if cell in self.problems:
             raise CheckError(f"the lab's reference {cell} could not be prepared ({self.problems[cell]}); "
                              f"tell the instructor")
-        if what == "delay" and cell not in self.delays or what == "area" and cell not in self.area:
+        if (cell, what) in self.failed:
+            raise CheckError(f"the lab's reference {cell} could not be prepared for the {what} item "
+                             f"({self.failed[cell, what]}); tell the instructor")
+        missing = {"delay": cell not in self.delays, "area": cell not in self.area}.get(
+            what, what != "layout" and (cell, what) not in self.figures)
+        if missing:
             raise CheckError(f"the lab's reference has no {what} of {cell}; tell the instructor")
+
+    def all_problems(self) -> dict[str, str]:
+        """Every reference cell or item that could not be prepared, with the reason."""
+        return {**self.problems, **{f"{c} ({item})": why for (c, item), why in self.failed.items()}}
 
 
 @dataclass
@@ -104,17 +116,31 @@ def band(ratio: float, bands) -> float:
     return 0.0
 
 
-def model_file(lab: Lab, cell: str) -> Path:
-    """The library's Verilog models (views/plaxel.v) when they hold the cell, else the lab's own model file."""
+def model_file(lab: Lab, cell: str, *more: str) -> Path:
+    """The library's Verilog models (views/plaxel.v) when they hold the cell (and each of `more`, the cells a
+    bench instantiates beside it), else the lab's own model file when it holds them all."""
     from plaxel import REPO
     views = REPO / "views" / "plaxel.v"
-    try:
-        logic.module_ports(views, cell)
+
+    def holds(path: Path) -> bool:
+        if not Path(path).is_file():
+            return False
+        try:
+            for c in (cell, *more):
+                logic.module_ports(path, c)
+            return True
+        except CheckError:
+            return False
+    if holds(views):
         return views
-    except CheckError:
-        if lab.models is None:
-            raise CheckError(f"no Verilog model of {cell} (views/plaxel.v lacks it and the lab has no model file)")
-        return lab.models
+    if lab.models is None:
+        lacks = "lacks one of them" if more else "lacks it"
+        raise CheckError(f"no Verilog model of {', '.join((cell, *more))} (views/plaxel.v {lacks} and the lab has "
+                         f"no model file)")
+    if more and not holds(lab.models):
+        raise CheckError(f"neither views/plaxel.v nor the lab's model file holds every one of "
+                         f"{', '.join((cell, *more))}")
+    return lab.models
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -236,14 +262,19 @@ def extracted_netlist(r: CellRun) -> Path:
     return r.netlist
 
 
-def function_item(r: CellRun) -> tuple[float, list[str], list[str]]:
+def student_netlist(r: CellRun) -> Path:
+    """The student's extracted netlist, with a hint when a pin label is not a port (two pins in one net)."""
     try:
-        netlist = extracted_netlist(r)
+        return extracted_netlist(r)
     except CheckError as e:
         if "are not ports" not in str(e):
             raise
         raise CheckError(f"{e}. Magic keeps one name for a net that carries two pin labels: two of your pins "
                          f"may be wired into one net") from None
+
+
+def function_item(r: CellRun) -> tuple[float, list[str], list[str]]:
+    netlist = student_netlist(r)
     model = model_file(r.lab, r.cell)
     ins, outs, table = logic.verilog_truth_table(model, r.cell, r.run / "verilog")
     r.model = (ins, outs, table)

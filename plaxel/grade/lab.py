@@ -5,6 +5,9 @@ here. A lab's items are graded for each cell whose kind the item lists; `needs` 
 "boundary" (one prBoundary of the template's height, a whole number of sites wide: the cell can be placed in
 a row), "pins" (every pin of the cell has its label on Metal1 text over a Metal1 pin shape), "schematic" (the
 student's CDL was read), or another item's key (that item scored full points).
+A lab may also name support cells: cells of its reference folder that are not graded but that the grader places
+beside the student's (the taps, inverter and fill of the DRC array) or drives and loads them with; and prepare
+steps: for an item of its own, a function that computes the reference's figure once per grading run.
 """
 from __future__ import annotations
 
@@ -35,6 +38,10 @@ class Lab:
     items: tuple[Item, ...]
     extra: dict[str, Callable] = field(default_factory=dict)   # item key -> check(ctx) -> Score
     models: Path | None = None                                  # Verilog models of cells views/ lacks
+    support: tuple[str, ...] = ()                               # reference cells used beside the graded ones
+    # item key -> step(lab, ref, cell, run, pool): the reference's figure for the item, after every reference
+    # cell is taken in (CheckError: the item cannot be graded, the reason kept in ref.failed)
+    prepare: dict[str, Callable] = field(default_factory=dict)
 
     @property
     def folder(self) -> Path:
@@ -50,6 +57,10 @@ class Lab:
             late = [n for n in item.needs if n not in FACTS and n not in earlier]
             if late:
                 raise CheckError(f"lab {self.name}: item {item.key} needs {late}, which must come before it")
+        unknown = set(self.prepare) - {i.key for i in self.items}
+        if unknown or set(self.support) & set(self.cells):
+            raise CheckError(f"lab {self.name}: prepare steps for no item ({sorted(unknown)}) or support cells "
+                             f"that are graded cells ({sorted(set(self.support) & set(self.cells))})")
 
     def items_for(self, cell: str) -> list[Item]:
         kind = cell_module(cell).KIND
@@ -78,6 +89,6 @@ def load(name: str) -> Lab:
     if name not in labs():
         raise CheckError(f"no lab named {name!r} (labs: {', '.join(labs()) or 'none'})")
     lab = importlib.import_module(f"plaxel.labs.{name}.grader").LAB
-    for cell in lab.cells:
+    for cell in lab.cells + lab.support:
         cell_module(cell)
     return lab

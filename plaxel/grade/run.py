@@ -2,10 +2,11 @@
 
     python -m plaxel grade LAB SOLUTION_DIR [SOLUTION_DIR ...] --out OUT_DIR [--workers N]
 
-Order: the reference's cells (once); each solution's cells taken in (modules run in the sandbox, GDS and
-schematics read, template checked); one kit DRC run per solution over all its cells' arrays; then every other
-item of every cell. Each step's jobs share one pool of workers (os.cpu_count() unless told); each job runs
-one tool process at a time (DRC, LVS, Magic or ngspice), in a run folder of its own.
+Order: the reference's cells (once, with the lab's support cells, then the lab's prepare steps); each solution's
+cells taken in (modules run in the sandbox, GDS and schematics read, template checked); one kit DRC run per
+solution over all its cells' arrays; then every other item of every cell. Each step's jobs share one pool of
+workers (os.cpu_count() unless told); each job runs one tool process at a time (DRC, LVS, Magic or ngspice), in a
+run folder of its own.
 Writes OUT_DIR/<solution folder name>/ (report.md, scores.json, <cell>.png, drc.lyrdb with the drc.gds it
 marks, <cell>.lvsdb, and run/ with every tool's run folder), OUT_DIR/scores.csv when several solutions are
 graded, and OUT_DIR/.reference/ (the reference's run folders).
@@ -19,13 +20,14 @@ import os
 import shutil
 import sys
 import time
+import traceback
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from plaxel import CheckError
 from plaxel.grade import bench, intake, plot
 from plaxel.grade.items import CellRun, Reference, grade_cell, model_file, prepare_cell, solution_drc
-from plaxel.grade.lab import Lab, cell_module, load
+from plaxel.grade.lab import Lab, load
 from plaxel.grade.report import Graded, summary, write_csv, write_solution
 from plaxel.signoff import logic, pex
 from plaxel.views.liberty import cell_area
@@ -73,22 +75,41 @@ def _prepare(lab: Lab, cell: str, sol: intake.Solution, run: Path, ref: Referenc
         return
     ref.gds[cell], ref.cdl[cell] = given.gds, given.cdl
     ref.area[cell] = cell_area(given.gds, cell)
-    if cell_module(cell).KIND == "logic":
+    if cell in lab.cells and any(i.key == "delay" for i in lab.items_for(cell)):
         netlist = pex.extract(given.gds, cell, run / "pex", well_ports=True)
         ins, outs, table = logic.verilog_truth_table(model_file(lab, cell), cell, run / "verilog")
         ref.delays[cell] = bench.delays(netlist, cell, ins, outs, table, run / "delay")
 
 
 def prepare_reference(lab: Lab, run: Path, pool) -> Reference:
+    """Every reference cell taken in (the lab's cells and its support cells), then each prepare step of the lab
+    for each cell that has its item (a step may share its own jobs out to the pool)."""
     ref = Reference()
-    sol = intake.copy_solution(lab.reference, run, lab.cells)
+    cells = lab.cells + lab.support
+    sol = intake.copy_solution(lab.reference, run, cells)
 
     def one(cell):
         try:
             _prepare(lab, cell, sol, run / cell, ref)
         except CheckError as e:
             ref.problems[cell] = str(e)
-    list(pool.map(one, lab.cells))
+    list(pool.map(one, cells))
+    missing = [c for c in lab.support if c in ref.problems]
+    for key, step in lab.prepare.items():
+        for cell in lab.cells:
+            if key not in {i.key for i in lab.items_for(cell)} or cell in ref.problems:
+                continue
+            if missing:
+                ref.failed[cell, key] = f"the reference's {', '.join(missing)} could not be prepared"
+                continue
+            try:
+                step(lab, ref, cell, run / cell / key, pool)
+            except CheckError as e:
+                ref.failed[cell, key] = str(e)
+            except Exception as e:                      # an error of the grader: kept with its traceback
+                (run / cell).mkdir(parents=True, exist_ok=True)
+                (run / cell / f"error_{key}.txt").write_text(traceback.format_exc())
+                ref.failed[cell, key] = f"the grader failed ({type(e).__name__}: {e})"
     return ref
 
 
@@ -132,7 +153,7 @@ def grade(lab_name: str, solutions: list[Path], out: Path, workers: int | None =
     with ThreadPoolExecutor(max_workers=workers) as pool:
         say(f"grading {len(graded)} solution(s) of {lab.name} with {workers} worker(s); preparing the reference")
         ref = prepare_reference(lab, ref_run, pool)
-        for cell, why in sorted(ref.problems.items()):
+        for cell, why in sorted(ref.all_problems().items()):
             say(f"  reference {cell}: could not be prepared: {why}")
         sols = {g.name: intake.copy_solution(g.path, g.out / "run", lab.cells) for g in graded}
         for g in graded:
@@ -178,8 +199,8 @@ def main(lab: str, solutions: list[Path], out: Path, workers: int | None = None)
     except CheckError as e:
         print(f"plaxel grade: {e}", file=sys.stderr)
         return 2
-    if ref.problems:
-        print(f"plaxel grade: the lab's reference could not be prepared for {', '.join(sorted(ref.problems))}; "
+    if ref.all_problems():
+        print(f"plaxel grade: the lab's reference could not be prepared for {', '.join(sorted(ref.all_problems()))}; "
               f"the items that compare with it could not be graded", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,6 @@
+"""Lab 2 reference, a support cell (not graded): plx_buf_1, the library's own cell, the bench's driver of WE."""
+from plaxel.cells import plx_buf_1
+
+
+def draw():
+    return plx_buf_1.draw()
