@@ -3,17 +3,20 @@
 An open standard-cell library and graded layout labs for the IHP SG13G2 open process kit
 (`ihp-sg13g2` under `$PDK_ROOT`). The library holds lab 1's cells on the project's own 8-track template, each
 carried through every sign-off step: inverters (`plx_inv_1`, `plx_inv_2`), buffers (`plx_buf_1`, `plx_buf_2`),
-tie cells (`plx_tiehi`, `plx_tielo`), a tap (`plx_tap`) and a fill cell (`plx_fill_1`). Lab 1 has its handout,
-starter, reference solution and automatic grader (`python -m plaxel grade`), and the radiation bench has its
-pulse generator. What the course specification asks for and is not built or met yet is listed in
-[MISSES.md](MISSES.md).
+tie cells (`plx_tiehi`, `plx_tielo`), a tap (`plx_tap`), a fill cell (`plx_fill_1`) and the configuration
+bit (`plx_cfgbit`, a cross-coupled pair with a differential write port, modelled in Liberty as a latch).
+Labs 1 and 2 have their handouts, starters, reference solutions and automatic graders (`python -m plaxel
+grade`), and the radiation bench has its pulse generator and the charge-injection bench that bisects the
+critical charge of every storage node (reports/seu_plx_cfgbit.md). What the course specification asks for
+and is not built or met yet is listed in [MISSES.md](MISSES.md).
 
 ## Two commands
 
 On a fresh machine of this project's kind (the EDA tools and the kit are installed there):
 
 ```
-make          # builds the library: every cell's GDS in build/, the views in views/, reports/signoff.md
+make          # builds the library: every cell's GDS in build/, the views in views/, reports/signoff.md and
+              # reports/seu_plx_cfgbit.md
 make test     # passes the tests: every sign-off gate, its damaged copies, the grader and its broken solutions
 ```
 
@@ -24,8 +27,9 @@ MISSES.md.
 ## One command line
 
 `python -m plaxel` runs what a user runs: `build`, `characterize`, `lef`, `verilog`, each sign-off runner
-(`drc`, `lvs`, `pex`, `logic`, `resim`, `xor`, `tie`), `block [BLOCK_DIR]`, `block-sim`, `report`, and
-`grade LAB SOLUTION_DIR ... --out OUT_DIR` (also `make grade LAB=lab1 SOLUTION=dir OUT=dir`).
+(`drc`, `lvs`, `pex`, `logic`, `latch-sta`, `resim`, `xor`, `tie`), `block [BLOCK_DIR]`, `block-sim`,
+`report`, `qcrit` (the charge-injection bench), and `grade LAB SOLUTION_DIR ... --out OUT_DIR` (also
+`make grade LAB=lab2 SOLUTION=dir OUT=dir`).
 
 ## The flow
 
@@ -39,23 +43,29 @@ MISSES.md.
 | DRC, LVS (alone, and in rows flattened and hierarchical) | `plaxel/signoff/drc.py`, `lvs.py` | the kit's run_drc.py and run_lvs.py (KLayout) |
 | parasitic extraction | `plaxel/signoff/pex.py` | Magic |
 | simulation at the typical and slow corners against the Verilog model | `plaxel/signoff/spice.py`, `logic.py` | ngspice with the kit's models, Icarus Verilog |
+| a storage cell's write and hold, driven by the library's own cells, against its Verilog model | `plaxel/signoff/storage.py` | ngspice, Icarus Verilog |
 | the tie check: a tie output reaches its rail through a device | `plaxel/signoff/tie.py` | |
-| characterization (NLDM tables, pin capacitance, leakage per state) | `plaxel/characterizer/` | ngspice |
-| views: LEF, Liberty, Verilog, committed in `views/` | `plaxel/views/` | Python |
-| re-simulation of one arc a logic cell by an independent bench | `plaxel/signoff/resim.py` | ngspice |
+| characterization (NLDM tables, pin capacitance, leakage per state; a latch's arcs, setup and hold by bisection) | `plaxel/characterizer/` | ngspice |
+| views: LEF, Liberty (a latch group for plx_cfgbit), Verilog (with the latch's timing checks), committed in `views/` | `plaxel/views/` | Python |
+| the Liberty files read by Yosys (`read_liberty -lib`) and OpenSTA, a path through the latch timed | `plaxel/signoff/yosys_read.py`, `latch_sta.py` | Yosys, OpenSTA |
+| re-simulation of one arc a cell by an independent bench (the latch: a delay arc, setup and hold just inside and just outside) | `plaxel/signoff/resim.py` | ngspice |
 | not a kit cell: XOR of Activ, GatPoly, Metal1 | `plaxel/signoff/xor.py` | KLayout |
 | a routed block of every cell: DRC, LVS (flat and hierarchical), timing at both corners | `platform/`, `blocks/plx_chain/`, `plaxel/signoff/block.py`, `sta.py` | OpenROAD-flow-scripts, OpenSTA |
 | the block's delays against ngspice on the extracted cells and the SPEF | `plaxel/signoff/block_sim.py` | ngspice |
 | sign-off report with each cell's area and delay against the kit's nearest cell | `plaxel/report/`, `reports/signoff.md` | |
-| labs: handout, starter, reference solution, grader | `plaxel/labs/lab1/`, `plaxel/grade/` | the runners above, bubblewrap |
+| labs: handout, starter, reference solution, grader | `plaxel/labs/lab1/`, `plaxel/labs/lab2/`, `plaxel/grade/` | the runners above, bubblewrap |
 | radiation bench: the double-exponential pulse, Qcoll = 10.8 L LET | `plaxel/seu/pulse.py` | Python, ngspice |
+| charge-injection bench: the critical charge of every storage node (n-hits high, p-hits low) at both corners, the LET sweep, the kit latch beside it | `plaxel/seu/qcrit.py`, `reports/seu_plx_cfgbit.md` | ngspice |
 
 ## The grader
 
 `python -m plaxel grade lab1 SOLUTION_DIR ... --out OUT_DIR` scores each solution folder item by item as the
 handout (`plaxel/labs/lab1/README.md`) states: template conformance, kit DRC between taps and in a mirrored
 array beside the reference cells, kit LVS against the student's schematic, function of the extracted
-netlist at both corners, area and delay against the reference, and the tie item. It writes, per solution,
+netlist at both corners, area and delay against the reference, and the tie item. Lab 2
+(`plaxel/labs/lab2/README.md`, the configuration bit) keeps template, DRC, LVS and area, and adds write and
+hold at both corners (the extracted cell written through its write port by the library's drivers) and the
+least critical charge against the reference's, in the bands its handout states. It writes, per solution,
 report.md (the reason for every lost point), a PNG of each cell with its DRC markers, the KLayout marker
 database and scores.json, and scores.csv for several solutions. A student's module runs under bubblewrap
 with CPU-time, memory and file-size limits, no network, its solution folder read-only and only its run
@@ -66,10 +76,13 @@ folder writable; if the sandbox cannot start, the module is not run and its item
 Each sign-off step is a gate with a case just past its limit on each side beside one just inside, a test
 that removes or garbles its input, and damaged copies: patches under `tests/cases/`, each applied by a test
 to a copy of the repo (a spacing, a width, an enclosure and an extension one grid step below their rules for
-DRC; a removed contact, a cut inner node, W or L one grid step off and two ports swapped for LVS; a LEF pin
-moved off its shape and a pin direction flipped; a Liberty delay halved; a slow-corner deck run at the typical
-supply; a tie output wired to its rail; a block without taps; and the broken student solutions of lab 1,
-each of which must lose its item's points). A patch that no longer applies fails its test with a message.
+DRC; a removed contact, a cut inner node or cross-coupling, W or L one grid step off, two ports swapped and
+two inputs of an asymmetric cell (D and WE of plx_cfgbit) swapped for LVS; a LEF pin moved off its shape and a
+pin direction flipped; a Liberty delay halved, a latch's setup halved and its setup and hold exchanged; a
+slow-corner deck run at the typical supply; a tie output wired to its rail; a block without taps; a storage
+cell with its cross-coupling cut (the write/hold check and the charge-injection bench) and with access
+devices too weak at the slow corner; and the broken student solutions of labs 1 and 2, each of which must
+lose its item's points). A patch that no longer applies fails its test with a message.
 Checks that are limited or not built yet are listed in MISSES.md with their reasons.
 
 ## Corners
