@@ -16,4 +16,7 @@ thread a deck, each in its own folder):
   as leakage_power with `when` and as their mean in cell_leakage_power; each output's voltage against the
   function with the logic check's bounds (the tie cells' constant included).
 - Area: the cell's prBoundary (189/4) rectangle in its GDS.
+- Latch cells (KIND "latch": plx_cfgbit), plaxel.characterizer.latch: enable-to-output and data-to-output
+  NLDM tables of both outputs, setup and hold of the data against the enable's falling edge by bisection,
+  input pin capacitance and leakage per stored state, written by plaxel.views.liberty_latch.
 """

@@ -1,7 +1,9 @@
 """The characterizer's flow: GDS -> extracted netlists -> ngspice decks in parallel -> Liberty files.
 
 Phase 1, per corner: the driver shape of each logic cell, and one DC deck of every cell in every input state.
-Phase 2, per corner, logic cell and slew index: one table deck holding every load index.
+Phase 2, per corner, logic cell and slew index: one table deck holding every load index; per corner, latch
+cell, arc kind and slew index the same (plaxel.characterizer.latch).
+Phase 3, latch cells only: setup and hold by bisection, every search of every corner advanced together.
 Decks run in parallel, one ngspice process with one thread each, each in its own folder; the number of
 workers defaults to os.cpu_count(). Each written deck is checked to be its corner's (models, temperature,
 supply: plaxel.signoff.spice.check_corner) before its results are read.
@@ -18,7 +20,7 @@ from plaxel.corners import SLOW, TYP
 from plaxel.signoff import spice
 from plaxel.views.liberty import (TABLES, CellData, Table, cell_area, fmt, kit_facts, liberty_path, liberty_text,
                                   parse, read, table_of)
-from plaxel.characterizer import decks
+from plaxel.characterizer import decks, latch
 from plaxel.characterizer.shape import read_shape, shape_deck
 
 CELL_NAMES = tuple(CELLS)
@@ -69,8 +71,10 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
             raise CheckError(f"no cell module for {c} in plaxel.cells")
     facts = {k.name: kit_facts(k) for k in corners}
     logic = [c for c in subs if CELLS[c].KIND == "logic"]
+    latches = [c for c in subs if CELLS[c].KIND == "latch"]
     for c in logic:
         decks.arc_of(c)                           # single-input arcs only, with a unate function
+    driver = latch.driver_cell(logic) if latches else None
 
     # Phase 1: the driver shape per corner and logic cell, and the DC states of every cell.
     jobs, meta = [], []
@@ -80,9 +84,15 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
             body, names, (t1, t2) = shape_deck(subs[c], pin_in, pin_out, k, facts[k.name])
             jobs.append((decks.deck_dir(run_dir, k, c, "shape"), f"{c} shape {k.name}", body, names, k))
             meta.append(("shape", k, c, t2))
-        body, names, states = decks.dc_deck(subs, k)
-        jobs.append((decks.deck_dir(run_dir, k, "dc"), f"dc states {k.name}", body, names, k))
-        meta.append(("dc", k, None, states))
+        plain = {c: s for c, s in subs.items() if c not in latches}
+        if plain:
+            body, names, states = decks.dc_deck(plain, k)
+            jobs.append((decks.deck_dir(run_dir, k, "dc"), f"dc states {k.name}", body, names, k))
+            meta.append(("dc", k, None, states))
+        for c in latches:
+            job, states = latch.dc_job(subs[c], c, k, run_dir)
+            jobs.append(job)
+            meta.append(("latch dc", k, c, states))
     t0 = time.monotonic()
     _log(f"characterizer: phase 1, {len(jobs)} decks (driver shapes, DC states) on {workers} workers")
     results = spice.run_decks(jobs, workers, progress="characterizer phase 1")
@@ -93,6 +103,8 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
         f = facts[k.name]
         if what == "shape":
             shapes[(k.name, c)] = read_shape(job[0], k, f, extra, res)
+        elif what == "latch dc":
+            data[k.name][c].leakage = latch.LD.read_dc(c, extra, res, k, f.power_w)
         else:
             for cell, leak in decks.read_dc(extra, res, k, f.power_w).items():
                 data[k.name][cell].leakage = leak
@@ -106,9 +118,19 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
                 body, names, times = decks.table_deck(subs[c], c, k, f, shapes[(k.name, c)], slew, f.index_2)
                 jobs.append((decks.deck_dir(run_dir, k, c, f"slew{i}"), f"{c} {k.name} slew {slew}", body, names, k))
                 meta.append((k, c, i, times))
-    _log(f"characterizer: phase 2, {len(jobs)} table decks ({len(logic)} logic cells x {len(corners)} corners "
-         f"x slews) on {workers} workers")
+    n_logic = len(jobs)
+    latch_meta = {}
+    for k in corners:
+        for c in latches:
+            lj, lm = latch.table_jobs(subs[c], c, k, facts[k.name], shapes[(k.name, driver)], run_dir)
+            latch_meta[(k.name, c)] = (len(jobs), lm)
+            jobs += lj
+    _log(f"characterizer: phase 2, {len(jobs)} table decks ({len(logic)} logic and {len(latches)} latch cells x "
+         f"{len(corners)} corners x slews) on {workers} workers")
     results = spice.run_decks(jobs, workers, progress="characterizer phase 2")
+    for (kname, c), (start, lm) in latch_meta.items():
+        latch.read_tables(lm, results[start:start + len(lm)], facts[kname], data[kname][c])
+    results = results[:n_logic]
     acc: dict = {}
     seen: dict = {}
     for (k, c, i, times), res in zip(meta, results):
@@ -136,6 +158,14 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
         arc = (pin_out, pin_in)
         data[kname][c].tables[arc] = {n: Table(list(f.index_1), list(f.index_2), v) for n, v in tabs.items()}
         data[kname][c].senses[arc] = senses.pop()
+    if latches:
+        n = len(latch.constraint_keys(latches, corners, facts))
+        _log(f"characterizer: phase 3, setup and hold of {len(latches)} latch cells: {n} bisections, "
+             f"{latch.ITERATIONS + 1} rounds on {workers} workers")
+        tables, _ = latch.constraints(subs, latches, corners, facts,
+                                      {k.name: shapes[(k.name, driver)] for k in corners}, run_dir, workers)
+        for (kname, c), cons in tables.items():
+            data[kname][c].constraints = cons
     _log(f"characterizer: {len(subs)} cells at {len(corners)} corners in {time.monotonic() - t0:.0f} s")
     return data
 
@@ -167,20 +197,31 @@ def generate(out_dir: Path, run_dir: Path | None = None, gds_dir: Path | None = 
 
 
 def summary(paths: dict[str, Path]) -> str:
-    """One line per cell and corner: area, leakage (mean), and for logic cells the sense and the delays at
-    the middle of the tables."""
+    """One line per cell and corner: area, leakage (mean), and for a cell of one timing arc its sense and the
+    delays at the middle of the tables. A cell of several timing groups (a latch) gets a line per group under
+    it: output or constrained pin <- related pin, the sense (or the timing_type of a constraint), and the
+    rise and fall delays (or constraints) at the middle of the tables."""
     rows = [f"{'cell':12s} {'corner':16s} {'area um2':>9s} {'leak pW':>9s} {'sense':15s} {'rise ns':>8s} {'fall ns':>8s}"]
     for kname, p in paths.items():
         lib = read(p)
         for cell in lib.sub("cell"):
-            sense = rise = fall = ""
+            arcs = []
             for pin in cell.sub("pin"):
                 for t in pin.sub("timing"):
-                    sense = t.simple("timing_sense") or ""
-                    r, f = table_of(t.one("cell_rise")), table_of(t.one("cell_fall"))
+                    names = ("rise_constraint", "fall_constraint") if t.sub("rise_constraint") else \
+                        ("cell_rise", "cell_fall")
+                    r, f = table_of(t.one(names[0])), table_of(t.one(names[1]))
                     i, j = len(r.index_1) // 2, len(r.index_2) // 2
-                    rise, fall = fmt(r.values[i][j]), fmt(f.values[i][j])
-            rows.append(f"{cell.name:12s} {kname:16s} {fmt(cell.number('area')):>9s} "
-                        f"{fmt(cell.number('cell_leakage_power')):>9s} {sense:15s} {rise:>8s} {fall:>8s}")
+                    label = t.simple("timing_sense") or t.simple("timing_type") or ""
+                    arcs.append((f"{pin.name}<-{t.simple('related_pin')}", label, fmt(r.values[i][j]),
+                                 fmt(f.values[i][j])))
+            head = f"{cell.name:12s} {kname:16s} {fmt(cell.number('area')):>9s} " \
+                   f"{fmt(cell.number('cell_leakage_power')):>9s}"
+            if len(arcs) <= 1:
+                _, sense, rise, fall = arcs[0] if arcs else ("", "", "", "")
+                rows.append(f"{head} {sense:15s} {rise:>8s} {fall:>8s}")
+                continue
+            rows.append(head)
+            for name, label, rise, fall in arcs:
+                rows.append(f"  {name:37s} {label:15s} {rise:>8s} {fall:>8s}")
     return "\n".join(rows)
-

@@ -8,10 +8,13 @@
   files write it (their sg13g2_inv_1: 63.0 pW typical, 306.5 pW slow); each state keeps its leakage_power group
   with `when`. Worst-case figures (capacitance of an input, max_transition, max_capacitance) are the greatest.
   Tie cells: an output pin with the constant `function` and no timing arc. Tap and fill: no signal pins.
+  Latch cells (KIND "latch"): plaxel.views.liberty_latch, and the constraint template in the library header
+  when the library holds one.
 - Comparing (issue 2, item 8): each committed figure within 1 % of the regenerated one or 0.5 ps, whichever is
   larger, for times; figures that are not times within 1 % or a floor of CAP_FLOOR_PF / POWER_FLOOR_PW (values
-  near zero). Indices, strings and the set of groups must be equal. A file that does not parse, or a group or
-  table present on one side only, raises CheckError.
+  near zero); the setup and hold constraint tables are times. Indices, strings and the set of groups must be
+  equal (groups paired by kind, arguments, `when`, `related_pin` and `timing_type`). A file that does not parse,
+  or a group or table present on one side only, raises CheckError.
 - OpenSTA reading the files (sta_read).
 
 The characterizer that measures the figures is plaxel.characterizer (`python -m plaxel.characterizer`).
@@ -428,6 +431,8 @@ class CellData:
     cap: dict[str, tuple[float, float]] = field(default_factory=dict)  # input -> (rise, fall), Liberty cap units
     tables: dict[tuple[str, str], dict[str, Table]] = field(default_factory=dict)  # (out, in) -> name -> Table
     senses: dict[tuple[str, str], str] = field(default_factory=dict)               # (out, in) -> timing_sense
+    # (constrained pin, timing_type) -> rise_constraint / fall_constraint -> Table (latch cells)
+    constraints: dict[tuple[str, str], dict[str, Table]] = field(default_factory=dict)
 
 
 def pin_order(cell: str) -> list[str]:
@@ -483,10 +488,23 @@ def liberty_path(out_dir: Path, corner: Corner) -> Path:
     return Path(out_dir) / f"{library_name(corner)}.lib"
 
 
+def table_lines(name: str, tmpl: str, t: Table, indent: str = "        ") -> list[str]:
+    """One table group (an NLDM or constraint table) as the writer lays it out."""
+    L = [f"{indent}{name} ({tmpl}) {{", f"{indent}  index_1 ({_row(t.index_1)});",
+         f"{indent}  index_2 ({_row(t.index_2)});", f"{indent}  values ( \\"]
+    last = len(t.values) - 1
+    L += [f"{indent}    {_row(r)}{', ' if k < last else ''}\\" for k, r in enumerate(t.values)]
+    L[-1] = L[-1][:-1].rstrip()
+    return L + [f"{indent}  );", f"{indent}}}"]
+
+
 def _cell_lines(d: CellData, tmpl: str, facts: KitFacts) -> list[str]:
     mod = CELLS.get(d.name)
     if mod is None:
         raise CheckError(f"unknown cell {d.name}")
+    if mod.KIND == "latch":
+        from plaxel.views.liberty_latch import latch_cell_lines
+        return latch_cell_lines(d, tmpl, facts)
     order = pin_order(d.name)
     funcs = dict(mod.FUNCTIONS)
     inputs = [p for p in order if p not in funcs]
@@ -530,13 +548,7 @@ def _cell_lines(d: CellData, tmpl: str, facts: KitFacts) -> list[str]:
                 L += ["      timing () {", f'        related_pin : "{rel}";',
                       f"        timing_sense : {sense};", "        timing_type : combinational;"]
                 for tn in TABLES:
-                    t = tabs[tn]
-                    L += [f"        {tn} ({tmpl}) {{", f"          index_1 ({_row(t.index_1)});",
-                          f"          index_2 ({_row(t.index_2)});", "          values ( \\"]
-                    last = len(t.values) - 1
-                    L += [f"            {_row(r)}{', ' if k < last else ''}\\" for k, r in enumerate(t.values)]
-                    L[-1] = L[-1][:-1].rstrip()
-                    L += ["          );", "        }"]
+                    L += table_lines(tn, tmpl, tabs[tn])
                 L.append("      }")
         L.append("    }")
     L.append("  }")
@@ -564,6 +576,9 @@ def liberty_text(cells: dict[str, CellData], corner: Corner, facts: KitFacts) ->
           f"  lu_table_template ({tmpl}) {{",
           "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
           f"    index_1 ({_row(facts.index_1)});", f"    index_2 ({_row(facts.index_2)});", "  }"]
+    if any(getattr(CELLS.get(c), "KIND", None) == "latch" for c in cells):
+        from plaxel.views.liberty_latch import constraint_template_lines
+        L += constraint_template_lines(facts)
     for name in sorted(cells):
         L += _cell_lines(cells[name], tmpl, facts)
     L.append("}")
@@ -578,6 +593,8 @@ TIME_FLOOR_NS = 0.0005      # 0.5 ps, in ns (converted with the file's time_unit
 CAP_FLOOR_PF = 1e-6         # 1 aF: capacitances near zero
 POWER_FLOOR_PW = 1e-3       # 1 fW: leakage near zero (tap and fill)
 TIME_TABLES = TABLES
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_TYPES = ("setup_falling", "hold_falling")
 TIME_ATTRS = ("max_transition",)
 CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "min_capacitance")
 POWER_ATTRS = ("cell_leakage_power", "value")
@@ -616,10 +633,12 @@ def compare(committed: Path | Group, regenerated: Path | Group) -> list[str]:
     diffs: list[str] = []
 
     def key(g: Group) -> tuple:
-        return (g.kind, tuple(g.args), g.simple("when") or "", g.simple("related_pin") or "")
+        return (g.kind, tuple(g.args), g.simple("when") or "", g.simple("related_pin") or "",
+                g.simple("timing_type") or "")
 
     def walk(ga: Group, gb: Group, where: str) -> None:
-        # Groups are paired by kind, arguments, `when` and `related_pin`; one side only -> LibertyError.
+        # Groups are paired by kind, arguments, `when`, `related_pin` and `timing_type`; one side only ->
+        # LibertyError.
         pa: dict[tuple, list[Group]] = {}
         pb: dict[tuple, list[Group]] = {}
         for g in ga.groups:
@@ -630,13 +649,14 @@ def compare(committed: Path | Group, regenerated: Path | Group) -> list[str]:
             la, lb = pa.get(k, []), pb.get(k, [])
             if len(la) != len(lb):
                 side = "committed" if len(la) > len(lb) else "regenerated"
-                raise LibertyError(f"{where}: {k[0]}({', '.join(k[1])}) {k[2]}{k[3]} only in the {side} file")
+                raise LibertyError(f"{where}: {k[0]}({', '.join(k[1])}) {k[2]}{k[3]} {k[4]} only in the {side} "
+                                   "file")
             for x, y in zip(la, lb):
                 walk(x, y, f"{where}/{x.kind}({','.join(x.args)})" + (f"[{k[2]}]" if k[2] else ""))
         attrs(ga, gb, where)
 
     def kind_of(group: Group, name: str) -> str:
-        if name == "values" and group.kind in TIME_TABLES:
+        if name == "values" and group.kind in TIME_TABLES + CONSTRAINT_TABLES:
             return "time"
         if name in TIME_ATTRS:
             return "time"
@@ -690,7 +710,8 @@ def compare(committed: Path | Group, regenerated: Path | Group) -> list[str]:
         for cell in lib.sub("cell"):
             for pin in cell.sub("pin"):
                 for t in pin.sub("timing"):
-                    for tn in TIME_TABLES:
+                    names = CONSTRAINT_TABLES if t.simple("timing_type") in CONSTRAINT_TYPES else TIME_TABLES
+                    for tn in names:
                         if len(t.sub(tn)) != 1:
                             raise LibertyError(f"{cell.name}/{pin.name}: table {tn} missing or repeated")
                         table_of(t.one(tn), f"{cell.name}/{pin.name}: ")
