@@ -27,6 +27,69 @@ endmodule
 `endcelldefine
 
 `celldefine
+module plx_cfgbit (D, DB, WE, Q, QB);
+  input D;
+  input DB;
+  input WE;
+  output Q;
+  output QB;
+  // Latch (IQ, IQN): IQ follows D while WE is 1 and holds while WE is 0;
+  // X while WE is 1 and DB equals D (DB: negative_unate to the IQ output, a complement),
+  // X where WE is unknown and a write would change IQ; X on a timing check violation (notifier).
+  reg IQ;
+  reg notifier;
+  wire IQN = ~IQ;
+  always @(D or DB or WE)
+    if (WE === 1'b1) IQ = ((D ^ DB) === 1'b1) ? D : 1'bx;
+    else if (WE !== 1'b0 && IQ !== (((D ^ DB) === 1'b1) ? D : 1'bx)) IQ = 1'bx;
+  always @(notifier) IQ = 1'bx;
+  assign Q = IQ;
+  assign QB = IQN;
+  specify
+    (posedge WE => (Q +: D)) = (0.331722, 0.245721);  // rising_edge: transition 0.174, load 0.039
+    (D => Q) = (0.292812, 0.24494);  // transition 0.174, load 0.039
+    (DB => Q) = (0.292828, 0.244925);  // transition 0.174, load 0.039
+    (posedge WE => (QB -: D)) = (0.331683, 0.245778);  // rising_edge: transition 0.174, load 0.039
+    (D => QB) = (0.292825, 0.244934);  // transition 0.174, load 0.039
+    (DB => QB) = (0.29281, 0.24495);  // transition 0.174, load 0.039
+    $setup(posedge D, negedge WE, 0.381042, notifier);  // setup_falling rise_constraint 0.381042 at WE transition 0.3294, D transition 0.3294
+    $setup(negedge D, negedge WE, 0.381104, notifier);  // setup_falling fall_constraint 0.381104 at WE transition 0.3294, D transition 0.3294
+    $hold(negedge WE, posedge D, 0, notifier);  // hold_falling rise_constraint -0.380981 at WE transition 0.3294, D transition 0.3294 (negative: written as 0)
+    $hold(negedge WE, negedge D, 0, notifier);  // hold_falling fall_constraint -0.381042 at WE transition 0.3294, D transition 0.3294 (negative: written as 0)
+    $setup(posedge DB, negedge WE, 0.381104, notifier);  // setup_falling rise_constraint 0.381104 at WE transition 0.3294, DB transition 0.3294
+    $setup(negedge DB, negedge WE, 0.381042, notifier);  // setup_falling fall_constraint 0.381042 at WE transition 0.3294, DB transition 0.3294
+    $hold(negedge WE, posedge DB, 0, notifier);  // hold_falling rise_constraint -0.381042 at WE transition 0.3294, DB transition 0.3294 (negative: written as 0)
+    $hold(negedge WE, negedge DB, 0, notifier);  // hold_falling fall_constraint -0.380981 at WE transition 0.3294, DB transition 0.3294 (negative: written as 0)
+  endspecify
+`ifdef __ICARUS__
+  // Icarus Verilog does not run timing checks: the specify block's checks as code.
+  realtime t_WE_f, t_D_r, t_D_f, t_DB_r, t_DB_f;
+  initial begin t_WE_f = -1.0e30; t_D_r = -1.0e30; t_D_f = -1.0e30; t_DB_r = -1.0e30; t_DB_f = -1.0e30; end
+  always @(negedge WE) begin
+    if (($realtime - t_D_r < 0.381042) || ($realtime - t_D_f < 0.381104) || ($realtime - t_DB_r < 0.381104) || ($realtime - t_DB_f < 0.381042)) notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
+    t_WE_f = $realtime;
+  end
+  always @(posedge D) begin
+    if ($realtime - t_WE_f < 0) notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
+    t_D_r = $realtime;
+  end
+  always @(negedge D) begin
+    if ($realtime - t_WE_f < 0) notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
+    t_D_f = $realtime;
+  end
+  always @(posedge DB) begin
+    if ($realtime - t_WE_f < 0) notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
+    t_DB_r = $realtime;
+  end
+  always @(negedge DB) begin
+    if ($realtime - t_WE_f < 0) notifier = (notifier === 1'b0) ? 1'b1 : 1'b0;
+    t_DB_f = $realtime;
+  end
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module plx_fill_1;
 endmodule
 `endcelldefine

@@ -24,7 +24,6 @@ built. No release is cut while it holds a row.
 
 | id | item of the course specification | reason |
 |---|---|---|
-| lab:2 | lab 2 (configuration bit cell) with its grader | later issue |
 | lab:3 | lab 3 (transmission-gate switch) with its grader | later issue |
 | lab:4 | lab 4 (2:1 and 4:1 multiplexers) with its grader | later issue |
 | lab:5 | lab 5 (configuration chain flip-flop) with its grader | later issue |
@@ -37,7 +36,6 @@ built. No release is cut while it holds a row.
 
 | id | item of the course specification | reason |
 |---|---|---|
-| seu:qcrit_bench | charge-injection bench bisecting the critical charge of every storage node, a table per corner | no storage cell yet |
 | seu:node_spacing | node spacing of redundant pairs measured from the layout | no redundant pair yet |
 | seu:hardening_ratio | hardened bit cell's least critical charge above the baseline's at both corners, ratio printed | phase 2 |
 | seu:tmr_pulse | TMR lab: a pulse in one copy leaves the voter output correct, in two copies corrupts it | phase 2 |
@@ -70,4 +68,10 @@ otherwise.
 | figure:liberty_internal_power | internal power tables in Liberty | not characterized yet; the files carry leakage only |
 | figure:lef_antenna | antenna figures (ANTENNAGATEAREA, ANTENNADIFFAREA) in the LEF | not written yet; the block's router runs without them |
 | test:grader_lab1_other_items | each broken solution of lab 1 loses its named item and keeps the others | three lose more (tests/test_grade.py states each loss): the tie output on its rail also loses LVS and function (HI and VDD become one net, which no schematic can draw and Magic names once); the swapped inverter pins and the missing buffer stage also lose the delay item, which is graded only for a cell whose function has full points |
+| test:grader_lab2_other_items | each broken solution of lab 2 loses its named item and keeps the others | two lose more (tests/test_grade_lab2.py states each loss): the broken cross-coupling also loses the critical-charge item (with one inverter's input cut, QB rests between the levels, 0.73 V at typ, so the bench cannot decide a stored value); the access devices too weak at the slow corner also lose half the area points (access devices that fail only at the slow corner need L of 0.25 to 0.29 um at W 0.15 um, which takes 8 sites, 1.14x the reference's area) |
+| figure:latch_setup_hold_window | setup and hold of plx_cfgbit with a margin between them | found by the stored value after the window (issue 6, section 2), setup and hold are one threshold of the same experiment, so each hold is minus its setup (within the 0.06 ps bracket) and the window written has no width; a push-out criterion (a limit on the WE-to-Q delay growth for setup, on the Q glitch for hold) is not applied |
+| figure:verilog_negative_hold | plx_cfgbit's negative hold figures in the Verilog timing checks | Verilog `$hold` limits cannot be negative: the model writes 0 with the Liberty figure in the line's comment, so that check never fires (`$setuphold` with negative limits is not used) |
+| figure:latch_data_cap_states | one input capacitance of plx_cfgbit's D and DB over its states | with WE high the pin charges the storage node through the access device (28.1 fF rise at typ), with WE low it sees the access device's junction (0.59 fF on the schematic); Liberty holds the greatest, pessimistic for a bit line shared by a column |
+| figure:latch_pulse_width | min_pulse_width of plx_cfgbit's WE | not characterized (the kit's sg13g2_dlhq_1 has one) |
+| figure:qcrit_inner_nodes | the charge-injection bench on a storage node that is not a pin, on an extracted netlist | nodes map by port name (plx_cfgbit's storage nodes Q and QB are pins) or, on a schematic, by net name (the kit latch's qint); an inner node of an extracted cell needs a label or the LVS cross-reference, not built (the hardened, DICE and TMR cells of phase 2 will need it). The kit latch is therefore compared on its schematic, plx_cfgbit on its extracted netlist |
 | figure:sandbox_limits | the grader's sandbox | a student module may write any number of files (each at most 64 MiB) within its 10 s of CPU, and no process count is limited (RLIMIT_NPROC does not bind root, the user the grader runs as here); a student's GDS file is read by gdstk and KLayout in the grader's own process, not in the sandbox |
