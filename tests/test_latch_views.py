@@ -64,7 +64,7 @@ def test_liberty_entry_follows_the_contract(corner):
         assert p.simple("function") == func
         got = {t.simple("related_pin"): (t.simple("timing_type"), t.simple("timing_sense")) for t in p.sub("timing")}
         assert got == ARCS[out]
-        delay = views.one("lu_table_template")
+        (delay,) = [t for t in views.sub("lu_table_template") if t.name != "constraint_2x2"]
         for t in p.sub("timing"):
             for name in L.TABLES:
                 tab = L.table_of(t.one(name))

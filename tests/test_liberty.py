@@ -96,6 +96,10 @@ def test_content_of_each_cell(built, corner, name):
         assert c.one("pin", pin_in).number("capacitance") > 0
         assert {g.simple("when") for g in c.sub("leakage_power")} == {pin_in, "!" + pin_in}
         assert all(v > 0 for v in leak)
+    elif mod.KIND == "latch":             # its groups in detail: tests/test_latch_views.py, test_liberty_latch.py
+        assert c.one("latch").args == ["IQ", "IQN"]
+        assert len(leak) == len({g.simple("when") for g in c.sub("leakage_power")}) > 0 and all(v > 0 for v in leak)
+        assert all(c.one("pin", p).number("capacitance") > 0 for p in inputs(name))
     elif mod.KIND == "tie":
         (out,) = outputs(name)
         assert inputs(name) == [] and c.one("pin", out).sub("timing") == []

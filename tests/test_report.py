@@ -362,7 +362,7 @@ def test_plan_covers_every_cell_and_composition():
     jobs = runs.plan(CELLS, comps)
     for name in CELLS:
         assert runs.Job("drc", name, "alone") in jobs
-        assert (runs.Job("lvs", name, "alone") in jobs) == (CELLS[name].KIND in ("logic", "tie"))
+        assert (runs.Job("lvs", name, "alone") in jobs) == cells.tapless(name)
     for mode in ("flat", "hierarchical"):
         assert runs.Job("lvs", "row_a", mode) in jobs
     assert runs.Job("drc", "row_a", "composition") in jobs
@@ -548,7 +548,7 @@ def test_block_section_without_what_the_flow_did_raises():
 
 def _block(steps):
     from plaxel.signoff import block as B
-    timing = {c.name: SimpleNamespace(worst_setup_slack=1.0, worst_delay=0.5) for c in CORNER_LIST}
+    timing = {c.name: SimpleNamespace(worst_setup_slack=1.0, worst_delay=0.5, latch_paths=[]) for c in CORNER_LIST}
     return B.BlockResult(Path("run"), Path("b.gds"), Path("b.cdl"), {"plx_buf_1": 2, "plx_inv_1": 4, "plx_tap": 3},
                          [], 100.0, 50.0, 20.0, 10.0, _drc({}), SimpleNamespace(match=True), timing,
                          design="plx_chain", lvs_hier=SimpleNamespace(match=False), steps=steps,

@@ -51,7 +51,7 @@ def test_specify_delays_equal_the_liberty_entries():
         t = L.timing_table(L.read(LIB), cell, pin_out, pin_in, "cell_rise")
         assert (i, j) == (len(t.index_1) // 2, len(t.index_2) // 2)
         want[(cell, pin_in, pin_out)] = (rise, fall)
-    assert V.specify_delays(VERILOG) == want
+    assert {k: v for k, v in V.specify_delays(VERILOG).items() if k[0] in LOGIC} == want   # latches: test_latch_views
 
 
 @pytest.mark.parametrize("cell", TIES)

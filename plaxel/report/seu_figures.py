@@ -33,8 +33,16 @@ def read(cell: str, folder: Path = REPORTS) -> dict[str, tuple[float, float]]:
     text = path.read_text()
     if HEADING not in text:
         raise CheckError(f"{path}: no section '{HEADING[3:]}'")
-    section = text.split(HEADING, 1)[1].split("\n## ", 1)[0]
-    rows = [ln for ln in section.splitlines() if ln.startswith("| ") and not ln.startswith(("| corner", "|---"))]
+    lines = text.split(HEADING, 1)[1].split("\n## ", 1)[0].splitlines()
+    start = next((k for k, ln in enumerate(lines) if ln.startswith("| corner")), None)
+    if start is None:
+        raise CheckError(f"{path}: '{HEADING[3:]}' has no table (a '| corner' header)")
+    rows = []                                         # the first table of the section: its rows after the header
+    for ln in lines[start + 1:]:
+        if not ln.startswith("|"):
+            break
+        if not ln.startswith("|---"):
+            rows.append(ln)
     out = {}
     for ln in rows:
         m = ROW.match(ln)
