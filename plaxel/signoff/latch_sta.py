@@ -152,11 +152,7 @@ def script(libs: list[Path], netlist: Path, sdc: Path) -> str:
 
 
 def split_sections(text: str) -> dict[str, str]:
-    found = re.findall(rf"^{MARK} (\w+)$", text, re.M)
-    if found != list(SECTIONS):
-        raise CheckError(f"OpenSTA report sections {found}, expected {list(SECTIONS)} (the run stopped early?)")
-    parts = re.split(rf"^{MARK} \w+$", text, flags=re.M)
-    return dict(zip(SECTIONS, (p.strip("\n") for p in parts[1:])))
+    return sta_mod.split_sections(text, SECTIONS)
 
 
 # A pin line of -fields {slew}: slew, increment, time, edge, pin (cell); clock lines: slew, incr, time, text.

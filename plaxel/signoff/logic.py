@@ -67,6 +67,20 @@ def module_ports(verilog: Path, module: str) -> tuple[list[str], list[str]]:
     return ins, outs
 
 
+def run_icarus(run_dir: Path, bench: str, verilog: Path, *flags: str) -> subprocess.CompletedProcess:
+    """Icarus Verilog on a test bench (written to run_dir/tb.v) and the models; CheckError when either step fails."""
+    (run_dir / "tb.v").write_text(bench)
+    iverilog, vvp = kit.tool("iverilog"), kit.tool("vvp")
+    comp = subprocess.run([iverilog, *flags, "-o", "tb.vvp", "tb.v", str(verilog.resolve())], cwd=run_dir,
+                          capture_output=True, text=True, timeout=120)
+    if comp.returncode != 0:
+        raise CheckError(f"iverilog failed on {verilog}: {comp.stderr.strip()}")
+    sim = subprocess.run([vvp, "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True, timeout=120)
+    if sim.returncode != 0:
+        raise CheckError(f"vvp failed: {sim.stderr.strip()}")
+    return sim
+
+
 def verilog_truth_table(verilog: Path, module: str, run_dir: Path) -> tuple[list[str], list[str], TruthTable]:
     """Simulate the module for every input vector with Icarus; outputs must be 0 or 1."""
     verilog = Path(verilog)
@@ -89,15 +103,7 @@ def verilog_truth_table(verilog: Path, module: str, run_dir: Path) -> tuple[list
           "      #100;",
           f'      $display("ROW %b %b", {{{in_cat}}}, {{{out_cat}}});',
           "    end", "    $finish;", "  end", "endmodule", ""]
-    (run_dir / "tb.v").write_text("\n".join(tb))
-    iverilog, vvp = kit.tool("iverilog"), kit.tool("vvp")
-    comp = subprocess.run([iverilog, "-o", "tb.vvp", "tb.v", str(verilog.resolve())], cwd=run_dir,
-                          capture_output=True, text=True, timeout=120)
-    if comp.returncode != 0:
-        raise CheckError(f"iverilog failed on {verilog}: {comp.stderr.strip()}")
-    sim = subprocess.run([vvp, "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True, timeout=120)
-    if sim.returncode != 0:
-        raise CheckError(f"vvp failed: {sim.stderr.strip()}")
+    sim = run_icarus(run_dir, "\n".join(tb), verilog)
     table: TruthTable = {}
     for line in sim.stdout.splitlines():
         m = re.fullmatch(r"ROW ([01xz]+) ([01xz]+)", line.strip())

@@ -192,13 +192,13 @@ def script(liberty: Path, netlist: Path, top: str, sdc: Path, spef: Path | None)
     return "\n".join(lines)
 
 
-def split_sections(text: str) -> dict[str, str]:
+def split_sections(text: str, sections: tuple[str, ...] = SECTIONS) -> dict[str, str]:
     """The report cut at the section markers; CheckError unless every section appears once, in order."""
     found = re.findall(rf"^{MARK} (\w+)$", text, re.M)
-    if found != list(SECTIONS):
-        raise CheckError(f"OpenSTA report sections {found}, expected {list(SECTIONS)} (the run stopped early?)")
+    if found != list(sections):
+        raise CheckError(f"OpenSTA report sections {found}, expected {list(sections)} (the run stopped early?)")
     parts = re.split(rf"^{MARK} \w+$", text, flags=re.M)
-    return dict(zip(SECTIONS, (p.strip("\n") for p in parts[1:])))
+    return dict(zip(sections, (p.strip("\n") for p in parts[1:])))
 
 
 _PATH_FIELDS = {

@@ -23,11 +23,9 @@ from __future__ import annotations
 
 import importlib
 import re
-import subprocess
 from pathlib import Path
 
 from plaxel import REPO, CheckError
-from plaxel import kit
 from plaxel.cells import CELLS, inputs as cell_inputs, outputs as cell_outputs
 from plaxel.corners import Corner, SLOW, TYP
 from plaxel.signoff import logic, spice
@@ -142,15 +140,7 @@ def model_values(verilog: Path, cell: str, run_dir: Path) -> tuple[list[str], li
     text, shown = testbench(cell)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "tb.v").write_text(text)
-    iverilog, vvp = kit.tool("iverilog"), kit.tool("vvp")
-    comp = subprocess.run([iverilog, "-gspecify", "-o", "tb.vvp", "tb.v", str(verilog.resolve())], cwd=run_dir,
-                          capture_output=True, text=True, timeout=120)
-    if comp.returncode != 0:
-        raise CheckError(f"iverilog failed on {verilog}: {comp.stderr.strip()}")
-    sim = subprocess.run([vvp, "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True, timeout=120)
-    if sim.returncode != 0:
-        raise CheckError(f"vvp failed: {sim.stderr.strip()}")
+    sim = logic.run_icarus(run_dir, text, verilog, "-gspecify")
     steps: dict[int, dict[str, int]] = {}
     for line in sim.stdout.splitlines():
         m = re.fullmatch(r"STEP (\d+) (.*)", line.strip())
