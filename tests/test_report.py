@@ -468,7 +468,8 @@ def test_cells_without_an_arc_say_so_never_zero():
     for name, mod in CELLS.items():
         if mod.KIND != "logic":
             row = _rows(text, name)[1]
-            assert "no arc" in row and not re.search(r"\| 0\.0* / 0\.0* \|", row), row
+            said = "not compared (a latch)" if mod.KIND == "latch" else "no arc"
+            assert said in row and not re.search(r"\| 0\.0* / 0\.0* \|", row), row
 
 
 @pytest.mark.skipif(not LOGIC, reason="no logic cell")

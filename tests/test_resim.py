@@ -1,7 +1,8 @@
-"""The independent re-simulation of the Liberty figures over every cell of plaxel.cells: the committed files pass
-at both corners; a halved delay (tests/cases/lib_delay_halved.patch), a factor of 2, swapped edges, a swapped
-timing_sense (a buffer's written negative_unate included), swapped leakage states, min or max for the mean,
-and a tie cell's flipped constant are caught; the 5 % / 2 ps limit on each side; the bench's driver read from
+"""The independent re-simulation of the Liberty figures over every cell of plaxel.cells but the latches
+(tests/test_resim_latch.py): the committed files pass at both corners; a halved delay
+(tests/cases/lib_delay_halved.patch), a factor of 2, swapped edges, a swapped timing_sense (a buffer's written
+negative_unate included), swapped leakage states, min or max for the mean, and a tie cell's flipped constant
+are caught; the 5 % / 2 ps limit on each side; the bench's driver read from
 the schematic (a resized cell moves its capacitors); garbled input fails.
 
 `python tests/test_resim.py --write-patch` rewrites tests/cases/lib_delay_halved.patch from the committed
@@ -51,7 +52,9 @@ def verdict(text: str, waves, corner) -> bool:
 
 @pytest.fixture(scope="module")
 def waves(tmp_path_factory, built):
-    return {k.name: resim_waves(tmp_path_factory, built, k.name) for k in CORNERS}
+    """The benches of every cell but the latches (theirs: tests/test_resim_latch.py)."""
+    return {k.name: {c: w for c, w in resim_waves(tmp_path_factory, built, k.name).items()
+                     if CELLS[c].KIND != "latch"} for k in CORNERS}
 
 
 @pytest.fixture(scope="module")
@@ -64,7 +67,7 @@ def netlists(tmp_path_factory, built):
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda k: k.name)
 def test_committed_liberty_resimulates(waves, corner):
     figs = R.check(committed(corner), waves[corner.name], corner)
-    assert {f.cell for f in figs} == set(CELLS)
+    assert {f.cell for f in figs} == {c for c in CELLS if CELLS[c].KIND != "latch"}
     for cell in LOGIC:
         pin_in, _ = arc(cell)
         names = {f.name.split("@")[0] for f in figs if f.cell == cell}

@@ -89,10 +89,15 @@ def lvs_cell(cell: str, comps: dict[str, Composition], results: dict) -> str:
     return "; ".join(parts)
 
 
+def no_arc(fig: F.CellFigures) -> str:
+    """What a cell with no compared arc shows in place of its delays."""
+    return "not compared (a latch)" if fig.kind == "latch" else "no arc"
+
+
 def _delays(fig: F.CellFigures, corner: str, side: int) -> str:
     """rise / fall (ps) of each arc at one corner, ours (side 0) or the kit's (side 1)."""
     if not fig.arcs:
-        return "no arc"
+        return no_arc(fig)
     if side == 1 and fig.kit is None:
         return "no kit cell"
     out = []
@@ -105,7 +110,7 @@ def _delays(fig: F.CellFigures, corner: str, side: int) -> str:
 
 def _ratios(fig: F.CellFigures) -> str:
     if not fig.arcs:
-        return "no arc"
+        return no_arc(fig)
     r = F.delay_ratios(fig)
     if not r:
         return "no kit cell"
@@ -121,7 +126,7 @@ def _ratios(fig: F.CellFigures) -> str:
 def point_text(fig: F.CellFigures) -> str:
     """The delay point(s) of a cell's arcs: slew / load, and whether our figure was interpolated."""
     if not fig.arcs:
-        return "no arc"
+        return no_arc(fig)
     seen = []
     for (_, _), (slew, load, interp) in fig.points.items():
         t = f"{slew:g} / {load:g}" + (" (ours interpolated)" if interp else "")
@@ -145,7 +150,7 @@ def summary_rows(figs: dict[str, F.CellFigures], comps: dict[str, Composition], 
         if has_devices(name):
             lvs.append(results[Job("lvs", name, "alone")])
         rows.append([name, kit_cell_text(fig).split(" (")[0], r3(F.area_ratio(fig)),
-                     "no arc" if not fig.arcs else r3(F.delay_ratio(fig)), v.text(),
+                     no_arc(fig) if not fig.arcs else r3(F.delay_ratio(fig)), v.text(),
                      "clean" if drc_ok else "VIOLATIONS", f"{sum(r.match for r in lvs)}/{len(lvs)} match"])
     return rows
 

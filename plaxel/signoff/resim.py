@@ -9,7 +9,9 @@ input slews. ngspice writes the waveforms (wrdata) and the figures are computed 
 input's slew and the delay and output transition at the thresholds the Liberty file under test states,
 and the pin charge between the input's slew thresholds. Held states (the input held low or high by the
 same driver chain) give each state's supply power and the output level. Tie cells: an operating point of
-the cell alone gives its output level and supply power; tap and fill: their supply power.
+the cell alone gives its output level and supply power; tap and fill: their supply power. Latch cells
+(plx_cfgbit): their enable-to-output arc, setup and hold (plaxel.signoff.resim_latch, resim_probes; driven by
+the library's inverter, their setup and hold probes run while a file is judged).
 
 Judged against the Liberty file:
 - each time figure against its table interpolated at the measured slew and the load capacitor: within 5 %
@@ -281,24 +283,33 @@ def simulate(netlists: dict[str, Path], corner: Corner, run_dir: Path, cells=Non
     missing = [c for c in cells if c not in netlists]
     if missing:
         raise CheckError(f"no extracted netlist for {missing}")
+    from plaxel.signoff import resim_latch
     subs = {c: spice.read_subckt(netlists[c], c) for c in cells}
     logic = [c for c in cells if CELLS[c].KIND == "logic"]
-    others = {c: subs[c] for c in cells if c not in logic}
+    latches = [c for c in cells if CELLS[c].KIND == "latch"]
+    others = {c: subs[c] for c in cells if c not in logic and c not in latches}
+    workers = workers or max(1, os.cpu_count() or 1)
     jobs, meta = [], []
     for c in logic:
         body, cols, measures = logic_deck(c, subs[c], corner)
         jobs.append((Path(run_dir) / c, f"resim {c} {corner.name}", body, measures, corner))
         meta.append((c, cols))
+    for c in latches:                  # plaxel.signoff.resim_latch: its delay deck; LatchBench
+        job, done = resim_latch.simulate(c, netlists, corner, run_dir, workers)
+        jobs.append(job)
+        meta.append((c, done))
     if others:
         body, measures = dc_deck(others, corner)
         jobs.append((Path(run_dir) / "dc", f"resim dc {corner.name}", body, measures, corner))
         meta.append((None, None))
-    results = spice.run_decks(jobs, workers or max(1, os.cpu_count() or 1))
+    results = spice.run_decks(jobs, workers)
     out: dict = {}
     for (c, cols), res, job in zip(meta, results, jobs):
         if c is None:
             for name in others:
                 out[name] = {"pw": res[f"pw_{name}"], **{f"v_{p}": res[f"v_{name}_{p}"] for p in outputs(name)}}
+        elif c in latches:
+            out[c] = cols(res)
         else:
             waves = spice.read_wrdata(Path(job[0]) / "waves.txt", cols)
             waves.update(res)
@@ -477,9 +488,12 @@ def judge_dc(lib: Group, cell: str, res: dict, corner: Corner) -> list[Figure]:
 def judge(lib: Group, waves: dict, corner: Corner) -> list[Figure]:
     """Every re-simulated figure beside its Liberty value, for every cell the benches ran."""
     figs: list[Figure] = []
+    from plaxel.signoff.resim_latch import judge_latch
     for cell in sorted(waves):
         if CELLS[cell].KIND == "logic":
             figs += judge_logic(lib, cell, waves[cell], corner)
+        elif CELLS[cell].KIND == "latch":
+            figs += judge_latch(lib, waves[cell], corner)
         else:
             figs += judge_dc(lib, cell, waves[cell], corner)
     return figs
@@ -521,9 +535,12 @@ def main(argv=None) -> int:
         if unknown:
             raise CheckError(f"no cell {unknown} in plaxel.cells")
         from plaxel.characterizer.run import netlists_for
-        netlists = netlists_for(args.netlist, args.gds, args.run, cells)
-        if not set(cells) <= set(netlists):
-            raise CheckError(f"netlists for {sorted(netlists)}; the cells to re-simulate are {sorted(cells)}")
+        from plaxel.signoff.resim_latch import driver_cell
+        need = sorted(set(cells) | ({driver_cell()} if any(CELLS[c].KIND == "latch" for c in cells) else set()))
+        netlists = netlists_for(args.netlist, args.gds, args.run, need)
+        if not set(need) <= set(netlists):
+            raise CheckError(f"netlists for {sorted(netlists)}; the cells to re-simulate (and a latch's driver) "
+                             f"are {need}")
     except CheckError as exc:
         print(f"FAIL {exc}", file=sys.stderr)
         return 1
