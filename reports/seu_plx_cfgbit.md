@@ -1,6 +1,6 @@
 # Critical charge of plx_cfgbit: the charge-injection bench
 
-Written by `python -m plaxel.seu.qcrit --gds-dir build/gds --workers 2` at commit cc3a3c3f97ac with uncommitted changes on 2026-12-17 14:17 UTC; kit ihp-sg13g2.
+Written by `python -m plaxel.seu.qcrit --gds-dir build/gds` at commit e749792d1089 on 2026-12-17 15:37 UTC; kit ihp-sg13g2.
 Netlist of plx_cfgbit: build/runs/seu/pex/plx_cfgbit/plx_cfgbit.spice (extracted by Magic from build/gds/<cell>.gds, wells as ports). Load on each output: one plx_inv_1, build/runs/seu/pex/plx_inv_1/plx_inv_1.spice (extracted by Magic from build/gds/<cell>.gds, wells as ports).
 
 ## Method
