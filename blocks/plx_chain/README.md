@@ -34,12 +34,10 @@ hierarchical, on the merged GDS; OpenSTA at both corners), its delays held again
 
 ## What the flow did with the cells
 
-Measured by `plaxel.signoff.block.run_block` on this block (then `plaxel.signoff.block_sim`) on the working tree
-of commit 3140724 with the configuration bit added, with Liberty files that hold a hand-made `plx_cfgbit` entry
-in the shape the cell's contract gives it (tests/cases/plx_cfgbit_<corner>.lib added to
-views/plaxel_<corner>.lib), before the characterized entry existed: the latch's slacks below come from those
-hand-made tables. The runner reports these figures on every run (BlockResult.steps, .roles, .inserted): the
-instances of each step's database against the step before.
+Measured by `python -m plaxel.report --out reports/signoff.md` (its block step, plaxel.signoff.block and
+plaxel.signoff.block_sim) at commit e749792, with the characterized plx_cfgbit in views/; reports/signoff.md
+holds that run's figures. The runner reports these figures on every run (BlockResult.steps, .roles,
+.inserted): the instances of each step's database against the step before.
 
 | cell | in the netlist | added by the flow | in the final DEF |
 |---|---|---|---|
@@ -62,15 +60,16 @@ instances of each step's database against the step before.
   length violation to repair (worst max-slew slack 0.40 ns of 0.5 ns). The floorplan's timing repair found no
   setup violation. No cell of the netlist was removed or resized.
 - Sign-off of that run: kit DRC 0; kit LVS match flattened and hierarchical; tap reach 15.36 um (limit 20 um).
-  Worst setup slack 1.0400 ns at typ_1p20V_25C and 0.7729 ns at slow_1p08V_125C, worst hold slack 0.7884 /
-  0.7857 ns. The chains' worst delay (y3) 1.0678 / 1.6271 ns, setup slack 1.3322 / 0.7729 ns. The worst setup
-  slack at typ is the path d -> DB -> QB -> q (1.0400 ns): the contract's DB-to-Q/QB arcs are combinational,
-  and OpenSTA treats only D as the latch's data_in, so it times DB through the latch as always transparent.
-- The latch's checks (typ / slow): D setup against WE's rising edge 2.1942 / 2.1905 ns, with 0.9642 / 0.9404 ns
-  it could borrow up to the falling edge; DB setup at WE's falling edge 3.1298 / 3.0849 ns; hold at WE's falling
-  edge D 0.7884 / 0.7857 ns, DB 0.8137 / 0.8259 ns. block_sim: every chain, edge and corner within 3.8 % of
-  OpenSTA (limit 5 %), the constant outputs on their rails at both corners; the paths d -> D, d -> DB,
-  we -> WE, Q -> qb and QB -> q found and not compared.
+  Worst setup slack 0.8731 ns at typ_1p20V_25C and 0.6835 ns at slow_1p08V_125C; the chains' worst delay
+  (y3) 1.0678 / 1.6271 ns. The latch's DB-to-Q/QB arcs are combinational in Liberty and OpenSTA treats only
+  D as the latch's data_in, so it times a path from d through DB and the latch to q as if the latch were
+  always transparent (pessimistic).
+- The latch's checks (typ / slow): D setup against WE's rising edge 2.1210 / 2.1193 ns, with 0.8855 /
+  0.8475 ns it could borrow up to the falling edge (none borrowed); DB setup at WE's falling edge 2.9587 /
+  2.9119 ns; hold at WE's falling edge D 0.8894 / 0.9209 ns, DB 1.0368 / 1.0840 ns. block_sim: every chain,
+  edge and corner compared with OpenSTA, the largest difference 0.75 of the 5 % limit; the constant outputs
+  on their rails at both corners; the paths d -> D, d -> DB, we -> WE, Q -> qb and QB -> q found and not
+  compared.
 
 ## Timing constraints (constraint.sdc)
 
