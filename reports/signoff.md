@@ -1,6 +1,6 @@
 # Plaxel sign-off report
 
-Written by `python -m plaxel.report --out reports/signoff.md` at commit e749792d1089 on 2026-12-17 15:40 UTC; kit ihp-sg13g2; run folder build/runs/report.
+Written by `make` (its report step `python -m plaxel.report --out reports/signoff.md`) at commit cd099de8006c on 2026-12-17 16:13 UTC; kit ihp-sg13g2; run folder build/runs/report.
 DRC, LVS and the routed block were run by this command; areas and delays were read from the Liberty files of views/ and the kit's:
 - typ_1p20V_25C: views/plaxel_typ_1p20V_25C.lib (last written at commit 791fdb8); the kit's sg13g2_stdcell_typ_1p20V_25C.lib
 - slow_1p08V_125C: views/plaxel_slow_1p08V_125C.lib (last written at commit 791fdb8); the kit's sg13g2_stdcell_slow_1p08V_125C.lib
