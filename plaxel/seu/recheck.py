@@ -161,7 +161,7 @@ def check(mod, b, result, corner: Corner, run_dir: Path) -> Recheck:
                              f"bench flips there")
         return Recheck(corner.name, case.label, None, qmax, qmax)
     lo, hi = LO_FACTOR * fc, HI_FACTOR * fc
-    with ThreadPoolExecutor(max_workers=2) as pool:                    # the two ends at once
+    with ThreadPoolExecutor(max_workers=min(2, os.cpu_count() or 1)) as pool:    # the two ends at once
         ends = list(pool.map(lambda q_d: flips(*args, *q_d), [(lo, run_dir / "lo"), (hi, run_dir / "hi")]))
     if ends[0]:
         raise CheckError(f"{corner.name} {case.label}: flips at {lo:.4g} fC, {LO_FACTOR}x the bench's Qcrit")
