@@ -607,6 +607,8 @@ def test_committed_report_names_its_command_and_commit_and_every_cell():
     text = (VIEWS.parent / "reports" / "signoff.md").read_text()
     assert re.search(r"Written by `make` \(its report step `python -m plaxel\.report[^`]*`\) at commit [0-9a-f]{12}",
                      text), "the committed report does not name the command and commit that wrote it"
-    for name in CELLS:
-        assert len(_rows(text, name)) == 3, f"the committed report has no full row for {name}"
+    for name, mod in CELLS.items():           # summary, area and check rows; a latch's critical charge a corner
+        want = 3 + (len(CORNER_LIST) if mod.KIND == "latch" else 0)
+        assert len(_rows(text, name)) == want, f"the committed report has no full row for {name}"
     assert "## Routed block" in text and "compared with ngspice" in text
+    assert "## Storage cells: critical charge against the kit's nearest latch" in text
