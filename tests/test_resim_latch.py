@@ -1,14 +1,18 @@
-"""The independent re-simulation of the latch cell's Liberty entry (plaxel.signoff.resim_latch, resim_probes):
-the committed files pass at both corners; the enable-to-output delay limit on each side; setup and hold each
-judged by a probe just inside and one just outside the file's value, a file just within the margin of the
-bench's own boundary passing beside one just past it failing, on each side; a halved setup
-(tests/cases/lib_cfgbit_setup_halved.patch) and a setup/hold exchange (lib_cfgbit_setup_hold_exchanged.patch)
-caught; garbled input, an undecided stored value and an edge that cannot be placed fail.
+"""The independent re-simulation of the latch cell's Liberty entry (plaxel.signoff.resim_latch, resim_probes,
+resim_latch_entries): the committed files pass at both corners; the enable-to-output delay limit on each side;
+setup and hold each judged by a probe just inside and one just outside the file's value, a file just within the
+margin of the bench's own boundary passing beside one just past it failing, on each side; the input
+capacitance, leakage and data-arc limits on each side, the greatest over states and edges in both orders; a
+halved setup (tests/cases/lib_cfgbit_setup_halved.patch), a setup/hold exchange
+(lib_cfgbit_setup_hold_exchanged.patch), a halved rise capacitance of D (lib_cfgbit_d_rise_cap_halved.patch)
+and two leakage states' values exchanged (lib_cfgbit_leakage_swapped.patch) caught; garbled input, an
+undecided stored value, an edge that cannot be placed, a data pair not matched and a leakage not settled fail.
 
 After the views are regenerated with changed figures, `python tests/test_resim_latch.py --write-patches` writes
-both patches again from the committed files."""
+the four patches again from the committed files."""
 import difflib
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -24,13 +28,19 @@ from plaxel import CheckError  # noqa: E402
 from plaxel.corners import SLOW, TYP  # noqa: E402
 from plaxel.signoff import resim as R  # noqa: E402
 from plaxel.signoff import resim_latch as RL  # noqa: E402
+from plaxel.signoff import resim_latch_entries as RE  # noqa: E402
 from plaxel.signoff import resim_probes as RP  # noqa: E402
+from plaxel.signoff import spice  # noqa: E402
 from plaxel.views import liberty as L  # noqa: E402
 
 CORNERS = (TYP, SLOW)
 HALVED = "lib_cfgbit_setup_halved.patch"              # D's setup_falling tables halved, typical corner
 EXCHANGED = "lib_cfgbit_setup_hold_exchanged.patch"   # D's setup_falling and hold_falling exchanged, slow corner
 PATCHES = {HALVED: TYP, EXCHANGED: SLOW}
+CAP_HALVED = "lib_cfgbit_d_rise_cap_halved.patch"     # D's rise_capacitance halved, typical corner
+LEAK_SWAPPED = "lib_cfgbit_leakage_swapped.patch"     # two states' leakage values exchanged, slow corner
+ENTRY_PATCHES = {CAP_HALVED: TYP, LEAK_SWAPPED: SLOW}
+SWAPPED = ("!D&DB&!WE&!Q", "!D&DB&!WE&Q")              # 0 and 1 stored with D low and WE low: unequal values
 # The gate's limits are shown on these: (corner, timing_type, table).
 SIDE_CASES = ((TYP, RP.SETUP, "rise_constraint"), (SLOW, RP.HOLD, "fall_constraint"))
 BOUNDARY_TOL_NS = 0.0002        # the bench's own boundary bracketed to 0.2 ps (under 10 % of the least margin)
@@ -128,6 +138,73 @@ def exchanged(text: str) -> str:
     return "\n".join(lines)
 
 
+def pin_attr_line(lines: list[str], pin: str, attr: str) -> int:
+    s, e = cell_span(lines, CELL)
+    p0 = lines.index(f"    pin ({pin}) {{", s)
+    return next(k for k in range(p0, e) if lines[k].strip().startswith(f"{attr} :"))
+
+
+def leak_value_line(lines: list[str], when: str) -> int:
+    s, e = cell_span(lines, CELL)
+    w = lines.index(f'      when : "{when}";', s)
+    return next(k for k in range(w, e) if lines[k].strip().startswith("value :"))
+
+
+def cell_attr_line(lines: list[str], attr: str) -> int:
+    s, e = cell_span(lines, CELL)
+    return next(k for k in range(s, e) if lines[k].strip().startswith(f"{attr} :"))
+
+
+def set_line(text: str, where, value: float) -> str:
+    """The numeric attribute on line where(lines) rewritten as value."""
+    lines = text.split("\n")
+    k = where(lines)
+    head = lines[k].split(":")[0]
+    lines[k] = f"{head}: {L.fmt(value)};"
+    return "\n".join(lines)
+
+
+def line_value(text: str, where) -> float:
+    lines = text.split("\n")
+    return float(lines[where(lines)].split(":")[1].strip().rstrip(";"))
+
+
+def cap_halved(text: str) -> str:
+    where = lambda lines: pin_attr_line(lines, "D", "rise_capacitance")       # noqa: E731
+    return set_line(text, where, line_value(text, where) / 2)
+
+
+def leak_swapped(text: str) -> str:
+    a, b = ((lambda lines, w=w: leak_value_line(lines, w)) for w in SWAPPED)
+    va, vb = line_value(text, a), line_value(text, b)
+    return set_line(set_line(text, a, vb), b, va)
+
+
+def arc_span(lines: list[str], pin: str, related: str) -> tuple[int, int]:
+    """Lines of the timing group of an output of the latch with this related pin."""
+    s, e = cell_span(lines, CELL)
+    p0 = lines.index(f"    pin ({pin}) {{", s)
+    p1 = next(k for k in range(p0 + 1, e) if lines[k] == "    }")
+    r = next(k for k in range(p0, p1) if lines[k].strip() == f'related_pin : "{related}";')
+    g0 = max(k for k in range(p0, r) if lines[k].strip() == "timing () {")
+    g1 = next(k for k in range(r, p1) if lines[k] == "      }")
+    return g0, g1
+
+
+def edit_arc(text: str, pin: str, related: str, table: str, edit) -> str:
+    """Rewrite each entry v at (i, j) of one table of an output's arc as edit(i, j, v)."""
+    lines = text.split("\n")
+    g0, g1 = arc_span(lines, pin, related)
+    head = next(k for k in range(g0, g1) if re.match(rf"\s+{table} \(", lines[k]))
+    k = next(k for k in range(head, g1) if lines[k].strip() == "values ( \\") + 1
+    i = 0
+    while lines[k].strip() != ");":
+        ind, vals, tail = row_values(lines[k])
+        lines[k] = ind + '"' + ", ".join(L.fmt(edit(i, j, v)) for j, v in enumerate(vals)) + '"' + tail
+        k, i = k + 1, i + 1
+    return "\n".join(lines)
+
+
 # ------------------------------------------------------------------ the committed entry
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda k: k.name)
@@ -141,6 +218,11 @@ def test_committed_latch_resimulates(benches, corner):
         assert {f"WE->Q {n}@{p}" for n in L.TABLES + ("timing_sense",)} <= names
     for tt, table in RP.CONSTRAINTS:
         assert {f"D {tt} {table} inside", f"D {tt} {table} outside", f"DB {tt} {table}"} <= names
+    assert {f"{p} {n}" for p in ("D", "DB", "WE") for n in ("rise_capacitance", "fall_capacitance",
+                                                             "capacitance")} <= names
+    assert {f"D->Q {n}@{p}" for p in RE.DATA_POINTS for n in L.TABLES} | {"D->Q timing_sense"} <= names
+    whens = [g.simple("when").strip('"') for g in L.read(views_lib(corner)).one("cell", CELL).sub("leakage_power")]
+    assert len(whens) == 6 and {f"leakage[{w}]" for w in whens} | {"cell_leakage_power (mean)"} <= names
 
 
 def test_constraint_point_lies_inside_the_tables(benches):
@@ -200,6 +282,85 @@ def test_timing_sense_written_unate_is_caught(benches):
     lines[k] = "        timing_sense : positive_unate;"
     figs = judge_delay_only("\n".join(lines), benches, TYP)
     assert [n for n, f in figs.items() if "timing_sense" in n and f.ok] == []
+
+
+# ------------------------------------------------------------------ capacitance, leakage, data arc: each limit
+
+SIDE_KS = [(1.01, +1, False), (0.99, +1, True), (1.01, -1, False), (0.99, -1, True)]
+
+
+def entries_only(text, benches, corner) -> dict:
+    return by_name(RE.judge_entries(L.parse(text), benches[corner.name], corner))
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda k: k.name)
+@pytest.mark.parametrize("k,side,passes", SIDE_KS)
+def test_scalar_limits_each_side(benches, corner, k, side, passes):
+    """A capacitance of D and of WE, one state's leakage and cell_leakage_power, each written k times its limit
+    (1 % and 0.5 % of the file's value) above (+1) or below (-1) the bench's figure."""
+    text = base_text(corner)
+    figs = entries_only(text, benches, corner)
+    cases = (("D rise_capacitance", lambda ls: pin_attr_line(ls, "D", "rise_capacitance"), R.CAP_REL),
+             ("WE fall_capacitance", lambda ls: pin_attr_line(ls, "WE", "fall_capacitance"), R.CAP_REL),
+             (f"leakage[{SWAPPED[1]}]", lambda ls: leak_value_line(ls, SWAPPED[1]), R.POWER_REL),
+             ("cell_leakage_power (mean)", lambda ls: cell_attr_line(ls, "cell_leakage_power"), R.POWER_REL))
+    for name, where, rel in cases:
+        f = figs[name]
+        assert f.limit == pytest.approx(rel * f.table)                   # the relative branch decides here
+        target = f.simulated / (1 - side * rel * k)
+        g = entries_only(set_line(text, where, target), benches, corner)[name]
+        assert g.table == pytest.approx(target, rel=1e-5)
+        assert g.ok == passes, (name, g)
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda k: k.name)
+@pytest.mark.parametrize("name", ["cell_fall@D1", "rise_transition@D2"])
+@pytest.mark.parametrize("k,side,passes", SIDE_KS)
+def test_data_arc_limit_each_side(benches, corner, name, k, side, passes):
+    """The entries one data-arc figure reads scaled so that the table lies k times 5 % above (+1) or below (-1)
+    the bench's figure; no other point reads them."""
+    text = base_text(corner)
+    figs = entries_only(text, benches, corner)
+    f = figs[f"D->Q {name}"]
+    table = name.split("@")[0]
+    assert f.limit > R.time_limit(0.0, 1.0)
+    t = RL.table(L.parse(text), CELL, "Q", "D", "combinational", table)
+    used = _read_entries(t, f.slew, f.load)
+    others = [g for n, g in figs.items() if n.split("@")[0] == f"D->Q {table}" and g is not f]
+    assert others and all(not (used & _read_entries(t, g.slew, g.load)) for g in others)
+    target = f.simulated / (1 - side * R.REL_LIMIT * k)
+    text = edit_arc(text, "Q", "D", table, lambda i, j, v: v * target / f.table if (i, j) in used else v)
+    g = entries_only(text, benches, corner)[f"D->Q {name}"]
+    assert g.table == pytest.approx(target, rel=1e-5)
+    assert g.ok == passes
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_capacitance_takes_the_greatest_state_and_edge(benches, monkeypatch, order):
+    """rise_capacitance and fall_capacitance: the greater of the enable-low and enable-high states; capacitance:
+    the greater of rise and fall; each with unequal inputs in both orders."""
+    a, b, c = 0.001, 0.004, 0.009
+    edges = (True, False)
+    if order == 0:
+        fake = {(p, up): {"low": a, "high": b} if up else {"low": c, "high": a} for p in ("D", "DB") for up in edges}
+        want = {"rise_capacitance": b, "fall_capacitance": c, "capacitance": c}
+    else:
+        fake = {(p, up): {"low": c, "high": a} if up else {"low": a, "high": b} for p in ("D", "DB") for up in edges}
+        want = {"rise_capacitance": c, "fall_capacitance": b, "capacitance": c}
+    fake.update({("WE", True): {"write": a}, ("WE", False): {"write": b}})
+    monkeypatch.setattr(RE, "cap_values", lambda *args: fake)
+    figs = by_name(RE.judge_caps(L.parse(base_text(TYP)), benches[TYP.name], TYP))
+    for pin in ("D", "DB"):
+        for n, v in want.items():
+            assert figs[f"{pin} {n}"].simulated == v, (pin, n)
+    assert (figs["WE rise_capacitance"].simulated, figs["WE capacitance"].simulated) == (a, b)
+
+
+def test_leakage_mean_is_the_mean_of_the_states(benches):
+    figs = entries_only(base_text(SLOW), benches, SLOW)
+    states = [f.simulated for n, f in figs.items() if n.startswith("leakage[")]
+    assert len(states) == 6 and len(set(round(x, 3) for x in states)) == 3        # three distinct values
+    assert figs["cell_leakage_power (mean)"].simulated == pytest.approx(sum(states) / 6, rel=1e-12)
 
 
 # ------------------------------------------------------------------ setup and hold: the gate on each side
@@ -296,13 +457,17 @@ def test_outcome_criterion():
 # ------------------------------------------------------------------ the deliberate test bugs (patches)
 
 def write_patches() -> list[Path]:
-    """Both patches from the committed files (needs the views to hold the cell)."""
+    """The four patches from the committed files (needs the views to hold the cell)."""
     out = []
     for patch, corner, edit, what in (
             (HALVED, TYP, halved, ["pin D's setup_falling tables halved",
                                    "(rise_constraint and fall_constraint, every entry)."]),
             (EXCHANGED, SLOW, exchanged, ["pin D's setup and hold groups exchanged",
-                                          "(setup_falling and hold_falling swapped: the tables trade places)."])):
+                                          "(setup_falling and hold_falling swapped: the tables trade places)."]),
+            (CAP_HALVED, TYP, cap_halved, ["pin D's rise_capacitance halved",
+                                           "(capacitance, fall_capacitance and the other pins unchanged)."]),
+            (LEAK_SWAPPED, SLOW, leak_swapped, ["leakage_power values of two states exchanged",
+                                                f"({SWAPPED[0]} and {SWAPPED[1]}; cell_leakage_power unchanged)."])):
         path = views_lib(corner)
         old = path.read_text()
         if not views_have_cell(corner):
@@ -355,17 +520,58 @@ def test_damaged_copy_is_caught(patch, benches, tmp_path):
     assert all(f.ok for f in figs if f.name.startswith("WE->Q"))
 
 
+ENTRY_EDITS = {CAP_HALVED: cap_halved, LEAK_SWAPPED: leak_swapped}
+
+
+@pytest.mark.parametrize("patch", ENTRY_PATCHES)
+def test_entry_patch_damages_its_entry_only(patch, tmp_path):
+    corner = ENTRY_PATCHES[patch]
+    needs_views(corner)
+    copy = patched_repo(patch, tmp_path / "copy")
+    a = views_lib(corner).read_text()
+    assert L.liberty_path(copy / "views", corner).read_text() == ENTRY_EDITS[patch](a), \
+        "the patch does not make the damage its test describes (write it again: --write-patches)"
+    assert ENTRY_EDITS[patch](a) != a
+    for k in CORNERS:
+        if k != corner:
+            assert L.liberty_path(copy / "views", k).read_text() == views_lib(k).read_text()
+
+
+@pytest.mark.parametrize("patch", ENTRY_PATCHES)
+def test_entry_damaged_copy_is_caught(patch, benches, tmp_path):
+    """The halved rise capacitance fails that figure alone (capacitance, the greater of the two, is written
+    apart); the exchanged states fail those two states alone (their mean, cell_leakage_power, is unchanged)."""
+    corner = ENTRY_PATCHES[patch]
+    needs_views(corner)
+    copy = patched_repo(patch, tmp_path / "copy")
+    path = L.liberty_path(copy / "views", corner)
+    with pytest.raises(R.ResimMismatch) as err:
+        R.check(path, {CELL: benches[corner.name]}, corner)
+    figs = judge(path.read_text(), benches, corner)
+    bad = sorted(f.name for f in figs if not f.ok)
+    for f in figs:
+        if not f.ok:
+            print(corner.name, f)
+    want = ["D rise_capacitance"] if patch == CAP_HALVED else sorted(f"leakage[{w}]" for w in SWAPPED)
+    assert bad == want
+    assert all(n in str(err.value) for n in want)
+
+
 def test_cli_covers_the_latch(tmp_path, netlists):
-    """`python -m plaxel.signoff.resim --cell plx_cfgbit` on the copy with the halved setup fails at the typical
-    corner only, naming the probe."""
+    """`python -m plaxel.signoff.resim --cell plx_cfgbit` on the copy with the halved setup and the halved rise
+    capacitance of D fails at the typical corner only, naming the probe and the capacitance."""
     needs_views(TYP)
     needs_views(SLOW)
     bad = patched_repo(HALVED, tmp_path / "bad")
+    done = subprocess.run(["git", "apply", "--unsafe-paths", "--directory=.", str(CASES / CAP_HALVED)], cwd=bad,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, f"{CAP_HALVED} does not apply after {HALVED}: {done.stderr}"
     args = ["-m", "plaxel.signoff.resim", "--cell", CELL, "--views", str(bad / "views"), "--run", str(tmp_path / "r")]
     args += sum((["--netlist", f"{c}={p}"] for c, p in netlists.items()), [])
     res = run_in(bad, *args, check=False)
     assert res.returncode == 1, res.stdout + res.stderr
     assert f"{CELL} D {RP.SETUP}" in res.stderr and "plaxel_typ" in res.stderr
+    assert f"{CELL} D rise_capacitance" in res.stderr
     assert "plaxel_slow" not in res.stderr and "plaxel_slow_1p08V_125C.lib: " in res.stdout
 
 
@@ -437,6 +643,164 @@ def test_garbled_bench_waveform_fails(benches):
     broken = RL.LatchBench(**{**vars(bench), "waves": waves, "cache": {}})
     with pytest.raises(CheckError, match="not a 1"):
         RL.judge_delay(L.parse(base_text(TYP)), broken, TYP)
+
+
+# ------------------------------------------------------------------ the entries: garbled input, the bench's own gates
+
+@pytest.mark.parametrize("garble", ["no_group", "twice", "when_without_q", "unknown_pin", "no_rise_cap",
+                                    "no_data_arc", "truncated"])
+def test_garbled_entries_fail(benches, garble):
+    """A state without its leakage_power group, a group given twice, a `when` that holds in two states or names
+    no pin of the cell, D's rise_capacitance removed, the D-to-Q arc removed, a file cut short: CheckError."""
+    lines = base_text(TYP).split("\n")
+    k = lines.index(f'      when : "{SWAPPED[0]}";')
+    g0, g1 = k - 1, k + 2
+    assert lines[g0].strip() == "leakage_power () {" and lines[g1] == "    }"
+    if garble == "no_group":
+        lines = lines[:g0] + lines[g1 + 1:]
+    elif garble == "twice":
+        lines = lines[:g1 + 1] + lines[g0:g1 + 1] + lines[g1 + 1:]
+    elif garble == "when_without_q":
+        lines[k] = '      when : "!D&DB&!WE";'
+    elif garble == "unknown_pin":
+        lines[k] = f'      when : "{SWAPPED[0]}&X";'
+    elif garble == "no_rise_cap":
+        del lines[pin_attr_line(lines, "D", "rise_capacitance")]
+    elif garble == "no_data_arc":
+        a0, a1 = arc_span(lines, "Q", "D")
+        lines = lines[:a0] + lines[a1 + 1:]
+    else:
+        lines = lines[: len(lines) // 2]
+    with pytest.raises(CheckError):
+        RE.judge_entries(L.parse("\n".join(lines)), benches[TYP.name], TYP)
+
+
+def test_data_arc_sense_written_negative_is_caught(benches):
+    lines = base_text(TYP).split("\n")
+    g0, g1 = arc_span(lines, "Q", "D")
+    k = next(k for k in range(g0, g1) if lines[k].strip().startswith("timing_sense"))
+    lines[k] = "        timing_sense : negative_unate;"
+    figs = entries_only("\n".join(lines), benches, TYP)
+    assert [n for n, f in figs.items() if not f.ok] == ["D->Q timing_sense"]
+
+
+def with_waves(bench, **kw):
+    return RL.LatchBench(**{**vars(bench), **kw, "cache": {}})
+
+
+def test_pair_not_matched_fails(benches):
+    """The complement of one capacitance instance 5 ps late (3 % of its slew): the bench fails, naming the pair."""
+    bench = benches[TYP.name]
+    w = dict(bench.entries)
+    t = w["time"]
+    w["v(dbr1)"] = np.interp(t - 5e-12, t, w["v(dbr1)"])
+    with pytest.raises(CheckError, match="not matched"):
+        RE.judge_caps(L.parse(base_text(TYP)), with_waves(bench, entries=w), TYP)
+
+
+def ramp(t, t0: float, full: float, rising: bool, vdd: float):
+    u = np.clip((t - t0) / full, 0.0, 1.0)
+    return (u if rising else 1 - u) * vdd
+
+
+@pytest.mark.parametrize("d_rising", [True, False])
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("what,k,passes", [("skew", 0.99, True), ("skew", 1.01, False),
+                                           ("slew", 0.99, True), ("slew", 1.01, False)])
+def test_pair_tolerance_each_side(d_rising, sign, what, k, passes):
+    """Linear edges: the complement k times PAIR_SKEW_REL of the data input's slew late (+1) or early (-1), or
+    its slew k times PAIR_SLEW_REL longer or shorter."""
+    vdd = TYP.vdd
+    th = R.Thresholds.of(L.parse(base_text(TYP)), vdd)
+    s_d = 100e-12
+    frac_d = ((th.hi_r - th.lo_r) if d_rising else (th.hi_f - th.lo_f)) / vdd
+    frac_b = ((th.hi_f - th.lo_f) if d_rising else (th.hi_r - th.lo_r)) / vdd
+    s_b = s_d * (1 + sign * k * RE.PAIR_SLEW_REL) if what == "slew" else s_d
+    skew = sign * k * RE.PAIR_SKEW_REL * s_d if what == "skew" else 0.0
+    full_d, full_b = s_d * th.derate / frac_d, s_b * th.derate / frac_b
+
+    def at_level(t0, full, rising, v):                   # where a linear edge crosses v
+        return t0 + (v / vdd if rising else 1 - v / vdd) * full
+    vin_d, vin_b = (th.vin_r, th.vin_f) if d_rising else (th.vin_f, th.vin_r)
+    t_d = at_level(1e-9, full_d, d_rising, vin_d)
+    t0_b = 1e-9 + (t_d + skew - at_level(1e-9, full_b, not d_rising, vin_b))
+    t = np.linspace(0, 3e-9, 3001)
+    w = {"time": t, "v(dx)": ramp(t, 1e-9, full_d, d_rising, vdd), "v(dbx)": ramp(t, t0_b, full_b, not d_rising, vdd)}
+    if passes:
+        RE.check_pair(CELL, w, "x", th, d_rising, 0.5e-9)
+    else:
+        with pytest.raises(CheckError, match="not matched"):
+            RE.check_pair(CELL, w, "x", th, d_rising, 0.5e-9)
+
+
+@pytest.mark.parametrize("k,sign,passes", [(0.99, +1, True), (1.01, +1, False), (0.99, -1, True), (1.01, -1, False)])
+def test_leakage_settling_each_side(benches, k, sign, passes):
+    """State 0's power a constant P, the last window's k times LEAK_SETTLED_REL of it above (+1) or below (-1)
+    the earlier window's."""
+    bench = benches[TYP.name]
+    w = dict(bench.leak)
+    t, vdd = w["time"], TYP.vdd
+    p = 70e-12
+    d = sign * k * RE.LEAK_SETTLED_REL * p / (1 - sign * k * RE.LEAK_SETTLED_REL)   # |d| = k x REL x (p + d)
+    late = t >= t[-1] - RE.LEAK_WINDOW_S - 0.1e-9
+    w["i(Vdd_l0)"] = np.where(late, -(p + d) / vdd, -p / vdd)
+    for m in ("e", "a", "b"):
+        w[f"i(Vm{m}l0)"] = np.zeros_like(t)
+    b = with_waves(bench, leak=w)
+    if passes:
+        assert RE.leak_powers(b, TYP)[0][1] == pytest.approx(p + d, rel=1e-9)
+    else:
+        with pytest.raises(CheckError, match="not settled"):
+            RE.leak_powers(b, TYP)
+
+
+def test_leakage_state_not_held_fails(benches):
+    bench = benches[TYP.name]
+    w = dict(bench.leak)
+    w["v(ql1)"] = TYP.vdd - w["v(ql1)"]
+    with pytest.raises(CheckError, match="leakage state 1"):
+        RE.leak_powers(with_waves(bench, leak=w), TYP)
+
+
+@pytest.mark.parametrize("k,passes", [(1.01, True), (0.99, False)])
+def test_data_arc_output_settled_each_side(benches, monkeypatch, k, passes):
+    """SETTLED_FRAC set k times the largest distance from its rail of a data point's output before its edge
+    (slow corner): just above passes, just below fails."""
+    bench = benches[SLOW.name]
+    t = bench.entries["time"]
+    devs = []
+    for x in bench.plan:
+        if x.point is not None:
+            v0 = R.at(t, bench.entries[f"v(q{x.tag})"], RE.T[6 if x.d_rising else 7] - 1e-11)
+            devs.append(min(abs(v0), abs(SLOW.vdd - v0)) / SLOW.vdd)
+    assert len(devs) == 2 * len(RE.DATA_POINTS) and 0 < max(devs) < RE.SETTLED_FRAC
+    monkeypatch.setattr(RE, "SETTLED_FRAC", k * max(devs))
+    lib = L.parse(base_text(SLOW))
+    if passes:
+        RE.judge_data_arc(lib, bench, SLOW)
+    else:
+        with pytest.raises(CheckError, match="has not settled"):
+            RE.judge_data_arc(lib, bench, SLOW)
+
+
+def test_capacitance_slew_not_bracketed_fails(benches):
+    bench = benches[TYP.name]
+    th = R.Thresholds.of(L.parse(base_text(TYP)), TYP.vdd)
+    with pytest.raises(CheckError, match="do not bracket"):
+        RE.cap_values(bench, th, TYP, 0.5)
+
+
+def test_calibration_gates(benches):
+    """Drivers whose slews do not grow with their capacitor, and a slew outside the calibrated range: CheckError."""
+    bench = benches[TYP.name]
+    cols = [f"v(p{n})" for n in range(len(RE.CAL_DRIVES))]
+    w = spice.read_wrdata(bench.run_dir / "calibration" / "waves.txt", cols)
+    curves = RE.read_curves(w, TYP)
+    with pytest.raises(CheckError, match="outside the calibrated"):
+        curves.aim(True, 10 * curves.slew[True][-1])
+    w[cols[3]], w[cols[4]] = w[cols[4]], w[cols[3]]
+    with pytest.raises(CheckError, match="do not grow"):
+        RE.read_curves(w, TYP)
 
 
 if __name__ == "__main__":

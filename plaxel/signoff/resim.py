@@ -11,7 +11,8 @@ and the pin charge between the input's slew thresholds. Held states (the input h
 same driver chain) give each state's supply power and the output level. Tie cells: an operating point of
 the cell alone gives its output level and supply power; tap and fill: their supply power. Latch cells
 (plx_cfgbit): their enable-to-output arc, setup and hold (plaxel.signoff.resim_latch, resim_probes; driven by
-the library's inverter, their setup and hold probes run while a file is judged).
+the library's inverter, their setup and hold probes run while a file is judged), input capacitances, leakage
+per state and data-to-output arc (plaxel.signoff.resim_latch_entries).
 
 Judged against the Liberty file:
 - each time figure against its table interpolated at the measured slew and the load capacitor: within 5 %
@@ -294,10 +295,10 @@ def simulate(netlists: dict[str, Path], corner: Corner, run_dir: Path, cells=Non
         body, cols, measures = logic_deck(c, subs[c], corner)
         jobs.append((Path(run_dir) / c, f"resim {c} {corner.name}", body, measures, corner))
         meta.append((c, cols))
-    for c in latches:                  # plaxel.signoff.resim_latch: its delay deck; LatchBench
-        job, done = resim_latch.simulate(c, netlists, corner, run_dir, workers)
-        jobs.append(job)
-        meta.append((c, done))
+    for c in latches:                  # plaxel.signoff.resim_latch: its decks; LatchBench
+        latch_jobs, done = resim_latch.simulate(c, netlists, corner, run_dir, workers)
+        jobs += latch_jobs
+        meta += [(c, done)] + [(c, None)] * (len(latch_jobs) - 1)
     if others:
         body, measures = dc_deck(others, corner)
         jobs.append((Path(run_dir) / "dc", f"resim dc {corner.name}", body, measures, corner))
@@ -309,7 +310,8 @@ def simulate(netlists: dict[str, Path], corner: Corner, run_dir: Path, cells=Non
             for name in others:
                 out[name] = {"pw": res[f"pw_{name}"], **{f"v_{p}": res[f"v_{name}_{p}"] for p in outputs(name)}}
         elif c in latches:
-            out[c] = cols(res)
+            if cols is not None:
+                out[c] = cols(res)
         else:
             waves = spice.read_wrdata(Path(job[0]) / "waves.txt", cols)
             waves.update(res)

@@ -17,6 +17,8 @@ ngspice writes the waveforms (wrdata); every figure is computed here at the thre
 - Setup and hold of the data input against the enable's falling edge: plaxel.signoff.resim_probes, whose
   probe decks (probe_deck) are placed from the file's values and so run while a file is judged; the delay deck
   holds their calibration instance (the probes' drivers and loads, each edge well apart from the others).
+- The input capacitances, the leakage in every state and the data-to-output arc:
+  plaxel.signoff.resim_latch_entries (its decks run beside the delay deck).
 """
 from __future__ import annotations
 
@@ -208,28 +210,44 @@ class LatchBench:
     workers: int
     waves: dict
     cache: dict = field(default_factory=dict)     # probe outcomes (plaxel.signoff.resim_probes)
+    entries: dict = field(default_factory=dict)   # plaxel.signoff.resim_latch_entries: the entries deck's
+    leak: dict = field(default_factory=dict)      # and the leakage deck's waveforms,
+    plan: list = field(default_factory=list)      # the entries deck's instances
+    states: list = field(default_factory=list)    # and the leakage deck's states
 
     def subs(self) -> tuple[spice.Subckt, spice.Subckt]:
         return spice.read_subckt(self.netlist, self.cell), spice.read_subckt(self.driver_netlist, self.driver)
 
 
 def simulate(cell: str, netlists: dict[str, Path], corner: Corner, run_dir: Path, workers: int | None = None
-             ) -> tuple[tuple, Callable]:
-    """The delay deck's job for run_decks, and a function of its result that gives the cell's LatchBench."""
+             ) -> tuple[list[tuple], Callable]:
+    """The jobs for run_decks (the delay deck; plaxel.signoff.resim_latch_entries: the entries and leakage decks,
+    after their drivers' calibration deck, which runs now), and a function of their results that gives the
+    cell's LatchBench."""
+    from plaxel.signoff import resim_latch_entries as E
     driver = driver_cell()
     for c in (cell, driver):
         if c not in netlists:
             raise CheckError(f"{cell}'s bench needs the netlist of {c}: none given")
     sub, drv = spice.read_subckt(netlists[cell], cell), spice.read_subckt(netlists[driver], driver)
-    body, cols = delay_deck(sub, drv, corner)
     folder = Path(run_dir) / cell
-    job = (folder, f"resim {cell} {corner.name}", body, [], corner)
+    body, cols = delay_deck(sub, drv, corner)
+    cal_body, cal_cols = E.calibration_deck(drv, corner)
+    spice.run_decks([(folder / "calibration", f"resim {cell} {corner.name} drivers", cal_body, [], corner)], 1)
+    insts = E.plan(E.read_curves(spice.read_wrdata(folder / "calibration" / "waves.txt", cal_cols), corner), corner)
+    ent_body, ent_cols = E.entries_deck(sub, drv, corner, insts)
+    leak_body, leak_cols, states = E.leakage_deck(sub, drv, corner)
+    jobs = [(folder, f"resim {cell} {corner.name}", body, [], corner),
+            (folder / "entries", f"resim {cell} {corner.name} entries", ent_body, [], corner),
+            (folder / "leakage", f"resim {cell} {corner.name} leakage", leak_body, [], corner)]
 
     def done(_res) -> LatchBench:
-        waves = spice.read_wrdata(folder / "waves.txt", cols)
-        return LatchBench(cell, driver, Path(netlists[cell]), Path(netlists[driver]), corner, Path(run_dir) / cell,
-                          workers or max(1, os.cpu_count() or 1), waves)
-    return job, done
+        return LatchBench(cell, driver, Path(netlists[cell]), Path(netlists[driver]), corner, folder,
+                          workers or max(1, os.cpu_count() or 1), spice.read_wrdata(folder / "waves.txt", cols),
+                          entries=spice.read_wrdata(folder / "entries" / "waves.txt", ent_cols),
+                          leak=spice.read_wrdata(folder / "leakage" / "leak.txt", leak_cols), plan=insts,
+                          states=states)
+    return jobs, done
 
 
 # ----------------------------------------------------------------------------------------------------------
@@ -282,8 +300,11 @@ def judge_delay(lib: Group, bench: LatchBench, corner: Corner) -> list[Figure]:
 
 
 def judge_latch(lib: Group, bench: LatchBench, corner: Corner) -> list[Figure]:
-    """The delay arc, and setup and hold (plaxel.signoff.resim_probes: probes run now, placed from this file)."""
+    """The delay arc, the input capacitances, the leakage per state and the data arc
+    (plaxel.signoff.resim_latch_entries), and setup and hold (plaxel.signoff.resim_probes: probes run now, placed
+    from this file)."""
+    from plaxel.signoff.resim_latch_entries import judge_entries
     from plaxel.signoff.resim_probes import judge_constraints
     if bench.corner != corner:
         raise CheckError(f"{bench.cell}: a bench of {bench.corner.name} judged against {corner.name}")
-    return judge_delay(lib, bench, corner) + judge_constraints(lib, bench, corner)
+    return judge_delay(lib, bench, corner) + judge_entries(lib, bench, corner) + judge_constraints(lib, bench, corner)

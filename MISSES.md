@@ -74,6 +74,6 @@ otherwise.
 | figure:latch_data_cap_states | one input capacitance of plx_cfgbit's D and DB over its states | with WE high the pin charges the storage node through the access device (28.1 fF rise at typ), with WE low it sees the access device's junction (0.59 fF on the schematic); Liberty holds the greatest, pessimistic for a bit line shared by a column |
 | figure:latch_pulse_width | min_pulse_width of plx_cfgbit's WE | not characterized (the kit's sg13g2_dlhq_1 has one) |
 | figure:latch_we_q_data_drive | plx_cfgbit's WE-to-Q tables for a data line of any strength | the tables are measured with D and DB from shaped voltage sources; writing a 0 discharges the node through the access device into the data line, so a weak driver slows it: with D and DB each driven by 4 plx_inv_1 in parallel the re-simulation bench measured cell_fall 15 % and fall_transition 18 % above the tables at 65 fF (16 in parallel: within 4.5 %; 64: within 1.6 %, which the bench uses). NLDM has no variable for the data driver |
-| figure:resim_latch_entries | every Liberty entry type of plx_cfgbit compared with the independent bench | re-simulated: the WE-to-Q arc (three points a corner) and setup and hold of D (one constraint point a corner, each just inside and just outside); not re-simulated: the D/DB-to-Q and arcs to QB, the pin capacitances and the leakage per state of the latch (the combinational cells' capacitance and leakage are), and DB's constraints, which are checked as D's exchanged |
+| figure:resim_latch_entries | every Liberty entry type of plx_cfgbit compared with the independent bench | re-simulated: the WE-to-Q arc (three points a corner), the D-to-Q arc (two points a corner: 0.12 ns into 65 fF, 0.33 ns into 7 fF), setup and hold of D (one constraint point a corner, each just inside and just outside), the rise and fall capacitance of D, DB and WE at the tables' middle slew (D and DB the greater of WE low and WE high, as written) and the leakage in all six states with cell_leakage_power their mean; not re-simulated: the arcs to QB (from WE, D and DB) and from DB to Q, and DB's constraints, which are checked as D's exchanged |
 | figure:qcrit_inner_nodes | the charge-injection bench on a storage node that is not a pin, on an extracted netlist | nodes map by port name (plx_cfgbit's storage nodes Q and QB are pins) or, on a schematic, by net name (the kit latch's qint); an inner node of an extracted cell needs a label or the LVS cross-reference, not built (the hardened, DICE and TMR cells of phase 2 will need it). The kit latch is therefore compared on its schematic, plx_cfgbit on its extracted netlist |
 | figure:sandbox_limits | the grader's sandbox | a student module may write any number of files (each at most 64 MiB) within its 10 s of CPU, and no process count is limited (RLIMIT_NPROC does not bind root, the user the grader runs as here); a student's GDS file is read by gdstk and KLayout in the grader's own process, not in the sandbox |

@@ -48,7 +48,7 @@ MISSES.md.
 | characterization (NLDM tables, pin capacitance, leakage per state; a latch's arcs, setup and hold by bisection) | `plaxel/characterizer/` | ngspice |
 | views: LEF, Liberty (a latch group for plx_cfgbit), Verilog (with the latch's timing checks), committed in `views/` | `plaxel/views/` | Python |
 | the Liberty files read by Yosys (`read_liberty -lib`) and OpenSTA, a path through the latch timed | `plaxel/signoff/yosys_read.py`, `latch_sta.py` | Yosys, OpenSTA |
-| re-simulation of one arc a cell by an independent bench (the latch: a delay arc, setup and hold just inside and just outside) | `plaxel/signoff/resim.py` | ngspice |
+| re-simulation of one arc a cell by an independent bench (the latch: the enable and data arcs, setup and hold just inside and just outside, input capacitances and leakage per state) | `plaxel/signoff/resim.py` | ngspice |
 | not a kit cell: XOR of Activ, GatPoly, Metal1 | `plaxel/signoff/xor.py` | KLayout |
 | a routed block of every cell: DRC, LVS (flat and hierarchical), timing at both corners | `platform/`, `blocks/plx_chain/`, `plaxel/signoff/block.py`, `sta.py` | OpenROAD-flow-scripts, OpenSTA |
 | the block's delays against ngspice on the extracted cells and the SPEF | `plaxel/signoff/block_sim.py` | ngspice |
@@ -78,7 +78,8 @@ that removes or garbles its input, and damaged copies: patches under `tests/case
 to a copy of the repo (a spacing, a width, an enclosure and an extension one grid step below their rules for
 DRC; a removed contact, a cut inner node or cross-coupling, W or L one grid step off, two ports swapped and
 two inputs of an asymmetric cell (D and WE of plx_cfgbit) swapped for LVS; a LEF pin moved off its shape and a
-pin direction flipped; a Liberty delay halved, a latch's setup halved and its setup and hold exchanged; a
+pin direction flipped; a Liberty delay halved, a latch's setup halved and its setup and hold exchanged, a
+latch input's rise capacitance halved and two of its leakage states exchanged; a
 slow-corner deck run at the typical supply; a tie output wired to its rail; a block without taps; a storage
 cell with its cross-coupling cut (the write/hold check and the charge-injection bench) and with access
 devices too weak at the slow corner; and the broken student solutions of labs 1 and 2, each of which must
