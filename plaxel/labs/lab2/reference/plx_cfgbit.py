@@ -12,11 +12,12 @@ Sizing (L = Gat.a for all six devices):
 - Access and pull-down NMOS: the template's full NMOS band, 0.64 um.
 - Pull-up PMOS: 0.42 um. The write pulls a high node low through the access NMOS in series with the driver's
   NMOS against this PMOS; a narrow PMOS keeps that ratio large at the slow corner. It is also the device that
-  restores a high node after an n-hit, so it is not narrower than needed. The charge-injection bench
-  (plaxel.seu.qcrit, each output on one plx_inv_1) gave a least critical charge (a high node, n-hit) of
-  28.7 fC at mos_tt 1.20 V 25 C and 19.8 fC at mos_ss 1.08 V 125 C on this schematic, above the kit's
-  sg13g2_dlhq_1 (15.7 / 10.8 fC on its schematic by the same bench); the extracted cell's figures are in
-  reports/seu_plx_cfgbit.md. plx_inv_1 drivers wrote both values at both corners (plaxel.signoff.storage).
+  restores a high node after an n-hit, so it is not narrower than needed. The charge-injection bench on this
+  schematic, each output on one plx_inv_1 (`python -m plaxel.seu.qcrit --no-report`, whose netlists default
+  to the schematics, at commit 357c17c), gave a least critical charge (a high node, n-hit) of 28.7 fC at
+  mos_tt 1.20 V 25 C and 19.8 fC at mos_ss 1.08 V 125 C, above the kit's sg13g2_dlhq_1 (15.7 / 10.8 fC on its
+  schematic, same run); the extracted cell's figures are in reports/seu_plx_cfgbit.md. plx_inv_1 drivers
+  wrote both values at both corners (plaxel.signoff.storage).
 
 x plan, left to right (contact columns c0..c4): DB | WE | QB | Q-gate | VSS/VDD | QB-gate | Q | WE | D.
 The access devices are NMOS only; the PMOS pair sits under the storage gates. The cross-coupling is made in
