@@ -156,7 +156,7 @@ def compose_rows(top: str, rows, drawn: dict, cdl: dict, ports: dict) -> tuple[g
                 if pin not in centres:
                     raise CheckError(f"{name}: pin {pin} has no label in its layout")
                 k = with_signals.index((r, i))
-                net = pin if len(with_signals) == 1 else f"{pin}{k}"
+                net = pin if len(with_signals) == 1 else f"{pin}_{k}"
                 px, py = centres[pin]
                 _label(cell, net, origin[0] + px, y0 - py if mirrored else y0 + py)
                 conns.append(net)

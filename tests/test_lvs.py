@@ -5,12 +5,12 @@ tapless cell alone matches its hand-written schematic in the well-net form (and 
 pins, which is why that form exists); every between-taps row and the array match their CDL (cells instantiated
 by position in the Verilog port order, well ports on the rails), flattened and hierarchical.
 Damage, each a tests/cases/*.patch: in plx_inv_1 the only contact of A removed and the Y strip cut, in
-plx_cfgbit the poly contact of the Q gate's cross-coupling left out (layout; DRC stays clean, LVS alone and in
-the row fail); W of one device one grid step off each way and L one grid step off each way in the plx_inv_1
-schematic, W of the buffer's input NMOS, of one inv_2 finger and of a plx_cfgbit pull-up one grid step off
+plx_cfgbit the poly contact of the Q gate's cross-coupling left out, in plx_mux4_1 the inner node M23 cut from
+its second-level transmission gate (layout; DRC stays clean, LVS alone and in the row fail); W of one device
+one grid step off each way and L one grid step off each way in the plx_inv_1 schematic, W of the buffer's input NMOS, of one inv_2 finger and of a plx_cfgbit pull-up one grid step off
 (each fails beside the unchanged schematic, which passes); ports A and Y swapped in the inverter's .SUBCKT line,
-and inputs D and WE in plx_cfgbit's (an asymmetric cell) (each cell alone still matches; its row, which
-instantiates it by position, fails); one bad cell in the array among good ones.
+inputs D and WE in plx_cfgbit's and data A0 and select S in plx_mux2_1's (asymmetric cells) (each cell alone
+still matches; its row, which instantiates it by position, fails); one bad cell in the array among good ones.
 Garbled input: a stand-in for the kit's Python (PYTHON_EXE) writes chosen logs; each odd log raises CheckError.
 """
 import json
@@ -36,8 +36,10 @@ INV_ROW = library.row_name(INV)
 TAPLESS = [n for n in CELLS if tapless(n)]
 COMPOSITIONS = list(library.compositions())
 CFG = "plx_cfgbit"
-LAYOUT_DAMAGE = {"lvs_no_poly_contact": INV, "lvs_y_cut": INV, "lvs_cfgbit_cross_cut": CFG}   # patch -> cell
-PORT_SWAPS = {"lvs_ports_swapped": INV, "lvs_cfgbit_inputs_swapped": CFG}                  # patch -> cell
+LAYOUT_DAMAGE = {"lvs_no_poly_contact": INV, "lvs_y_cut": INV, "lvs_cfgbit_cross_cut": CFG,   # patch -> cell
+                 "lvs_mux4_inner_cut": "plx_mux4_1"}
+PORT_SWAPS = {"lvs_ports_swapped": INV, "lvs_cfgbit_inputs_swapped": CFG,                   # patch -> cell
+              "lvs_mux2_inputs_swapped": "plx_mux2_1"}
 SCHEMATIC_DAMAGE = {                # patch -> the cell whose schematic it damages (the file it patches)
     "lvs_w_plus5": INV, "lvs_w_minus5": INV, "lvs_l_plus5": INV, "lvs_l_minus5": INV,
     "lvs_buf_1_w_plus5": "plx_buf_1", "lvs_inv_2_w_minus5": "plx_inv_2", "lvs_cfgbit_w_plus5": CFG,

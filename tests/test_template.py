@@ -40,7 +40,7 @@ def test_cell_on_template(name):
     cell = mod.draw()
     assert name.startswith(T.CELL_PREFIX)
     (bnd,) = _shapes(cell, "prBoundary")
-    assert bnd == ((0, 0), (mod.SITES * T.SITE, pytest.approx(T.HEIGHT)))
+    assert bnd == ((0, 0), (pytest.approx(mod.SITES * T.SITE), pytest.approx(T.HEIGHT)))
     g = R["grid"]
     for p in cell.polygons:
         for x, y in p.points:

@@ -44,6 +44,24 @@ DRC deck); the rule names below are the kit's, as in SG13G2 Layout Rules, chapte
 | plx_cfgbit | WE | 1.44 | 1.155..1.585 | 2.820..3.030 | 7 |
 | plx_cfgbit | Q | 2.40 | 2.295..2.505 | 0.500..2.260 | 2 to 5 |
 | plx_cfgbit | QB | 0.96 | 0.855..1.065 | 0.500..2.260 | 2 to 5 |
+| plx_tgsw | A | 0.48 | 0.375..0.645 | 0.500..2.860 | 2 to 6 |
+| plx_tgsw | C | 1.44 | 1.335..1.685 | 1.300..1.560 | none |
+| plx_tgsw | CB | 1.44 | 1.335..1.765 | 2.820..3.030 | 7 |
+| plx_tgsw | Y | 0.96 | 0.855..1.155 | 0.500..2.860 | 2 to 6 |
+| plx_mux2_1 | A0 | 0.48 | 0.375..0.690 | 0.780..2.640 | 2 to 6 |
+| plx_mux2_1 | A1 | 1.92 | 1.660..2.025 | 1.830..2.640 | 5 to 6 |
+| plx_mux2_1 | S | 0.48 | 0.110..0.585 | 2.820..3.030 | 7 |
+| plx_mux2_1 | SB | 0.48, 0.96, 1.44, 1.92 | 0.110..2.160 | 0.330..0.540 | 1 |
+| plx_mux2_1 | X | 3.36 | 3.255..3.550 | 1.740..2.860 | 5 to 6 |
+| plx_mux4_1 | A0 | 2.40 | 2.170..2.505 | 1.285..1.575 | none |
+| plx_mux4_1 | A1 | 3.36 | 3.255..3.465 | 1.285..1.575 | none |
+| plx_mux4_1 | A2 | 1.44 | 1.335..1.650 | 1.285..1.575 | none |
+| plx_mux4_1 | A3 | 0.48 | 0.360..0.585 | 1.285..1.575 | none |
+| plx_mux4_1 | S0 | 0.48, 0.96 | 0.110..1.105 | 2.820..3.030 | 7 |
+| plx_mux4_1 | S0B | 2.40, 2.88 | 1.830..3.255 | 2.820..3.030 | 7 |
+| plx_mux4_1 | S1 | 5.28 | 4.995..5.425 | 2.820..3.030 | 7 |
+| plx_mux4_1 | S1B | 3.84 | 3.555..3.985 | 2.820..3.030 | 7 |
+| plx_mux4_1 | X | 6.72 | 6.615..6.825 | 0.500..2.860 | 2 to 6 |
 
 ## Wells and implants
 | edge | y (um) | rule that sets it |
@@ -76,8 +94,8 @@ the NWells of rows that share VDD overlap and merge; the PMOS pSD bands of those
 (pSD.j) from the tie pSD that straddles the shared rail.
 
 ## Tap policy
-- The logic, tie and storage cells (plx_inv_1, plx_inv_2, plx_buf_1, plx_buf_2, plx_tiehi, plx_tielo,
-  plx_cfgbit) and plx_fill_1 are tapless: they carry no tie. Their NWell and substrate are tied by plx_tap,
+- The logic, tie, storage and switch cells (plx_inv_1, plx_inv_2, plx_buf_1, plx_buf_2, plx_tiehi, plx_tielo,
+  plx_cfgbit, plx_tgsw, plx_mux2_1, plx_mux4_1) and plx_fill_1 are tapless: they carry no tie. Their NWell and substrate are tied by plx_tap,
   two sites wide, with a substrate tie under VSS and an NWell tie under VDD, each one contact per site.
 - Tie contacts sit at site centres, so taps side by side or in mirrored rows at any site offset
   share Activ and never place contacts closer than one site (0.48 um, above Cnt.b).
@@ -87,7 +105,8 @@ the NWells of rows that share VDD overlap and merge; the PMOS pSD bands of those
   sign-off measures this reach from the routed DEF against the 20 um limit.
 - A tapless cell alone is not DRC-clean: the kit's deck reports LU.a and LU.b for it. It is checked
   between taps (`plaxel.library` writes plx_row_<cell>: plx_row_inv_1, plx_row_inv_2, plx_row_buf_1,
-  plx_row_buf_2, plx_row_tiehi, plx_row_tielo, plx_row_cfgbit) and in the abutment array plx_array (four
+  plx_row_buf_2, plx_row_tiehi, plx_row_tielo, plx_row_cfgbit, plx_row_tgsw, plx_row_mux2_1,
+  plx_row_mux4_1) and in the abutment array plx_array (four
   rows, alternate rows mirrored, every cell of the library in each row, in another order and at another
   site offset from row to row).
 
@@ -107,8 +126,9 @@ with no devices (plx_tap, plx_fill_1) have only VDD and VSS.
 ## Cells
 Areas against the kit's nearest cell from the kit's typical Liberty file (`area`); the kit's row is
 3.78 um high, ours 3.36 um, so a cell of as many sites as the kit's is 0.889 of its area. The library's
-goal (0.75x the area at 1.10x the delay) needs one site fewer than the kit's cell, which no cell with
-more than one gate meets: the Activ of two gates and three contact columns is 1.32 um wide, with
+goal (0.75x the area at 1.10x the delay) needs one site fewer than the kit's cell, which no inverter or
+buffer meets (the multiplexers, whose selects come from a configuration bit in both senses, need no select
+inverter and are smaller than the kit's by more): the Activ of two gates and three contact columns is 1.32 um wide, with
 Act.b to the next cell 1.53 um, more than 3 sites (1.44 um); three gates and four contact columns need
 2.04 um, more than 4 sites.
 
@@ -119,6 +139,9 @@ Act.b to the next cell 1.53 um, more than 3 sites (1.44 um); three gates and fou
 | plx_buf_1 | 4 | 6.4512 | input N 0.50, P 0.94; output N 0.64, P 1.14 | sg13g2_buf_1 7.2576, 0.889 |
 | plx_buf_2 | 5 | 8.0640 | input N 0.64, P 0.94; output two fingers of N 0.64, P 1.14 | sg13g2_buf_2 9.072, 0.889 |
 | plx_cfgbit | 7 | 11.2896 | access and pull-down N 0.64, pull-up P 0.42 | sg13g2_dlhq_1 30.8448, 0.366 |
+| plx_tgsw | 4 | 6.4512 | N 0.64 (gate C), P 1.14 (gate CB) | none (the kit has no transmission gate) |
+| plx_mux2_1 | 8 | 12.9024 | transmission gates N 0.64, P 1.14; restoring stage N 0.50, P 0.94 and N 0.64, P 1.14 | sg13g2_mux2_1 18.144, 0.711 |
+| plx_mux4_1 | 15 | 24.1920 | transmission gates N 0.64, P 1.14 (MP1, MP3, MP5: P 0.91); restoring stage N 0.50, P 0.94 and N 0.64, P 1.14 | sg13g2_mux4_1 38.1024, 0.635 |
 
 - Every device takes the template's full bands except the buffers' input stage. The NMOS band (0.64 um)
   is narrower than the kit's NMOS (0.74 um), so an output falls slower than the kit's at equal fingers;
@@ -141,7 +164,25 @@ rise past the PMOS pair, Gat.d from its Activ, and are joined by GatPoly across 
 a poly contact under the VDD rail as the buffers' input does. The module's docstring
 (`plaxel/cells/plx_cfgbit.py`) states the topology and sizing.
 
+## Transmission gates and multiplexers
+A transmission gate has two gates on two nets (a select and its complement, from a configuration bit's Q
+and QB), so its GatPoly is split between the bands: the NMOS half ends at y = 1.30, the PMOS half starts at
+y = 1.56 (Gat.b apart), each reaching its own poly contact in the gap between the bands or above the PMOS,
+M1.b under the VDD rail (`plaxel/cells/tgate.py`).
+- plx_tgsw: A column, split gate, Y column on one Activ. The NMOS half (C) runs under Y's strip to a poly
+  contact in the gap; the PMOS half (CB) rises past its Activ to a contact under the VDD rail. Pins C and CB
+  share the Metal2 track x = 1.44 at two heights.
+- plx_mux2_1: A0 | gate | M | gate | A1 on one Activ, then plx_buf_1's two stages (M to N to X). S crosses
+  between the two gates in GatPoly in the gap (a Z under M's strip), SB in Metal1 on a lane M1.b above the
+  VSS rail (pin SB), M on a lane M1.b under VDD to the restoring stage's input contact.
+- plx_mux4_1: three Activ pairs of split-gate transmission gates (A3 | M23 | A2, A0 | M01 | A1, M01 | M |
+  M23) and plx_buf_1's stages. The selects are static configuration signals and run along GatPoly: a select
+  crosses between two gates by a riser in the middle column (which widens M01, M23 and M to 0.49 um between
+  the gates), and by a runner over the PMOS kept Gat.d below the NWell tie that a tap of the mirrored row
+  puts under VDD; the PMOS under that runner end Gat.b below it, 0.91 um wide. Pins S0, S0B, S1 and S1B
+  sit on the top lane, A0..A3 in the gap. The cell's module and `plaxel/cells/mux4_plan.py` state the plan.
+
 ## Cell names
 Every cell name carries the prefix `plx_`: `plx_inv_1`, `plx_inv_2`, `plx_buf_1`, `plx_buf_2`, `plx_tiehi`,
-`plx_tielo`, `plx_cfgbit`, `plx_tap`, `plx_fill_1`. No kit cell is copied
+`plx_tielo`, `plx_cfgbit`, `plx_tgsw`, `plx_mux2_1`, `plx_mux4_1`, `plx_tap`, `plx_fill_1`. No kit cell is copied
 or renamed; `plaxel/signoff/xor.py` checks that no cell equals a kit cell on Activ, GatPoly and Metal1.
