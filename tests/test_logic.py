@@ -2,14 +2,16 @@
 planted wrong, a damaged netlist, output levels bounded on both sides by each corner's supply (just past each
 bound on each side fails), each corner's written deck checked for its own models, supply and temperature (a
 slow-corner deck run with the typical supply fails: tests/cases/logic_slow_typ_supply.patch), the stated DC
-test of tap and fill at its bound, and garbled or missing input."""
+test of tap and fill at its bound, and garbled or missing input. The new cells (switch, multiplexers) are
+checked by tests/test_logic_switch.py on their schematics and here among every extracted cell; the Icarus rows
+keep x and z for them while the truth table of every other cell refuses both."""
 import re
 from pathlib import Path
 
 import pytest
 
 from conftest import REPO, patched_repo, run_in
-from views_common import FILLS, INV, LOGIC, TAP, TIES, extracted
+from views_common import FILLS, INV, LOGIC, TAP, TIES, extracted, kind
 from plaxel import CheckError
 from plaxel.cells import CELLS, inputs, outputs
 from plaxel.corners import SLOW, TYP
@@ -18,6 +20,8 @@ from plaxel.signoff import logic, spice
 CORNERS = (TYP, SLOW)
 VERILOG = REPO / "views" / "plaxel.v"
 PATCH = "logic_slow_typ_supply.patch"
+SWITCHES = kind("switch")
+SWITCH_MODELS = REPO / "tests" / "cases" / "logic_switch_models.v"
 
 
 @pytest.fixture(scope="module")
@@ -35,8 +39,13 @@ def test_every_cell_at_both_corners(netlists, tmp_path):
     assert sorted((r.cell, r.corner) for r in results) == sorted((c, k.name) for c in CELLS for k in CORNERS)
     assert all(r.ok for r in results)
     for r in results:
-        if r.cell in LOGIC:
-            assert len(r.rows) == 5          # 2 DC vectors, 3 transient steps (0, 1, 0)
+        pairs = getattr(CELLS[r.cell], "COMPLEMENTS", {})
+        if r.cell in LOGIC and not pairs:
+            assert len(r.rows) == 3 * 2 ** len(inputs(r.cell)) - 1    # DC vectors, transient 0..n..0
+        elif r.cell in LOGIC + SWITCHES:
+            # a note, a switch's load, the legal vectors in DC and in the transient 0..n..0
+            legal = 2 ** (len(inputs(r.cell)) - len(pairs))
+            assert len(r.rows) == 1 + (r.cell in SWITCHES) + legal * 3 - 1
         elif r.cell in TIES:
             assert len(r.rows) == 2          # no input: one DC point, one transient step
 
@@ -267,3 +276,20 @@ def test_missing_icarus_fails(tmp_path, monkeypatch):
 def test_cli_bad_netlist_argument_fails(tmp_path):
     done = run_in(REPO, "-m", "plaxel.signoff.logic", "--netlist", "nonsense", "--run", str(tmp_path), check=False)
     assert done.returncode == 1 and "CELL=PATH" in done.stderr and "Traceback" not in done.stderr
+
+
+# ------------------------------------------------------------------ x and z in the model's rows
+
+def test_icarus_rows_keep_x_and_z_and_the_truth_table_refuses_them(tmp_path):
+    ins, outs, rows = logic.verilog_rows(SWITCH_MODELS, "plx_tgsw", tmp_path / "a")
+    assert (ins, outs) == (["A", "C", "CB"], ["Y"]) and len(rows) == 8
+    assert rows[(1, 1, 0)] == "1" and rows[(1, 0, 1)] == "z" and rows[(1, 1, 1)] == "x"
+    for cell in ("plx_tgsw", "plx_mux2_1"):
+        with pytest.raises(CheckError, match="Verilog output [xz]"):
+            logic.verilog_truth_table(SWITCH_MODELS, cell, tmp_path / cell)
+
+
+def test_module_ports_read_a_tri_output(tmp_path):
+    v = tmp_path / "t.v"
+    v.write_text("module m (A, C, Y);\n  input wire A, C;\n  output tri Y;\n  assign Y = C ? A : 1'bz;\nendmodule\n")
+    assert logic.module_ports(v, "m") == (["A", "C"], ["Y"])

@@ -48,8 +48,8 @@ def expected_sense(cell: str) -> str:
     return "negative_unate" if inverting(cell) else "positive_unate"
 
 
-INVERTERS = [c for c in LOGIC if inverting(c)]
-BUFFERS = [c for c in LOGIC if not inverting(c)]
+INVERTERS = [c for c in LOGIC if len(inputs(c)) == 1 and inverting(c)]       # single-input cells only
+BUFFERS = [c for c in LOGIC if len(inputs(c)) == 1 and not inverting(c)]
 INV = min(INVERTERS, key=lambda c: (CELLS[c].SITES, c))      # the smallest inverter
 TAP = TAPS[0]
 

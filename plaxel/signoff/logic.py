@@ -1,9 +1,10 @@
 """Logic of the extracted cells at both corners against the truth table of the Verilog models.
 
 The truth table comes from simulating views/plaxel.v with Icarus (every input vector, outputs read back),
-never typed here. Each cell with an output (logic and tie cells) is simulated from its extracted netlist with
-ngspice at each corner in two ways: a DC operating point per input vector (ideal sources), and a transient
-that steps through the vectors (VECTOR_PERIOD_S each) and samples the outputs at the end of each step.
+never typed here. Each cell with an output (logic, tie and switch cells) is simulated from its extracted
+netlist with ngspice at each corner in two ways: a DC operating point per input vector (ideal sources), and a
+transient that steps through the vectors (VECTOR_PERIOD_S each; a switch's: plaxel.signoff.logic_switch) and
+samples the outputs at the end of each step.
 
 Levels are bounded on both sides by that corner's supply: a 1 lies within [HIGH_FRAC * VDD, VDD + MARGIN_FRAC
 * VDD], a 0 within [-MARGIN_FRAC * VDD, LOW_FRAC * VDD] (the margin: 2 % of VDD, 24 mV at 1.20 V, 21.6 mV at
@@ -11,6 +12,14 @@ Levels are bounded on both sides by that corner's supply: a 1 lies within [HIGH_
 lies 10 % off). Anything else fails, as does any difference from the table. Before a deck's result is read,
 the deck file as written is checked for the corner's own models (.lib section), supply and temperature
 (plaxel.signoff.spice.check_corner), and every source level of the logic decks for 0 or that VDD.
+
+Complementary inputs (COMPLEMENTS of the cell's intent, a multiplexer's SB of S): an input vector with such a
+pair equal is outside the cell's use. On each of those vectors the Verilog model must give x on every output,
+and on every other (legal) vector 0 or 1 (a switch's also z); a model that gives 0 or 1 on an equal pair, or x
+on a legal vector, fails. ngspice is compared with the model on the legal vectors only (DC per vector, and the
+transient stepping through them), so S and SB switch together in it. Switches (KIND "switch", plx_tgsw) are
+judged with their output loaded by a resistor to the level opposite to the one it should reach, for passing
+and for isolation: plaxel.signoff.logic_switch states the resistor and the isolation bound.
 
 Tap and fill have no logic; their stated DC test: the extracted netlist holds no device, and the current
 from VDD to VSS at each corner's supply voltage and temperature is below LEAK_BOUND_A in magnitude.
@@ -60,7 +69,7 @@ def module_ports(verilog: Path, module: str) -> tuple[list[str], list[str]]:
         raise CheckError(f"{verilog}: no module {module}")
     ins, outs = [], []
     for d in re.finditer(r"\b(input|output)\b([^;]*);", m.group(1)):
-        names = [n.strip() for n in re.sub(r"\b(wire|reg)\b|\[[^\]]*\]", "", d.group(2)).split(",") if n.strip()]
+        names = [n.strip() for n in re.sub(r"\b(wire|reg|tri)\b|\[[^\]]*\]", "", d.group(2)).split(",") if n.strip()]
         if any(not re.fullmatch(r"[A-Za-z_]\w*", n) for n in names):
             raise CheckError(f"{module}: cannot read port declaration {d.group(0)!r}")
         (ins if d.group(1) == "input" else outs).extend(names)
@@ -81,8 +90,9 @@ def run_icarus(run_dir: Path, bench: str, verilog: Path, *flags: str) -> subproc
     return sim
 
 
-def verilog_truth_table(verilog: Path, module: str, run_dir: Path) -> tuple[list[str], list[str], TruthTable]:
-    """Simulate the module for every input vector with Icarus; outputs must be 0 or 1."""
+def verilog_rows(verilog: Path, module: str, run_dir: Path) -> tuple[list[str], list[str], dict]:
+    """Simulate the module for every input vector with Icarus: {input vector: output values as printed ('0',
+    '1', 'x', 'z' each)}."""
     verilog = Path(verilog)
     if not verilog.is_file():
         raise CheckError(f"Verilog model not found: {verilog}")
@@ -104,18 +114,24 @@ def verilog_truth_table(verilog: Path, module: str, run_dir: Path) -> tuple[list
           f'      $display("ROW %b %b", {{{in_cat}}}, {{{out_cat}}});',
           "    end", "    $finish;", "  end", "endmodule", ""]
     sim = run_icarus(run_dir, "\n".join(tb), verilog)
-    table: TruthTable = {}
+    rows = {}
     for line in sim.stdout.splitlines():
-        m = re.fullmatch(r"ROW ([01xz]+) ([01xz]+)", line.strip())
-        if not m:
-            continue
-        vin, vout = m.group(1), m.group(2)
+        m = re.fullmatch(r"ROW ([01]*) ([01xz]+)", line.strip())
+        if m and len(m.group(1)) == max(n, 1) and len(m.group(2)) == len(outs):
+            rows[tuple(int(c) for c in m.group(1)) if ins else ()] = m.group(2)
+    if len(rows) != 2 ** n:
+        raise CheckError(f"{module}: {len(rows)} rows from Icarus, expected {2 ** n}")
+    return ins, outs, rows
+
+
+def verilog_truth_table(verilog: Path, module: str, run_dir: Path) -> tuple[list[str], list[str], TruthTable]:
+    """Simulate the module for every input vector with Icarus; outputs must be 0 or 1."""
+    ins, outs, rows = verilog_rows(verilog, module, run_dir)
+    table: TruthTable = {}
+    for vin, vout in rows.items():
         if not set(vout) <= {"0", "1"}:
-            raise CheckError(f"{module}: Verilog output {vout} for inputs {vin}")
-        key = tuple(int(c) for c in vin) if ins else ()
-        table[key] = tuple(int(c) for c in vout)
-    if len(table) != 2 ** n:
-        raise CheckError(f"{module}: {len(table)} rows from Icarus, expected {2 ** n}")
+            raise CheckError(f"{module}: Verilog output {vout} for inputs {''.join(map(str, vin))}")
+        table[vin] = tuple(int(c) for c in vout)
     return ins, outs, table
 
 
@@ -181,9 +197,20 @@ def transient_sequence(vectors: list[tuple[int, ...]]) -> list[tuple[int, ...]]:
     return list(vectors) + list(reversed(vectors[:-1]))
 
 
+def pwl(levels: list[int], vdd: float, period: float = VECTOR_PERIOD_S) -> str:
+    """A PWL source holding each level (0 or 1, times vdd) for a period, edges EDGE_S long."""
+    pts, prev = [f"0 {vdd * levels[0]}"], levels[0]
+    for k, b in enumerate(levels[1:], start=1):
+        t0 = k * period
+        pts.append(f"{t0:.4e} {vdd * prev} {t0 + EDGE_S:.4e} {vdd * b}")
+        prev = b
+    return f"PWL({' '.join(pts)})"
+
+
 def logic_decks(sub: spice.Subckt, corner: Corner, ins: list[str], outs: list[str],
-                vectors: list[tuple[int, ...]]) -> list[tuple[str, str, list[str]]]:
-    """Two decks (ngspice drops one analysis's .meas when a deck holds both): (folder, body, names)."""
+                vectors: list[tuple[int, ...]], period: float = VECTOR_PERIOD_S) -> list[tuple[str, str, list[str]]]:
+    """Two decks (ngspice drops one analysis's .meas when a deck holds both), the transient's steps a period
+    long: (folder, body, names)."""
     vdd = corner.vdd
     head = [spice.corner_lines(corner), sub.text, f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     lines, names = list(head), []
@@ -205,22 +232,16 @@ def logic_decks(sub: spice.Subckt, corner: Corner, ins: list[str], outs: list[st
     seq = transient_sequence(vectors)
     nets = {"VDD": "vdd", "VSS": "vss"}
     for i, p in enumerate(ins):
-        pts, prev = [], seq[0][i]
-        pts.append(f"0 {vdd * prev}")
-        for k, vec in enumerate(seq[1:], start=1):
-            t0 = k * VECTOR_PERIOD_S
-            pts.append(f"{t0:.4e} {vdd * prev} {t0 + EDGE_S:.4e} {vdd * vec[i]}")
-            prev = vec[i]
-        lines.append(f"Vtr_{p} tr_{p} 0 PWL({' '.join(pts)})")
+        lines.append(f"Vtr_{p} tr_{p} 0 {pwl([vec[i] for vec in seq], vdd, period)}")
         nets[p] = f"tr_{p}"
     for p in outs:
         nets[p] = f"tr_o_{p}"
         for k in range(len(seq)):
-            t = (k + 1) * VECTOR_PERIOD_S - 10e-12
+            t = (k + 1) * period - 10e-12
             lines.append(f".meas tran tr{k}_{p.lower()} FIND v(tr_o_{p}) AT={t:.4e}")
             names.append(f"tr{k}_{p.lower()}")
     lines.append(sub.instance("tr", nets))
-    lines.append(f".tran 1p {len(seq) * VECTOR_PERIOD_S:.4e} 0 10p")
+    lines.append(f".tran 1p {len(seq) * period:.4e} 0 10p")
     decks.append(("tran", "\n".join(lines) + "\n", names))
     return decks
 
@@ -283,7 +304,7 @@ def check_all(netlists: dict[str, Path], verilog: Path, run_dir: Path, corners=(
               tables: dict[str, TruthTable] | None = None) -> list[CornerResult]:
     """Every cell at every corner; LogicMismatch when any fails. `tables` (by corner name) replaces the
     Verilog table at that corner (for tests that plant a wrong expectation at one corner)."""
-    from plaxel.signoff import storage
+    from plaxel.signoff import logic_switch, storage
     run_dir = Path(run_dir)
     results = []
     for cell, netlist in sorted(netlists.items()):
@@ -291,12 +312,15 @@ def check_all(netlists: dict[str, Path], verilog: Path, run_dir: Path, corners=(
             results += storage.check_cell(netlists, cell, verilog, run_dir / "storage" / cell, corners)
             continue
         ins, outs = module_ports(verilog, cell)
+        special = logic_switch.applies(cell)             # complementary inputs or a switch
         if outs:
-            ins, outs, model = verilog_truth_table(verilog, cell, run_dir / "verilog" / cell)
+            tabulate = logic_switch.model_table if special else verilog_truth_table
+            ins, outs, model = tabulate(verilog, cell, run_dir / "verilog" / cell)
         for corner in corners:
             if outs:
                 table = tables[corner.name] if tables and corner.name in tables else model
-                results.append(check_logic(netlist, cell, corner, ins, outs, table, run_dir / corner.name / cell))
+                check = logic_switch.check_cell if special else check_logic
+                results.append(check(netlist, cell, corner, ins, outs, table, run_dir / corner.name / cell))
             else:
                 results.append(check_no_logic(netlist, cell, corner, run_dir / corner.name / cell))
     bad = [r for r in results if not r.ok]
