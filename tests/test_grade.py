@@ -11,17 +11,17 @@ schematics/, the bands at their limits, the report files.
 import csv
 import json
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import REPO, patched_repo
+from conftest import REPO
+from grade_common import broken_solution, by_item, check_broken, table as _table
 from plaxel import CheckError
 from plaxel.cells import CELLS
 from plaxel.grade.items import AREA_BANDS, DELAY_BANDS, band, delay_share
-from plaxel.grade.lab import FACTS, load
+from plaxel.grade.lab import load
 from plaxel.grade.run import grade
 from plaxel.library import instance_ports
 
@@ -47,23 +47,12 @@ KEEPS_POINTS: set[str] = set()
 def graded(tmp_path_factory):
     """The reference and every broken solution graded once, in one run."""
     base = tmp_path_factory.mktemp("grade")
-
-    def solution(patch: str) -> Path:
-        copy = patched_repo(f"{patch}.patch", base / "copies" / patch)
-        dest = base / "solutions" / patch
-        shutil.copytree(copy / "plaxel" / "labs" / "lab1" / "reference", dest)
-        return dest
-
     with ThreadPoolExecutor(len(BROKEN)) as pool:
-        folders = list(pool.map(solution, BROKEN))
+        folders = list(pool.map(lambda patch: broken_solution(LAB, patch, base), BROKEN))
     out = base / "out"
     lines = []
     result, ref = grade("lab1", [LAB.reference, *folders], out, say=lines.append)
     return {g.name: g for g in result}, ref, out, "\n".join(lines)
-
-
-def by_item(g) -> dict:
-    return {(s.cell, s.item): s for s in g.scores}
 
 
 def test_reference_scores_full_points(graded):
@@ -76,36 +65,9 @@ def test_reference_scores_full_points(graded):
     assert {s.cell for s in g.scores} == set(LAB.cells)
 
 
-def dependents(cell: str, lost: set[str]) -> set[str]:
-    """Items of the cell that need (directly or through another) an item in lost (the lab's definition)."""
-    out = set()
-    grew = True
-    while grew:
-        grew = False
-        for item in LAB.items_for(cell):
-            if item.key not in out and any(n in lost | out for n in item.needs if n not in FACTS):
-                out.add(item.key)
-                grew = True
-    return out
-
-
 @pytest.mark.parametrize("patch", sorted(BROKEN))
 def test_broken_solution_loses_its_item_and_keeps_the_others(graded, patch):
-    result, _, _, _ = graded
-    named, consequences = BROKEN[patch]
-    ref, got = by_item(result["reference"]), by_item(result[patch])
-    assert set(ref) == set(got)
-    expected = {(c, i) for c, keys in named.items() for i in keys | dependents(c, keys) | set(consequences.get(c, {}))}
-    lost = {k for k in got if got[k].points < ref[k].points}
-    kept_named = {(c, i) for c, keys in named.items() for i in keys} - lost
-    if patch in KEEPS_POINTS:
-        pytest.xfail(f"listed miss: {patch} keeps the points of {sorted(kept_named)}")
-    assert not kept_named, f"{patch} keeps the points of {sorted(kept_named)}"
-    assert lost == expected, {k: (got[k].status, got[k].reasons) for k in lost ^ expected}
-    for k in lost:
-        assert got[k].reasons, f"{k} lost points without a reason"
-    for k in set(ref) - lost:
-        assert got[k].points == ref[k].points and got[k].status == ref[k].status, (k, got[k])
+    check_broken(LAB, graded[0], patch, BROKEN, KEEPS_POINTS)
 
 
 def test_lost_items_say_why(graded):
@@ -160,18 +122,6 @@ def test_starter_has_every_cell_with_the_handout_ports():
         head = re.search(rf"^\.SUBCKT {cell} (.*)$", text, re.M | re.I)
         assert head and head.group(1).split() == instance_ports(cell), cell
         assert "def draw()" in (LAB1 / "starter" / f"{cell}.py").read_text()
-
-
-def _table(text: str, head: str) -> list[list[str]]:
-    """The rows of the handout's Markdown table whose header line starts with `head`."""
-    lines = text.splitlines()
-    start = next(k for k, ln in enumerate(lines) if ln.startswith(head))
-    rows = []
-    for ln in lines[start + 2:]:
-        if not ln.startswith("|"):
-            break
-        rows.append([c.strip() for c in ln.strip("|").split("|")])
-    return rows
 
 
 def test_handout_states_the_lab_definition():

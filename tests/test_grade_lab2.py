@@ -13,23 +13,21 @@ lab 1's definition left as it was.
 The Verilog model: views/plaxel.v once it holds plx_cfgbit; until then the lab is given the model written from
 the plx_cfgbit Liberty fixture (tests/latch_common.py), as tests/test_storage_logic.py uses.
 """
-import csv
-import json
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import gdstk
 import pytest
 
-from conftest import REPO, patched_repo
+from conftest import REPO
+from grade_common import (broken_solution, by_item, check_broken, check_reports, load_module, shapes,
+                          table as _table)
 from plaxel import CheckError
 from plaxel.cells import CELLS
 from plaxel.grade import qcrit as gq
 from plaxel.grade import storage as gs
 from plaxel.grade.items import AREA_BANDS, Reference, model_file
-from plaxel.grade.lab import FACTS, load
+from plaxel.grade.lab import load
 from plaxel.grade.run import grade
 from plaxel.library import instance_ports
 from plaxel.seu import deck, qcrit
@@ -65,15 +63,8 @@ def views_model_holds_cell() -> bool:
 def graded(tmp_path_factory):
     """The reference and every broken solution graded once, in one run."""
     base = tmp_path_factory.mktemp("grade2")
-
-    def solution(patch: str) -> Path:
-        copy = patched_repo(f"{patch}.patch", base / "copies" / patch)
-        dest = base / "solutions" / patch
-        shutil.copytree(copy / "plaxel" / "labs" / "lab2" / "reference", dest)
-        return dest
-
     with ThreadPoolExecutor(WORKERS) as pool:
-        folders = list(pool.map(solution, BROKEN))
+        folders = list(pool.map(lambda patch: broken_solution(LAB, patch, base), BROKEN))
     out = base / "out"
     lines = []
     with pytest.MonkeyPatch.context() as mp:
@@ -82,10 +73,6 @@ def graded(tmp_path_factory):
             mp.setattr(LAB, "models", merged_verilog(base / "model")[1])
         result, ref = grade("lab2", [LAB.reference, *folders], out, workers=WORKERS, say=lines.append)
     return {g.name: g for g in result}, ref, out, "\n".join(lines)
-
-
-def by_item(g) -> dict:
-    return {(s.cell, s.item): s for s in g.scores}
 
 
 def test_reference_scores_full_points(graded):
@@ -98,36 +85,9 @@ def test_reference_scores_full_points(graded):
     assert {s.item for s in g.scores} == {i.key for i in LAB.items}
 
 
-def dependents(cell: str, lost: set[str]) -> set[str]:
-    """Items of the cell that need (directly or through another) an item in lost (the lab's definition)."""
-    out = set()
-    grew = True
-    while grew:
-        grew = False
-        for item in LAB.items_for(cell):
-            if item.key not in out and any(n in lost | out for n in item.needs if n not in FACTS):
-                out.add(item.key)
-                grew = True
-    return out
-
-
 @pytest.mark.parametrize("patch", sorted(BROKEN))
 def test_broken_solution_loses_its_item_and_keeps_the_others(graded, patch):
-    result, _, _, _ = graded
-    named, consequences = BROKEN[patch]
-    ref, got = by_item(result["reference"]), by_item(result[patch])
-    assert set(ref) == set(got)
-    expected = {(c, i) for c, keys in named.items() for i in keys | dependents(c, keys) | set(consequences.get(c, {}))}
-    lost = {k for k in got if got[k].points < ref[k].points}
-    kept_named = {(c, i) for c, keys in named.items() for i in keys} - lost
-    if patch in KEEPS_POINTS:
-        pytest.xfail(f"listed miss: {patch} keeps the points of {sorted(kept_named)}")
-    assert not kept_named, f"{patch} keeps the points of {sorted(kept_named)}"
-    assert lost == expected, {k: (got[k].status, got[k].reasons) for k in lost ^ expected}
-    for k in lost:
-        assert got[k].reasons, f"{k} lost points without a reason"
-    for k in set(ref) - lost:
-        assert got[k].points == ref[k].points and got[k].status == ref[k].status, (k, got[k])
+    check_broken(LAB, graded[0], patch, BROKEN, KEEPS_POINTS)
 
 
 def _corner_says(score, corner) -> bool:
@@ -178,21 +138,7 @@ def test_critical_charge_figures(graded):
 
 
 def test_reports_written(graded):
-    result, _, out, said = graded
-    names = sorted(result)
-    rows = list(csv.DictReader(open(out / "scores.csv")))
-    assert sorted(r["solution"] for r in rows) == names
-    for g in result.values():
-        data = json.loads((g.out / "scores.json").read_text())
-        assert data["total"] == pytest.approx(sum(i["points"] for i in data["items"]))
-        assert data["max"] == LAB.max_points()
-        report = (g.out / "report.md").read_text()
-        assert f"**Total: {data['total']:g} / {data['max']} points.**" in report
-        assert (g.out / f"{CELL}.png").stat().st_size > 0 and (g.out / "drc.lyrdb").is_file()
-        for s in g.scores:
-            for r in s.reasons if s.points < s.max else []:
-                assert r in report
-    assert f"[{len(names)}/{len(names)}]" in said
+    check_reports(LAB, graded)
 
 
 # ------------------------------------------------------------------ the lab's files
@@ -201,18 +147,9 @@ def test_reference_equals_the_library():
     assert (LAB.reference / f"{CELL}.py").read_text() == (REPO / "plaxel" / "cells" / f"{CELL}.py").read_text()
     for cell in (CELL, *LAB.support):
         assert (LAB.reference / f"{cell}.cdl").read_text() == (REPO / "schematics" / f"{cell}.cdl").read_text(), cell
-    import importlib.util
     for cell in LAB.support:
-        spec = importlib.util.spec_from_file_location(f"ref_{cell}", LAB.reference / f"{cell}.py")
-        mod = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(mod)
-        assert _shapes(mod.draw()) == _shapes(CELLS[cell].draw()), cell
-
-
-def _shapes(cell: gdstk.Cell) -> list:
-    polys = sorted((p.layer, p.datatype, p.points.round(6).tolist()) for p in cell.get_polygons())
-    labels = sorted((lb.text, lb.layer, lb.texttype, tuple(round(v, 6) for v in lb.origin)) for lb in cell.labels)
-    return [cell.name, polys, labels]
+        mod = load_module(LAB.reference / f"{cell}.py", f"ref_{cell}")
+        assert shapes(mod.draw()) == shapes(CELLS[cell].draw()), cell
 
 
 def test_starter_has_the_cell_with_the_handout_ports():
@@ -221,18 +158,6 @@ def test_starter_has_the_cell_with_the_handout_ports():
     head = re.search(rf"^\.SUBCKT {CELL} (.*)$", text, re.M | re.I)
     assert head and head.group(1).split() == instance_ports(CELL)
     assert "def draw()" in (LAB2 / "starter" / f"{CELL}.py").read_text()
-
-
-def _table(text: str, head: str) -> list[list[str]]:
-    """The rows of the handout's Markdown table whose header line starts with `head`."""
-    lines = text.splitlines()
-    start = next(k for k, ln in enumerate(lines) if ln.startswith(head))
-    rows = []
-    for ln in lines[start + 2:]:
-        if not ln.startswith("|"):
-            break
-        rows.append([c.strip() for c in ln.strip("|").split("|")])
-    return rows
 
 
 def test_handout_states_the_lab_definition():

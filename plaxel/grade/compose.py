@@ -5,8 +5,9 @@ The student's cells are renamed with the prefix "student_" (a cell's own sub-cel
 and each .SUBCKT of a schematic with the prefix, so that a cell can sit beside the reference cell of the same
 name. Rows (x in sites; row 1 mirrored about x, sharing the VDD rail; the two copies of the student's cell at
 different x, as a placer leaves them):
-- a cell that is not a tap, W sites, between the reference taps and beside the reference inverter:
-  row 0: tap 0 | cell 2 | inverter 2+W | tap 5+W;   row 1: tap 0 | inverter 2 | cell 5 | tap 5+W
+- a cell that is not a tap, W sites, between the reference taps and beside a reference cell of V sites (the
+  inverter, V = 3; beside a switch, the configuration bit that drives it, V = 7: NEIGHBOUR):
+  row 0: tap 0 | cell 2 | neighbour 2+W | tap 2+W+V;   row 1: tap 0 | neighbour 2 | cell 2+V | tap 2+V+W
 - the student's tap, W sites, tying the reference inverter and fill:
   row 0: tap 0 | inverter W | tap W+3;             row 1: fill 0 | tap 1 | inverter 1+W | tap 4+W
 The arrays (cells array_<cell>) stand GAP_UM apart in the top cell drc_check. The CDL of an array instantiates
@@ -22,12 +23,14 @@ from pathlib import Path
 import gdstk
 
 from plaxel import CheckError
-from plaxel.cells import SUPPLIES, WELL_PORTS
+from plaxel.cells import CELLS, SUPPLIES, WELL_PORTS
 from plaxel.library import compose_rows, instance_ports
 from plaxel.signoff.spice import logical_lines
 
 PREFIX = "student_"
 TAP, INV, FILL = "plx_tap", "plx_inv_1", "plx_fill_1"
+# Beside a switch stands the configuration bit that drives it (lab 3); beside any other cell, the inverter.
+NEIGHBOUR = {"switch": "plx_cfgbit"}
 
 
 GAP_UM = 10.0               # between two arrays: far beyond any spacing rule, well inside LU.a's 20 um
@@ -83,11 +86,18 @@ def rename_subckts(text: str, prefix: str = PREFIX) -> str:
     return "\n".join(out) + "\n"
 
 
+def neighbour(kind: str) -> str:
+    """The reference cell beside a graded cell of this kind."""
+    return NEIGHBOUR.get(kind, INV)
+
+
 def rows_for(cell: str, sites: int, kind: str) -> list[list[tuple[str, int]]]:
     s, w = PREFIX + cell, sites
     if kind == "tap":
         return [[(s, 0), (INV, w), (s, w + 3)], [(FILL, 0), (s, 1), (INV, 1 + w), (s, 4 + w)]]
-    return [[(TAP, 0), (s, 2), (INV, 2 + w), (TAP, 5 + w)], [(TAP, 0), (INV, 2), (s, 5), (TAP, 5 + w)]]
+    nb = neighbour(kind)
+    v = CELLS[nb].SITES
+    return [[(TAP, 0), (s, 2), (nb, 2 + w), (TAP, 2 + w + v)], [(TAP, 0), (nb, 2), (s, 2 + v), (TAP, 2 + v + w)]]
 
 
 def _array(cell: str, kind: str, sites: int, student_gds: Path, student_cdl: Path | None, drawn: dict,
@@ -115,7 +125,11 @@ def build_check(entries: list[tuple[str, str, int, Path, Path | None]], ref_gds:
     CDL of each array that has one (run_dir/array_<cell>.cdl)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    drawn = {n: read_cell(ref_gds[n], n) for n in (TAP, INV, FILL)}
+    wanted = {TAP, INV, FILL} | {neighbour(kind) for _, kind, _, _, _ in entries if kind != "tap"}
+    missing = sorted(n for n in wanted if n not in ref_gds)
+    if missing:
+        raise CheckError(f"the reference has no {', '.join(missing)} to place beside the graded cells")
+    drawn = {n: read_cell(ref_gds[n], n) for n in sorted(wanted)}
     top = gdstk.Cell(TOP)
     arrays, problems, x = {}, {}, 0.0
     for cell, kind, sites, gds, cdl in entries:

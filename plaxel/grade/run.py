@@ -75,7 +75,8 @@ def _prepare(lab: Lab, cell: str, sol: intake.Solution, run: Path, ref: Referenc
         return
     ref.gds[cell], ref.cdl[cell] = given.gds, given.cdl
     ref.area[cell] = cell_area(given.gds, cell)
-    if cell in lab.cells and any(i.key == "delay" for i in lab.items_for(cell)):
+    # the library's delay bench, unless the lab has a delay check of its own (its prepare step then runs it)
+    if cell in lab.cells and "delay" not in lab.extra and any(i.key == "delay" for i in lab.items_for(cell)):
         netlist = pex.extract(given.gds, cell, run / "pex", well_ports=True)
         ins, outs, table = logic.verilog_truth_table(model_file(lab, cell), cell, run / "verilog")
         ref.delays[cell] = bench.delays(netlist, cell, ins, outs, table, run / "delay")
