@@ -22,6 +22,7 @@ delays are not compared with the kit latch's (its arcs differ: a write port, not
 from __future__ import annotations
 
 import functools
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -155,6 +156,18 @@ def kit_arc(kit_cell: lib.Group, related: str, pin: str) -> tuple[str, str]:
     return related, outs[0]
 
 
+def compared_inputs(name: str) -> list[str]:
+    """The inputs whose arcs are compared: every input but a complement (SB, S0B: the kit's multiplexers
+    invert their selects inside, so they have no such pin; the complement's arc is its partner's experiment);
+    of a switch (KIND "switch"), the inputs of its function (A), its gate pins being configuration pins."""
+    mod = cells.CELLS[name]
+    ins = [p for p in cells.inputs(name) if p not in getattr(mod, "COMPLEMENTS", {})]
+    if mod.KIND == "switch":
+        used = {t for f in mod.FUNCTIONS.values() for t in re.findall(r"[A-Za-z_]\w*", f)}
+        ins = [p for p in ins if p in used]
+    return ins
+
+
 def read_cell(name: str, libs: dict[str, tuple[lib.Group, lib.Group]]) -> CellFigures:
     """One cell's figures from the Liberty files of every corner in libs (see the module's description)."""
     if name not in cells.CELLS:
@@ -177,7 +190,7 @@ def read_cell(name: str, libs: dict[str, tuple[lib.Group, lib.Group]]) -> CellFi
             fig.qcrit = seu_figures.read(name)   # its critical charge, from its SEU report; no delay arcs
         return fig
 
-    outs, ins = cells.outputs(name), cells.inputs(name)
+    outs, ins = cells.outputs(name), compared_inputs(name)
     if mod.KIND == "logic" and not (outs and ins):
         raise CheckError(f"{name}: a logic cell with inputs {ins} and outputs {outs}")
     for corner, (ours, kits) in libs.items():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from plaxel import CheckError, cells
 from plaxel.corners import CORNERS
-from plaxel.report import ratios as F
+from plaxel.report import mux_goal, ratios as F
 from plaxel.report.paths import shown
 from plaxel.report.runs import Composition, Job, has_devices
 
@@ -245,6 +245,7 @@ def render(prov: Provenance, figs: dict[str, F.CellFigures], comps: dict[str, Co
             f"{n} {F.verdict(figs[n]).text().removeprefix('missed ')}" for n in miss) if miss else "none") + ".",
         "",
         *storage_lines(figs),
+        *mux_goal.lines(figs),
         "## Cells: DRC and LVS",
         "",
         "DRC is the kit's run_drc.py with --no_density (maximal deck), figures are violation counts; LVS the "

@@ -9,9 +9,6 @@ built. No release is cut while it holds a row.
 
 | id | item of the course specification | reason |
 |---|---|---|
-| cell:tg_switch | lab 3 transmission-gate routing switch driven by a configuration bit | later issue |
-| cell:mux2 | lab 4 2:1 routing multiplexer | later issue |
-| cell:mux4 | lab 4 4:1 routing multiplexer | later issue |
 | cell:config_dff | lab 5 configuration chain flip-flop | later issue |
 | liberty:seq_arcs | Liberty setup, hold and clk-to-q arcs of the flip-flop | no sequential cell yet |
 | cell:hardened_bit | phase 2 selectively hardened bit cell | phase 2 |
@@ -24,10 +21,7 @@ built. No release is cut while it holds a row.
 
 | id | item of the course specification | reason |
 |---|---|---|
-| lab:3 | lab 3 (transmission-gate switch) with its grader | later issue |
-| lab:4 | lab 4 (2:1 and 4:1 multiplexers) with its grader | later issue |
 | lab:5 | lab 5 (configuration chain flip-flop) with its grader | later issue |
-| grader-fault:mux_pins_swapped | broken solution: mux data and select pins exchanged, must lose its points | no mux and no grader yet |
 | grader-fault:hardened_node_resized | broken solution: a hardened node sized back to baseline | phase 2 |
 | grader-fault:pair_under_spacing | broken solution: a redundant node pair moved under the measured spacing | phase 2 |
 | grader-fault:voter_input_tied | broken solution: a voter input tied off | phase 2 |

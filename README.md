@@ -3,9 +3,12 @@
 An open standard-cell library and graded layout labs for the IHP SG13G2 open process kit
 (`ihp-sg13g2` under `$PDK_ROOT`). The library holds lab 1's cells on the project's own 8-track template, each
 carried through every sign-off step: inverters (`plx_inv_1`, `plx_inv_2`), buffers (`plx_buf_1`, `plx_buf_2`),
-tie cells (`plx_tiehi`, `plx_tielo`), a tap (`plx_tap`), a fill cell (`plx_fill_1`) and the configuration
-bit (`plx_cfgbit`, a cross-coupled pair with a differential write port, modelled in Liberty as a latch).
-Labs 1 and 2 have their handouts, starters, reference solutions and automatic graders (`python -m plaxel
+tie cells (`plx_tiehi`, `plx_tielo`), a tap (`plx_tap`), a fill cell (`plx_fill_1`), the configuration
+bit (`plx_cfgbit`, a cross-coupled pair with a differential write port, modelled in Liberty as a latch), the
+transmission-gate routing switch (`plx_tgsw`, driven by a configuration bit's Q and QB, modelled as a
+three-state output) and the routing multiplexers on transmission gates with a restoring output stage
+(`plx_mux2_1`, `plx_mux4_1`, their selects driven by configuration bits in both senses).
+Labs 1 to 4 have their handouts, starters, reference solutions and automatic graders (`python -m plaxel
 grade`), and the radiation bench has its pulse generator and the charge-injection bench that bisects the
 critical charge of every storage node (reports/seu_plx_cfgbit.md). What the course specification asks for
 and is not built or met yet is listed in [MISSES.md](MISSES.md).
@@ -43,9 +46,10 @@ MISSES.md.
 | DRC, LVS (alone, and in rows flattened and hierarchical) | `plaxel/signoff/drc.py`, `lvs.py` | the kit's run_drc.py and run_lvs.py (KLayout) |
 | parasitic extraction | `plaxel/signoff/pex.py` | Magic |
 | simulation at the typical and slow corners against the Verilog model | `plaxel/signoff/spice.py`, `logic.py` | ngspice with the kit's models, Icarus Verilog |
+| cells with complementary inputs (a vector with a pair equal is outside their use: the model must give x) and the switch's pass and isolate, each output pulled to the other level through 100 kOhm | `plaxel/signoff/logic_switch.py` | ngspice, Icarus Verilog |
 | a storage cell's write and hold, driven by the library's own cells, against its Verilog model | `plaxel/signoff/storage.py` | ngspice, Icarus Verilog |
 | the tie check: a tie output reaches its rail through a device | `plaxel/signoff/tie.py` | |
-| characterization (NLDM tables, pin capacitance, leakage per state; a latch's arcs, setup and hold by bisection) | `plaxel/characterizer/` | ngspice |
+| characterization (NLDM tables, pin capacitance, leakage per state; a cell of several inputs: every arc in each side-input state that sensitises it, the worst written, the sense measured; a latch's arcs, setup and hold by bisection) | `plaxel/characterizer/` | ngspice |
 | views: LEF, Liberty (a latch group for plx_cfgbit), Verilog (with the latch's timing checks), committed in `views/` | `plaxel/views/` | Python |
 | the Liberty files read by Yosys (`read_liberty -lib`) and OpenSTA, a path through the latch timed | `plaxel/signoff/yosys_read.py`, `latch_sta.py` | Yosys, OpenSTA |
 | re-simulation of one arc a cell by an independent bench (the latch: the enable and data arcs, setup and hold just inside and just outside, input capacitances and leakage per state) | `plaxel/signoff/resim.py` | ngspice |
@@ -53,7 +57,7 @@ MISSES.md.
 | a routed block of every cell: DRC, LVS (flat and hierarchical), timing at both corners | `platform/`, `blocks/plx_chain/`, `plaxel/signoff/block.py`, `sta.py` | OpenROAD-flow-scripts, OpenSTA |
 | the block's delays against ngspice on the extracted cells and the SPEF | `plaxel/signoff/block_sim.py` | ngspice |
 | sign-off report with each cell's area and delay against the kit's nearest cell | `plaxel/report/`, `reports/signoff.md` | |
-| labs: handout, starter, reference solution, grader | `plaxel/labs/lab1/`, `plaxel/labs/lab2/`, `plaxel/grade/` | the runners above, bubblewrap |
+| labs: handout, starter, reference solution, grader | `plaxel/labs/lab1/` .. `lab4/`, `plaxel/grade/` | the runners above, bubblewrap |
 | radiation bench: the double-exponential pulse, Qcoll = 10.8 L LET | `plaxel/seu/pulse.py` | Python, ngspice |
 | charge-injection bench: the critical charge of every storage node (n-hits high, p-hits low) at both corners, the LET sweep, the kit latch beside it | `plaxel/seu/qcrit.py`, `reports/seu_plx_cfgbit.md` | ngspice |
 
@@ -65,7 +69,12 @@ array beside the reference cells, kit LVS against the student's schematic, funct
 netlist at both corners, area and delay against the reference, and the tie item. Lab 2
 (`plaxel/labs/lab2/README.md`, the configuration bit) keeps template, DRC, LVS and area, and adds write and
 hold at both corners (the extracted cell written through its write port by the library's drivers) and the
-least critical charge against the reference's, in the bands its handout states. It writes, per solution,
+least critical charge against the reference's, in the bands its handout states. Lab 3
+(`plaxel/labs/lab3/README.md`, the transmission-gate switch) adds pass and isolate on a bench where the
+reference plx_cfgbit, written through its write port, drives the student's C and CB at both corners (the DRC
+array puts the switch beside that bit); lab 4 (`plaxel/labs/lab4/README.md`, the 2:1 and 4:1 multiplexers)
+grades function (every data input reaches the output under its select code and no other, selects driven
+complementary, both corners), delay and area against the reference. It writes, per solution,
 report.md (the reason for every lost point), a PNG of each cell with its DRC markers, the KLayout marker
 database and scores.json, and scores.csv for several solutions. A student's module runs under bubblewrap
 with CPU-time, memory and file-size limits, no network, its solution folder read-only and only its run
