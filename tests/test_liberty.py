@@ -20,9 +20,11 @@ from plaxel.corners import SLOW, TYP
 from plaxel.figures import greatest, least, mean
 from plaxel.signoff import logic, spice
 from plaxel.views import liberty as L
+from plaxel.views import states as ST
 
 CORNERS = (TYP, SLOW)
 VIEWS = REPO / "views"
+SINGLE = [c for c in LOGIC if len(inputs(c)) == 1]     # cells of several inputs: tests/test_liberty_multi.py
 
 
 def committed(corner) -> Path:
@@ -60,7 +62,7 @@ def test_tables_over_the_kits_range_with_its_thresholds(regen):
             assert lib.simple(a) == kit.simple(a), a
         assert lib.complex("capacitive_load_unit") == kit.complex("capacitive_load_unit")
         ref = L.timing_table(kit, L.KIT_REFERENCE_CELL, "Y", "A", "cell_rise")
-        for cell in LOGIC:
+        for cell in SINGLE:
             pin_in, pin_out = arc(cell)
             for name in L.TABLES:
                 t = L.timing_table(lib, cell, pin_out, pin_in, name)
@@ -90,7 +92,15 @@ def test_content_of_each_cell(built, corner, name):
         if want == "output":
             assert p.simple("function") == mod.FUNCTIONS[p.name]
     leak = [g.number("value") for g in c.sub("leakage_power")]
-    if mod.KIND == "logic":
+    if mod.KIND in ("logic", "switch") and name not in SINGLE:     # in detail: tests/test_liberty_multi.py
+        for o in outputs(name):
+            p = c.one("pin", o)
+            assert sorted(t.simple("related_pin") for t in p.sub("timing")) == sorted(ST.related_pins(name, o))
+            assert p.simple("three_state") == ST.three_state(name, o)
+        assert all(c.one("pin", p).number("capacitance") > 0 for p in inputs(name))
+        legal = {L.when_of(inputs(name), [s[p] for p in inputs(name)]) for s in ST.legal_states(name)}
+        assert {g.simple("when") for g in c.sub("leakage_power")} == legal and all(v > 0 for v in leak)
+    elif mod.KIND == "logic":
         pin_in, pin_out = arc(name)
         assert L.timing_sense(lib, name, pin_out, pin_in) == expected_sense(name)
         assert c.one("pin", pin_in).number("capacitance") > 0
@@ -183,7 +193,7 @@ def test_reductions_in_both_orders(fn, expect):
 def test_worst_figures_written_are_the_greatest():
     for k in CORNERS:
         lib = L.read(committed(k))
-        for cell in LOGIC:
+        for cell in SINGLE:
             pin_in, pin_out = arc(cell)
             c = lib.one("cell", cell)
             a = c.one("pin", pin_in)
@@ -219,7 +229,7 @@ def test_sense_from_the_measured_levels(corner):
     assert decks.sense_of(v, 0.49 * v, v, v) == "negative_unate"
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", SINGLE)
 def test_settle_checks_follow_the_function(cell):
     """The table deck's levels are judged against the function: the other sense's levels fail."""
     v = TYP.vdd

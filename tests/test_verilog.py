@@ -11,11 +11,12 @@ import pytest
 from conftest import REPO
 from views_common import FILLS, INV, LOGIC, TAPS, TIES, arc, edit_entries, entry, inverting
 from plaxel import CheckError
-from plaxel.cells import CELLS, SUPPLIES, WELL_PORTS, outputs
+from plaxel.cells import CELLS, SUPPLIES, WELL_PORTS, inputs, outputs
 from plaxel.corners import TYP
 from plaxel.views import liberty as L
 from plaxel.views import verilog as V
 
+SINGLE = [c for c in LOGIC if len(inputs(c)) == 1]     # cells of several inputs: tests/test_verilog_multi.py
 VERILOG = REPO / "views" / "plaxel.v"
 LIB = L.liberty_path(REPO / "views", TYP)
 
@@ -44,14 +45,14 @@ def test_a_module_for_every_cell():
 
 def test_specify_delays_equal_the_liberty_entries():
     want = {}
-    for cell in LOGIC:
+    for cell in SINGLE:
         pin_in, pin_out = arc(cell)
         rise, i, j = _mid(cell, "cell_rise")
         fall, _, _ = _mid(cell, "cell_fall")
         t = L.timing_table(L.read(LIB), cell, pin_out, pin_in, "cell_rise")
         assert (i, j) == (len(t.index_1) // 2, len(t.index_2) // 2)
         want[(cell, pin_in, pin_out)] = (rise, fall)
-    assert {k: v for k, v in V.specify_delays(VERILOG).items() if k[0] in LOGIC} == want   # latches: test_latch_views
+    assert {k: v for k, v in V.specify_delays(VERILOG).items() if k[0] in SINGLE} == want   # latches: test_latch_views
 
 
 @pytest.mark.parametrize("cell", TIES)
@@ -62,7 +63,7 @@ def test_tie_cells_are_constant_assigns_without_specify(cell):
     assert "specify" not in body and "input" not in body
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", SINGLE)
 def test_a_changed_liberty_changes_the_verilog(tmp_path, cell):
     pin_in, pin_out = arc(cell)
     _, i, j = _mid(cell, "cell_rise")
@@ -118,13 +119,13 @@ def _testbench(cells: list[str]) -> str:
 def test_icarus_reproduces_every_truth_table_with_the_specify_delays(tmp_path):
     delays = V.specify_delays(VERILOG)
     tb = tmp_path / "tb.v"
-    tb.write_text(_testbench(LOGIC))
+    tb.write_text(_testbench(SINGLE))
     comp = subprocess.run(["iverilog", "-gspecify", "-o", "tb.vvp", "tb.v", str(VERILOG)], cwd=tmp_path,
                           capture_output=True, text=True)
     assert comp.returncode == 0, comp.stderr
     sim = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True)
     assert sim.returncode == 0, sim.stderr
-    for c in LOGIC:
+    for c in SINGLE:
         pin_in, pin_out = arc(c)
         rise, fall = delays[(c, pin_in, pin_out)]
         rows = re.findall(rf"ROW {c} (\S) (\S)", sim.stdout)

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from plaxel import CheckError
-from plaxel.characterizer.run import default_workers, generate, summary
+from plaxel.characterizer.run import default_workers, generate, netlists_for, summary
 from plaxel.views.liberty import check_same
 
 
@@ -15,11 +15,15 @@ def main(argv=None) -> int:
     ap.add_argument("--gds", type=Path, default=None, help="folder with <cell>.gds (default: build them)")
     ap.add_argument("--compare", type=Path, default=None,
                     help="folder of committed Liberty files to compare with the ones written")
+    ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                    help="characterize these netlists (a schematic or an extracted one) instead of extracting "
+                         "every cell; the Liberty files then hold these cells only")
     ap.add_argument("--workers", type=int, default=default_workers(),
                     help="parallel ngspice runs, one thread each (default: os.cpu_count())")
     args = ap.parse_args(argv)
     try:
-        paths = generate(args.out, args.run, args.gds, workers=args.workers)
+        netlists = netlists_for(args.netlist, None, None) if args.netlist else None
+        paths = generate(args.out, args.run, args.gds, netlists=netlists, workers=args.workers)
     except CheckError as exc:
         print(f"FAIL characterization: {exc}", file=sys.stderr)
         return 1

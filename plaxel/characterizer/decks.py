@@ -7,8 +7,11 @@ transition between the slew thresholds, the pin charge between the input's slew 
 level before the first edge and after each one. The levels are judged in Python (settled within SETTLE_FRAC
 of the rail the function states) and give the timing_sense from what was measured.
 
-DC deck: one instance per cell and input state, each on its own supplies: the power delivered by every
-source (the leakage) and each output's voltage (judged against the function with the logic check's bounds).
+DC deck: one instance per cell and legal input state (plaxel.views.states: a state with a complementary pair
+equal is outside the cell's use and is not simulated), each on its own supplies: the power delivered by every
+source (the leakage) and each output's voltage (judged against the function with the logic check's bounds;
+a three_state output only where it is driven, its level floats elsewhere).
+Cells of several inputs (multiplexers, the switch): plaxel.characterizer.multi and multi_decks.
 """
 from __future__ import annotations
 
@@ -19,6 +22,7 @@ from plaxel.cells import CELLS, inputs, outputs
 from plaxel.corners import Corner
 from plaxel.signoff import spice
 from plaxel.signoff.logic import level
+from plaxel.views import states as ST
 from plaxel.views.liberty import KitFacts, evaluate, when_of
 from plaxel.characterizer.shape import Shape, pwl_text
 
@@ -31,8 +35,8 @@ def arc_of(cell: str) -> tuple[str, str, int, int]:
     """(input, output, output after the input rises, output after it falls) of a single-input logic cell."""
     ins, outs = inputs(cell), outputs(cell)
     if len(ins) != 1 or len(outs) != 1:
-        raise CheckError(f"{cell}: {len(ins)} inputs and {len(outs)} outputs; the characterizer handles "
-                         "single-input, single-output logic cells so far")
+        raise CheckError(f"{cell}: {len(ins)} inputs and {len(outs)} outputs; these decks take single-input, "
+                         "single-output logic cells (cells of several inputs: plaxel.characterizer.multi)")
     pin_in, pin_out = ins[0], outs[0]
     func = CELLS[cell].FUNCTIONS[pin_out]
     after_rise, after_fall = evaluate(func, {pin_in: 1}), evaluate(func, {pin_in: 0})
@@ -139,14 +143,15 @@ def dc_deck(subs: dict[str, spice.Subckt], corner: Corner) -> tuple[str, list[st
     for cell, sub in subs.items():
         ins, outs = inputs(cell), outputs(cell)
         vectors = [tuple((n >> b) & 1 for b in range(len(ins))) for n in range(2 ** len(ins))]
+        vectors = [v for v in vectors if ST.is_legal(cell, dict(zip(ins, v)))]    # no complementary pair equal
         for vec in vectors:
             nets = {"VDD": f"vdd{k}", "VSS": f"vss{k}"}
             lines += [f"Vdd{k} vdd{k} 0 {vdd}", f"Vss{k} vss{k} 0 0"]
             src = [(f"Vdd{k}", vdd)]
-            for pin, bit in zip(ins, vec):
-                nets[pin] = f"{pin.lower()}{k}"
-                lines.append(f"V{pin.lower()}{k} {pin.lower()}{k} 0 {vdd * bit}")
-                src.append((f"V{pin.lower()}{k}", vdd * bit))
+            for pin, bit in zip(ins, vec):        # named state first, then pin: A1 of state 2 is not A of 12
+                nets[pin] = f"i{k}_{pin.lower()}"
+                lines.append(f"Vi{k}_{pin.lower()} i{k}_{pin.lower()} 0 {vdd * bit}")
+                src.append((f"Vi{k}_{pin.lower()}", vdd * bit))
             for pin in outs:
                 nets[pin] = f"{pin.lower()}{k}"
                 lines.append(f".meas dc v_{pin.lower()}{k} FIND v({pin.lower()}{k}) AT=0")
@@ -169,6 +174,8 @@ def read_dc(states: dict, res: dict, corner: Corner, power_w: float) -> dict[str
         ins = inputs(cell)
         values = dict(zip(ins, vec))
         for pin in outputs(cell):
+            if not ST.driven(cell, pin, values):       # a three_state output while it is off floats
+                continue
             want = evaluate(CELLS[cell].FUNCTIONS[pin], values)
             v = res[f"v_{pin.lower()}{k}"]
             if level(v, corner.vdd) != want:

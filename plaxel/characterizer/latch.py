@@ -27,7 +27,7 @@ from pathlib import Path
 from typing import Callable
 
 from plaxel import CheckError
-from plaxel.cells import CELLS
+from plaxel.cells import CELLS, inputs
 from plaxel.corners import Corner
 from plaxel.figures import greatest
 from plaxel.signoff import spice
@@ -44,10 +44,11 @@ KINDS = (("setup", "setup_falling"), ("hold", "hold_falling"))
 
 def driver_cell(cells) -> str:
     """The library's smallest inverter among the cells given (its output edge shapes a latch's inputs)."""
-    inv = [c for c in cells if CELLS[c].KIND == "logic" and arc_of(c)[2] == 0]      # falls after its input rises
+    single = [c for c in cells if CELLS[c].KIND == "logic" and len(inputs(c)) == 1]
+    inv = [c for c in single if arc_of(c)[2] == 0]      # falls after its input rises
     if not inv:
-        raise CheckError("a latch's input edges take the shape of the library's inverter: no inverter netlist "
-                         "among the cells characterized")
+        raise CheckError("a latch's (and a cell of several inputs') input edges take the shape of the library's "
+                         "inverter: no inverter netlist among the cells characterized")
     return min(inv, key=lambda c: (CELLS[c].SITES, c))
 
 

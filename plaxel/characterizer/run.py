@@ -1,8 +1,11 @@
 """The characterizer's flow: GDS -> extracted netlists -> ngspice decks in parallel -> Liberty files.
 
-Phase 1, per corner: the driver shape of each logic cell, and one DC deck of every cell in every input state.
-Phase 2, per corner, logic cell and slew index: one table deck holding every load index; per corner, latch
-cell, arc kind and slew index the same (plaxel.characterizer.latch).
+Phase 1, per corner: the driver shape of each single-input logic cell, and one DC deck of every cell in every
+legal input state.
+Phase 2, per corner, single-input logic cell and slew index: one table deck holding every load index; per
+corner, latch cell, arc kind and slew index the same (plaxel.characterizer.latch); per corner, cell of several
+inputs (plaxel.characterizer.multi), arc and slew index two decks holding every sensitising state times the
+loads below the middle index and the others, and one deck per configuration pin.
 Phase 3, latch cells only: setup and hold by bisection, every search of every corner advanced together.
 Decks run in parallel, one ngspice process with one thread each, each in its own folder; the number of
 workers defaults to os.cpu_count(). Each written deck is checked to be its corner's (models, temperature,
@@ -20,7 +23,7 @@ from plaxel.corners import SLOW, TYP
 from plaxel.signoff import spice
 from plaxel.views.liberty import (TABLES, CellData, Table, cell_area, fmt, kit_facts, liberty_path, liberty_text,
                                   parse, read, table_of)
-from plaxel.characterizer import decks, latch
+from plaxel.characterizer import decks, latch, multi
 from plaxel.characterizer.shape import read_shape, shape_deck
 
 CELL_NAMES = tuple(CELLS)
@@ -70,11 +73,14 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
         if c not in CELLS:
             raise CheckError(f"no cell module for {c} in plaxel.cells")
     facts = {k.name: kit_facts(k) for k in corners}
-    logic = [c for c in subs if CELLS[c].KIND == "logic"]
+    several = [c for c in subs if multi.handles(c)]
+    logic = [c for c in subs if CELLS[c].KIND == "logic" and c not in several]
     latches = [c for c in subs if CELLS[c].KIND == "latch"]
     for c in logic:
         decks.arc_of(c)                           # single-input arcs only, with a unate function
-    driver = latch.driver_cell(logic) if latches else None
+    for c in several:
+        multi.experiments(c)                      # every arc sensitised by some state
+    driver = latch.driver_cell(logic) if latches or several else None
 
     # Phase 1: the driver shape per corner and logic cell, and the DC states of every cell.
     jobs, meta = [], []
@@ -119,17 +125,24 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
                 jobs.append((decks.deck_dir(run_dir, k, c, f"slew{i}"), f"{c} {k.name} slew {slew}", body, names, k))
                 meta.append((k, c, i, times))
     n_logic = len(jobs)
-    latch_meta = {}
+    latch_meta, multi_meta = {}, {}
     for k in corners:
         for c in latches:
             lj, lm = latch.table_jobs(subs[c], c, k, facts[k.name], shapes[(k.name, driver)], run_dir)
             latch_meta[(k.name, c)] = (len(jobs), lm)
             jobs += lj
-    _log(f"characterizer: phase 2, {len(jobs)} table decks ({len(logic)} logic and {len(latches)} latch cells x "
-         f"{len(corners)} corners x slews) on {workers} workers")
+        for c in several:
+            mj, mm = multi.table_jobs(subs[c], c, k, facts[k.name], shapes[(k.name, driver)], run_dir)
+            multi_meta[(k.name, c)] = (len(jobs), mm)
+            jobs += mj
+    _log(f"characterizer: phase 2, {len(jobs)} table decks ({len(logic)} single-input, {len(several)} "
+         f"several-input and {len(latches)} latch cells x {len(corners)} corners x arcs x slews) on {workers} "
+         "workers")
     results = spice.run_decks(jobs, workers, progress="characterizer phase 2")
     for (kname, c), (start, lm) in latch_meta.items():
         latch.read_tables(lm, results[start:start + len(lm)], facts[kname], data[kname][c])
+    for (kname, c), (start, mm) in multi_meta.items():
+        multi.read_tables(mm, results[start:start + len(mm)], facts[kname], data[kname][c])
     results = results[:n_logic]
     acc: dict = {}
     seen: dict = {}

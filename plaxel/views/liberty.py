@@ -8,6 +8,11 @@
   files write it (their sg13g2_inv_1: 63.0 pW typical, 306.5 pW slow); each state keeps its leakage_power group
   with `when`. Worst-case figures (capacitance of an input, max_transition, max_capacitance) are the greatest.
   Tie cells: an output pin with the constant `function` and no timing arc. Tap and fill: no signal pins.
+  Cells of several inputs (plaxel.views.states): one timing group per (output, related pin) with its measured
+  timing_sense (non_unate for a multiplexer's select), function strings with & | !, a switch's output with
+  `three_state` (plx_tgsw: function "A", three_state "!C") and no timing group from its configuration pins;
+  leakage of the legal input states only (a state with a complementary pair equal is not written); a comment
+  in the cell says how its figures were obtained (the worst over the sensitising states).
   Latch cells (KIND "latch"): plaxel.views.liberty_latch, and the constraint template in the library header
   when the library holds one.
 - Comparing (issue 2, item 8): each committed figure within 1 % of the regenerated one or 0.5 ps, whichever is
@@ -510,7 +515,13 @@ def _cell_lines(d: CellData, tmpl: str, facts: KitFacts) -> list[str]:
     inputs = [p for p in order if p not in funcs]
     if not d.leakage:
         raise CheckError(f"{d.name}: no leakage figures")
-    L = [f"  cell ({d.name}) {{", f"    area : {fmt(d.area)};"]
+    from plaxel.views import states
+    if inputs:
+        legal = {when_of(inputs, [s[p] for p in inputs]) for s in states.legal_states(d.name)}
+        if set(d.leakage) != legal:
+            raise CheckError(f"{d.name}: leakage states {sorted(d.leakage)} are not the legal input states "
+                             f"{sorted(legal)} (a state with a complementary pair equal is not written)")
+    L = [f"  cell ({d.name}) {{", *states.cell_comment(d.name), f"    area : {fmt(d.area)};"]
     if mod.KIND == "fill":
         L.append("    is_filler_cell : true;")
     elif mod.KIND == "tap":
@@ -534,10 +545,14 @@ def _cell_lines(d: CellData, tmpl: str, facts: KitFacts) -> list[str]:
                   f"      max_transition : {fmt(greatest(facts.index_1))};"]
         else:
             L += ["      direction : output;", *common, f'      function : "{funcs[pin]}";']
+            tri = states.three_state(d.name, pin)
+            if tri:
+                L.append(f'      three_state : "{tri}";')
             arcs = sorted((k, v) for k, v in d.tables.items() if k[0] == pin)
             if inputs:
-                if [rel for (_, rel), _ in arcs] != sorted(inputs):
-                    raise CheckError(f"{d.name}/{pin}: arcs from {[r for (_, r), _ in arcs]}, inputs {inputs}")
+                want = states.related_pins(d.name, pin)
+                if [rel for (_, rel), _ in arcs] != sorted(want):
+                    raise CheckError(f"{d.name}/{pin}: arcs from {[r for (_, r), _ in arcs]}, expected from {want}")
                 L.append(f"      max_capacitance : {fmt(greatest(facts.index_2))};")
             elif arcs:
                 raise CheckError(f"{d.name}/{pin}: a timing arc on a cell with no input")

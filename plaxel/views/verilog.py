@@ -4,10 +4,17 @@ For each cell of the typical-corner Liberty file: the module with its signal pin
 (which is the cell's CDL port order without the supplies; power is left out, as in every module here), each
 output as a continuous assignment of the Liberty `function`, and a specify block whose path delays
 (rise, fall) are the cell_rise and cell_fall table entries at the middle index of each table axis
-(SPECIFY_POINT). Tie cells (an output whose function is a constant, no timing arc) become a constant
-assignment with no specify block. Cells with no signal pins (tap, fill) become modules with no ports: they
-have no logic, and a netlist from the placer instantiates them without connections. Latch cells (a Liberty
-`latch` group): plaxel.views.verilog_latch writes their body (state, delays, timing checks).
+(SPECIFY_POINT), one path per timing group (a non_unate arc too: `(S => X)` carries no polarity). Tie cells (an
+output whose function is a constant, no timing arc) become a constant assignment with no specify block. Cells
+with no signal pins (tap, fill) become modules with no ports: they have no logic, and a netlist from the placer
+instantiates them without connections. Latch cells (a Liberty `latch` group): plaxel.views.verilog_latch
+writes their body (state, delays, timing checks).
+
+Complementary inputs (the cell's COMPLEMENTS in plaxel.cells; Liberty has no word for them): an output is 1'bx
+unless every pair differs (`(S ^ SB) === 1'b1`), so an input vector with a pair equal, x or z gives 1'bx. A
+`three_state` output (Liberty: the output is not driven while the expression is 1) is 1'bz while it is 1, the
+function while it is 0, and 1'bx when it is unknown: plx_tgsw's Y is A when C=1,CB=0, 1'bz when C=0,CB=1,
+1'bx otherwise.
 """
 from __future__ import annotations
 
@@ -17,6 +24,7 @@ import sys
 from pathlib import Path
 
 from plaxel import REPO, CheckError
+from plaxel.cells import CELLS
 from plaxel.corners import TYP
 from plaxel.views import liberty as lib_mod
 from plaxel.views import verilog_latch
@@ -57,6 +65,35 @@ def function_to_verilog(expr: str) -> str:
     return " ".join(out).replace("~ ", "~").replace("( ", "(").replace(" )", ")")
 
 
+def complement_pairs(cell: str, inputs: list[str]) -> list[tuple[str, str]]:
+    """(partner, complement) pairs of a cell's COMPLEMENTS (plaxel.cells; none for a cell it does not hold);
+    CheckError when a pin of a pair is not an input of the Liberty cell."""
+    comps = getattr(CELLS.get(cell), "COMPLEMENTS", None) or {}
+    pairs = [(partner, comp) for comp, partner in comps.items()]
+    for a, b in pairs:
+        if a not in inputs or b not in inputs:
+            raise CheckError(f"{cell}: complementary pair {a}/{b} is not two input pins of the Liberty cell")
+    return pairs
+
+
+def output_lines(pin: str, func: str, tri: str | None, pairs: list[tuple[str, str]]) -> list[str]:
+    """The assignment of one output: the function, 1'bz while three_state is 1 (1'bx while it is unknown), and
+    1'bx unless every complementary pair differs."""
+    value = function_to_verilog(func)
+    notes = []
+    if tri is not None:
+        value = f"({function_to_verilog(tri)}) === 1'b1 ? 1'bz : ({function_to_verilog(tri)}) === 1'b0 ? " \
+                f"({value}) : 1'bx"
+        notes.append(f"  // {pin} is not driven (1'bz) while {tri} (Liberty three_state), 1'bx while that is "
+                     "unknown.")
+    if pairs:
+        guard = " && ".join(f"({a} ^ {b}) === 1'b1" for a, b in pairs)
+        value = f"({guard}) ? ({value}) : 1'bx"
+        notes.append(f"  // 1'bx unless {', '.join(f'{b} is the inverse of {a}' for a, b in pairs)} "
+                     "(an input vector with a complementary pair equal is outside the cell's use).")
+    return notes + [f"  assign {pin} = {value};"]
+
+
 def _timescale(lib: Group) -> str:
     unit = lib.simple("time_unit", required=True)
     m = re.fullmatch(r"1(ns|ps|us)", unit.strip())
@@ -86,12 +123,18 @@ def verilog_text(lib: Group, source: str) -> str:
             lines += [*verilog_latch.latch_body(cell, pins), "endmodule", "`endcelldefine", ""]
             continue
         paths = []
+        pairs = complement_pairs(cell.name, inputs)
         for p in outputs:
             func = p.simple("function", required=True)
-            unknown = sorted(set(_FUNC_NAME.findall(func)) - set(inputs))
-            if unknown:       # a state name (IQ) of a cell without its latch group, or a pin that is no input
-                raise CheckError(f"{cell.name}/{p.name}: function {func!r} names {unknown}, not inputs")
-            lines.append(f"  assign {p.name} = {function_to_verilog(func)};")
+            tri = p.simple("three_state")
+            for what, expr in (("function", func), ("three_state", tri)):
+                if expr is None:
+                    continue
+                unknown = sorted(set(_FUNC_NAME.findall(expr)) - set(inputs))
+                if unknown:   # a state name (IQ) of a cell without its latch group, or a pin that is no input
+                    raise CheckError(f"{cell.name}/{p.name}: {what} {expr!r} names {unknown}, not inputs")
+                lib_mod.evaluate(expr, {n: 0 for n in inputs})          # CheckError on text it cannot read
+            lines += output_lines(p.name, func, tri, pairs)
             for t in p.sub("timing"):
                 rel = t.simple("related_pin", required=True)
                 if (t.simple("timing_type") or "combinational") != "combinational":
