@@ -43,9 +43,10 @@ verilog: liberty
 views: lef liberty verilog
 
 block: views
-	@$(STEP) block "the routed block and its ngspice comparison"
+	@$(STEP) block "the routed block, its ngspice comparison and its gate-level check"
 	$(PYTHON) -m plaxel.signoff.block
 	$(PYTHON) -m plaxel.signoff.block_sim
+	$(PYTHON) -m plaxel.signoff.gate_level
 
 # Sign-off of every cell, composition and the block; writes reports/signoff.md.
 report: views

@@ -36,10 +36,14 @@ export ABC_DRIVER_CELL = plx_buf_1
 # Constants and buffers
 #-----------------------------------------------------
 # Constants of the netlist (1'b1, 1'b0) become tie cells before the floorplan (constants.tcl,
-# insert_tiecells); the floorplan's repair_tie_fanout then gives every load a tie cell of its own.
+# insert_tiecells); the floorplan's repair_tie_fanout then gives every load a tie cell of its own. The same
+# hook (pre_floorplan.tcl) keeps every switch instance from the floorplan's dead-logic removal, and the hook after
+# the floorplan (post_floorplan.tcl) releases them for the power grid's global connections.
 export TIEHI_CELL_AND_PORT = plx_tiehi HI
 export TIELO_CELL_AND_PORT = plx_tielo LO
-export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/constants.tcl
+export PLAXEL_SWITCH_CELLS = plx_tgsw
+export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/pre_floorplan.tcl
+export POST_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/post_floorplan.tcl
 # Ports are buffered at global placement (buffer_ports) and the resize step runs repair_design with the
 # library's buffers (slew, capacitance, fanout and wire length against the SDC and Liberty limits).
 

@@ -1,5 +1,5 @@
 # Blocks of this platform build no clock tree: a clock is virtual, or comes from a port and reaches its few
-# sinks through the block's own cells (blocks/plx_chain: the write enable of plx_cfgbit through a buffer of
+# sinks through the block's own cells (blocks/plx_route: the write enable of plx_cfgbit through a buffer of
 # the netlist). This hook (PRE_CTS_TCL) fails on a clock with a source that is not a port, and otherwise
 # writes the placed design as the CTS result and ends the step.
 foreach clk [all_clocks] {

@@ -7,6 +7,7 @@
     python -m plaxel drc | lvs | pex | xor | tie ...  one sign-off runner (plaxel.signoff.<step>)
     python -m plaxel latch-sta ...                   OpenSTA times a path through each latch cell
     python -m plaxel block [BLOCK_DIR]               place, route and sign off a block (plaxel.signoff.block)
+    python -m plaxel gate-level [BLOCK_RUN_DIR]      the routed block against its behavioural model (Icarus)
     python -m plaxel report [--out reports/signoff.md]
     python -m plaxel qcrit [--netlist N] ...         critical charge of plx_cfgbit, reports/seu_plx_cfgbit.md
 Each command other than grade passes its arguments on to the module named; `python -m plaxel CMD --help`
@@ -32,6 +33,7 @@ COMMANDS = {
     "tie": "plaxel.signoff.tie",
     "block": "plaxel.signoff.block",
     "block-sim": "plaxel.signoff.block_sim",
+    "gate-level": "plaxel.signoff.gate_level",
     "report": "plaxel.report.__main__",
     "qcrit": "plaxel.seu.qcrit",
 }

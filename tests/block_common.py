@@ -65,7 +65,7 @@ def _shared_library_run(root: Path):
 
 
 def start_block(tmp_path_factory) -> Future:
-    """The library's block (blocks/plx_chain), run once per session (see the module's description)."""
+    """The library's block (blocks/plx_route), run once per session (see the module's description)."""
     root = _session_root(tmp_path_factory)
     return background("library block", lambda: _shared_library_run(root))
 
@@ -87,35 +87,53 @@ def source_netlist(netlist) -> tuple[list[str], list[str], dict[str, tuple[str, 
     return ins, outs, insts
 
 
-def source_chains(netlist) -> dict[str, tuple[str, list[tuple[str, str]]]]:
-    """Each output port of a block's structural netlist traced back: output -> (the input port, the constant
-    1'b1/1'b0 or the latch output inst/pin it starts from, [(instance, master), ...] from there to the output).
-    Pins by the cell modules (plaxel.cells)."""
-    ins, outs, _ = source_netlist(netlist)
+def data_pins(master: str) -> list[str]:
+    """The inputs a path follows through a cell: every input of a cell with one input; of a multiplexer or switch
+    (a cell with COMPLEMENTS) its inputs named A, A0, A1... (the library's data pins; the others are selects)."""
+    import re
+    from plaxel import cells
+    ins = cells.inputs(master)
+    mod = cells.CELLS[master]
+    if mod.KIND not in ("logic", "switch") or not getattr(mod, "COMPLEMENTS", None):
+        return ins
+    return [p for p in ins if re.fullmatch(r"A\d*", p)]
+
+
+def source_paths(netlist) -> dict[str, list[tuple[str, list[tuple[str, str]]]]]:
+    """Each output port of a block's structural netlist traced back through every data input: output -> [(the
+    input port, the constant 1'b1/1'b0 or the latch output inst/pin it starts from, [(instance, master), ...]
+    from there to the output), ...]. Pins by the cell modules (plaxel.cells)."""
+    _, outs, _ = source_netlist(netlist)
     return {o: _back(netlist, o) for o in outs}
 
 
 def source_latch_inputs(netlist) -> dict[str, tuple[str, list[tuple[str, str]]]]:
-    """Each input pin of a latch instance (inst/pin) traced back as source_chains traces an output."""
+    """Each input pin of a latch instance (inst/pin) traced back as source_paths traces an output (one path)."""
     from plaxel import cells
     _, _, insts = source_netlist(netlist)
-    return {f"{name}/{p}": _back(netlist, pins[p]) for name, (master, pins) in insts.items()
-            if cells.CELLS[master].KIND == "latch" for p in cells.inputs(master)}
+    out = {}
+    for name, (master, pins) in insts.items():
+        if cells.CELLS[master].KIND == "latch":
+            for p in cells.inputs(master):
+                (out[f"{name}/{p}"],) = _back(netlist, pins[p])
+    return out
 
 
-def _back(netlist, net: str) -> tuple[str, list[tuple[str, str]]]:
+def _back(netlist, net: str) -> list[tuple[str, list[tuple[str, str]]]]:
     from plaxel import cells
     ins, _, insts = source_netlist(netlist)
-    driver = {}
+    drivers: dict[str, list] = {}
     for name, (master, pins) in insts.items():
         for out in cells.outputs(master):
-            driver[pins[out]] = (name, master, out, pins)
-    stages, n = [], net
-    while n not in ins and not n.startswith("1'b"):
-        name, master, out, pins = driver[n]
+            drivers.setdefault(pins[out], []).append((name, master, pins))
+    if net in ins or net.startswith("1'b"):
+        return [(net, [])]
+    found = []
+    for name, master, pins in drivers[net]:
         if cells.CELLS[master].KIND == "latch":
-            return f"{name}/{out}", stages[::-1]
-        stages.append((name, master))
-        (inp,) = cells.inputs(master)
-        n = pins[inp]
-    return n, stages[::-1]
+            (out,) = [p for p in cells.outputs(master) if pins[p] == net]
+            found.append((f"{name}/{out}", []))
+            continue
+        for pin in data_pins(master):
+            found += [(start, stages + [(name, master)]) for start, stages in _back(netlist, pins[pin])]
+    return found

@@ -1,10 +1,11 @@
-"""The routed block: the library's block (blocks/plx_chain) routes with every cell of the library, its merged GDS
-is DRC clean and matches LVS flattened and hierarchically, OpenSTA times it at both corners (the configuration
-bit's setup and hold at its write enable among the checks), and what the flow did (port buffers, repair_design,
-tie cells for constants) is accounted for step by step; any block folder routes through the same runner (a tiny
-block written here); garbled inputs make the sign-off raise; its worst values pick min and max right, and a
-latch check that is missing or at the wrong edge raises. The three flow runs of this module (the library's
-block, the tiny block, the block without taps) run side by side (tests/block_common.py)."""
+"""The routed block: the library's block (blocks/plx_route, a configurable routing block) routes with every cell
+of the library, its merged GDS is DRC clean and matches LVS flattened and hierarchically, OpenSTA times it at both
+corners (the data paths through the multiplexers and switches, and the configuration bits' setup and hold at their
+write enable), and what the flow did (port buffers, repair_design, tie cells for constants, the switches kept) is
+accounted for step by step; any block folder routes through the same runner (a tiny block written here); garbled
+inputs make the sign-off raise; its worst values pick min and max right, and a latch check that is missing or at
+the wrong edge raises. The three flow runs of this module (the library's block, the tiny block, the block without
+taps) run side by side (tests/block_common.py)."""
 import re
 import shutil
 import subprocess
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from block_common import background, source_chains, source_latch_inputs, source_netlist, start_block
+from block_common import background, source_latch_inputs, source_netlist, source_paths, start_block
 from conftest import REPO, patched_repo
 from plaxel import CheckError
 from plaxel import cells as C
@@ -26,8 +27,8 @@ from plaxel.signoff.drc import DrcResult
 from plaxel.signoff.lvs import LvsResult
 from plaxel.views.lef import parse_lef
 
-BLOCK = REPO / "blocks" / "plx_chain"
-SOURCE = BLOCK / "plx_chain.v"
+BLOCK = REPO / "blocks" / "plx_route"
+SOURCE = BLOCK / "plx_route.v"
 LOGIC = sorted(n for n, m in C.CELLS.items() if m.KIND == "logic")
 TIES = sorted(n for n, m in C.CELLS.items() if m.KIND == "tie")
 TINY_V = """// A tiny block written by tests/test_block.py: two inverters between one input and one output.
@@ -61,7 +62,7 @@ def tiny_block(folder: Path, config: str | None = None) -> Path:
         "BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))",
         "export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/plx_tiny.v", "export SDC_FILE = $(BLOCK_DIR)/constraint.sdc",
         # 36 sites by 4 rows (rows wider than the platform's 2 x 7.68 um tap pitch, so that tapcell puts a
-        # tap in every row), the core's corner on the site, row and track grids as in blocks/plx_chain
+        # tap in every row), the core's corner on the site, row and track grids as in blocks/plx_route
         "export DIE_AREA = 0 0 26.88 26.88", "export CORE_AREA = 4.80 6.72 22.08 20.16",
         "export PLACE_DENSITY = 0.50", "export OR_SEED = 1", ""]))
     return folder
@@ -91,7 +92,12 @@ def result(runs):
 
 @pytest.fixture(scope="module")
 def source():
-    return source_chains(SOURCE)
+    return source_paths(SOURCE)
+
+
+def starts(source) -> dict[str, set[str]]:
+    """Each output -> where its paths start (input ports, constants 1'b0/1'b1)."""
+    return {o: {s for s, _ in ps} for o, ps in source.items()}
 
 
 def latch_data_pins() -> list[str]:
@@ -103,7 +109,7 @@ def latch_data_pins() -> list[str]:
 # --- the library's block ---------------------------------------------------------------------------------
 
 def test_block_routes(result):
-    assert result.design == "plx_chain"
+    assert result.design == "plx_route"
     for name in ("6_final.gds", "6_final.def", "6_final.odb", "6_final.v", "6_final.spef"):
         assert (result.results / name).stat().st_size > 0
     log = (block.logs_dir(result.run_dir, result.design) / "5_2_route.log").read_text()
@@ -126,7 +132,7 @@ def test_block_lvs_matches_flat_and_hierarchical(result):
     assert result.lvs_hier is not None and result.lvs_hier.match, result.lvs_hier
     assert result.lvs_hier.layout == result.gds            # the routed GDS itself, not a flattened copy
     text = result.cdl.read_text()
-    assert re.search(r"^\.SUBCKT plx_chain ", text, re.M)
+    assert re.search(r"^\.SUBCKT plx_route ", text, re.M)
     for cell in C.CELLS:                     # the hand-written schematics precede the routed netlist
         assert re.search(rf"^\.SUBCKT {cell} ", text, re.M)
 
@@ -152,19 +158,26 @@ def test_block_cdl_ties_wells_to_rails(result):
 
 def test_block_sta_both_corners(result, source):
     """Every output an input reaches and every latch data pin is an endpoint of one setup and one hold path at
-    each corner; the worst delay is that of the chains from input ports to output ports through no latch."""
-    timed = sorted(o for o, (start, _) in source.items() if not start.startswith("1'b"))
-    chained = sorted(o for o, (start, _) in source.items() if start in source_netlist(SOURCE)[0])
-    assert result.constant_outputs == sorted(o for o, (start, _) in source.items() if start.startswith("1'b"))
-    assert result.constant_outputs and timed and chained
-    assert result.latch_pins == latch_data_pins() == ["b0/D", "b0/DB"]
+    each corner; the worst delay is that of the paths from input ports to output ports through no latch, each
+    through its output's multiplexer or switch."""
+    ins = source_netlist(SOURCE)[0]
+    st = starts(source)
+    timed = sorted(o for o, s in st.items() if any(not x.startswith("1'b") for x in s))
+    chained = sorted(o for o, s in st.items() if s & set(ins))
+    assert result.constant_outputs == sorted(o for o, s in st.items() if all(x.startswith("1'b") for x in s))
+    assert result.constant_outputs and timed and chained == ["y0", "y1", "y2"]
+    assert result.latch_pins == latch_data_pins() == [f"cfg{i}/{p}" for i in range(4) for p in ("D", "DB")]
     assert set(result.timing) == {TYP.name, SLOW.name}
+    routing = {"y0": "plx_mux4_1", "y1": "plx_mux2_1", "y2": "plx_tgsw"}
     for name, t in result.timing.items():
         assert sorted(p.end_pin for p in t.setup) == sorted(timed + result.latch_pins)
         assert sorted(p.end_pin for p in t.hold) == sorted(timed + result.latch_pins)
         assert t.worst_setup_slack == min(p.slack for p in t.setup)
         assert abs(t.worst_setup_slack - t.sta_worst_max) < 2e-4
         assert sorted(p.end_pin for p in t.setup if p.port_to_port) == chained
+        for p in t.setup + t.hold:
+            if p.end_pin in chained:
+                assert p.startpoint in ins and routing[p.end_pin] in p.cells, (p.end_pin, p.cells)
         assert t.worst_delay == max(p.delay for p in t.setup if p.end_pin in chained)
         assert t.met, name
     # the slow corner is slower on the slowest path
@@ -172,28 +185,32 @@ def test_block_sta_both_corners(result, source):
     assert result.worst_setup_slack == min(t.worst_setup_slack for t in result.timing.values())
 
 
-def test_block_times_the_configuration_bit(result):
-    """The latch is written through its write port from the block's ports, and OpenSTA checks it at both corners:
+def test_block_times_the_configuration_bits(result):
+    """Each bit is written through its write port from the block's ports, and OpenSTA checks it at both corners:
     hold of D and DB at WE's falling (closing) edge, setup of DB there and of D (the latch's data_in) against the
-    rising edge with its time to borrow up to the falling edge; all met. q and qb are timed from WE."""
-    _, _, insts = source_netlist(SOURCE)
+    rising edge with its time to borrow up to the falling edge; all met. No path from the write (the clock we)
+    reaches a data output: the SDC makes them false paths (the configuration is held while data pass)."""
+    _, ins_ports, insts = source_netlist(SOURCE)
     latches = {n: m for n, (m, _) in insts.items() if C.CELLS[m].KIND == "latch"}
-    assert latches == {"b0": "plx_cfgbit"} and result.instances["plx_cfgbit"] == 1
+    assert latches == {f"cfg{i}": "plx_cfgbit" for i in range(4)} and result.instances["plx_cfgbit"] == 4
     ins = source_latch_inputs(SOURCE)
-    assert {pin: start for pin, (start, _) in ins.items()} == {"b0/D": "d", "b0/DB": "d", "b0/WE": "we"}
-    assert [m for _, m in ins["b0/DB"][1]][-1] == "plx_inv_1"          # DB: the complement of D
-    assert block.cell_role("plx_cfgbit") == "latch" and result.roles["latch"] == {"plx_cfgbit": 1}
+    assert {pin: start for pin, (start, _) in ins.items()} == {
+        f"cfg{i}/{p}": (f"c{i}" if p != "WE" else "we") for i in range(4) for p in ("D", "DB", "WE")}
+    for i in range(4):
+        assert [m for _, m in ins[f"cfg{i}/DB"][1]][-1] == "plx_inv_1"          # DB: the complement of D
+    assert block.cell_role("plx_cfgbit") == "latch" and result.roles["latch"] == {"plx_cfgbit": 4}
     for name, t in result.timing.items():
         sta.check_latch_paths(t, result.latch_pins)
         checks = {(p.kind, p.end_pin): p for p in t.latch_paths}
         assert {k: (p.check, p.capture_edge) for k, p in checks.items()} == {
-            ("max", "b0/D"): ("borrow", "rise"), ("max", "b0/DB"): ("setup", "fall"),
-            ("min", "b0/D"): ("hold", "fall"), ("min", "b0/DB"): ("hold", "fall")}
+            **{("max", f"cfg{i}/D"): ("borrow", "rise") for i in range(4)},
+            **{("max", f"cfg{i}/DB"): ("setup", "fall") for i in range(4)},
+            **{("min", f"cfg{i}/{p}"): ("hold", "fall") for i in range(4) for p in ("D", "DB")}}
         assert all(p.slack >= 0 for p in checks.values()), name
-        d = checks["max", "b0/D"]
-        assert d.borrowed == 0 and 0 < d.max_borrow < 1.0 and d.closing_margin > d.slack
-        from_we = [p for p in t.setup + t.hold if p.end_pin in ("q", "qb") and p.startpoint == "b0"]
-        assert sorted(p.end_pin for p in from_we) == ["q", "qb"]          # hold paths from WE through Q/QB
+        for i in range(4):
+            d = checks["max", f"cfg{i}/D"]
+            assert d.borrowed == 0 and 0 < d.max_borrow < 1.0 and d.closing_margin > d.slack
+        assert not [p for p in t.setup + t.hold if "clocked by we" in p.start_kind and not p.at_latch]
         print(name, "; ".join(block.latch_check_text(p) for p in t.latch_paths))
 
 
@@ -222,7 +239,7 @@ def test_block_uses_every_cell(result, tmp_path):
 def test_block_accounts_for_what_the_flow_did(result, source):
     """The structural netlist plus what each flow step added, less what it removed, is the routed block,
     master by master; the tie cells are all the flow's (the netlist has constants, no tie instance), one per
-    constant load; the flow did not resize or remove a cell of the netlist."""
+    constant load; the flow did not resize or remove a cell of the netlist (both switches on one net stay)."""
     start = {name: master for name, (master, _) in source_netlist(SOURCE)[2].items()}
     counts = dict.fromkeys(C.CELLS, 0)
     for m in start.values():
@@ -235,7 +252,9 @@ def test_block_accounts_for_what_the_flow_did(result, source):
         assert not s.resized, s
         assert not s.removed, s
     assert {m: n for m, n in counts.items() if n} == result.instances
-    constant_loads = sum(1 for o, (st, _) in source.items() if st.startswith("1'b"))
+    assert result.instances["plx_tgsw"] == 2 and result.roles["switch"] == {"plx_tgsw": 2}
+    assert result.roles["multiplexer"] == {"plx_mux2_1": 1, "plx_mux4_1": 1}
+    constant_loads = sum(1 for o, s in starts(source).items() if all(x.startswith("1'b") for x in s))
     ties = {m: n for m, n in result.instances.items() if m in TIES}
     assert sum(ties.values()) == constant_loads and set(ties) == set(TIES)
     assert {m: sum(v.get(m, 0) for v in result.inserted("tie").values()) for m in TIES} == ties
@@ -244,20 +263,22 @@ def test_block_accounts_for_what_the_flow_did(result, source):
 
 
 def test_block_ports_buffered_by_the_flow(result, source):
-    """Every port of a timed chain or of a path to or from the latch has a buffer next to it in the routed
-    netlist: the netlist's own, or one the flow added at global placement (buffer_ports) wherever the netlist's
-    stage next to the port is not a buffer; every buffer that step added sits next to a port."""
+    """Every port of a timed path or of a path to a latch has a buffer next to it in the routed netlist: the
+    netlist's own, or one the flow added at global placement (buffer_ports) wherever the netlist's stage next to
+    the port is not a buffer; every buffer that step added sits next to a port."""
     from plaxel.signoff.block_sim import read_verilog, trace_all
     chains, constants, latched = trace_all(read_verilog(result.results / "6_final.v"))
     ins = source_netlist(SOURCE)[0]
-    assert sorted(c.out for c in chains) == sorted(o for o, (s, _) in source.items() if s in ins)
+    assert sorted({c.out for c in chains}) == sorted(o for o, s in starts(source).items() if s & set(ins))
     start = set(source_netlist(SOURCE)[2])
-    own_paths = {**source, **source_latch_inputs(SOURCE)}
-    at_ports = {}                       # instance -> master (a path to D and one to DB share a buffer)
+    own = {(s, o): stages for o, ps in source.items() for s, stages in ps}
+    own.update({(s, pin): stages for pin, (s, stages) in source_latch_inputs(SOURCE).items()})
+    at_ports = {}                       # instance -> master (paths that share a port share its buffer)
     for ch in chains + latched:
-        own = own_paths[ch.out][1]
-        ends = ([(0, own[0])] if ch.inp in ins else []) + ([(-1, own[-1])] if "/" not in ch.out else [])
-        assert ends, ch.name
+        if ch.inp not in ins:
+            continue                    # a latch output to a select: no port
+        mine = own[ch.inp, ch.out]
+        ends = [(0, mine[0])] + ([(-1, mine[-1])] if "/" not in ch.out else [])
         for k, near in ends:
             inst, master = ch.stages[k], ch.masters[k]
             assert block.cell_role(master) == "buffer", (ch.name, inst, master)
@@ -281,6 +302,8 @@ def test_cell_roles_from_the_cell_modules():
         role = block.cell_role(name)
         if mod.KIND != "logic":
             assert role == mod.KIND
+        elif getattr(mod, "COMPLEMENTS", None):
+            assert role == "multiplexer"
         else:
             (out,) = C.outputs(name)
             (inp,) = C.inputs(name)
@@ -326,7 +349,7 @@ def test_block_folder_without_a_design_name_fails_before_the_flow(tmp_path, conf
 
 
 def test_design_name_read_from_config():
-    assert block.design_name(BLOCK) == "plx_chain"
+    assert block.design_name(BLOCK) == "plx_route"
     assert block.default_run_dir(BLOCK) == block.RUN_DIR
 
 
@@ -371,7 +394,8 @@ def test_platform_joins_well_pins_to_rails():
 def flow_values(tmp_path_factory):
     run = tmp_path_factory.mktemp("flowvars")
     names = ("TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT", "SKIP_REPAIR_TIE_FANOUT", "DONT_BUFFER_PORTS",
-             "PRE_RESIZE_TCL", "PRE_FLOORPLAN_TCL", "DONT_USE_CELLS", "REMOVE_ABC_BUFFERS", "MIN_BUF_CELL_AND_PORTS")
+             "PRE_RESIZE_TCL", "PRE_FLOORPLAN_TCL", "DONT_USE_CELLS", "REMOVE_ABC_BUFFERS", "MIN_BUF_CELL_AND_PORTS",
+             "PLAXEL_SWITCH_CELLS", "POST_FLOORPLAN_TCL")
     args = block.make_args(run, block.PLATFORM_DIR, REPO / "views", run / "plaxel.gds", BLOCK)
     return block.flow_vars(args, names=names, cwd=run)
 
@@ -384,7 +408,12 @@ def test_platform_buffers_and_ties_from_the_library(flow_values):
         assert flow_values[value].split() == [cell, *C.CELLS[cell].FUNCTIONS]
     assert flow_values["SKIP_REPAIR_TIE_FANOUT"] == "0" and flow_values["DONT_BUFFER_PORTS"] == "0"
     assert flow_values["PRE_RESIZE_TCL"] == "" and flow_values["REMOVE_ABC_BUFFERS"] == "0"
-    assert Path(flow_values["PRE_FLOORPLAN_TCL"]) == REPO / "platform" / "constants.tcl"
+    assert Path(flow_values["PRE_FLOORPLAN_TCL"]) == REPO / "platform" / "pre_floorplan.tcl"
+    assert "constants.tcl" in Path(flow_values["PRE_FLOORPLAN_TCL"]).read_text()
+    assert Path(flow_values["POST_FLOORPLAN_TCL"]) == REPO / "platform" / "post_floorplan.tcl"
+    # every switch (its output not driven while off) is kept from the floorplan's dead-logic removal
+    assert sorted(flow_values["PLAXEL_SWITCH_CELLS"].split()) == sorted(
+        n for n, m in C.CELLS.items() if m.KIND == "switch")
     assert sorted(flow_values["DONT_USE_CELLS"].split()) == sorted(
         n for n, m in C.CELLS.items() if m.KIND in ("tap", "fill"))
     buf, pin_in, pin_out = flow_values["MIN_BUF_CELL_AND_PORTS"].split()
@@ -414,7 +443,7 @@ def _copy_views(tmp_path: Path) -> Path:
 
 
 @pytest.mark.parametrize("name", ["make_tracks.tcl", "setRC.tcl", "pdn.tcl", "tapcell.tcl", "no_cts.tcl",
-                                  "constants.tcl"])
+                                  "constants.tcl", "pre_floorplan.tcl", "post_floorplan.tcl"])
 def test_missing_platform_file_raises(tmp_path, name):
     platform = _copy_platform(tmp_path)
     (platform / name).unlink()
@@ -502,7 +531,7 @@ def test_sta_latch_check_removed_or_moved_raises(result):
     setup, rest = text.split(f"{sta.MARK} hold\n", 1)
     hold, tail = rest.split(f"{sta.MARK} worst_max", 1)
     blocks = re.split(r"^(?=Startpoint: )", hold, flags=re.M)
-    (db,) = [b for b in blocks if re.search(r"^\s.* b0/DB \(plx_cfgbit\)$", b, re.M)]
+    (db,) = [b for b in blocks if re.search(r"^\s.* cfg0/DB \(plx_cfgbit\)$", b, re.M)]
     ends = sorted({p.end_pin for p in result.timing[TYP.name].setup})
     cut = setup + f"{sta.MARK} hold\n" + hold.replace(db, "") + f"{sta.MARK} worst_max" + tail
     with pytest.raises(CheckError, match="endpoint"):
@@ -510,7 +539,7 @@ def test_sta_latch_check_removed_or_moved_raises(result):
     res = sta.parse_report(cut, TYP.name, Path("x.rpt"))
     with pytest.raises(CheckError, match="latch checks"):
         sta.check_latch_paths(res, result.latch_pins)
-    (d,) = [b for b in blocks if re.search(r"^\s.* b0/D \(plx_cfgbit\)$", b, re.M)]
+    (d,) = [b for b in blocks if re.search(r"^\s.* cfg0/D \(plx_cfgbit\)$", b, re.M)]
     moved = d.split("data arrival time", 1)
     moved = moved[0] + "data arrival time" + moved[1].replace("(fall edge)", "(rise edge)")
     res = sta.parse_report(text.replace(d, moved), TYP.name, Path("x.rpt"), endpoints=ends)

@@ -93,7 +93,7 @@ def test_a_schematic_without_a_transmission_gate_fails(characterized, tmp_path):
     res = spice.run_deck(tmp_path / "shape", "shape", body, names, corner=TYP)
     shape = read_shape(tmp_path / "shape", TYP, facts, t2, res)
     jobs, meta = multi.table_jobs(sub, MUX2, TYP, facts, shape, tmp_path / "decks")
-    keep = [k for k, m in enumerate(meta) if m[2].pin == "A1"]
+    keep = [k for k, m in enumerate(meta) if m.ex.pin == "A1"]
     with pytest.raises(CheckError, match="A1"):    # the output never crosses: a failed measurement, or its level
         results = spice.run_decks([jobs[k] for k in keep], 2)
         multi.read_tables([meta[k] for k in keep], results, facts, L.CellData(MUX2, 1.0))

@@ -11,6 +11,7 @@ import pytest
 
 from conftest import REPO
 from multi_common import MULTI, MUXES, SWITCHES, cell_data, kit_facts, multi_liberty, sense_of_arc
+from screen_common import two_rounds
 from plaxel import CheckError
 from plaxel.cells import CELLS, inputs, outputs
 from plaxel.corners import SLOW, TYP
@@ -189,11 +190,17 @@ def _instances(body: str, sub: spice.Subckt) -> dict[str, dict[str, str]]:
 
 @pytest.mark.parametrize("cell", MUXES)
 def test_a_complement_follows_its_partner_in_every_deck(cell):
-    """In every instance of every deck, a complement is on the mirrored source of its moving partner or at the
-    inverse level of its still one."""
+    """In every instance of every deck (screening and table decks), a complement is on the mirrored source of its
+    moving partner or at the inverse level of its still one."""
     sub = spice.read_subckt(REPO / "schematics" / f"{cell}.cdl", cell)
     facts = kit_facts(TYP)
     jobs, _ = multi.table_jobs(sub, cell, TYP, facts, _fake_shape(), REPO / "build" / "unused")
+    for fall in ("every", "first"):      # every state both instances; the first state's falling output only
+        every = {ex.pin: {"rise": list(range(len(ex.states))), "fall": list(range(len(ex.states)))}
+                 for ex in multi.experiments(cell) if multi.screened(ex)}
+        if fall == "first":
+            every = {p: {"rise": v["rise"][1:], "fall": [0]} for p, v in every.items()}
+        jobs += multi.full_jobs(sub, cell, TYP, facts, _fake_shape(), REPO / "build" / f"unused_{fall}", every)[0]
     assert jobs
     flip = {"hi": "lo", "lo": "hi", "ar": "abr", "af": "abf"}
     for job in jobs:
@@ -241,38 +248,9 @@ def _small_facts():
                       [f.kit_index_1[1], f.kit_index_1[3]], [f.kit_index_2[1], f.kit_index_2[4]])
 
 
-def _synthetic_results(cell, facts, garble=None):
-    """Results of every deck of the cell at typ: each state the greater at some points (state k's delay is
-    base + k at even points, base + 1 - k at odd ones), levels as the function states."""
-    sub = spice.read_subckt(REPO / "schematics" / f"{cell}.cdl", cell)
-    jobs, meta = multi.table_jobs(sub, cell, TYP, facts, _fake_shape(), REPO / "build" / "unused")
-    v = TYP.vdd
-    results = []
-    for job, (corner, _, ex, i, jmap, charge, times) in zip(jobs, meta):
-        res = {}
-        for name in job[3]:
-            m = re.fullmatch(r"([a-z]+\d?)([rf])(\d+)x(\d+)", name)
-            kind, e, k = m.group(1), m.group(2), int(m.group(3))
-            j = jmap[int(m.group(4))] or 0           # the load index in the table (the pin-charge instance: 0)
-            st = ex.states[k]
-            if kind in ("v0", "v1"):
-                lvl = {("v0", "r"): st.lo, ("v1", "r"): st.hi, ("v0", "f"): st.hi, ("v1", "f"): st.lo}[(kind, e)]
-                res[name] = v * (lvl if lvl is not None else 0.5)
-            elif kind.startswith("q"):
-                res[name] = 1e-15
-            else:
-                point = (i + j) % 2
-                res[name] = (1e-10 * (1 + i + j) + 1e-12 * (k if point == 0 else len(ex.states) - 1 - k)
-                             + (1e-13 if kind.startswith("b") else 0.0) + (2e-13 if e == "f" else 0.0))
-        if garble:
-            garble(ex, res)
-        results.append(res)
-    return meta, results
-
-
 def test_reader_writes_the_worst_state_and_the_measured_senses():
     facts = _small_facts()
-    meta, results = _synthetic_results(MUX2, facts)
+    meta, results, _ = two_rounds(MUX2, facts)
     d = L.CellData(MUX2, 1.0)
     multi.read_tables(meta, results, facts, d)
     assert d.senses == {("X", "A0"): POS, ("X", "A1"): POS, ("X", "S"): NON, ("X", "SB"): NON}
@@ -291,35 +269,39 @@ def test_reader_writes_the_worst_state_and_the_measured_senses():
 
 def test_reader_of_the_switch_reads_the_configuration_pins():
     facts = _small_facts()
-    meta, results = _synthetic_results(TGSW, facts)
+    meta, results, chosen = two_rounds(TGSW, facts)
+    assert chosen == {} and not any(m.screen for m in meta)       # one state: no screening, no second round
     d = L.CellData(TGSW, 1.0)
     multi.read_tables(meta, results, facts, d)
     assert list(d.tables) == [("Y", "A")] and d.senses == {("Y", "A"): POS}
     assert set(d.cap) == {"A", "C", "CB"}
 
 
-def _stuck(ex, res):
-    if ex.pin == "A1":
+def _stuck(m, res):
+    if m.ex.pin == "A1":
         res["v1r0x0"] = res["v0r0x0"]
 
 
-def _fall_stuck(ex, res):
-    if ex.pin == "S":
+def _fall_stuck(m, res):
+    if m.ex.pin == "S":
         res["v1f1x0"] = res["v0f1x0"]
 
 
 @pytest.mark.parametrize("garble", [_stuck, _fall_stuck])
-def test_reader_refuses_a_garbled_state(garble):
+@pytest.mark.parametrize("round_", [1, 2])
+def test_reader_refuses_a_garbled_state(garble, round_):
+    """An unsettled output in a screening deck (round 1, refused when the candidates are chosen) or in a
+    candidate's table deck (round 2, refused by the reader)."""
     facts = _small_facts()
-    meta, results = _synthetic_results(MUX2, facts, garble)
     with pytest.raises(CheckError, match="after the pin"):
+        meta, results, _ = two_rounds(MUX2, facts, **{("garble" if round_ == 1 else "garble2"): garble})
         multi.read_tables(meta, results, facts, L.CellData(MUX2, 1.0))
 
 
 def test_reader_refuses_a_missing_deck():
     facts = _small_facts()
-    meta, results = _synthetic_results(MUX2, facts)
-    keep = [k for k, m in enumerate(meta) if m[2].pin != "A1"]
+    meta, results, _ = two_rounds(MUX2, facts)
+    keep = [k for k, m in enumerate(meta) if m.ex.pin != "A1"]
     with pytest.raises(CheckError, match="A1"):
         multi.read_tables([meta[k] for k in keep], [results[k] for k in keep], facts, L.CellData(MUX2, 1.0))
 
@@ -451,3 +433,18 @@ def test_opensta_and_yosys_refuse_a_cut_or_missing_file(tmp_path, cut):
             L.sta_read([path], tmp_path / "sta")
         with pytest.raises(CheckError):
             yosys_read.read_liberty_files([path], tmp_path / "yosys")
+
+
+def test_the_comment_states_the_screening_where_an_arc_has_several_states(typ_text):
+    """A multiplexer's comment states the screened points, the margin and the check; the switch (one state an
+    arc) has no screening to state."""
+    from plaxel.characterizer import screen
+    flat = " ".join(typ_text.split())
+    for cell in MUXES:
+        text = " ".join(" ".join(ST.cell_comment(cell)).split())
+        assert "corner and middle points" in text and f"within {screen.MARGIN * 100:g} % of the worst" in text
+        assert f"within {screen.TOL_REL * 100:g} % or {screen.TOL_ABS_S * 1e12:g} ps" in text
+        assert f"agree within {screen.SAME_REL * 100:g} % or {screen.SAME_ABS_S * 1e12:g} ps" in text
+        assert text.replace("/* ", "").replace(" */", "")[:60] in flat
+    switch = " ".join(ST.cell_comment(TGSW))
+    assert "corner and middle points" not in switch and "pointwise greatest" in switch

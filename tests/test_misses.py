@@ -63,7 +63,7 @@ SPEC = {
     "check:yosys_gate_level": _file("plaxel/signoff/gatelevel.py"),
     "corner:slow_rc": lambda: SLOW.rc != TYP.rc,
     # Built by the spine issue; listed here so that losing one is noticed.
-    "block:routed": _file("blocks/plx_chain/config.mk"),
+    "block:routed": _file("blocks/plx_route/config.mk"),
     "platform": _file("platform/config.mk"),
     "views:lef": _file("views/plaxel.lef"),
     "views:liberty": lambda: all((REPO / "views" / f"plaxel_{c.name}.lib").is_file() for c in (TYP, SLOW)),

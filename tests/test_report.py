@@ -9,10 +9,10 @@ import pytest
 
 from plaxel import CheckError
 from plaxel import cells
-from plaxel.cells import CELLS
+from plaxel.cells import CELLS, inputs
 from plaxel.corners import CORNERS, SLOW, TYP
 from plaxel.report import __main__ as report_main
-from plaxel.report import block_section, picture, runs
+from plaxel.report import block_section, mux_goal, picture, runs
 from plaxel.report import ratios as R
 from plaxel.report import render as W
 from plaxel.signoff import resim
@@ -21,6 +21,10 @@ from views_common import INV, VIEWS, cell_span, drop_group, extracted, set_attr,
 
 CORNER_LIST = list(CORNERS.values())
 LOGIC = [n for n, m in CELLS.items() if m.KIND == "logic"]
+# Cells of one input and one arc: the report's figure of each is re-simulated here at the report's point. The
+# multiplexers' and the switch's tables are re-simulated by plaxel.signoff.resim_mux / resim_switch at three
+# other points (tests/test_resim_mux.py); at the report's point they are not (MISSES.md, figure:report_mux_resim).
+SINGLE = [n for n in LOGIC if len(inputs(n)) == 1]
 # The bench's first driver capacitor, per um of the driving cell's output device width (resim scales it so):
 # 0.020 pF and 0.0095 pF on plx_inv_1's 1.78 um put its input slew near the report's (0.0966 ns).
 DRIVER_FF_PER_UM = {TYP.name: 11.2, SLOW.name: 5.3}
@@ -46,7 +50,7 @@ def test_every_cell_has_its_figures_from_both_liberty_files(libs, name):
         assert R.area_ratio(fig) == pytest.approx(fig.area / fig.kit_area, rel=1e-12)
     else:
         assert R.area_ratio(fig) is None
-    if mod.KIND == "logic":
+    if mod.KIND in ("logic", "switch"):
         assert fig.arcs and set(fig.delays) == {(c.name, a.name, t) for c in CORNER_LIST for a in fig.arcs
                                                  for t in R.DELAY_TABLES}
     else:
@@ -81,7 +85,7 @@ def _bench(libs, built, shared, name, corner, load, k, monkeypatch, run_dir):
 
 
 @pytest.mark.parametrize("corner", CORNER_LIST, ids=lambda c: c.name)
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", SINGLE)
 def test_report_delays_match_an_independent_simulation(libs, built, shared, name, corner, monkeypatch, tmp_path):
     """Each logic cell's cell_rise / cell_fall in the report lie within 5 % of the re-simulation bench
     (plaxel.signoff.resim: the cell driving itself) at the report's point. The driver capacitor starts at
@@ -221,13 +225,16 @@ def test_ratio_is_ours_over_the_kits_in_both_orders():
         R.ratio(1.0, 0.0)
 
 
-def _fig(area=4.0, kit_area=5.0, delays=None, kind="logic", kit="sg13g2_inv_1", name="plx_x"):
-    arcs = [R.Arc("A", "Y", "A", "Y")] if delays else []
+def _fig(area=4.0, kit_area=5.0, delays=None, kind="logic", kit="sg13g2_inv_1", name="plx_x", selects=()):
+    """A cell's figures: one arc A->Y with the given delays, and the same delays from each of `selects` (a
+    multiplexer's select pins, so that its section has a select arc)."""
+    arcs = [R.Arc(p, "Y", p, "Y") for p in ("A", *selects)] if delays else []
     d, points = {}, {}
     for corner, (rise, fall, krise, kfall) in (delays or {}).items():
-        d[corner, "A->Y", "cell_rise"] = (rise, krise)
-        d[corner, "A->Y", "cell_fall"] = (fall, kfall)
-        points[corner, "A->Y"] = (R.SLEW_NS, R.LOAD_PF, False)
+        for arc in arcs:
+            d[corner, arc.name, "cell_rise"] = (rise, krise)
+            d[corner, arc.name, "cell_fall"] = (fall, kfall)
+            points[corner, arc.name] = (R.SLEW_NS, R.LOAD_PF, False)
     return R.CellFigures(name, kind, 3, area, kit, kit_area, arcs, d, points)
 
 
@@ -435,8 +442,9 @@ def _figs(miss=None):
     for name, mod in CELLS.items():
         if mod.KIND == "logic":
             slow = (0.12, 0.10, 0.10, 0.10) if name == miss else (0.10, 0.10, 0.10, 0.10)
+            selects = [p for p in getattr(mod, "COMPLEMENTS", {}).values()]
             figs[name] = _fig(3.0, 5.0, {TYP.name: (0.10, 0.10, 0.10, 0.10), SLOW.name: slow}, "logic",
-                              mod.KIT_NEAREST or "sg13g2_x", name)
+                              mod.KIT_NEAREST or "sg13g2_x", name, selects)
         else:
             figs[name] = _fig(3.0, 5.0 if mod.KIT_NEAREST else None, None, mod.KIND, mod.KIT_NEAREST, name)
     return figs
@@ -456,7 +464,8 @@ def test_a_row_for_every_cell_in_each_table():
     comps = _comps()
     text = W.render(PROV, _figs(), comps, _results(comps))
     for name in CELLS:
-        assert len(_rows(text, name)) == 3, name          # summary, area and delay, DRC and LVS
+        # summary, area and delay, DRC and LVS; a multiplexer also in the multiplexers' section
+        assert len(_rows(text, name)) == 3 + (name in mux_goal.REPORTED), name
     assert "Written by `python -m plaxel.report --out reports/signoff.md` at commit 0123456789ab" in text
     for c in CORNER_LIST:
         assert f"views/plaxel_{c.name}.lib (last written at commit" in text
@@ -608,7 +617,7 @@ def test_committed_report_names_its_command_and_commit_and_every_cell():
     assert re.search(r"Written by `make` \(its report step `python -m plaxel\.report[^`]*`\) at commit [0-9a-f]{12}",
                      text), "the committed report does not name the command and commit that wrote it"
     for name, mod in CELLS.items():           # summary, area and check rows; a latch's critical charge a corner
-        want = 3 + (len(CORNER_LIST) if mod.KIND == "latch" else 0)
+        want = 3 + (len(CORNER_LIST) if mod.KIND == "latch" else 0) + (name in mux_goal.REPORTED)
         assert len(_rows(text, name)) == want, f"the committed report has no full row for {name}"
     assert "## Routed block" in text and "compared with ngspice" in text
     assert "## Storage cells: critical charge against the kit's nearest latch" in text

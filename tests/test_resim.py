@@ -21,6 +21,10 @@ from conftest import CASES, REPO, copy_repo, patched_repo, run_in  # noqa: E402
 from views_common import (BUFFERS, INV, LOGIC, TAP, TIES, arc, attr, drop_group, edit_entries, entry,  # noqa: E402
                           expected_sense, extracted, resim_waves, row_values, set_attr, swap_tables,
                           table_rows)
+from plaxel.cells import inputs  # noqa: E402
+
+# Single-input logic cells; the multiplexers' and the switch's benches are tested in tests/test_resim_mux.py.
+LOGIC = [c for c in LOGIC if len(inputs(c)) == 1]
 from plaxel import CheckError  # noqa: E402
 from plaxel.cells import CELLS, outputs  # noqa: E402
 from plaxel.corners import SLOW, TYP  # noqa: E402

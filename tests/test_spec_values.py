@@ -7,8 +7,8 @@ Sources of the typed values:
 - Liberty headers: the same voltages and temperatures; nom_process 1, as the kit's Liberty of each corner
   states it;
 - SDC: the course specification and the issue name no clock or figure for the block, so the values are the
-  block's own, stated in blocks/plx_chain/README.md (the chains' virtual clock, the configuration bit's write
-  enable clock); derates: none stated, none used;
+  block's own, stated in blocks/plx_route/README.md (the data paths' virtual clock, the configuration bits'
+  write enable clock, no timing path from the write to the data outputs); derates: none stated, none used;
 - RC: the kit has one RC set (its platform's setRC.tcl and OpenRCX rules with one model), paired with both
   corners.
 """
@@ -35,24 +35,26 @@ EXPECTED_LIBERTY = {
     "slow_1p08V_125C": {"library": "plaxel_slow_1p08V_125C", "nom_process": 1.0, "nom_voltage": 1.08,
                         "nom_temperature": 125.0, "time_unit": "1ns", "capacitive_load_unit": "1,pf"},
 }
-INPUTS, OUTPUTS = ["a0", "a1", "a2", "a3"], ["y0", "y1", "y2", "y3", "k0", "k1", "k2", "k3"]
-BIT_INPUTS, BIT_OUTPUTS = ["d", "we"], ["q", "qb"]          # the configuration bit's ports
+INPUTS, OUTPUTS = ["a0", "a1", "a2", "a3", "b0", "b1", "e0", "e1"], ["y0", "y1", "y2", "k0", "k1"]
+CFG_INPUTS = ["c0", "c1", "c2", "c3"]                      # the configuration bits' data ports (and we)
 EXPECTED_SDC = {
     "clocks": {"vclk": {"period": 4.0, "waveform": None, "sources": []},   # waveform None: the default
                "we": {"period": 4.0, "waveform": [0.0, 1.0], "sources": ["we"]}},
-    "input_delay": {**{p: (0.8, "vclk", ()) for p in INPUTS}, "d": (0.8, "we", ("-clock_fall",))},
-    "output_delay": {**{p: (0.8, "vclk", ()) for p in OUTPUTS}, **{p: (0.8, "we", ()) for p in BIT_OUTPUTS}},
-    "input_transition": {p: (0.1, ()) for p in INPUTS + BIT_INPUTS},
-    "load": {p: (0.005, ()) for p in OUTPUTS + BIT_OUTPUTS},
+    "input_delay": {**{p: (0.8, "vclk", ()) for p in INPUTS}, **{p: (0.8, "we", ("-clock_fall",)) for p in CFG_INPUTS}},
+    "output_delay": {p: (0.8, "vclk", ()) for p in OUTPUTS},
+    "input_transition": {p: (0.1, ()) for p in INPUTS + CFG_INPUTS + ["we"]},
+    "load": {p: (0.005, ()) for p in OUTPUTS},
     "limits": {"max_transition": 0.5, "max_capacitance": 0.1, "max_fanout": 8.0},
     "derates": [],
-    "other": ["set_propagated_clock [get_clocks {we}]"],
+    "other": ["set_propagated_clock [get_clocks {we}]",
+              "set_false_path -from [get_clocks {we}] -to [get_clocks {vclk}]"],
 }
 EXPECTED_RC = {"typ": "kit_rcx_model0", "slow": "kit_rcx_model0"}
 KIT_RC_SET = block.RcSet("setRC.tcl", "rcx_patterns.rules", 0)
 
-SDC = REPO / "blocks" / "plx_chain" / "constraint.sdc"
-NETLIST = REPO / "blocks" / "plx_chain" / "plx_chain.v"
+SDC = REPO / "blocks" / "plx_route" / "constraint.sdc"
+NETLIST = REPO / "blocks" / "plx_route" / "plx_route.v"
+TOP = "plx_route"
 
 
 # --- comparisons ------------------------------------------------------------------------------------------
@@ -195,7 +197,7 @@ def lib() -> Path:
 
 
 def test_sdc_matches_spec(lib, tmp_path):
-    assert sdc_mismatches(sdc_values(SDC, NETLIST, lib, "plx_chain", tmp_path)) == []
+    assert sdc_mismatches(sdc_values(SDC, NETLIST, lib, TOP, tmp_path)) == []
 
 
 def test_no_derate_in_platform():
@@ -206,18 +208,20 @@ def test_no_derate_in_platform():
     ("set clk_period 4.0", "set clk_period 4.001", "clocks"),
     ("-period $clk_period", "-period $clk_period -waveform {0 1.0}", "clocks"),
     ("set io_delay 0.8", "set io_delay 0.801", ("input_delay", "output_delay")),
-    ("set_input_delay $io_delay -clock vclk [get_ports {a0 a1 a2 a3}]",
-     "set_input_delay $io_delay -clock vclk [get_ports {a0 a1 a2 a3}]\nset_input_delay 0.7 -clock vclk [get_ports a2]",
-     "input_delay"),
-    ("set_input_delay $io_delay -clock vclk [get_ports {a0 a1 a2 a3}]",
-     "set_input_delay $io_delay -clock vclk -max [get_ports {a0 a1 a2 a3}]", "input_delay"),
-    ("set_output_delay $io_delay -clock vclk [get_ports {y0 y1 y2 y3 k0 k1 k2 k3}]",
-     "set_output_delay 0.799 -clock vclk [get_ports {y0 y1 y2 y3 k0 k1 k2 k3}]", "output_delay"),
+    ("set_input_delay $io_delay -clock vclk [get_ports {a0 a1 a2 a3 b0 b1 e0 e1}]",
+     "set_input_delay $io_delay -clock vclk [get_ports {a0 a1 a2 a3 b0 b1 e0 e1}]\n"
+     "set_input_delay 0.7 -clock vclk [get_ports e1]", "input_delay"),
+    ("set_input_delay $io_delay -clock vclk [get_ports {a0 a1 a2 a3 b0 b1 e0 e1}]",
+     "set_input_delay $io_delay -clock vclk -max [get_ports {a0 a1 a2 a3 b0 b1 e0 e1}]", "input_delay"),
+    ("set_output_delay $io_delay -clock vclk [get_ports {y0 y1 y2 k0 k1}]",
+     "set_output_delay 0.799 -clock vclk [get_ports {y0 y1 y2 k0 k1}]", "output_delay"),
     ("set we_high 1.0", "set we_high 1.001", "clocks"),
-    ("-clock we -clock_fall [get_ports d]", "-clock we [get_ports d]", "input_delay"),
-    ("set_output_delay $io_delay -clock we [get_ports {q qb}]",
-     "set_output_delay $io_delay -clock vclk [get_ports {q qb}]", "output_delay"),
+    ("-clock we -clock_fall [get_ports {c0 c1 c2 c3}]", "-clock we [get_ports {c0 c1 c2 c3}]", "input_delay"),
+    ("-clock we -clock_fall [get_ports {c0 c1 c2 c3}]", "-clock vclk [get_ports {c0 c1 c2 c3}]", "input_delay"),
     ("set_propagated_clock [get_clocks we]\n", "", "other"),
+    ("set_false_path -from [get_clocks we] -to [get_clocks vclk]\n", "", "other"),
+    ("set_false_path -from [get_clocks we] -to [get_clocks vclk]",
+     "set_false_path -from [get_clocks vclk] -to [get_clocks we]", "other"),
     ("set_input_transition 0.1 [all_inputs]", "set_input_transition 0.1001 [all_inputs]", "input_transition"),
     ("set_load 0.005 [all_outputs]", "set_load 0.0051 [all_outputs]", "load"),
     ("set_load 0.005 [all_outputs]", "set_load 0.005 [get_ports {y0 y1 y2}]", "load"),
@@ -233,7 +237,7 @@ def test_damaged_sdc_fails(lib, tmp_path, old, new, key):
     assert old in text
     damaged = tmp_path / "constraint.sdc"
     damaged.write_text(text.replace(old, new, 1))
-    problems = sdc_mismatches(sdc_values(damaged, NETLIST, lib, "plx_chain", tmp_path))
+    problems = sdc_mismatches(sdc_values(damaged, NETLIST, lib, TOP, tmp_path))
     assert problems
     keys = key if isinstance(key, tuple) else (key,)
     assert {p.split()[1] for p in problems} == set(keys), problems
@@ -242,8 +246,8 @@ def test_damaged_sdc_fails(lib, tmp_path, old, new, key):
 def test_sdc_with_a_clock_source_fails(lib, tmp_path):
     damaged = tmp_path / "constraint.sdc"
     damaged.write_text(SDC.read_text().replace("create_clock -name vclk -period $clk_period",
-                                               "create_clock -name vclk -period $clk_period [get_pins c0_0/Y]"))
-    assert any(p.startswith("SDC clocks") for p in sdc_mismatches(sdc_values(damaged, NETLIST, lib, "plx_chain",
+                                               "create_clock -name vclk -period $clk_period [get_pins oy0/Y]"))
+    assert any(p.startswith("SDC clocks") for p in sdc_mismatches(sdc_values(damaged, NETLIST, lib, TOP,
                                                                               tmp_path)))
 
 
@@ -251,9 +255,9 @@ def test_garbled_sdc_raises(lib, tmp_path):
     damaged = tmp_path / "constraint.sdc"
     damaged.write_text(SDC.read_text().replace("[all_inputs]", "[all_inputs", 1))
     with pytest.raises(CheckError):
-        sdc_values(damaged, NETLIST, lib, "plx_chain", tmp_path)
+        sdc_values(damaged, NETLIST, lib, TOP, tmp_path)
     with pytest.raises(CheckError, match="missing"):
-        sdc_values(tmp_path / "none.sdc", NETLIST, lib, "plx_chain", tmp_path)
+        sdc_values(tmp_path / "none.sdc", NETLIST, lib, TOP, tmp_path)
 
 
 def test_written_sdc_parser_keeps_every_line():

@@ -117,7 +117,66 @@ endmodule
 `endcelldefine
 
 `celldefine
+module plx_mux2_1 (A0, A1, S, SB, X);
+  input A0;
+  input A1;
+  input S;
+  input SB;
+  output X;
+  // 1'bx unless SB is the inverse of S (an input vector with a complementary pair equal is outside the cell's use).
+  assign X = ((S ^ SB) === 1'b1) ? ((A0 & ~S) | (A1 & S)) : 1'bx;
+  specify
+    (A0 => X) = (0.262668, 0.250271);  // transition 0.174, load 0.039
+    (A1 => X) = (0.262691, 0.250328);  // transition 0.174, load 0.039
+    (S => X) = (0.251446, 0.249388);  // transition 0.174, load 0.039
+    (SB => X) = (0.251446, 0.249388);  // transition 0.174, load 0.039
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module plx_mux4_1 (A0, A1, A2, A3, S0, S0B, S1, S1B, X);
+  input A0;
+  input A1;
+  input A2;
+  input A3;
+  input S0;
+  input S0B;
+  input S1;
+  input S1B;
+  output X;
+  // 1'bx unless S0B is the inverse of S0, S1B is the inverse of S1 (an input vector with a complementary pair equal is outside the cell's use).
+  assign X = ((S0 ^ S0B) === 1'b1 && (S1 ^ S1B) === 1'b1) ? ((A0 & ~S0 & ~S1) | (A1 & S0 & ~S1) | (A2 & ~S0 & S1) | (A3 & S0 & S1)) : 1'bx;
+  specify
+    (A0 => X) = (0.309611, 0.291275);  // transition 0.174, load 0.039
+    (A1 => X) = (0.318274, 0.292795);  // transition 0.174, load 0.039
+    (A2 => X) = (0.315314, 0.293554);  // transition 0.174, load 0.039
+    (A3 => X) = (0.324457, 0.295394);  // transition 0.174, load 0.039
+    (S0 => X) = (0.329354, 0.301486);  // transition 0.174, load 0.039
+    (S0B => X) = (0.329354, 0.301486);  // transition 0.174, load 0.039
+    (S1 => X) = (0.29037, 0.266969);  // transition 0.174, load 0.039
+    (S1B => X) = (0.29037, 0.266969);  // transition 0.174, load 0.039
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module plx_tap;
+endmodule
+`endcelldefine
+
+`celldefine
+module plx_tgsw (A, C, CB, Y);
+  input A;
+  input C;
+  input CB;
+  output Y;
+  // Y is not driven (1'bz) while !C (Liberty three_state), 1'bx while that is unknown.
+  // 1'bx unless CB is the inverse of C (an input vector with a complementary pair equal is outside the cell's use).
+  assign Y = ((C ^ CB) === 1'b1) ? ((~C) === 1'b1 ? 1'bz : (~C) === 1'b0 ? (A) : 1'bx) : 1'bx;
+  specify
+    (A => Y) = (0.146066, 0.142028);  // transition 0.174, load 0.039
+  endspecify
 endmodule
 `endcelldefine
 

@@ -21,9 +21,10 @@ thread a deck, each in its own folder):
   NLDM tables of both outputs, setup and hold of the data against the enable's falling edge by bisection,
   input pin capacitance and leakage per stored state, written by plaxel.views.liberty_latch.
 - Cells of several inputs (logic cells such as plx_mux2_1, plx_mux4_1, and the switch plx_tgsw),
-  plaxel.characterizer.multi: every arc with the other inputs in each state that sensitises it (one deck per
-  corner, cell, arc and slew holding every state and load), the table written being the pointwise worst
-  (greatest delay and transition, per output edge) over those states; timing_sense positive_unate or
+  plaxel.characterizer.multi: every arc with the other inputs in each state that sensitises it, each state
+  simulated at the tables' corner and middle points and full tables for the states worst there or within 1 %
+  of the worst (plaxel.characterizer.screen), the table written being the pointwise worst (greatest delay and
+  transition, per output edge) over those states; timing_sense positive_unate or
   negative_unate when every state shows it, non_unate when both occur; a complement (SB) switching with its
   partner on the mirrored ramp, its arc read from its own edge; leakage per legal state (no complementary pair
   equal); a switch's arc with it on, its configuration pins (C, CB) without arcs. The states: plaxel.views.states.

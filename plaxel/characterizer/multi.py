@@ -6,20 +6,36 @@ and how the results become their CellData.
   the same shaped source a latch's inputs get), scaled to each slew. A complement pin (COMPLEMENTS: SB of S)
   is driven by the mirror of its partner's source (VDD minus it), so the pair switches together.
 - Arcs (plaxel.views.states): from every independent input (not a complement, not a configuration pin) to the
-  output. The arc's decks (multi_decks.deck: two per corner, cell, arc and slew, one of the loads below the
-  middle index and one of the others) hold every state of the other independent inputs that sensitises the arc
-  (the output differs for the pin at 0 and at 1, and is driven) times the deck's loads. Each written table
-  entry is the pointwise greatest (worst_over_states: greatest delay and transition, per output edge) over
-  those states. timing_sense: positive_unate or negative_unate when every state shows that sense (read from
-  its measured levels, decks.sense_of), non_unate when both occur (combine_sense; a multiplexer's select). A complement's arc (SB -> X) is its partner's experiment read from
-  the complement's own edge: its delays are timed from SB's input threshold, its sense is the partner's
-  flipped in every state, its transitions are the same output edges.
+  output, each sensitised by the states of the other independent inputs in which the output is driven and
+  differs for the pin at 0 and at 1.
+- Screening (plaxel.characterizer.screen), for an arc of several states: first every state is simulated at the
+  screened points only (table_jobs: the first, middle and last slew index times the first, middle and last
+  load index, both edges). For the output's rise (cell_rise, rise_transition) and its fall (cell_fall,
+  fall_transition), of the pin and its complements, the states are grouped in classes (figures equal within
+  0.05 % at every screened point: one class, its first state standing for it), and the candidates are, at each
+  screened point and table, the class of the greatest value and every class within screen.MARGIN (1 %) of it
+  (choose). Then only the candidates are simulated at every slew and load (full_jobs), each with the instance
+  (pin rising or falling) that gives the output the edge it was chosen for, and each written table entry is
+  their pointwise greatest (worst_over_states: greatest delay and transition, per output edge). At each
+  screened point the written value must equal the greatest over every state there (the screening's) within the
+  decks' precision (screen.check_screened: 0.3 % or 0.5 ps), else CheckError. An arc of one state (the
+  switch's) gets its tables directly. Each deck (multi_decks.deck) holds one slew, its states and either the
+  loads below the middle index (light) or the others (heavy). On plx_mux4_1 this runs 1 of 8 states of each
+  data arc and 4 of 16 of each select arc (schematic, both corners), the ngspice time of the cell at both
+  corners from about 18,500 s to 3,800 s (see plaxel.characterizer.screen for the tables' agreement).
+- timing_sense: positive_unate or negative_unate when every state shows that sense, non_unate when both occur
+  (combine_sense; a multiplexer's select), read from the measured levels (decks.sense_of) of every state: the
+  screening runs both edges of every state (a table deck adds those of its states run with both). A
+  complement's arc (SB -> X) is its partner's experiment read from the complement's own edge: its delays are
+  timed from SB's input threshold, its sense is the partner's flipped in every state, its transitions are the
+  same output edges; the candidates are chosen over the pin's and the complement's tables together.
 - The switch (KIND "switch", plx_tgsw): Y's arc from A with the switch on (C = 1, CB = 0), A driven by the
   shaped source as every cell's input, Y into the table's load. The configuration pins (those the output's
   three_state names, and their complements: C, CB) have no arc (timing groups from them are left out).
 - Input capacitance (worst_cap): the charge into the pin between its slew thresholds over that voltage step at
-  the middle slew, the greatest over the states (for each edge): of an arc pin and its complements over the
-  arc's sensitising states, the output at the middle load (a switch's output unloaded: through the switch the
+  the middle slew, the greatest over the states (for each edge): of an arc pin and its complements over every
+  one of the arc's sensitising states (instances of the middle slew's screening deck, or of its table deck for
+  an arc of one state), the output at the middle load (a switch's output unloaded: through the switch the
   pin would charge the load); of a configuration pin and its complements over every legal state of the other
   inputs as the pin switches the output on and off, the output unloaded.
 - Leakage per legal input state: plaxel.characterizer.decks.dc_deck (states with a complementary pair equal
@@ -38,6 +54,7 @@ from plaxel.signoff import spice
 from plaxel.views import states as ST
 from plaxel.views.liberty import TABLES, CellData, KitFacts, Table, evaluate
 from plaxel.characterizer import multi_decks as MD
+from plaxel.characterizer import screen as SC
 from plaxel.characterizer.decks import SETTLE_FRAC, deck_dir, pin_charge_cap, sense_of, settled
 from plaxel.characterizer.latch import worst_cap
 from plaxel.characterizer.shape import Shape
@@ -93,69 +110,176 @@ def _unloaded_charge(cell: str) -> bool:
     return any(ST.three_state(cell, o) for o in outputs(cell))
 
 
-def table_jobs(sub: spice.Subckt, cell: str, corner: Corner, facts: KitFacts, shape: Shape,
-               run_dir: Path) -> tuple[list, list]:
-    """run_decks jobs and what read_tables needs of each: per arc and slew a light and a heavy deck
-    (multi_decks: the loads below the middle index and the rest), the middle slew's light deck with one more
-    instance a state for the pin charge; one deck per configuration pin."""
-    mid_i, mid_j = len(facts.index_1) // 2, len(facts.index_2) // 2
-    n2 = len(facts.index_2)
-    unloaded = _unloaded_charge(cell)
-    jobs, meta = [], []
+def screened(ex: Experiment) -> bool:
+    """An arc whose states are screened: more than one sensitising state."""
+    return ex.arc and len(ex.states) > 1
 
-    def add(ex, i, slew, js, extra, heavy, name):
-        loads = [facts.index_2[j] for j in js] + ([extra[0]] if extra else [])
-        charge = {(k, len(js)) for k in range(len(ex.states))} if extra else set()
+
+# The output edge a table is read from, and the instance (the pin rising: r, falling: f) that gives a state's
+# output that edge: the pin's rise takes the output to hi, its fall to lo.
+GROUPS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def instance_edge(st: MD.State, group: str) -> str:
+    return "r" if st.hi == (group == "rise") else "f"
+
+
+def edges_of(ex: Experiment, chosen: dict[str, list[int]]) -> dict[int, str]:
+    """{state position: its instances ("rf", "r" or "f")} of the states some group chose: a state chosen for the
+    output's rise only needs the instance whose output rises."""
+    out: dict[int, str] = {}
+    for group, states in chosen.items():
+        for k in states:
+            out[k] = "".join(sorted(set(out.get(k, "")) | {instance_edge(ex.states[k], group)}, reverse=True))
+    return out
+
+
+@dataclass
+class DeckMeta:
+    """What the reader needs of one deck of a cell at a corner."""
+    corner: Corner
+    cell: str
+    ex: Experiment
+    i: int                            # the slew index
+    jmap: list                        # the deck's loads -> load index (None: the pin-charge instance)
+    states: list[int]                 # the deck's states -> positions in ex.states
+    edges: list[str]                  # each deck state's instances: "rf", "r" or "f"
+    charge: set                       # (deck state, deck load) instances measuring the pin charge
+    times: dict
+    screen: bool                      # a screening deck (every state, the screened loads) or a table deck
+
+
+class _Decks:
+    def __init__(self, sub, cell, corner, facts, shape, run_dir):
+        self.sub, self.cell, self.corner, self.facts, self.shape, self.run_dir = \
+            sub, cell, corner, facts, shape, run_dir
+        self.jobs, self.meta = [], []
+
+    def add(self, ex, i, js, extra, heavy, name, states, screen, edges=None):
+        f = self.facts
+        slew = f.index_1[i]
+        edges = edges or ["rf"] * len(states)
+        loads = [f.index_2[j] for j in js] + ([extra[0]] if extra else [])
+        charge = {(k, len(js)) for k in range(len(states))} if extra else set()
         if not loads:
             return
-        body, names, times = MD.deck(sub, ex.pin, ex.comps, ex.out, corner, facts, shape, slew, ex.states, loads,
-                                     charge, ex.arc, heavy)
-        jobs.append((deck_dir(run_dir, corner, cell, name), f"{cell} {name} {corner.name} slew {slew}", body, names,
-                     corner))
-        meta.append((corner, cell, ex, i, list(js) + ([None] if extra else []), charge, times))
+        body, names, times = MD.deck(self.sub, ex.pin, ex.comps, ex.out, self.corner, f, self.shape, slew,
+                                     [ex.states[k] for k in states], loads, charge, ex.arc, heavy, edges)
+        self.jobs.append((deck_dir(self.run_dir, self.corner, self.cell, name),
+                          f"{self.cell} {name} {self.corner.name} slew {slew}", body, names, self.corner))
+        self.meta.append(DeckMeta(self.corner, self.cell, ex, i, list(js) + ([None] if extra else []), states,
+                                  edges, charge, times, screen))
 
+    def table(self, ex, states, edges, with_charge):
+        """Full-table decks of the states (each with its instances' edges): per slew a heavy and a light deck;
+        with_charge, the middle slew's light deck holds the pin-charge instances."""
+        f = self.facts
+        n2, mid_i, mid_j = len(f.index_2), len(f.index_1) // 2, len(f.index_2) // 2
+        for i in range(len(f.index_1)):
+            extra = [self.charge_load()] if with_charge and i == mid_i else []
+            self.add(ex, i, [j for j in range(n2) if j >= mid_j], [], True, f"{ex.pin}_slew{i}_heavy", states, False,
+                     edges)
+            self.add(ex, i, [j for j in range(n2) if j < mid_j], extra, False, f"{ex.pin}_slew{i}_light", states,
+                     False, edges)
+
+    def charge_load(self):
+        return None if _unloaded_charge(self.cell) else self.facts.index_2[len(self.facts.index_2) // 2]
+
+
+def table_jobs(sub: spice.Subckt, cell: str, corner: Corner, facts: KitFacts, shape: Shape,
+               run_dir: Path) -> tuple[list, list]:
+    """The first round of run_decks jobs and their DeckMeta: for an arc of several states its screening decks
+    (every state, both edges, at the screened slews, SC.grid; a heavy deck of the screened loads from the middle
+    index on and a light one of the others; the middle slew's light deck with one more instance a state for the
+    pin charge); for an arc of one state its table decks (per slew a heavy and a light deck, the pin charge in
+    the middle slew's light one); one deck per configuration pin."""
+    d = _Decks(sub, cell, corner, facts, shape, run_dir)
+    mid_i, mid_j = len(facts.index_1) // 2, len(facts.index_2) // 2
     for ex in experiments(cell):
+        every = list(range(len(ex.states)))
         if not ex.arc:
-            add(ex, mid_i, facts.index_1[mid_i], [], [None], False, f"{ex.pin}_config")
+            d.add(ex, mid_i, [], [None], False, f"{ex.pin}_config", every, False)
+        elif not screened(ex):
+            d.table(ex, every, None, True)
+        else:
+            js = SC.grid(len(facts.index_2))
+            for i in SC.grid(len(facts.index_1)):
+                extra = [d.charge_load()] if i == mid_i else []
+                d.add(ex, i, [j for j in js if j >= mid_j], [], True, f"{ex.pin}_screen{i}_heavy", every, True)
+                d.add(ex, i, [j for j in js if j < mid_j], extra, False, f"{ex.pin}_screen{i}_light", every, True)
+    return d.jobs, d.meta
+
+
+def full_jobs(sub: spice.Subckt, cell: str, corner: Corner, facts: KitFacts, shape: Shape, run_dir: Path,
+              chosen: dict[str, dict[str, list[int]]]) -> tuple[list, list]:
+    """The second round: the table decks (per slew a heavy and a light deck, no pin charge) of every screened
+    arc's candidate states (chosen: {pin: {"rise": positions, "fall": positions}}, from choose), each state
+    with the instances whose output edge chose it (edges_of); CheckError when a group has no candidate or a
+    position out of range."""
+    d = _Decks(sub, cell, corner, facts, shape, run_dir)
+    for ex in experiments(cell):
+        if not screened(ex):
             continue
-        for i, slew in enumerate(facts.index_1):
-            extra = [None if unloaded else facts.index_2[mid_j]] if i == mid_i else []
-            add(ex, i, slew, [j for j in range(n2) if j < mid_j], extra, False, f"{ex.pin}_slew{i}_light")
-            add(ex, i, slew, [j for j in range(n2) if j >= mid_j], [], True, f"{ex.pin}_slew{i}_heavy")
-    return jobs, meta
+        got = chosen.get(ex.pin)
+        if not isinstance(got, dict):
+            raise CheckError(f"{cell} {corner.name} {ex.pin}: no candidate states for the output's rise and fall")
+        for group in GROUPS:
+            states = got.get(group)
+            if not states or any(not 0 <= k < len(ex.states) for k in states) or len(set(states)) != len(states):
+                raise CheckError(f"{cell} {corner.name} {ex.pin}: no candidate states {states} of "
+                                 f"{len(ex.states)} for the output's {group}")
+        edges = edges_of(ex, {g: got[g] for g in GROUPS})
+        states = sorted(edges)
+        d.table(ex, states, [edges[k] for k in states], False)
+    return d.jobs, d.meta
 
 
 # ---------------------------------------------------------------------------------------------------- reading
 
-def check_levels(res: dict, k: int, j: int, st: MD.State, vdd: float, where: str) -> None:
+def check_levels(res: dict, k: int, j: int, st: MD.State, vdd: float, where: str, edges: str = "rf") -> None:
     """The output settled where the state says it is driven: at lo before the pin rises and at the end of its
-    fall, at hi at the end of its rise and before it falls (within SETTLE_FRAC of VDD)."""
+    fall, at hi at the end of its rise and before it falls (within SETTLE_FRAC of VDD); the instances of edges
+    only."""
     for m, e, want, what in (("v0", "r", st.lo, "before the pin rose"), ("v1", "r", st.hi, "after the pin rose"),
                              ("v0", "f", st.hi, "before the pin fell"), ("v1", "f", st.lo, "after the pin fell")):
+        if e not in edges:
+            continue
         v = res[f"{m}{e}{k}x{j}"]
         if want is not None and not settled(v, want, vdd):
             raise CheckError(f"{where}: output {v:.4g} V {what}; the function states {want} "
                              f"(within {SETTLE_FRAC:.0%} of VDD)")
 
 
+def read_edge(res: dict, e: str, k: int, j: int, st: MD.State, n_comps: int, vdd: float, where: str
+              ) -> tuple[str, list[float], float]:
+    """(the output's edge "rise" or "fall", [delay from the pin's edge, from each complement's], transition) in
+    s, of the e instance ("r": the pin rises, "f": it falls) of state k at load j; CheckError on an unsettled
+    level."""
+    check_levels(res, k, j, st, vdd, where, e)
+    t = f"{e}{k}x{j}"
+    # The output goes to hi after the pin rises, to lo after it falls.
+    up = bool(st.hi if e == "r" else st.lo)
+    return ("rise" if up else "fall"), [res[f"d{t}"]] + [res[f"b{m}{t}"] for m in range(1, n_comps + 1)], res[f"s{t}"]
+
+
 def read_point(res: dict, k: int, j: int, st: MD.State, n_comps: int, vdd: float, where: str
                ) -> list[tuple[str, dict[str, float]]]:
     """[(sense, {cell_rise, cell_fall, rise_transition, fall_transition} in s)] of the pin (first) and of each
-    complement, for state k and load j of an arc deck; CheckError on an unsettled level or no clean edge."""
+    complement, for state k and load j of an arc deck (both instances); CheckError on an unsettled level or no
+    clean edge."""
     check_levels(res, k, j, st, vdd, where)
     r, f = f"r{k}x{j}", f"f{k}x{j}"
     try:
         sense = sense_of(res[f"v0{r}"], res[f"v1{r}"], res[f"v1{f}"], vdd)
     except CheckError as exc:
         raise CheckError(f"{where}: {exc}") from None
-    # The output rises after the pin rises when hi is 1 (positive_unate), else after it falls.
-    up, down = (r, f) if st.hi else (f, r)
-    trans = {"rise_transition": res[f"s{up}"], "fall_transition": res[f"s{down}"]}
-    out = []
-    for n, tag in enumerate(["d"] + [f"b{m}" for m in range(1, n_comps + 1)]):
-        figs = {"cell_rise": res[f"{tag}{up}"], "cell_fall": res[f"{tag}{down}"], **trans}
-        out.append((sense if n == 0 else FLIP[sense], figs))
-    return out
+    figs: list[dict[str, float]] = [{} for _ in range(n_comps + 1)]
+    for e in "rf":
+        group, delays, trans = read_edge(res, e, k, j, st, n_comps, vdd, where)
+        for n, d in enumerate(delays):
+            figs[n][f"cell_{group}"] = d
+            figs[n][f"{group}_transition"] = trans
+    return [(sense if n == 0 else FLIP[sense], f) for n, f in enumerate(figs)]
 
 
 def combine_sense(senses) -> str:
@@ -180,49 +304,137 @@ def worst_over_states(per_state: list[list[list[float]]]) -> list[list[float]]:
     return [[greatest(tab[i][j] for tab in per_state) for j in range(shape[i])] for i in range(len(shape))]
 
 
-def read_tables(meta: list, results: list[dict], facts: KitFacts, data: CellData) -> None:
-    """Fill data's tables, senses and input capacitances from the decks of one cell at one corner."""
-    n1, n2 = len(facts.index_1), len(facts.index_2)
-    figs: dict = {}          # (out, rel) -> table name -> state -> [[value]]
-    senses: dict = {}
-    caps: dict = {}
-    for (corner, cell, ex, i, jmap, charge, times), res in zip(meta, results):
-        vdd = corner.vdd
+class _Read:
+    """The figures of one cell's decks at one corner: per (screen, out, rel), table and state position the
+    values by (slew index, load index) in library units; the senses per arc (from each state and load whose
+    both instances a deck holds); the pin charges per pin."""
+
+    def __init__(self, meta: list, results: list[dict], facts: KitFacts):
+        if len(meta) != len(results):
+            raise CheckError(f"{len(results)} results for {len(meta)} decks")
+        self.figs: dict = {}
+        self.senses: dict = {}
+        self.caps: dict = {}
+        self.exps: dict = {}
+        for m, res in zip(meta, results):
+            self.exps[m.ex.pin] = m.ex
+            try:
+                self._deck(m, res, facts)
+            except KeyError as exc:
+                raise CheckError(f"{m.cell} {m.corner.name} {m.ex.pin} slew {facts.index_1[m.i]}: no measurement "
+                                 f"{exc} in the deck's results") from None
+
+    def _deck(self, m: DeckMeta, res: dict, facts: KitFacts) -> None:
+        ex, vdd, cell = m.ex, m.corner.vdd, m.cell
         pins = [ex.pin, *ex.comps]
-        for k, st in enumerate(ex.states):
-            for jl, j in enumerate(jmap):
-                if j is None:
+        for k, pos in enumerate(m.states):
+            st = ex.states[pos]
+            for jl, j in enumerate(m.jmap):
+                if j is None or not ex.arc:
                     continue
-                where = (f"{cell} {corner.name} {ex.pin}->{ex.out} slew {facts.index_1[i]} load {facts.index_2[j]} "
-                         f"state {st.side}")
-                for rel, (sense, f) in zip(pins, read_point(res, k, jl, st, len(ex.comps), vdd, where)):
-                    senses.setdefault((ex.out, rel), set()).add(sense)
-                    a = figs.setdefault((ex.out, rel), {n: [[[None] * n2 for _ in range(n1)] for _ in ex.states]
-                                                        for n in TABLES})
-                    for n in ("cell_rise", "cell_fall"):
-                        a[n][k][i][j] = f[n] / facts.time_s
-                    for n in ("rise_transition", "fall_transition"):
-                        a[n][k][i][j] = f[n] / facts.derate / facts.time_s
-            for j in sorted(jj for kk, jj in charge if kk == k):
-                check_levels(res, k, j, st, vdd, f"{cell} {corner.name} {ex.pin} pin-charge instance {st.side}")
+                where = (f"{cell} {m.corner.name} {ex.pin}->{ex.out} slew {facts.index_1[m.i]} load "
+                         f"{facts.index_2[j]} state {st.side}")
+                if m.edges[k] == "rf":
+                    for rel, (sense, _) in zip(pins, read_point(res, k, jl, st, len(ex.comps), vdd, where)):
+                        self.senses.setdefault((ex.out, rel), set()).add(sense)
+                for e in m.edges[k]:
+                    group, delays, trans = read_edge(res, e, k, jl, st, len(ex.comps), vdd, where)
+                    for rel, delay in zip(pins, delays):
+                        a = self.figs.setdefault((m.screen, ex.out, rel), {n: {} for n in TABLES})
+                        a[f"cell_{group}"].setdefault(pos, {})[(m.i, j)] = delay / facts.time_s
+                        a[f"{group}_transition"].setdefault(pos, {})[(m.i, j)] = trans / facts.derate / facts.time_s
+            for j in sorted(jj for kk, jj in m.charge if kk == k):
+                check_levels(res, k, j, st, vdd, f"{cell} {m.corner.name} {ex.pin} pin-charge instance {st.side}")
                 for n, p in enumerate(pins):
                     # The pin rises in the r instance and falls in the f one; a complement moves the other way.
                     q_up, q_down = (f"q{n}r{k}x{j}", f"q{n}f{k}x{j}") if n == 0 else (f"q{n}f{k}x{j}", f"q{n}r{k}x{j}")
-                    caps.setdefault(p, []).append((pin_charge_cap(res[q_up], times["dv_r"]) / facts.cap_f,
-                                                   pin_charge_cap(res[q_down], times["dv_f"]) / facts.cap_f))
-    want = {(ex.out, p) for ex in experiments(data.name) if ex.arc for p in (ex.pin, *ex.comps)}
-    if set(figs) != want:
-        raise CheckError(f"{data.name}: no table decks for the arcs {sorted(want - set(figs))}")
-    for arc, tabs in figs.items():
-        try:
-            data.tables[arc] = {n: Table(list(facts.index_1), list(facts.index_2), worst_over_states(v))
-                                for n, v in tabs.items()}
-        except CheckError as exc:
-            raise CheckError(f"{data.name} {arc}: {exc}") from None
-        data.senses[arc] = combine_sense(senses[arc])
-    counts = {p: len(ex.states) for ex in experiments(data.name) for p in (ex.pin, *ex.comps)}
-    missing = [p for p in inputs(data.name) if len(caps.get(p, ())) != counts.get(p, -1)]
+                    self.caps.setdefault(p, []).append((pin_charge_cap(res[q_up], m.times["dv_r"]) / facts.cap_f,
+                                                        pin_charge_cap(res[q_down], m.times["dv_f"]) / facts.cap_f))
+
+    def screening(self, ex: Experiment, facts: KitFacts, group: str) -> dict:
+        """{(rel, table, i, j): [every state's value]} of the group's tables at the screened points; CheckError on
+        a state or point the screening decks do not hold."""
+        n = len(ex.states)
+        points = {}
+        for rel in (ex.pin, *ex.comps):
+            tabs = self.figs.get((True, ex.out, rel))
+            if tabs is None:
+                raise CheckError(f"{ex.pin}: no screening decks for {rel} -> {ex.out}")
+            for name in GROUPS[group]:
+                for i in SC.grid(len(facts.index_1)):
+                    for j in SC.grid(len(facts.index_2)):
+                        vals = [tabs[name].get(k, {}).get((i, j)) for k in range(n)]
+                        if None in vals:
+                            missing = [ex.states[k].side for k, v in enumerate(vals) if v is None]
+                            raise CheckError(f"{ex.pin} -> {ex.out}: the screening did not measure {rel} {name} at "
+                                             f"slew {facts.index_1[i]} load {facts.index_2[j]} in states {missing}")
+                        points[(rel, name, i, j)] = vals
+        return points
+
+    def chosen(self, ex: Experiment, facts: KitFacts) -> dict[str, list[int]]:
+        """{group: candidate state positions} from the screening (one state: itself)."""
+        if not screened(ex):
+            return {g: [0] for g in GROUPS}
+        return {g: SC.candidates(self.screening(ex, facts, g), len(ex.states), facts.time_s) for g in GROUPS}
+
+
+def choose(meta: list, results: list[dict], facts: KitFacts) -> dict[str, dict[str, list[int]]]:
+    """{pin: {"rise": positions, "fall": positions}}: the candidate states of every screened arc of one cell at
+    one corner for the output's rise and fall tables, from the first round's decks (table_jobs): SC.candidates
+    over the screened points of the group's tables of the pin and its complements."""
+    got = _Read(meta, results, facts)
+    out = {}
+    for pin, ex in got.exps.items():
+        if screened(ex):
+            try:
+                out[pin] = got.chosen(ex, facts)
+            except CheckError as exc:
+                raise CheckError(f"{meta[0].cell} {meta[0].corner.name}: {exc}") from None
+    return out
+
+
+def read_tables(meta: list, results: list[dict], facts: KitFacts, data: CellData) -> None:
+    """Fill data's tables, senses and input capacitances from every deck of one cell at one corner (both
+    rounds). A screened arc's table decks must hold, for each table, exactly the states choose picks for its
+    output edge; the table is their pointwise greatest, which at each screened point must agree with the
+    greatest over every state there (SC.check_screened); the sense is combined over every state."""
+    got = _Read(meta, results, facts)
+    cell = data.name
+    n1, n2 = len(facts.index_1), len(facts.index_2)
+    want = {(ex.out, p) for ex in experiments(cell) if ex.arc for p in (ex.pin, *ex.comps)}
+    have = {(out, rel) for (scr, out, rel) in got.figs if not scr}
+    if have != want:
+        raise CheckError(f"{cell}: no table decks for the arcs {sorted(want - have)}")
+    for ex in experiments(cell):
+        if not ex.arc:
+            continue
+        ex = got.exps[ex.pin]
+        chosen = got.chosen(ex, facts)
+        points = {k: v for g in GROUPS for k, v in got.screening(ex, facts, g).items()} if screened(ex) else {}
+        for rel in (ex.pin, *ex.comps):
+            arc = (ex.out, rel)
+            where = f"{cell} {meta[0].corner.name} {rel}->{ex.out}"
+            tabs = got.figs[(False, ex.out, rel)]
+            per = {}
+            try:
+                for group, names in GROUPS.items():
+                    for name in names:
+                        if sorted(tabs[name]) != chosen[group]:
+                            raise CheckError(f"{name}: table decks of the states {sorted(tabs[name])}, the screening "
+                                             f"chose {chosen[group]}")
+                        per[name] = worst_over_states([[[tabs[name][k].get((i, j)) for j in range(n2)]
+                                                        for i in range(n1)] for k in chosen[group]])
+            except CheckError as exc:
+                raise CheckError(f"{where}: {exc}") from None
+            for (r, name, i, j), vals in points.items():
+                if r == rel:
+                    SC.check_screened(per[name][i][j], greatest(vals), facts.time_s,
+                                      f"{where} {name} at slew {facts.index_1[i]} load {facts.index_2[j]}")
+            data.tables[arc] = {n: Table(list(facts.index_1), list(facts.index_2), per[n]) for n in TABLES}
+            data.senses[arc] = combine_sense(got.senses.get(arc, ()))
+    counts = {p: len(ex.states) for ex in experiments(cell) for p in (ex.pin, *ex.comps)}
+    missing = [p for p in inputs(cell) if len(got.caps.get(p, ())) != counts.get(p, -1)]
     if missing:
-        raise CheckError(f"{data.name}: pin charge not measured in every state for {missing}")
-    for pin, values in caps.items():
+        raise CheckError(f"{cell}: pin charge not measured in every state for {missing}")
+    for pin, values in got.caps.items():
         data.cap[pin] = worst_cap(values)

@@ -6,11 +6,13 @@ one set of instances it rises, in another it falls, each from the operating poin
 every edge starts from a settled state) and followed by a settling window after its end. Its complement pins
 (COMPLEMENTS, e.g. SB of S) follow it on sources that are the mirror of the pin's (VDD minus them), so the
 pair switches together. Every other input sits at its state's level (a source at VDD or at 0, each complement
-at its partner's inverse). Each (edge, state, load) is one instance, named <r|f><state>x<load>; a load given as
-None leaves the output unloaded. The loads of one slew are split between two decks: a light one (the loads
-below the middle index, and the pin-charge instances at the middle load or, for a switch, unloaded) with a
-short window and fine time steps, and a heavy one (the other loads, whose outputs move slowly) with a longer
-window and steps of at least HEAVY_STEP_S.
+at its partner's inverse). Each (edge, state, load) is one instance, named <r|f><state>x<load>; a state may
+have the instances of one edge only (the screening's candidate for one output edge, plaxel.characterizer.multi),
+but both sources are in every deck so the decks of one slew share their breakpoints. A load given as None leaves
+the output unloaded. The loads of one slew are split between two decks: a light one (the loads below the middle
+index, and the pin-charge instances at the middle load or, for a switch, unloaded) with a short window and fine
+time steps, and a heavy one (the other loads, whose outputs move slowly) with a longer window and steps of at
+least HEAVY_STEP_S (HEAVY_COARSE_STEP_S at slow slews).
 
 Measurements of instance t (ngspice lower-cases the names):
 - arc decks: d<t>, the delay from the pin's input threshold to the output's threshold in the direction the
@@ -35,16 +37,27 @@ from plaxel.characterizer.shape import Shape, pwl_text
 T0_S = 0.1e-9             # the input edge starts here
 # After the input edge has ended (its shape reaches 99.8 % of the swing), before the output's level is read at
 # the end of the run. A level not settled within SETTLE_FRAC of its rail fails the run, so a window too short
-# fails and never passes.
-SETTLE_LIGHT_S = 2e-9     # light decks: the loads below the middle load index, the pin-charge instances
+# fails and never passes. The run stops there, so a shorter window leaves every figure measured before it as it
+# was (plx_mux4_1's S0 arc, states 0 and 12, typ: light decks at 2 ns and 0.5 ns agreed within 0.03 ps).
+SETTLE_LIGHT_S = 1e-9     # light decks: the loads below the middle load index, the pin-charge instances. On
+                          # plx_mux4_1's extracted netlist at the slow corner (S0 arc) 0.5 ns left an output 2.2 %
+                          # of VDD from its rail at the first two slews (refused); at 1 ns every level was within
+                          # 0.001 % of VDD
 SETTLE_HEAVY_S = 6e-9     # heavy decks: the slowest output here (the restoring stage's plx_buf_1 devices into
-                          # the greatest load at the slow corner) is within 0.7 % of its rail 5 ns after the edge
+                          # the greatest load at the slow corner) is within 0.7 % of its rail 5 ns after the edge;
+                          # 4 ns left it 3.1 % of VDD away (plx_mux4_1 extracted, slow, S0 arc: refused)
 # Time step. Light decks: the single-input decks' rule (a fortieth of the slew, within 1 ps .. 10 ps). Heavy decks
-# (outputs at or above the middle load index, which move slowly): that rule but at least HEAVY_STEP_S; the input
-# edge is still resolved by its own PWL points (plaxel.characterizer.shape.SHAPE_POINTS an edge). Against the
-# same decks with the light rule and a 6 ns window throughout, on plx_mux2_1's schematic (every arc at typ, the
-# S arc at slow), every delay and transition lay within 0.32 ps and 0.18 % (the light decks' entries unchanged).
+# (outputs at or above the middle load index, which move slowly): that rule but at least HEAVY_STEP_S, and
+# HEAVY_COARSE_STEP_S for slews from HEAVY_COARSE_FROM_S; the input edge is still resolved by its own PWL points
+# (plaxel.characterizer.shape.SHAPE_POINTS an edge). Against the same decks with the light rule and a 6 ns window
+# throughout, on plx_mux2_1's schematic (every arc at typ, the S arc at slow), every delay and transition lay
+# within 0.32 ps and 0.18 % (the light decks' entries unchanged). HEAVY_COARSE_STEP_S against HEAVY_STEP_S on
+# plx_mux4_1's S0 arc (states 0 and 12, every heavy load): at slews 0.174 .. 2.51 ns within 0.45 ps and 0.16 %
+# (schematic, typ) and 0.31 ps and 0.12 % (extracted, slow); at 0.035 .. 0.097 ns it reached 0.94 ps and 0.42 %,
+# so those keep HEAVY_STEP_S.
 HEAVY_STEP_S = 10e-12
+HEAVY_COARSE_STEP_S = 20e-12
+HEAVY_COARSE_FROM_S = 0.15e-9
 
 
 @dataclass
@@ -71,10 +84,17 @@ def check_symmetric(facts: KitFacts) -> None:
 
 def deck(sub: spice.Subckt, pin: str, comps: list[str], out: str, corner: Corner, facts: KitFacts, shape: Shape,
          slew: float, states: list[State], loads: list[float | None], charge: set[tuple[int, int]],
-         arc: bool, heavy: bool = False) -> tuple[str, list[str], dict]:
+         arc: bool, heavy: bool = False, edges: list[str] | None = None) -> tuple[str, list[str], dict]:
     """(deck body, measurement names, times): the pin's edges at one slew (index_1 units), every state and
     load; delays and transitions when arc, the pin charges of the instances in charge ((state, load) indices);
-    a heavy deck's settling window and time step (SETTLE_HEAVY_S, HEAVY_STEP_S), else a light one's."""
+    a heavy deck's settling window and time step (SETTLE_HEAVY_S, HEAVY_STEP_S), else a light one's. edges
+    gives each state's instances ("rf", "r" or "f"; None: both for every state); both sources are in every deck,
+    so every deck of a slew has the same breakpoints (the sources' PWL points)."""
+    edges = ["rf"] * len(states) if edges is None else list(edges)
+    if len(edges) != len(states) or any(not e or set(e) - set("rf") for e in edges):
+        raise CheckError(f"{sub.name}: instance edges {edges} for {len(states)} states")
+    if any(edges[k] != "rf" for k, _ in charge):
+        raise CheckError(f"{sub.name}: a pin-charge instance needs both edges")
     if comps:
         check_symmetric(facts)
     vdd = corner.vdd
@@ -86,7 +106,7 @@ def deck(sub: spice.Subckt, pin: str, comps: list[str], out: str, corner: Corner
            False: [(0.0, vdd)] + shape.pwl(False, t50[False], s, vdd)}
     tmax = min(max(s / 40, 1e-12), 10e-12)          # the single-input decks' rule
     if heavy:
-        tmax = max(tmax, HEAVY_STEP_S)
+        tmax = max(tmax, HEAVY_COARSE_STEP_S if s >= HEAVY_COARSE_FROM_S else HEAVY_STEP_S)
     pct = facts.pct
     vin = {True: pct("input_threshold_pct_rise") * vdd, False: pct("input_threshold_pct_fall") * vdd}
     vout = {True: pct("output_threshold_pct_rise") * vdd, False: pct("output_threshold_pct_fall") * vdd}
@@ -116,6 +136,8 @@ def deck(sub: spice.Subckt, pin: str, comps: list[str], out: str, corner: Corner
             raise CheckError(f"{sub.name}: state {st.side} does not sensitise {pin} -> {out}")
         for j, load in enumerate(loads):
             for e, rising in (("r", True), ("f", False)):
+                if e not in edges[k]:
+                    continue
                 t = f"{e}{k}x{j}"
                 nets = {"VDD": "vdd", "VSS": "vss", out: f"y{t}"}
                 nets.update({p: "hi" if v else "lo" for p, v in st.side.items()})

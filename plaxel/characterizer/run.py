@@ -3,10 +3,13 @@
 Phase 1, per corner: the driver shape of each single-input logic cell, and one DC deck of every cell in every
 legal input state.
 Phase 2, per corner, single-input logic cell and slew index: one table deck holding every load index; per
-corner, latch cell, arc kind and slew index the same (plaxel.characterizer.latch); per corner, cell of several
-inputs (plaxel.characterizer.multi), arc and slew index two decks holding every sensitising state times the
-loads below the middle index and the others, and one deck per configuration pin.
-Phase 3, latch cells only: setup and hold by bisection, every search of every corner advanced together.
+corner, latch cell, arc kind and slew index the same (plaxel.characterizer.latch); per corner and cell of several
+inputs (plaxel.characterizer.multi) the screening decks of each arc of several sensitising states (every state
+at the first, middle and last slew and load indices), the table decks of an arc of one state, and one deck per
+configuration pin.
+Phase 3, cells of several inputs: the table decks (every slew and load) of each screened arc's candidate states
+(plaxel.characterizer.screen: the worst, or within its margin of the worst, at some screened point).
+Phase 4, latch cells only: setup and hold by bisection, every search of every corner advanced together.
 Decks run in parallel, one ngspice process with one thread each, each in its own folder; the number of
 workers defaults to os.cpu_count(). Each written deck is checked to be its corner's (models, temperature,
 supply: plaxel.signoff.spice.check_corner) before its results are read.
@@ -115,7 +118,8 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
             for cell, leak in decks.read_dc(extra, res, k, f.power_w).items():
                 data[k.name][cell].leakage = leak
 
-    # Phase 2: the tables, one deck per corner, cell and slew, every load in each deck.
+    # Phase 2: the tables, one deck per corner, cell and slew, every load in each deck; the screening of the cells
+    # of several inputs.
     jobs, meta = [], []
     for k in corners:
         f = facts[k.name]
@@ -135,14 +139,14 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
             mj, mm = multi.table_jobs(subs[c], c, k, facts[k.name], shapes[(k.name, driver)], run_dir)
             multi_meta[(k.name, c)] = (len(jobs), mm)
             jobs += mj
-    _log(f"characterizer: phase 2, {len(jobs)} table decks ({len(logic)} single-input, {len(several)} "
+    _log(f"characterizer: phase 2, {len(jobs)} table and screening decks ({len(logic)} single-input, {len(several)} "
          f"several-input and {len(latches)} latch cells x {len(corners)} corners x arcs x slews) on {workers} "
          "workers")
     results = spice.run_decks(jobs, workers, progress="characterizer phase 2")
     for (kname, c), (start, lm) in latch_meta.items():
         latch.read_tables(lm, results[start:start + len(lm)], facts[kname], data[kname][c])
-    for (kname, c), (start, mm) in multi_meta.items():
-        multi.read_tables(mm, results[start:start + len(mm)], facts[kname], data[kname][c])
+    if several:
+        _full_tables(several, subs, corners, facts, shapes, driver, run_dir, workers, data, multi_meta, results)
     results = results[:n_logic]
     acc: dict = {}
     seen: dict = {}
@@ -173,7 +177,7 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
         data[kname][c].senses[arc] = senses.pop()
     if latches:
         n = len(latch.constraint_keys(latches, corners, facts))
-        _log(f"characterizer: phase 3, setup and hold of {len(latches)} latch cells: {n} bisections, "
+        _log(f"characterizer: phase 4, setup and hold of {len(latches)} latch cells: {n} bisections, "
              f"{latch.ITERATIONS + 1} rounds on {workers} workers")
         tables, _ = latch.constraints(subs, latches, corners, facts,
                                       {k.name: shapes[(k.name, driver)] for k in corners}, run_dir, workers)
@@ -181,6 +185,30 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
             data[kname][c].constraints = cons
     _log(f"characterizer: {len(subs)} cells at {len(corners)} corners in {time.monotonic() - t0:.0f} s")
     return data
+
+
+def _full_tables(several, subs, corners, facts, shapes, driver, run_dir, workers, data, multi_meta, results):
+    """Phase 3: the candidate states' full tables of the cells of several inputs (multi.choose from their
+    screening decks in phase 2), then every table of those cells read from both rounds."""
+    jobs, meta, first = [], {}, {}
+    for k in corners:
+        for c in several:
+            start, mm = multi_meta[(k.name, c)]
+            first[(k.name, c)] = (mm, results[start:start + len(mm)])
+            chosen = multi.choose(mm, results[start:start + len(mm)], facts[k.name])
+            fj, fm = multi.full_jobs(subs[c], c, k, facts[k.name], shapes[(k.name, driver)], run_dir, chosen)
+            if chosen:
+                n = {e.pin: len(e.states) for e in multi.experiments(c)}
+                _log(f"characterizer: {c} {k.name}: candidate states (output rise, fall) " + ", ".join(
+                    f"{p} {len(v['rise'])}, {len(v['fall'])} of {n[p]}" for p, v in chosen.items()))
+            meta[(k.name, c)] = (len(jobs), fm)
+            jobs += fj
+    _log(f"characterizer: phase 3, {len(jobs)} table decks of the screened arcs' candidate states on {workers} "
+         "workers")
+    full = spice.run_decks(jobs, workers, progress="characterizer phase 3") if jobs else []
+    for key, (start, fm) in meta.items():
+        mm, res = first[key]
+        multi.read_tables(mm + fm, res + full[start:start + len(fm)], facts[key[0]], data[key[0]][key[1]])
 
 
 def generate(out_dir: Path, run_dir: Path | None = None, gds_dir: Path | None = None,

@@ -114,7 +114,7 @@ def report_point(kits: lib.Group | None, kit: str | None, kit_pin: str | None, k
     kit cell); CheckError when SLEW_NS is not an index of the kit's table."""
     if kit is None:
         return SLEW_NS, LOAD_PF
-    t = lib.timing_table(kits, kit, kit_pin, kit_related, DELAY_TABLES[0])
+    t = kit_tables(kits, kit, kit_pin, kit_related, DELAY_TABLES[0])[0]
     if SLEW_NS not in t.index_1:
         raise CheckError(f"{kits.name} {kit} {kit_related}->{kit_pin}: the report's slew {SLEW_NS} ns is not an "
                          f"index of its table {t.index_1}")
@@ -135,6 +135,28 @@ def table_value(group: lib.Group, cell: str, pin: str, related: str, table: str,
         raise CheckError(f"{where}: the report point ({slew} ns, {load} pF) lies outside the table "
                          f"({t.index_1[0]}-{t.index_1[-1]} ns, {t.index_2[0]}-{t.index_2[-1]} pF)")
     return t.lookup(slew, load), True
+
+
+def kit_tables(group: lib.Group, cell: str, pin: str, related: str, table: str) -> list[lib.Table]:
+    """Every table of the kit cell's arcs from `related` to `pin`: one, or one per condition (`when`) where the
+    kit writes a select arc for each state of the other inputs (sg13g2_mux2_1's S); LibertyError when none."""
+    c = group.one("cell", cell)
+    arcs = [t for t in c.one("pin", pin).sub("timing") if t.simple("related_pin") == related]
+    if not arcs:
+        raise lib.LibertyError(f"{cell}/{pin}: no timing arc from {related}")
+    return [lib.table_of(a.one(table), f"{cell}/{pin}: ") for a in arcs]
+
+
+def kit_value(group: lib.Group, cell: str, pin: str, related: str, table: str, slew: float, load: float) -> float:
+    """The kit's figure at an index point of its tables: the greatest over its arcs' conditions, as ours is the
+    worst over the side-input states (plaxel.characterizer); CheckError when the point is not an index point."""
+    values = []
+    for t in kit_tables(group, cell, pin, related, table):
+        if slew not in t.index_1 or load not in t.index_2:
+            raise CheckError(f"{group.name} {cell} {related}->{pin} {table}: the report point ({slew} ns, {load} pF) "
+                             "is not an index point of the table")
+        values.append(t.values[t.index_1.index(slew)][t.index_2.index(load)])
+    return greatest(values)
 
 
 def _outputs(group: lib.Group) -> list[str]:
@@ -212,7 +234,7 @@ def read_cell(name: str, libs: dict[str, tuple[lib.Group, lib.Group]]) -> CellFi
                 interpolated = False
                 for table in DELAY_TABLES:
                     mine, interp = table_value(ours, name, out, inp, table, slew, load, exact=False)
-                    theirs = (table_value(kits, kit, k_pin, k_rel, table, slew, load, exact=True)[0]
+                    theirs = (kit_value(kits, kit, k_pin, k_rel, table, slew, load)
                               if kit else None)
                     fig.delays[corner, arc.name, table] = (mine, theirs)
                     interpolated = interpolated or interp

@@ -3,7 +3,7 @@
     python -m plaxel.signoff.block [BLOCK_DIR] [--run-dir RUN_DIR]
                     prints the figures; exit 0 signed off, 1 a check failed, 2 could not decide
 
-BLOCK_DIR is any block folder (default blocks/plx_chain, the library's block): its config.mk names the design
+BLOCK_DIR is any block folder (default blocks/plx_route, the library's block): its config.mk names the design
 (`export DESIGN_NAME = <name>`, a plain name, read before anything runs) and the files the flow reads
 (SYNTH_NETLIST_FILES: a structural netlist of plaxel cells; SDC_FILE; IO_CONSTRAINTS if it has one). RUN_DIR
 defaults to build/runs/block for the library's block and build/runs/block_<design> for any other.
@@ -56,7 +56,7 @@ from plaxel.signoff import sta as sta_mod
 from plaxel.signoff.drc import DrcResult, run_drc
 from plaxel.signoff.lvs import LvsResult, run_lvs
 
-BLOCK_DIR = REPO / "blocks" / "plx_chain"     # the library's block (uses every cell)
+BLOCK_DIR = REPO / "blocks" / "plx_route"     # the library's block (uses every cell)
 PLATFORM_DIR = REPO / "platform"
 VIEWS = REPO / "views"
 SCHEMATICS = REPO / "schematics"
@@ -67,11 +67,11 @@ MARKER = ".plaxel-block-run"
 RECORD = "block.json"
 
 # Files the flow reads from PLATFORM_DIR by path (not through a variable).
-PLATFORM_FILES = ("config.mk", "make_tracks.tcl", "setRC.tcl")
+PLATFORM_FILES = ("config.mk", "make_tracks.tcl", "setRC.tcl", "constants.tcl")
 # Flow variables naming files that must exist before the flow starts; the optional ones only when set.
 FLOW_FILE_VARS = ("TECH_LEF", "SC_LEF", "LIB_FILES", "TYP_LIB_FILES", "SLOW_LIB_FILES", "GDS_FILES",
                   "SYNTH_NETLIST_FILES", "SDC_FILE", "TAPCELL_TCL", "PDN_TCL", "FASTROUTE_TCL", "PRE_FLOORPLAN_TCL",
-                  "PRE_CTS_TCL", "KLAYOUT_TECH_FILE", "RCX_RULES")
+                  "POST_FLOORPLAN_TCL", "PRE_CTS_TCL", "KLAYOUT_TECH_FILE", "RCX_RULES")
 OPTIONAL_FILE_VARS = ("IO_CONSTRAINTS",)
 FLOW_VARS = FLOW_FILE_VARS + OPTIONAL_FILE_VARS + (
     "PLACE_SITE", "FILL_CELLS", "DONT_USE_CELLS", "DESIGN_NAME", "PLAXEL_KIT_PLATFORM")
@@ -150,10 +150,12 @@ def rc_set(corner: Corner) -> RcSet:
 # --- what the flow did ------------------------------------------------------------------------------------
 
 def cell_role(master: str) -> str:
-    """A master's role by its cell module's intent (plaxel.cells): its KIND ("tie", "latch", "tap", "fill"), and
-    for a logic cell "inverter" or "buffer" by its function as plaxel.signoff.block_sim follows it ("logic" for
-    any other function); "other" for a master that is no cell of the library."""
+    """A master's role by its cell module's intent (plaxel.cells): its KIND ("tie", "latch", "switch", "tap",
+    "fill"), and for a logic cell "inverter" or "buffer" by its function as plaxel.signoff.block_sim follows it,
+    "multiplexer" for one with complementary selects (plaxel.signoff.block_paths), "logic" for any other;
+    "other" for a master that is no cell of the library."""
     from plaxel.cells import CELLS
+    from plaxel.signoff.block_paths import routing_cell
     from plaxel.signoff.block_sim import stage_cell
     mod = CELLS.get(master)
     if mod is None:
@@ -162,6 +164,11 @@ def cell_role(master: str) -> str:
         return mod.KIND
     try:
         return "inverter" if stage_cell(master).inverting else "buffer"
+    except CheckError:
+        pass
+    try:
+        routing_cell(master)
+        return "multiplexer"
     except CheckError:
         return "logic"
 
@@ -251,7 +258,7 @@ class BlockResult:
     timing: dict[str, sta_mod.StaResult]   # corner name -> result
     seconds: dict[str, float] = field(default_factory=dict)
     lu_limit_um: float = 20.0
-    design: str = "plx_chain"
+    design: str = "plx_route"
     lvs_hier: LvsResult | None = None   # hierarchical (flatten=False); None: not run, which never signs off
     steps: list[StepChange] = field(default_factory=list)
     constant_outputs: list[str] = field(default_factory=list)   # outputs held by tie cells (not timed)
@@ -722,7 +729,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m plaxel.signoff.block",
                                  description="Route a block folder on the plaxel platform and sign it off.")
     ap.add_argument("block_dir", nargs="?", type=Path, default=BLOCK_DIR,
-                    help="block folder with config.mk (default: the library's block, blocks/plx_chain)")
+                    help="block folder with config.mk (default: the library's block, blocks/plx_route)")
     ap.add_argument("--run-dir", type=Path, default=None,
                     help="run folder (default build/runs/block, or build/runs/block_<design> for another block)")
     args = ap.parse_args(sys.argv[1:] if argv is None else argv)

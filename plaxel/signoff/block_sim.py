@@ -1,4 +1,4 @@
-"""The routed block's reported timing held against an independent ngspice simulation of its chains.
+"""The routed block's reported timing held against an independent ngspice simulation of the whole block.
 
     python -m plaxel.signoff.block_sim [BLOCK_RUN_DIR] [RUN_DIR]
                     prints every figure; exit 0 within the limit, 1 a figure is past it, 2 could not decide
@@ -11,53 +11,60 @@ folder, the GDS of every cell it was built from (gds/), and the OpenSTA reports 
 
 Cells. A stage is any logic cell of the library with one input and one output whose function (the cell
 module's FUNCTIONS, plaxel.cells) is that input or its complement: inverting ("!A", plx_inv_*) or not ("A",
-plx_buf_*). A tie cell (KIND "tie", function "1" or "0") drives a constant. A latch cell (KIND "latch",
-plx_cfgbit) ends the paths that reach its inputs and starts none that is compared. Tap and fill cells have no
-signal pin. Any other cell in the netlist, or a cell whose function is none of these, raises CheckError.
+plx_buf_*). A multiplexer (plx_mux2_1, plx_mux4_1) and a switch (plx_tgsw) pass one data input, chosen by
+their complementary selects, which configuration bits drive (plaxel.signoff.block_paths). A tie cell (KIND
+"tie", function "1" or "0") drives a constant. A latch cell (KIND "latch", plx_cfgbit) ends the paths that
+reach its inputs and starts none that is compared. Tap and fill cells have no signal pin. Any other cell in
+the netlist, or a cell whose function is none of these, raises CheckError.
 
-Chains. Only paths made of logic cells from input ports to output ports are compared. Every output port is
-traced back from stage to stage: to an input port (a timing chain), to a tie cell (a constant chain: not a
-timing path, OpenSTA has none; its output level is checked instead) or to a latch's output (a path from the
-latch: not compared). Each chain net has one driver and one sink. Every input of a latch is traced back the
-same way (a path to the latch, which ends there: not compared; its nets may have other sinks, as D feeds the
-inverter that makes DB). The latch's own timing (setup and hold at its enable, its paths to the outputs) is
-OpenSTA's alone: plaxel.signoff.block holds those checks, and the block's worst delay, which is compared here,
-counts no path through a latch (plaxel.signoff.sta.StaResult.worst_delay).
+Paths (plaxel.signoff.block_paths). Every output port is traced back through stages, multiplexers and
+switches: to an input port (a compared path, with the configuration of the bits that its multiplexers' and
+switches' selects need), to a tie cell (a constant path: not a timing path, OpenSTA has none; its output level
+is checked instead) or to a latch's output (not compared). Every latch input and every select is traced back
+through stages (not compared). The latches' own timing (setup and hold at the enable) is OpenSTA's alone:
+plaxel.signoff.block holds those checks, and the block's worst delay, which is compared here, counts no path
+through a latch (plaxel.signoff.sta.StaResult.worst_delay).
 
-Simulation. One deck per corner holds all chains, each stage the Magic-extracted cell of its master with its
-floating well and substrate tied to VDD and VSS (pex.extract(..., well_ports=True)), each net a pi model of its
-SPEF parasitics: half the net's total capacitance (ground plus coupling, the coupling grounded, as OpenSTA
-reads a SPEF by default) at the driver, half at the sink, between them the resistance of the SPEF's resistor
-path from driver to sink. The input port is an ideal linear ramp whose time between the slew thresholds of
-the Liberty file is the SDC's input transition; the output port carries the SDC's set_load. The input rises,
-the chains settle, the input falls, they settle again; the delay of each edge is the time from the input's
-crossing of the input threshold to the output's crossing of the output threshold (both 50 % of VDD in the
-Liberty files), and the output's edge (rise or fall) is read from the waveform.
+Simulation. One deck per corner holds the whole block: every instance with devices the Magic-extracted cell of
+its master with its floating well and substrate tied to VDD and VSS (pex.extract(..., well_ports=True)), every
+signal net the SPEF's own RC network (each coupling capacitor grounded, as OpenSTA reads a SPEF by default).
+The configurations are written through the block's own write ports, one phase of the run each, before the
+data edges of the paths they open: the deck drives the configuration inputs and the write enable as the block
+is driven, so the bits hold their values as their own cross-coupled pairs hold them under the data edges
+(loaded by the selects), and their write is checked too; no node of a cell is forced. Every input port is an
+ideal linear ramp whose time between the slew thresholds of the Liberty file is the SDC's input transition;
+every output port carries the SDC's set_load. In each phase the inputs of its paths rise, the block settles,
+they fall, it settles again; the delay of each edge is the time from the input's crossing of the input
+threshold to the output's crossing of the output threshold (both 50 % of VDD in the Liberty files), and the
+output's edge (rise or fall) is read from the waveform.
 
-STA. OpenSTA reports each chain with `report_checks -rise_from/-fall_from <input> -to <output>` on the same
-netlist, SPEF, SDC and Liberty file; the path's delay is its arrival less the input external delay, and its
-endpoint edge is read from the path.
+STA. OpenSTA reports each path with `report_checks -rise_from/-fall_from <input> [-through <the data pin of each
+multiplexer or switch>] -to <output>` on the same netlist, SPEF, SDC and Liberty file; the path's delay is its
+arrival less the input external delay, its endpoint edge is read from the path, and the path must run through
+the traced stages' output pins.
 
 Checks (limit REL_LIMIT, 5 %, of the STA figure):
-  - each timing chain, each input edge, each corner: the simulated delay within the limit of OpenSTA's, and
+  - each compared path, each input edge, each corner: the simulated delay within the limit of OpenSTA's, and
     the output edge the same in the simulation, in OpenSTA and by the cells' functions (an odd number of
     inverting stages turns the edge over; a swapped sense fails);
   - each corner: the worst delay of the block's STA report (the figure reports/signoff.md prints) within
     the limit of the greatest simulated delay of that corner, and the greatest over corners within the limit
     of the greatest simulated over corners;
-  - each constant chain, each corner: its output at the level of its tie cell's constant through the chain's
-    functions, within SETTLE_FRAC of VDD of that rail at the end of the run.
+  - each constant path, each corner: its output at the level of its tie cell's constant through the path's
+    functions, within SETTLE_FRAC of VDD of that rail over the run's second half;
+  - each latch output in each configuration, each corner: at its stored value within SETTLE_FRAC of VDD of
+    the rail from the phase's first data edge to its end.
 Why 5 %: the Liberty tables are held to 5 % of an independent re-simulation (issue 2, item 8), and each
 stage delay of a path is read from them, so a path built of such stages lies within 5 % as well; a factor
-of 2 (100 %) lies 20 times past this limit. On plx_chain built of plx_inv_1 only, the STA-to-simulation
-differences seen were 3.0 % at most: the linear input ramp makes the first two stages 4-7 ps faster than the
-tables (characterized with a driver-shaped edge), and at these light loads (about 3 fF) the real output
-transitions run 4-11 % above the transition tables. A swapped edge moves a figure by the difference of the
-chain's rise and fall delays, which may lie under the limit, so exchanged delays alone are not always caught;
-exchanged edges are (the output edge is compared too).
+of 2 (100 %) lies 20 times past this limit. On plx_chain (the library's earlier block) built of plx_inv_1
+only, the STA-to-simulation differences seen were 3.0 % at most: the linear input ramp makes the first two
+stages 4-7 ps faster than the tables (characterized with a driver-shaped edge), and at these light loads
+(about 3 fF) the real output transitions run 4-11 % above the transition tables. A swapped edge moves a figure
+by the difference of the path's rise and fall delays, which may lie under the limit, so exchanged delays
+alone are not always caught; exchanged edges are (the output edge is compared too).
 Anything missing or unreadable raises CheckError: a missing record, netlist, SPEF, GDS or STA report, a line
-of the netlist or SPEF not understood, a chain net without parasitics, a SPEF net whose capacitances do not
-add up to its total, an OpenSTA report without its paths, a chain that does not settle.
+of the netlist or SPEF not understood, a path net without parasitics, a SPEF net whose capacitances do not
+add up to its total, an OpenSTA report without its paths, a path that does not settle.
 """
 from __future__ import annotations
 
@@ -79,7 +86,7 @@ from plaxel.views.liberty import greatest
 
 REL_LIMIT = 0.05                  # 5 % of the STA figure
 RUN_DIR = BUILD / "runs" / "block_sim"
-EDGE_WINDOW_S = 3e-9              # after each input edge, for the chains to settle (checked)
+EDGE_WINDOW_S = 3e-9              # after each input edge, for the block to settle (checked)
 # ngspice maximum step: 1 ps moved no delay of plx_chain by more than 0.03 % from 2 ps, 5 ps by 0.14 %.
 TMAX_S = 2e-12
 SETTLE_FRAC = 0.02                # settled: within 2 % of VDD of a rail before the next edge
@@ -220,20 +227,21 @@ def read_verilog(path: Path) -> Netlist:
 
 
 
-def _drivers(net: Netlist) -> dict[str, tuple[str, str]]:
-    """net -> (instance, output pin) for every signal net an instance drives; CheckError on two drivers."""
+def _drivers(net: Netlist) -> dict[str, list[tuple[str, str]]]:
+    """net -> [(instance, output pin)] for every signal net an instance drives; CheckError on two drivers unless
+    all are switches (KIND "switch": their outputs may share a net)."""
     from plaxel import cells
-    drivers: dict[str, tuple[str, str]] = {}
+    drivers: dict[str, list[tuple[str, str]]] = {}
     for name, (master, pins) in net.instances.items():
         if is_physical(master):
             continue
         for pin in cells.outputs(master):
             n = pins.get(pin)
-            if n is None:
-                continue
-            if n in drivers:
-                raise CheckError(f"net {n} has two drivers ({drivers[n][0]}, {name})")
-            drivers[n] = (name, pin)
+            if n is not None:
+                drivers.setdefault(n, []).append((name, pin))
+    for n, drv in drivers.items():
+        if len(drv) > 1 and not all(cell_module(net.instances[i][0]).KIND == "switch" for i, _ in drv):
+            raise CheckError(f"net {n} has two drivers ({', '.join(i for i, _ in drv)})")
     return drivers
 
 
@@ -252,9 +260,11 @@ def constant_outputs(net: Netlist) -> list[str]:
             raise CheckError(f"net {n}: the netlist loops")
         if n not in drivers:
             raise CheckError(f"net {n} has no driver and is no input port")
-        inst, _ = drivers[n]
-        master, pins = net.instances[inst]
-        memo[n] = any(reached(pins[p], depth + 1) for p in cells.inputs(master) if p in pins)
+        memo[n] = False
+        for inst, _ in drivers[n]:
+            master, pins = net.instances[inst]
+            if any(reached(pins[p], depth + 1) for p in cells.inputs(master) if p in pins):
+                memo[n] = True
         return memo[n]
     return sorted(o for o in net.outputs if not reached(o))
 
@@ -289,111 +299,35 @@ class Chain:
             raise CheckError(f"chain {self.name} is not a constant chain")
         return {"1": "0", "0": "1"}[v] if self.inverting else v
 
+    @property
+    def pin_outs(self) -> list[str]:
+        """The output pin of each stage."""
+        return [stage_cell(m).pin_out for m in self.masters]
+
+    @property
+    def through(self) -> list[str]:
+        """Pins (inst/pin) OpenSTA's path must run through besides its ends (none for a chain of stages)."""
+        return []
+
+
+def trace_all(net: Netlist) -> tuple[list[Chain], list[Chain], list[Chain]]:
+    """The block's paths (plaxel.signoff.block_paths.trace_paths): from input ports to output ports (compared),
+    from tie cells (constant), and to and from latches and to each select (not compared)."""
+    from plaxel.signoff.block_paths import trace_paths
+    tr = trace_paths(net)
+    return tr.paths, tr.constants, tr.latched
+
 
 def trace(net: Netlist) -> tuple[list[Chain], list[Chain]]:
-    """The compared chains of trace_all: timing chains (input port to output port) and constant chains."""
+    """The compared paths of trace_all and the constant ones."""
     chains, constants, _ = trace_all(net)
     return chains, constants
 
 
-def trace_all(net: Netlist) -> tuple[list[Chain], list[Chain], list[Chain]]:
-    """Every output port traced back through stage cells to an input port (timing chains), to a tie cell
-    (constant chains) or to a latch output, and every latch input traced back the same way; returns the timing
-    chains, the constant chains and the paths to and from latches (not compared). Each compared chain net has
-    one driver and one sink. CheckError on any other structure."""
-    from plaxel import cells
-    drivers: dict[str, str] = {}
-    latch_out: dict[str, str] = {}              # net -> inst/pin of the latch output driving it
-    latch_in: list[tuple[str, str]] = []        # (inst/pin, net) of every latch input
-    sinks: dict[str, list[str]] = {}
-    for name, (master, pins) in net.instances.items():
-        if is_physical(master):
-            continue
-        if is_latch(master):
-            missing = [p for p in cells.inputs(master) if p not in pins]
-            if missing:
-                raise CheckError(f"latch instance {name} of {master} leaves input(s) {missing} unconnected")
-            for p in cells.inputs(master):
-                sinks.setdefault(pins[p], []).append(name)
-                latch_in.append((f"{name}/{p}", pins[p]))
-            outs = [(p, pins[p]) for p in cells.outputs(master) if p in pins]
-        elif tie_value(master) is not None:
-            pin = tie_pin(master)
-            if set(pins) != {pin}:
-                raise CheckError(f"tie instance {name} connects pins {sorted(pins)}, expected {pin}")
-            outs = [(pin, pins[pin])]
-        else:
-            cell = stage_cell(master)
-            if set(pins) != {cell.pin_in, cell.pin_out}:
-                raise CheckError(f"instance {name} of {master} connects pins {sorted(pins)}, expected "
-                                 f"{cell.pin_in} and {cell.pin_out}")
-            outs = [(cell.pin_out, pins[cell.pin_out])]
-            sinks.setdefault(pins[cell.pin_in], []).append(name)
-        for pin, y in outs:
-            if y in drivers:
-                raise CheckError(f"net {y} has two drivers ({drivers[y]}, {name})")
-            drivers[y] = name
-            if is_latch(master):
-                latch_out[y] = f"{name}/{pin}"
-
-    def back(end: str, n: str) -> tuple[list[str], list[str], str, str]:
-        """Stages and nets from where the path to end starts (input port, tie or latch output); the tie
-        instance and the latch output pin ("" when none)."""
-        stages, nets = [], [n]
-        tie = src = ""
-        while n not in net.inputs:
-            if n not in drivers:
-                raise CheckError(f"net {n} on the path to {end} has no driver")
-            if n in latch_out:
-                src = latch_out[n]
-                break
-            inst = drivers[n]
-            master, pins = net.instances[inst]
-            if tie_value(master) is not None:
-                tie = inst
-                break
-            if len(stages) > len(net.instances):
-                raise CheckError(f"the path to {end} loops")
-            stages.append(inst)
-            n = pins[stage_cell(master).pin_in]
-            nets.append(n)
-        return stages[::-1], nets[::-1], tie, src
-
-    chains, constants, latched = [], [], []
-    for out in net.outputs:
-        stages, nets, tie, src = back(out, out)
-        if not stages:
-            what = "a tie cell" if tie else "a latch output" if src else "an input port"
-            raise CheckError(f"output {out} is {what} directly; a chain has a stage")
-        if sinks.get(out):
-            raise CheckError(f"output net {out} also drives {sinks[out]}; a chain ends at its port")
-        masters = [net.instances[s][0] for s in stages]
-        if src:
-            latched.append(Chain(src, out, stages, nets, masters))
-            continue
-        for k, n in enumerate(nets[:-1]):
-            if sinks.get(n) != [stages[k]] or n in net.outputs:
-                raise CheckError(f"net {n} of chain {tie or nets[0]}->{out} has sinks {sinks.get(n)}; a chain "
-                                 f"net has one")
-        if tie:
-            constants.append(Chain(tie, out, stages, nets, masters, net.instances[tie][0]))
-        else:
-            chains.append(Chain(nets[0], out, stages, nets, masters))
-    for pin, n in latch_in:
-        stages, nets, tie, src = back(pin, n)
-        latched.append(Chain(src or tie or nets[0], pin, stages, nets, [net.instances[s][0] for s in stages],
-                             net.instances[tie][0] if tie else ""))
-    used = {s for c in chains + constants + latched for s in c.stages} | {c.inp for c in constants}
-    used |= {c.inp for c in latched if c.tie} | {p.split("/")[0] for p, _ in latch_in}
-    unused = sorted(n for n, (m, _) in net.instances.items() if not is_physical(m) and n not in used)
-    if unused:
-        raise CheckError(f"instances on no chain to an output: {unused[:5]}")
-    return chains, constants, latched
-
-
 def find_chains(net: Netlist) -> list[Chain]:
-    """The timing chains of trace() (input port to output port)."""
+    """The compared paths of trace_all (input port to output port)."""
     return trace(net)[0]
+
 
 # --- SPEF ---------------------------------------------------------------------------------------------
 
@@ -408,6 +342,7 @@ class SpefNet:
     coupling_f: float                               # sum of coupling capacitors (counted whole in this net)
     conns: dict[str, str] = field(default_factory=dict)     # "inst:pin" or port -> direction I/O/B
     res: list[tuple[str, str, float]] = field(default_factory=list)   # (node, node, ohm)
+    caps: list[tuple[str, float]] = field(default_factory=list)       # (node of this net, farad), coupling too
 
     def path_r(self, a: str, b: str) -> float:
         """Resistance of the least-resistance resistor path from node a to node b (0 when a is b)."""
@@ -461,6 +396,16 @@ def read_spef(path: Path) -> dict[str, SpefNet]:
         head, sep, pin = tok.partition(":")
         return names.get(head, head) + (sep + pin if sep else "")
 
+    def own(net: SpefNet, a: str, b: str) -> str:
+        """The node of a coupling capacitor that belongs to net: a pin it connects, else an inner node of it."""
+        for x in (a, b):
+            if x in net.conns:
+                return x
+        for x in (a, b):
+            if ":" in x and x.rpartition(":")[0] == net.name and x not in net.conns:
+                return x
+        raise CheckError(f"{path}: a coupling capacitor of net {net.name} joins {a} and {b}, neither of it")
+
     nets: dict[str, SpefNet] = {}
     blocks = re.findall(r"^\*D_NET (\S+) (\S+)\s*\n(.*?)^\*END\s*$", text, re.M | re.S)
     if not blocks or len(blocks) != len(re.findall(r"^\*D_NET ", text, re.M)):
@@ -486,8 +431,10 @@ def read_spef(path: Path) -> dict[str, SpefNet]:
                     net.conns[node(w[1])] = w[2]
                 elif section == "*CAP" and len(w) == 3:
                     net.ground_f += float(w[2]) * c_unit
+                    net.caps.append((node(w[1]), float(w[2]) * c_unit))
                 elif section == "*CAP" and len(w) == 4:
                     net.coupling_f += float(w[3]) * c_unit
+                    net.caps.append((own(net, node(w[1]), node(w[2])), float(w[3]) * c_unit))
                 elif section == "*RES" and len(w) == 4:
                     net.res.append((node(w[1]), node(w[2]), float(w[3]) * r_unit))
                 else:
@@ -502,44 +449,18 @@ def read_spef(path: Path) -> dict[str, SpefNet]:
 
 
 
-# --- the deck ------------------------------------------------------------------------------------------
-
-@dataclass
-class Wire:
-    """The pi model of one chain net."""
-    net: str
-    c_f: float           # total capacitance, split half at the driver, half at the sink
-    r_ohm: float         # driver-to-sink resistance
-
-
-def _driver_pin(ch: Chain, k: int) -> str:
-    """The SPEF node that drives chain net k: the input port, the tie cell's output or a stage's output."""
-    if k == 0:
-        return f"{ch.inp}:{tie_pin(ch.tie)}" if ch.tie else ch.inp
-    return f"{ch.stages[k - 1]}:{stage_cell(ch.masters[k - 1]).pin_out}"
-
-
-def wires(chains: list[Chain], spef: dict[str, SpefNet]) -> dict[str, Wire]:
-    """The pi model of every chain net from its SPEF net, between the driver pin (or input port) and the sink."""
-    out = {}
-    for ch in chains:
-        for k, n in enumerate(ch.nets):
+def check_path_parasitics(paths: list[Chain], spef: dict[str, SpefNet]) -> None:
+    """Every net of the paths has a SPEF net that connects its driver and its sink; CheckError otherwise."""
+    for p in paths:
+        for k, n in enumerate(p.nets):
             if n not in spef:
-                raise CheckError(f"chain net {n} has no parasitics in the SPEF")
-            s = spef[n]
-            drv = _driver_pin(ch, k)
-            snk = ch.out if k == len(ch.stages) else f"{ch.stages[k]}:{stage_cell(ch.masters[k]).pin_in}"
-            for end in (drv, snk):
-                if end not in s.conns:
-                    raise CheckError(f"SPEF net {n} does not connect {end} (it connects {sorted(s.conns)})")
-            out[n] = Wire(n, s.total_f, s.path_r(drv, snk))
-    return out
+                raise CheckError(f"path net {n} has no parasitics in the SPEF")
+            for end in (p.driver_node(k), p.sink_node(k)):
+                if end not in spef[n].conns:
+                    raise CheckError(f"SPEF net {n} does not connect {end} (it connects {sorted(spef[n].conns)})")
 
 
-def _node(net: str, side: str) -> str:
-    base = re.sub(r"\W", "_", net)
-    return f"{side}_{base}"
-
+# --- the simulation's inputs ------------------------------------------------------------------------------------------
 
 @dataclass
 class SimSetup:
@@ -550,53 +471,6 @@ class SimSetup:
     slew_lo: float          # slew thresholds, fractions of VDD
     slew_hi: float
     derate: float
-
-
-def deck(chains: list[Chain], wire: dict[str, Wire], subs: dict[str, spice.Subckt], corner: Corner,
-         setup: SimSetup) -> tuple[str, list[str], dict]:
-    """One deck of every chain (timing and constant) at one corner; the columns written and the input edge
-    times. subs: the extracted subcircuit of every master the chains use."""
-    vdd = corner.vdd
-    full = setup.slew_ns * 1e-9 * setup.derate / (setup.slew_hi - setup.slew_lo)   # 0-100 % ramp time
-    t_r = 0.2e-9
-    t_f = t_r + full + EDGE_WINDOW_S
-    t_end = t_f + full + EDGE_WINDOW_S
-    used = sorted({m for ch in chains for m in ch.masters + ([ch.tie] if ch.tie else [])})
-    missing = [m for m in used if m not in subs]
-    if missing:
-        raise CheckError(f"no extracted subcircuit for {missing}")
-    lines = [spice.corner_lines(corner), *(subs[m].text for m in used), f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
-    cols = []
-    names = set()
-    for ch in chains:
-        for k, n in enumerate(ch.nets):
-            w = wire[n]
-            d, s = _node(n, "d"), _node(n, "s")
-            if d in names:
-                raise CheckError(f"two nets map to SPICE node {d}")
-            names.add(d)
-            lines += [f"R_{d} {d} {s} {max(w.r_ohm, 1e-3):.6g}",
-                      f"Cd_{d} {d} 0 {w.c_f / 2:.6e}", f"Cs_{d} {s} 0 {w.c_f / 2:.6e}"]
-        src = _node(ch.nets[0], "d")
-        if ch.tie:
-            lines.append(subs[ch.tie].instance(re.sub(r"\W", "_", ch.inp), {tie_pin(ch.tie): src,
-                                                                             "VDD": "vdd", "VSS": "vss"}))
-        else:
-            lines.append(f"V_{src} {src} 0 PWL(0 0 {t_r:.6e} 0 {t_r + full:.6e} {vdd} "
-                         f"{t_f:.6e} {vdd} {t_f + full:.6e} 0)")
-        for k, (inst, master) in enumerate(zip(ch.stages, ch.masters)):
-            cell = stage_cell(master)
-            lines.append(subs[master].instance(re.sub(r"\W", "_", inst),
-                                               {cell.pin_in: _node(ch.nets[k], "s"),
-                                                cell.pin_out: _node(ch.nets[k + 1], "d"),
-                                                "VDD": "vdd", "VSS": "vss"}))
-        out = _node(ch.nets[-1], "s")
-        lines.append(f"Cload_{out} {out} 0 {setup.load_pf * 1e-12:.6e}")
-        cols += [f"v({src})"] + [f"v({_node(n, 'd')})" for n in ch.nets[1:]] + [f"v({out})"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {t_end:.6e} 0 {TMAX_S:.1e}", "wrdata waves.txt " + " ".join(cols), ".endc"]
-    times = {"t_rise": t_r, "t_fall": t_f, "t_end": t_end, "ramp": full}
-    return "\n".join(lines) + "\n", cols, times
 
 
 def crossing(t: np.ndarray, v: np.ndarray, level: float, after: float, before: float) -> tuple[float, str]:
@@ -637,49 +511,13 @@ class Level:
         return self.worst_v <= SETTLE_FRAC * self.vdd
 
     def __str__(self) -> str:
-        return (f"{self.corner} {self.chain}: constant {self.want}, {self.volts:.4f} V at the end, at most "
+        return (f"{self.corner} {self.chain}: level {self.want}, {self.volts:.4f} V at the end, at most "
                 f"{self.worst_v * 1e6:.1f} uV from its rail (limit {SETTLE_FRAC * self.vdd * 1e3:.1f} mV)  "
                 f"{'ok' if self.ok else 'FAIL'}")
 
 
-def measure(waves: dict, chains: list[Chain], corner: Corner, setup: SimSetup, times: dict) -> list[Timing]:
-    t = waves["time"]
-    vdd = corner.vdd
-    out = []
-    for ch in chains:
-        src = waves[f"v({_node(ch.nets[0], 'd')})"]
-        dst = waves[f"v({_node(ch.nets[-1], 's')})"]
-        stage_w = [waves[f"v({_node(n, 'd')})"] for n in ch.nets[1:]]
-        for edge, t0, t1 in (("rise", times["t_rise"], times["t_fall"]), ("fall", times["t_fall"], times["t_end"])):
-            for w, what in ((src, "input"), (dst, "output")):
-                settled = w[int(np.searchsorted(t, t1)) - 1]
-                if min(settled, vdd - settled) > SETTLE_FRAC * vdd:
-                    raise CheckError(f"chain {ch.name} at {corner.name}: {what} not settled "
-                                     f"({settled:.3f} V) before {t1:.3g} s")
-            t_in, e_in = crossing(t, src, setup.vin_th * vdd, t0, t1)
-            if e_in != edge:
-                raise CheckError(f"chain {ch.name}: the input source made a {e_in} edge for {edge}")
-            t_out, e_out = crossing(t, dst, setup.vout_th * vdd, t_in, t1)
-            stages = [(crossing(t, w, setup.vout_th * vdd, t_in, t1)[0] - t_in) * 1e9 for w in stage_w]
-            out.append(Timing(corner.name, ch.name, edge, (t_out - t_in) * 1e9, e_out, stages))
-    return out
-
-
-def measure_levels(waves: dict, constants: list[Chain], corner: Corner, times: dict) -> list[Level]:
-    """Each constant chain's output over the second half of the run (the input edges come and go meanwhile)."""
-    t = waves["time"]
-    k0 = int(np.searchsorted(t, times["t_end"] / 2))
-    out = []
-    for ch in constants:
-        v = waves[f"v({_node(ch.nets[-1], 's')})"][k0:]
-        rail = corner.vdd if ch.level == "1" else 0.0
-        out.append(Level(corner.name, ch.name, ch.level, float(v[-1]), float(np.max(np.abs(v - rail))), corner.vdd))
-    return out
-
-
-def sim_setup(sdc: sta_mod.SdcValues, liberty: Path, chains: list[Chain],
-              constants: list[Chain] = ()) -> SimSetup:
-    """The SDC's input transition on the chains' inputs and load on every chain's output port, the Liberty
+def sim_setup(sdc: sta_mod.SdcValues, liberty: Path, inputs: list[str], outputs: list[str]) -> SimSetup:
+    """The SDC's input transition on the input ports and load on the output ports (one value each), the Liberty
     file's thresholds; both in the Liberty file's units, which must be ns and pF."""
     from plaxel.views import liberty as lib_mod
     lib = lib_mod.read(Path(liberty))
@@ -710,8 +548,8 @@ def sim_setup(sdc: sta_mod.SdcValues, liberty: Path, chains: list[Chain],
         if len(vals) != 1:
             raise CheckError(f"the SDC's {what} differs between ports: {sorted(vals)}")
         return vals.pop()
-    slew = one(sdc.input_transition, [c.inp for c in chains], "input transition")
-    load = one(sdc.load, [c.out for c in [*chains, *constants]], "load")
+    slew = one(sdc.input_transition, list(inputs), "input transition")
+    load = one(sdc.load, list(outputs), "load")
     if not slew > 0:
         raise CheckError(f"the SDC's input transition is {slew}")
     return SimSetup(slew, load, pct("input_threshold_pct_rise"), pct("output_threshold_pct_rise"),
@@ -744,21 +582,6 @@ def subckts(netlists: dict[str, Path]) -> dict[str, spice.Subckt]:
     return subs
 
 
-def simulate(chains: list[Chain], wire: dict[str, Wire], netlists: dict[str, Path], corner: Corner,
-             setup: SimSetup, run_dir: Path, constants: list[Chain] = (), title: str = "block"
-             ) -> tuple[list[Timing], list[Level]]:
-    """Run the deck of every chain at one corner (one ngspice process, one thread); measure every edge of the
-    timing chains and the level of the constant chains."""
-    subs = subckts(netlists)
-    body, cols, times = deck([*chains, *constants], wire, subs, corner, setup)
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "waves.txt").unlink(missing_ok=True)
-    spice.run_deck(run_dir, f"{title} chains at {corner.name}", body, [], corner=corner)
-    waves = spice.read_wrdata(run_dir / "waves.txt", cols)
-    return measure(waves, chains, corner, setup, times), measure_levels(waves, list(constants), corner, times)
-
-
 # --- OpenSTA, one path per chain and input edge ----------------------------------------------------------
 
 def sta_script(liberty: Path, netlist: Path, top: str, sdc: Path, spef: Path, chains: list[Chain]) -> str:
@@ -766,8 +589,9 @@ def sta_script(liberty: Path, netlist: Path, top: str, sdc: Path, spef: Path, ch
              f"read_sdc {{{sdc}}}", f"read_spef {{{spef}}}"]
     for ch in chains:
         for edge in EDGES:
+            through = "".join(f" -through [get_pins {{{p}}}]" for p in ch.through)
             lines += [f'puts "{MARK} {ch.inp} {ch.out} {edge}"',
-                      f"report_checks -{edge}_from [get_ports {{{ch.inp}}}] -to [get_ports {{{ch.out}}}] "
+                      f"report_checks -{edge}_from [get_ports {{{ch.inp}}}]{through} -to [get_ports {{{ch.out}}}] "
                       f"-path_delay max -format full -digits {DIGITS}"]
     lines += [f'puts "{MARK} end"', ""]
     return "\n".join(lines)
@@ -804,9 +628,9 @@ def parse_sta_edges(text: str, chains: list[Chain], corner: str) -> list[Timing]
             e_in = "rise" if start[0][2] == "^" else "fall"
             if e_in != edge:
                 raise CheckError(f"OpenSTA path {ch.name} asked from {edge} starts with a {e_in} edge")
-            want_rows = [(f"{s}/{stage_cell(m).pin_out}", m) for s, m in zip(ch.stages, ch.masters)]
+            want_rows = [(f"{s}/{pin}", m) for s, m, pin in zip(ch.stages, ch.masters, ch.pin_outs)]
             if [(r[3], r[4]) for r in stage_rows] != want_rows:
-                raise CheckError(f"OpenSTA path {ch.name} {edge} at {corner} does not run through the chain's stages")
+                raise CheckError(f"OpenSTA path {ch.name} {edge} at {corner} does not run through the path's stages")
             if abs(float(end[0][1]) - paths[0].arrival) > sta_mod.TOL:
                 raise CheckError(f"OpenSTA path {ch.name} {edge}: output row and arrival time differ")
             t0 = paths[0].input_delay
@@ -922,18 +746,18 @@ def verdict(figures: list[Figure]) -> Figure:
 
 
 def verdict_levels(levels: list[Level]) -> None:
-    """BlockSimMismatch when a constant output strays from its rail."""
+    """BlockSimMismatch when a constant output or a latch output strays from its rail."""
     bad = [lv for lv in levels if not lv.ok]
     if bad:
-        raise BlockSimMismatch("constant outputs off their rail:\n" + "\n".join(str(lv) for lv in bad))
+        raise BlockSimMismatch("constant or latch outputs off their rail:\n" + "\n".join(str(lv) for lv in bad))
 
 
 # --- the whole check -----------------------------------------------------------------------------------
 
 @dataclass
 class BlockSimResult:
-    chains: list[Chain]
-    wires: dict[str, Wire]
+    chains: list[Chain]                 # the compared paths (plaxel.signoff.block_paths.BlockPath)
+    networks: dict[str, SpefNet]        # the SPEF nets simulated, by name
     setup: SimSetup
     sim: list[Timing]
     sta: list[Timing]
@@ -942,8 +766,11 @@ class BlockSimResult:
     worst: list[Figure]
     run_dir: Path
     constants: list[Chain] = field(default_factory=list)
-    levels: list[Level] = field(default_factory=list)
-    latched: list[Chain] = field(default_factory=list)      # paths to and from latches, not compared
+    levels: list[Level] = field(default_factory=list)       # the constant outputs'
+    latched: list[Chain] = field(default_factory=list)      # paths to and from latches and selects, not compared
+    configs: list[dict[str, int]] = field(default_factory=list)   # the configurations written, in run order
+    config_of: dict[str, int] = field(default_factory=dict)       # compared path -> its configuration's index
+    bits: list[Level] = field(default_factory=list)         # each latch output in each configuration
 
     @property
     def figures(self) -> list[Figure]:
@@ -951,7 +778,7 @@ class BlockSimResult:
 
     @property
     def ok(self) -> bool:
-        return all(f.ok for f in self.figures) and all(lv.ok for lv in self.levels)
+        return all(f.ok for f in self.figures) and all(lv.ok for lv in self.levels + self.bits)
 
     @property
     def worst_error(self) -> float:
@@ -959,24 +786,31 @@ class BlockSimResult:
         return max(abs(f.sta - f.simulated) / abs(f.sta) for f in self.figures)
 
     def longest(self) -> Chain:
-        return max(self.chains, key=lambda c: len(c.stages))
+        return max(self.chains, key=lambda c: (len(c.stages), c.name))
 
     def shortest(self) -> Chain:
-        return min(self.chains, key=lambda c: len(c.stages))
+        return min(self.chains, key=lambda c: (len(c.stages), c.name))
+
+    def wire_rc(self, ch) -> float:
+        """Sum over a path's nets of the driver-to-sink resistance times half the net's capacitance (s)."""
+        return sum(self.networks[n].path_r(ch.driver_node(k), ch.sink_node(k)) * self.networks[n].total_f / 2
+                   for k, n in enumerate(ch.nets))
 
     def summary(self) -> str:
-        rc = max(sum(self.wires[n].r_ohm * (self.wires[n].c_f / 2) for n in c.nets) for c in self.chains)
-        lines = ["chains: " + ", ".join(f"{c.name} ({len(c.stages)} stages: "
-                                        + " ".join(m for m in c.masters) + ")" for c in self.chains),
-                 "constant chains (not timed): " + (", ".join(f"{c.name} ({c.tie} " + " ".join(c.masters)
-                                                              + f" = {c.level})" for c in self.constants) or "none"),
-                 "paths to and from latches (not compared): " + (", ".join(
+        def conf(cfg):
+            return " ".join(f"{k}={v}" for k, v in cfg.items()) or "none"
+        lines = ["configurations written: " + "; ".join(f"{k}: {conf(c)}" for k, c in enumerate(self.configs)),
+                 "paths: " + ", ".join(f"{c.name} (configuration {self.config_of.get(c.name, 0)}, "
+                                       f"{len(c.stages)} stages: " + " ".join(c.masters) + ")" for c in self.chains),
+                 "constant paths (not timed): " + (", ".join(f"{c.name} ({c.tie} " + " ".join(c.masters)
+                                                             + f" = {c.level})" for c in self.constants) or "none"),
+                 "paths to and from latches and selects (not compared): " + (", ".join(
                      f"{c.name} (" + (" ".join(c.masters) or "no stage") + ")" for c in self.latched) or "none"),
                  f"SDC: input transition {self.setup.slew_ns} ns, load {self.setup.load_pf} pF; limit "
                  f"{REL_LIMIT:.0%} of the STA figure",
-                 f"wire RC: greatest sum over a chain of R x C/2 {rc * 1e12:.4f} ps"]
+                 f"wire RC: greatest sum over a path of R x C/2 {max(map(self.wire_rc, self.chains)) * 1e12:.4f} ps"]
         lines += [str(f) for f in self.figures]
-        lines += [str(lv) for lv in self.levels]
+        lines += [str(lv) for lv in self.levels + self.bits]
         for c in sorted({s.corner for s in self.sim}):
             for ch in self.chains:
                 r = {s.edge: s.delay_ns for s in self.sim if s.corner == c and s.chain == ch.name}
@@ -990,11 +824,12 @@ class BlockSimResult:
 def run_block_sim(block_run: Path = BUILD / "runs" / "block", run_dir: Path = RUN_DIR, *,
                   corners: dict[str, Corner] = CORNERS, sdc: Path | None = None, views: Path | None = None,
                   workers: int | None = None) -> BlockSimResult:
-    """Simulate every chain of a finished block run at each corner and compare with OpenSTA; see the module's
-    description. Returns the result (its .ok, verdict(result.figures) and verdict_levels judge it)."""
+    """Simulate the whole block of a finished block run at each corner and compare every path with OpenSTA; see
+    the module's description. Returns the result (its .ok, verdict(result.figures) and verdict_levels judge it)."""
     from concurrent.futures import ThreadPoolExecutor
 
     from plaxel.signoff import block as block_mod
+    from plaxel.signoff import block_paths as bp
     block_run, run_dir = Path(block_run).resolve(), Path(run_dir).resolve()
     record = block_mod.read_record(block_run)
     res = block_mod.results_dir(block_run, record["design"])
@@ -1007,35 +842,40 @@ def run_block_sim(block_run: Path = BUILD / "runs" / "block", run_dir: Path = RU
         if not Path(p).is_file():
             raise CheckError(f"block simulation input missing ({what}): {p}")
     netlist = read_verilog(netlist_v)
-    chains, constants, latched = trace_all(netlist)
-    if not chains:
-        raise CheckError(f"{netlist_v}: no chain from an input port to an output port")
-    masters = sorted({m for c in chains + constants for m in c.masters + ([c.tie] if c.tie else [])})
+    traced = bp.trace_paths(netlist)
+    if not traced.paths:
+        raise CheckError(f"{netlist_v}: no path from an input port to an output port")
+    configs, config_of = bp.configurations(traced.paths, traced.latches)
+    masters = sorted({m for m, _ in netlist.instances.values() if not is_physical(m)})
     gds_dir = block_run / "gds"
     for m in masters:
         if not (gds_dir / f"{m}.gds").is_file():
             raise CheckError(f"block simulation input missing (GDS of {m}): {gds_dir / f'{m}.gds'}")
-    wire = wires(chains + constants, read_spef(spef_path))
+    spef = read_spef(spef_path)
     reported = {c.name: reported_worst(block_run / "sta" / f"sta_{c.name}.rpt", c.name) for c in corners.values()}
     run_dir.mkdir(parents=True, exist_ok=True)
     first = next(iter(corners.values()))
     sdc_vals = sta_mod.sdc_values(sdc, netlist_v, libs[first.name], netlist.top, run_dir / "sdc")
-    setups = {c.name: sim_setup(sdc_vals, libs[c.name], chains, constants) for c in corners.values()}
+    setups = {c.name: sim_setup(sdc_vals, libs[c.name], netlist.inputs, netlist.outputs) for c in corners.values()}
     extracted = extracted_cells(masters, gds_dir, run_dir / "pex")
+    check_path_parasitics(traced.paths + traced.constants, spef)
 
     def one(c: Corner):
-        sim, lv = simulate(chains, wire, extracted, c, setups[c.name], run_dir / "spice" / c.name, constants,
-                           netlist.top)
-        sta = run_sta_edges(netlist_v, sdc, spef_path, libs[c.name], netlist.top, chains, run_dir / "sta", c.name)
-        return sim, sta, lv
+        sim, lv, bits = bp.simulate_block(netlist, traced, configs, config_of, spef, extracted, c, setups[c.name],
+                                          run_dir / "spice" / c.name)
+        sta = run_sta_edges(netlist_v, sdc, spef_path, libs[c.name], netlist.top, traced.paths, run_dir / "sta",
+                            c.name)
+        return sim, sta, lv, bits
     with ThreadPoolExecutor(max_workers=max(1, workers or os.cpu_count() or 1)) as pool:
         done = list(pool.map(one, corners.values()))
-    sim = [t for s, _, _ in done for t in s]
-    sta = [t for _, s, _ in done for t in s]
-    levels = [lv for _, _, ls in done for lv in ls]
-    return BlockSimResult(chains, wire, setups[first.name], sim, sta, reported,
-                          compare_paths(sim, sta, chains), compare_reported(reported, sim), run_dir,
-                          constants, levels, latched)
+    sim = [t for s, _, _, _ in done for t in s]
+    sta = [t for _, s, _, _ in done for t in s]
+    levels = [lv for _, _, ls, _ in done for lv in ls]
+    bits = [lv for _, _, _, ls in done for lv in ls]
+    nets = {n: spef[n] for p in traced.paths + traced.constants for n in p.nets}
+    return BlockSimResult(traced.paths, nets, setups[first.name], sim, sta, reported,
+                          compare_paths(sim, sta, traced.paths), compare_reported(reported, sim), run_dir,
+                          traced.constants, levels, traced.latched, configs, config_of, bits)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -1050,7 +890,7 @@ def main(argv: list[str] | None = None) -> int:
     print(res.summary())
     try:
         verdict(res.figures)
-        verdict_levels(res.levels)
+        verdict_levels(res.levels + res.bits)
     except BlockSimMismatch as e:
         print(e, file=sys.stderr)
         return 1

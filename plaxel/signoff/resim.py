@@ -12,7 +12,9 @@ same driver chain) give each state's supply power and the output level. Tie cell
 the cell alone gives its output level and supply power; tap and fill: their supply power. Latch cells
 (plx_cfgbit): their enable-to-output arc, setup and hold (plaxel.signoff.resim_latch, resim_probes; driven by
 the library's inverter, their setup and hold probes run while a file is judged), input capacitances, leakage
-per state and data-to-output arc (plaxel.signoff.resim_latch_entries).
+per state and data-to-output arc (plaxel.signoff.resim_latch_entries). Multiplexers (logic cells of several
+inputs): their data and select arcs in every sensitising state (plaxel.signoff.resim_mux); switches (plx_tgsw):
+their arc and three_state (plaxel.signoff.resim_switch); both driven by the library's inverter.
 
 Judged against the Liberty file:
 - each time figure against its table interpolated at the measured slew and the load capacitor: within 5 %
@@ -284,21 +286,23 @@ def simulate(netlists: dict[str, Path], corner: Corner, run_dir: Path, cells=Non
     missing = [c for c in cells if c not in netlists]
     if missing:
         raise CheckError(f"no extracted netlist for {missing}")
-    from plaxel.signoff import resim_latch
+    from plaxel.signoff import resim_latch, resim_mux, resim_switch
     subs = {c: spice.read_subckt(netlists[c], c) for c in cells}
-    logic = [c for c in cells if CELLS[c].KIND == "logic"]
+    benches = {c: m for c in cells for m in (resim_mux, resim_switch) if m.handles(c)}
+    logic = [c for c in cells if CELLS[c].KIND == "logic" and c not in benches]
     latches = [c for c in cells if CELLS[c].KIND == "latch"]
-    others = {c: subs[c] for c in cells if c not in logic and c not in latches}
+    benches.update({c: resim_latch for c in latches})
+    others = {c: subs[c] for c in cells if c not in logic and c not in benches}
     workers = workers or max(1, os.cpu_count() or 1)
     jobs, meta = [], []
     for c in logic:
         body, cols, measures = logic_deck(c, subs[c], corner)
         jobs.append((Path(run_dir) / c, f"resim {c} {corner.name}", body, measures, corner))
         meta.append((c, cols))
-    for c in latches:                  # plaxel.signoff.resim_latch: its decks; LatchBench
-        latch_jobs, done = resim_latch.simulate(c, netlists, corner, run_dir, workers)
-        jobs += latch_jobs
-        meta += [(c, done)] + [(c, None)] * (len(latch_jobs) - 1)
+    for c, module in benches.items():  # resim_latch, resim_mux, resim_switch: their decks and benches
+        cell_jobs, done = module.simulate(c, netlists, corner, run_dir, workers)
+        jobs += cell_jobs
+        meta += [(c, done)] + [(c, None)] * (len(cell_jobs) - 1)
     if others:
         body, measures = dc_deck(others, corner)
         jobs.append((Path(run_dir) / "dc", f"resim dc {corner.name}", body, measures, corner))
@@ -309,7 +313,7 @@ def simulate(netlists: dict[str, Path], corner: Corner, run_dir: Path, cells=Non
         if c is None:
             for name in others:
                 out[name] = {"pw": res[f"pw_{name}"], **{f"v_{p}": res[f"v_{name}_{p}"] for p in outputs(name)}}
-        elif c in latches:
+        elif c in benches:
             if cols is not None:
                 out[c] = cols(res)
         else:
@@ -491,8 +495,13 @@ def judge(lib: Group, waves: dict, corner: Corner) -> list[Figure]:
     """Every re-simulated figure beside its Liberty value, for every cell the benches ran."""
     figs: list[Figure] = []
     from plaxel.signoff.resim_latch import judge_latch
+    from plaxel.signoff import resim_mux, resim_switch
     for cell in sorted(waves):
-        if CELLS[cell].KIND == "logic":
+        if resim_mux.handles(cell):
+            figs += resim_mux.judge_mux(lib, waves[cell], corner)
+        elif resim_switch.handles(cell):
+            figs += resim_switch.judge_switch(lib, waves[cell], corner)
+        elif CELLS[cell].KIND == "logic":
             figs += judge_logic(lib, cell, waves[cell], corner)
         elif CELLS[cell].KIND == "latch":
             figs += judge_latch(lib, waves[cell], corner)
@@ -530,6 +539,8 @@ def main(argv=None) -> int:
                     help="an extracted netlist (with well ports) to use instead of extracting (one for every cell re-simulated)")
     ap.add_argument("--cell", action="append", default=None, metavar="CELL",
                     help="re-simulate only this cell (repeatable; default: every cell of plaxel.cells)")
+    ap.add_argument("--workers", type=int, default=None,
+                    help="parallel ngspice runs, one thread each (default: os.cpu_count())")
     args = ap.parse_args(argv)
     cells = args.cell or sorted(CELLS)
     try:
@@ -538,11 +549,13 @@ def main(argv=None) -> int:
             raise CheckError(f"no cell {unknown} in plaxel.cells")
         from plaxel.characterizer.run import netlists_for
         from plaxel.signoff.resim_latch import driver_cell
-        need = sorted(set(cells) | ({driver_cell()} if any(CELLS[c].KIND == "latch" for c in cells) else set()))
+        from plaxel.signoff import resim_mux, resim_switch
+        driven = [c for c in cells if CELLS[c].KIND == "latch" or resim_mux.handles(c) or resim_switch.handles(c)]
+        need = sorted(set(cells) | ({driver_cell()} if driven else set()))
         netlists = netlists_for(args.netlist, args.gds, args.run, need)
         if not set(need) <= set(netlists):
-            raise CheckError(f"netlists for {sorted(netlists)}; the cells to re-simulate (and a latch's driver) "
-                             f"are {need}")
+            raise CheckError(f"netlists for {sorted(netlists)}; the cells to re-simulate (and the driver of a "
+                             f"latch, multiplexer or switch) are {need}")
     except CheckError as exc:
         print(f"FAIL {exc}", file=sys.stderr)
         return 1
@@ -550,10 +563,13 @@ def main(argv=None) -> int:
     for corner in (TYP, SLOW):
         path = lib_mod.liberty_path(args.views, corner)
         try:
-            waves = simulate(netlists, corner, args.run / corner.name, cells)
+            waves = simulate(netlists, corner, args.run / corner.name, cells, args.workers)
             figs = check(path, waves, corner)
             print(f"{path.name}: {len(figs)} figures within their limits")
             print(summary(figs))
+            from plaxel.signoff.resim_switch import report_lines
+            for line in report_lines(path, waves, corner):
+                print(line)
         except CheckError as exc:
             failed = True
             print(f"FAIL {exc}", file=sys.stderr)

@@ -416,9 +416,10 @@ def _flags(cmd: str) -> tuple:
 
 
 def parse_written_sdc(text: str) -> SdcValues:
-    """SdcValues from OpenSTA's write_sdc output; every command line is recorded somewhere."""
+    """SdcValues from OpenSTA's write_sdc output (a command continued over lines ending in a backslash read as one
+    line); every command line is recorded somewhere."""
     v = SdcValues()
-    for raw in text.splitlines():
+    for raw in re.sub(r"\\\n\s*", " ", text).splitlines():
         cmd = raw.strip()
         if not cmd or cmd.startswith("#") or cmd.startswith("current_design"):
             continue

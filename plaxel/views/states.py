@@ -125,6 +125,14 @@ def several_states(cell: str) -> bool:
     return len(inputs(cell)) > 1 and CELLS[cell].KIND in ("logic", "switch")
 
 
+def _n_sensitising(cell: str, pin: str, out: str) -> int:
+    """How many states sensitise the arc; 0 for an arc none does (the writer refuses such a cell's arcs)."""
+    try:
+        return len(sensitising(cell, pin, out))
+    except CheckError:
+        return 0
+
+
 def cell_comment(cell: str) -> list[str]:
     """The Liberty comment of a cell of several inputs: how its tables, senses, capacitances and leakage states
     were obtained (plaxel.characterizer.multi); none for other cells."""
@@ -132,11 +140,26 @@ def cell_comment(cell: str) -> list[str]:
         return []
     comps = complements(cell)
     outs = outputs(cell)
-    text = ["Each arc's tables are the pointwise greatest (delay and transition, per output edge) over the states "
-            "of the other inputs that sensitise it (the output is driven and differs for the pin at 0 and at 1); "
-            "timing_sense is positive_unate or negative_unate when every such state shows that sense, non_unate "
-            "when both occur. Every input edge is the characterizer's shaped source (the output edge of the "
-            "library's smallest inverter, scaled to the slew)."]
+    from plaxel.characterizer import screen
+    if any(_n_sensitising(cell, p, o) > 1 for o in outs for p in arc_pins(cell, o)):
+        text = ["Each sensitising state of the other inputs (the output is driven and differs for the pin at 0 and "
+                "at 1) is simulated at the tables' corner and middle points (the first, middle and last index_1 "
+                "and index_2), both edges; states whose figures there agree within "
+                f"{screen.SAME_REL * 100:g} % or {screen.SAME_ABS_S * 1e12:g} ps are taken as one (the first); "
+                f"full tables for the states that are the worst there, or within {screen.MARGIN * 100:g} % of the "
+                "worst, of any table of the output's rise or fall, run for that output edge; each arc's tables are "
+                "the pointwise greatest (delay and transition, per output edge) over those states, and at those "
+                "points equal to the greatest over every state within "
+                f"{screen.TOL_REL * 100:g} % or {screen.TOL_ABS_S * 1e12:g} ps. timing_sense is positive_unate or "
+                "negative_unate when every sensitising state shows that sense, non_unate when "
+                "both occur."]
+    else:
+        text = ["Each arc's tables are the pointwise greatest (delay and transition, per output edge) over the "
+                "states of the other inputs that sensitise it (the output is driven and differs for the pin at 0 "
+                "and at 1); timing_sense is positive_unate or negative_unate when every such state shows that "
+                "sense, non_unate when both occur."]
+    text.append("Every input edge is the characterizer's shaped source (the output edge of the library's smallest "
+                "inverter, scaled to the slew).")
     comp_arcs = [c for o in outs for c in related_pins(cell, o) if c in comps]
     if comp_arcs:
         text.append(" ".join(f"{c} switches with {comps[c]} (its ramp the mirror of {comps[c]}'s): {c}'s arcs are "

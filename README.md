@@ -49,8 +49,8 @@ MISSES.md.
 | cells with complementary inputs (a vector with a pair equal is outside their use: the model must give x) and the switch's pass and isolate, each output pulled to the other level through 100 kOhm | `plaxel/signoff/logic_switch.py` | ngspice, Icarus Verilog |
 | a storage cell's write and hold, driven by the library's own cells, against its Verilog model | `plaxel/signoff/storage.py` | ngspice, Icarus Verilog |
 | the tie check: a tie output reaches its rail through a device | `plaxel/signoff/tie.py` | |
-| characterization (NLDM tables, pin capacitance, leakage per state; a cell of several inputs: every arc in each side-input state that sensitises it, the worst written, the sense measured; a latch's arcs, setup and hold by bisection) | `plaxel/characterizer/` | ngspice |
-| views: LEF, Liberty (a latch group for plx_cfgbit), Verilog (with the latch's timing checks), committed in `views/` | `plaxel/views/` | Python |
+| characterization (NLDM tables, pin capacitance, leakage per state; a cell of several inputs: every arc with the other inputs in each state that sensitises it, the worst written, the sense measured (a select non_unate), a complement's arc timed from its own mirrored edge, the switch's arc with it on and no arcs from its configuration pins; a latch's arcs, setup and hold by bisection) | `plaxel/characterizer/` | ngspice |
+| views: LEF, Liberty (a latch group for plx_cfgbit, `three_state` for plx_tgsw), Verilog (the latch's timing checks; 1'bx where a complementary pair is equal, 1'bz while the switch is off), committed in `views/` | `plaxel/views/` | Python |
 | the Liberty files read by Yosys (`read_liberty -lib`) and OpenSTA, a path through the latch timed | `plaxel/signoff/yosys_read.py`, `latch_sta.py` | Yosys, OpenSTA |
 | re-simulation of one arc a cell by an independent bench (the latch: the enable and data arcs, setup and hold just inside and just outside, input capacitances and leakage per state) | `plaxel/signoff/resim.py` | ngspice |
 | not a kit cell: XOR of Activ, GatPoly, Metal1 | `plaxel/signoff/xor.py` | KLayout |
@@ -86,13 +86,15 @@ Each sign-off step is a gate with a case just past its limit on each side beside
 that removes or garbles its input, and damaged copies: patches under `tests/cases/`, each applied by a test
 to a copy of the repo (a spacing, a width, an enclosure and an extension one grid step below their rules for
 DRC; a removed contact, a cut inner node or cross-coupling, W or L one grid step off, two ports swapped and
-two inputs of an asymmetric cell (D and WE of plx_cfgbit) swapped for LVS; a LEF pin moved off its shape and a
+two inputs of an asymmetric cell (D and WE of plx_cfgbit, A0 and S of plx_mux2_1) swapped and an inner node of
+plx_mux4_1 cut for LVS; a switch always on or missing a device and a multiplexer model defined where its selects
+are equal for the logic check; a LEF pin moved off its shape and a
 pin direction flipped; a Liberty delay halved, a latch's setup halved and its setup and hold exchanged, a
 latch input's rise capacitance halved and two of its leakage states exchanged; a
 slow-corner deck run at the typical supply; a tie output wired to its rail; a block without taps; a storage
 cell with its cross-coupling cut (the write/hold check and the charge-injection bench) and with access
-devices too weak at the slow corner; and the broken student solutions of labs 1 and 2, each of which must
-lose its item's points). A patch that no longer applies fails its test with a message.
+devices too weak at the slow corner; and the broken student solutions of labs 1 to 4, among them lab 4's
+multiplexer with its data and select pins exchanged, each of which must lose its item's points). A patch that no longer applies fails its test with a message.
 Checks that are limited or not built yet are listed in MISSES.md with their reasons.
 
 ## Corners

@@ -2,13 +2,15 @@
 
 Used with `PLATFORM=ihp-sg13g2 PLATFORM_DIR=<repo>/platform` (the flow's GDS merge finds the kit's layer map by
 the platform name); `python -m plaxel.signoff.block [BLOCK_DIR]` runs it on a block folder (default
-blocks/plx_chain, the library's block; any folder whose config.mk states `DESIGN_NAME`).
+blocks/plx_route, the library's block; any folder whose config.mk states `DESIGN_NAME`).
 
 | file | what the flow does with it |
 |---|---|
 | config.mk | the platform's variables: views/plaxel.lef, views/plaxel_*.lib, the cell GDS, site `plx_site`, tap and fill cells, tie cells (`plx_tiehi HI`, `plx_tielo LO`), the buffer for synthesis (`plx_buf_1 A X`) |
 | make_tracks.tcl | routing tracks: Metal1 horizontal at 0.42 um, Metal2 vertical at 0.48 um, offset 0 (the template's) |
-| constants.tcl | hook before the floorplan: constants of the structural netlist (1'b1, 1'b0) become tie cells (`insert_tiecells`); the floorplan's `repair_tie_fanout` then gives each load its own |
+| pre_floorplan.tcl | hook before the floorplan: sources constants.tcl, then keeps every switch instance (`PLAXEL_SWITCH_CELLS`, `set_dont_touch`) from the floorplan's `eliminate_dead_logic`, which removed one of two switches driving one net (and the buffer only it loaded) in a run of blocks/plx_route |
+| post_floorplan.tcl | hook after the floorplan: releases the switch instances again (`unset_dont_touch`), so that the power grid's global connections reach their supply and well pins (OpenROAD skips a do-not-touch instance there, ODB-0383) |
+| constants.tcl | constants of the structural netlist (1'b1, 1'b0) become tie cells (`insert_tiecells`); the floorplan's `repair_tie_fanout` then gives each load its own |
 | tapcell.tcl | `plx_tap` every 2 x 7.68 um along each row (SG13G2 Layout Rules 7.2, LU.a/LU.b: 20 um) |
 | pdn.tcl | Metal1 followpins 0.30 um wide on the rails, extended to a Metal3/Metal4 ring around the core (its Metal4 sides are the VDD/VSS pins; the rails meet it through via stacks outside the rows); global connections join VDD, VSS and a tapless cell's well pins (VNW to VDD, VPW to VSS) |
 | setRC.tcl | layer RC for placement and routing: sources the kit platform's setRC.tcl |

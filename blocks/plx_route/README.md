@@ -1,0 +1,87 @@
+# plx_route: the routed block
+
+The library's block: a small configurable routing block that uses every plaxel cell, placed and routed by
+OpenROAD-flow-scripts on the platform in `platform/` and signed off by `python -m plaxel.signoff.block` (the
+kit's DRC and LVS, flattened and hierarchical, on the merged GDS; OpenSTA at both corners), its delays held
+against ngspice by `python -m plaxel.signoff.block_sim`, and its routed netlist against a behavioural model by
+`python -m plaxel.signoff.gate_level` (Icarus). The same runners take any block folder whose config.mk states
+`DESIGN_NAME` (`python -m plaxel.signoff.block path/to/block`).
+
+## What it routes
+
+| output | from | through | configuration |
+|---|---|---|---|
+| y0 | a0, a1, a2, a3 | one stage each (`plx_inv_1`, `plx_buf_1`, `plx_inv_2`, `plx_buf_2`), the 4:1 multiplexer `mx4` (`plx_mux4_1`), a `plx_inv_2` | y0 = a0, !a1, a2, !a3 for {cfg1, cfg0} = 0, 1, 2, 3 |
+| y1 | b0, b1 | a `plx_buf_1` and a `plx_inv_1`, the 2:1 multiplexer `mx2` (`plx_mux2_1`), a `plx_buf_2` | y1 = b0 for cfg2 = 0, !b1 for cfg2 = 1 |
+| y2 | e0, e1 | a `plx_buf_2` and a `plx_inv_2`, the switches `sw0` and `sw1` (`plx_tgsw`) onto one net `ns`, a `plx_buf_1` | y2 = e0 for cfg3 = 1, !e1 for cfg3 = 0 |
+| k0, k1 | constants 1'b1, 1'b0 | a `plx_buf_1` each | k0 = 1, k1 = 0 |
+
+- Logic: `plx_route.v`, a structural netlist handed to the flow as `SYNTH_NETLIST_FILES` (Yosys/ABC cannot
+  map to a library without a NAND/NOR-type gate).
+- Configuration: four configuration bits `cfg0`..`cfg3` (`plx_cfgbit`), each written through its write port
+  from its own input `c<i>`: D through a `plx_buf_1` (`wd<i>`), DB the complement of D through a `plx_inv_1`
+  (`wn<i>`); WE of all four from input `we` through one `plx_buf_2` (`wwe`). A bit takes `c<i>` while `we` is
+  high and holds it while `we` is low. Each bit's Q and QB drive selects directly (no stage between): cfg0 and
+  cfg1 `mx4`'s S0/S0B and S1/S1B, cfg2 `mx2`'s S/SB, cfg3 the switches, Q to `sw0`'s C and `sw1`'s CB and QB to
+  `sw0`'s CB and `sw1`'s C, so exactly one switch drives `ns` in every configuration.
+- Behavioural model: `plx_route_model.v` (module `plx_route_model`, the same ports), written by hand from the
+  table above, not from the netlist; config.mk names it (`PLAXEL_MODEL`) with the write enable
+  (`PLAXEL_WRITE_ENABLE = we`) and the configuration ports (`PLAXEL_CONFIG_PORTS = c0 c1 c2 c3`) for the
+  gate-level check.
+- Constants: the flow turns them into tie cells (platform/constants.tcl runs `insert_tiecells` with
+  `plx_tiehi`/`plx_tielo`, then the floorplan's `repair_tie_fanout` gives each load its own tie cell). The
+  constant outputs are not timing paths: OpenSTA has no path to them, and block_sim checks their level instead.
+- Switches: two switches drive `ns`. The floorplan's `eliminate_dead_logic` removed `sw0` and `ie0` in a run of
+  this block; platform/pre_floorplan.tcl keeps every switch instance (`set_dont_touch`), and the sign-off
+  tests check that the flow removed no cell of the netlist.
+- Buffers: the netlist's own stages, plus the flow's port buffers (`buffer_ports` at global placement) and
+  `repair_design` in the resize step.
+- Physical cells: `plx_tap` placed by `tapcell` (platform/tapcell.tcl, distance from SG13G2 Layout Rules 7.2,
+  LU.a/LU.b), `plx_fill_1` placed by `filler_placement` in every free site.
+- Clock tree: none. `we` reaches the bits' WE pins through the netlist's own `plx_buf_2`; platform/no_cts.tcl
+  skips clock-tree synthesis (a clock from a port is allowed, any other clock source fails the step).
+- Floorplan: die 41.28 x 47.04 um, core 31.68 x 33.60 um (66 sites by 10 rows) at (4.80, 6.72); inputs on
+  the left edge and outputs on the right edge (Metal3); power grid of Metal1 followpins joined to a
+  Metal3/Metal4 ring around the core, whose Metal4 sides are the VDD/VSS pins (platform/pdn.tcl).
+
+## The checks and what each reads
+
+- Timing (plaxel.signoff.block, plaxel.signoff.sta): every data output is an endpoint, its worst path through its
+  multiplexer or switch; each bit's D and DB are endpoints with their setup and hold at WE's falling edge (D, the
+  latch's data_in, against the rising edge with the time it may borrow up to the falling edge).
+- ngspice (plaxel.signoff.block_sim, plaxel.signoff.block_paths): the whole block in one deck per corner (the
+  Magic-extracted cells, the SPEF's RC networks). The configurations are written through the block's own write
+  port, one phase of the run each, before the data edges of the paths they open (four configurations open all
+  eight paths: the 4:1 multiplexer needs four). Writing them, rather than stating the stored values as initial
+  conditions, drives the bits as the block drives them and forces no node of a cell: the bits hold their values
+  with their own cross-coupled pairs while the data edges pass through the gates their Q and QB drive, and the
+  write itself is checked (each bit's Q and QB at the written value before the edges and at the phase's end).
+  Each of the eight paths is compared with OpenSTA's path through the same multiplexer or switch data pin
+  (`report_checks -through`), both edges, both corners, limit 5 %.
+- Gate level (plaxel.signoff.gate_level): OpenROAD writes the routed netlist with its tap and fill instances
+  (the flow's own 6_final.v leaves them out); Icarus runs it with views/plaxel.v beside plx_route_model.v, all 16
+  configurations written through `we`, all 256 data vectors under each, every output compared.
+
+## Timing constraints (constraint.sdc)
+
+The course specification and the issue name no clock or figure for this block; these are the block's own
+values, and tests/test_spec_values.py compares the SDC as OpenSTA reads it with them.
+
+| constraint | value | why |
+|---|---|---|
+| clock | virtual `vclk`, period 4.0 ns | the data paths have no clock pin; a virtual clock times every path from a data input to a data output |
+| clock | `we` on port `we`, period 4.0 ns, high from 0 to 1.0 ns, propagated | the bits' write enable: a bit is transparent while WE is high and holds from WE's falling edge; the delay of its buffer counts |
+| input delay | 0.8 ns on a0..a3, b0, b1, e0, e1, clock `vclk` | 20 % of the period spent outside the block before it |
+| input delay | 0.8 ns on c0..c3 after the falling edge of `we` | the configuration data change after the write before has ended, and are checked against the next write (setup and hold at WE's falling edge) |
+| output delay | 0.8 ns on y0..y2 and k0, k1, clock `vclk` | 20 % of the period spent after it |
+| false path | from clock `we` to clock `vclk` | the configuration is written before the data paths are used and held while they are: a path from the write (c0..c3, the bits' outputs on the selects) to a data output is no timing path of the block in use |
+| input transition | 0.1 ns on every input (`we` too) | an edge from a driver like the cells' own |
+| load | 0.005 pF on every output | about one inverter input and a short wire |
+| max transition | 0.5 ns | design limit |
+| max capacitance | 0.1 pF | design limit |
+| max fanout | 8 | design limit |
+| derates | none | the specification states none; the platform has no derate.tcl |
+
+Units are those of the plaxel Liberty files (ns, pF). Both corners (typ_1p20V_25C, slow_1p08V_125C) use the
+kit's one RC set: the SPEF extracted by the flow with the kit's OpenRCX rules (model 0), and the kit
+platform's setRC.tcl during placement and routing.
