@@ -1,5 +1,5 @@
 """The block's reported timing against an independent ngspice simulation of the whole block
-(plaxel.signoff.block_sim, plaxel.signoff.block_paths): every path from a data input through its stage, its
+(plaxel.signoff.block_sim, plaxel.signoff.block_paths, plaxel.signoff.block_deck): every path from a data input through its stage, its
 multiplexer or switch and the output stage (the flow's port buffers too), under the configuration written through
 the block's write port, each edge and corner within 5 % of OpenSTA, each output edge as the cells' functions give
 it, the reported worst delay equal to the simulated greatest, each constant output (tie cells) on its rail, each
@@ -23,6 +23,7 @@ from plaxel import CheckError
 from plaxel import cells as C
 from plaxel.corners import SLOW, TYP
 from plaxel.signoff import block
+from plaxel.signoff import block_deck as D
 from plaxel.signoff import block_paths as P
 from plaxel.signoff import block_sim as B
 
@@ -459,17 +460,17 @@ def test_sources_write_each_configuration_then_drive_its_paths():
     tr = P.trace_paths(_route_netlist())
     configs, index = P.configurations(tr.paths, tr.latches)
     ramp = 0.1e-9
-    phases = P.schedule(configs, ramp)
-    lv = P.source_levels(["a", "b", "e", "f", "c0", "c1", "we"], tr, phases, index)
+    phases = D.schedule(configs, ramp)
+    lv = D.source_levels(["a", "b", "e", "f", "c0", "c1", "we"], tr, phases, index)
     p0, p1 = phases
     assert lv["c0"] == [(0.0, 0), (p1.start, 1)] and lv["c1"] == [(0.0, 1), (p1.start, 0)]
     assert lv["we"] == [(0.0, 1), (p0.write_fall, 0), (p1.write_rise, 1), (p1.write_fall, 0)]
     assert lv["a"] == lv["e"] == [(0.0, 0), (p0.t_rise, 1), (p0.t_fall, 0)]
     assert lv["b"] == lv["f"] == [(0.0, 0), (p1.t_rise, 1), (p1.t_fall, 0)]
     assert p0.write_fall + ramp < p0.t_rise and p1.start + ramp < p1.write_rise < p1.write_fall < p1.t_rise
-    assert P.pwl(lv["we"], 1.2, ramp).startswith("PWL(0.000000e+00 1.2 ")
+    assert D.pwl(lv["we"], 1.2, ramp).startswith("PWL(0.000000e+00 1.2 ")
     with pytest.raises(CheckError, match="overlap"):
-        P.pwl([(0.0, 0), (1e-9, 1), (1.05e-9, 0)], 1.2, ramp)
+        D.pwl([(0.0, 0), (1e-9, 1), (1.05e-9, 0)], 1.2, ramp)
 
 
 @pytest.mark.parametrize("change,match", [
@@ -485,7 +486,7 @@ def test_netlist_the_tracer_refuses(change, match):
     with pytest.raises(CheckError, match=match):
         tr = P.trace_paths(net)
         configs, index = P.configurations(tr.paths, tr.latches)
-        P.source_levels(net.inputs, tr, P.schedule(configs, 1e-10), index)
+        D.source_levels(net.inputs, tr, D.schedule(configs, 1e-10), index)
 
 
 def test_configurations_group_paths_without_sharing_an_output():

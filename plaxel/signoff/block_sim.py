@@ -25,7 +25,7 @@ through stages (not compared). The latches' own timing (setup and hold at the en
 plaxel.signoff.block holds those checks, and the block's worst delay, which is compared here, counts no path
 through a latch (plaxel.signoff.sta.StaResult.worst_delay).
 
-Simulation. One deck per corner holds the whole block: every instance with devices the Magic-extracted cell of
+Simulation (plaxel.signoff.block_deck). One deck per corner holds the whole block: every instance with devices the Magic-extracted cell of
 its master with its floating well and substrate tied to VDD and VSS (pex.extract(..., well_ports=True)), every
 signal net the SPEF's own RC network (each coupling capacitor grounded, as OpenSTA reads a SPEF by default).
 The configurations are written through the block's own write ports, one phase of the run each, before the
@@ -86,7 +86,6 @@ from plaxel.views.liberty import greatest
 
 REL_LIMIT = 0.05                  # 5 % of the STA figure
 RUN_DIR = BUILD / "runs" / "block_sim"
-EDGE_WINDOW_S = 3e-9              # after each input edge, for the block to settle (checked)
 # ngspice maximum step: 1 ps moved no delay of plx_chain by more than 0.03 % from 2 ps, 5 ps by 0.14 %.
 TMAX_S = 2e-12
 SETTLE_FRAC = 0.02                # settled: within 2 % of VDD of a rail before the next edge
@@ -829,6 +828,7 @@ def run_block_sim(block_run: Path = BUILD / "runs" / "block", run_dir: Path = RU
     from concurrent.futures import ThreadPoolExecutor
 
     from plaxel.signoff import block as block_mod
+    from plaxel.signoff import block_deck as bd
     from plaxel.signoff import block_paths as bp
     block_run, run_dir = Path(block_run).resolve(), Path(run_dir).resolve()
     record = block_mod.read_record(block_run)
@@ -861,7 +861,7 @@ def run_block_sim(block_run: Path = BUILD / "runs" / "block", run_dir: Path = RU
     check_path_parasitics(traced.paths + traced.constants, spef)
 
     def one(c: Corner):
-        sim, lv, bits = bp.simulate_block(netlist, traced, configs, config_of, spef, extracted, c, setups[c.name],
+        sim, lv, bits = bd.simulate_block(netlist, traced, configs, config_of, spef, extracted, c, setups[c.name],
                                           run_dir / "spice" / c.name)
         sta = run_sta_edges(netlist_v, sdc, spef_path, libs[c.name], netlist.top, traced.paths, run_dir / "sta",
                             c.name)

@@ -30,7 +30,7 @@ MISSES.md.
 ## One command line
 
 `python -m plaxel` runs what a user runs: `build`, `characterize`, `lef`, `verilog`, each sign-off runner
-(`drc`, `lvs`, `pex`, `logic`, `latch-sta`, `resim`, `xor`, `tie`), `block [BLOCK_DIR]`, `block-sim`,
+(`drc`, `lvs`, `pex`, `logic`, `latch-sta`, `resim`, `xor`, `tie`), `block [BLOCK_DIR]`, `block-sim`, `gate-level`,
 `report`, `qcrit` (the charge-injection bench), and `grade LAB SOLUTION_DIR ... --out OUT_DIR` (also
 `make grade LAB=lab2 SOLUTION=dir OUT=dir`).
 
@@ -54,8 +54,9 @@ MISSES.md.
 | the Liberty files read by Yosys (`read_liberty -lib`) and OpenSTA, a path through the latch timed | `plaxel/signoff/yosys_read.py`, `latch_sta.py` | Yosys, OpenSTA |
 | re-simulation of one arc a cell by an independent bench (the latch: the enable and data arcs, setup and hold just inside and just outside, input capacitances and leakage per state) | `plaxel/signoff/resim.py` | ngspice |
 | not a kit cell: XOR of Activ, GatPoly, Metal1 | `plaxel/signoff/xor.py` | KLayout |
-| a routed block of every cell: DRC, LVS (flat and hierarchical), timing at both corners | `platform/`, `blocks/plx_chain/`, `plaxel/signoff/block.py`, `sta.py` | OpenROAD-flow-scripts, OpenSTA |
-| the block's delays against ngspice on the extracted cells and the SPEF | `plaxel/signoff/block_sim.py` | ngspice |
+| a routed block of every cell, a small configurable routing block (configuration bits written through their write port driving the multiplexers and a switch pair): DRC, LVS (flat and hierarchical), timing at both corners through the multiplexers and switches | `platform/`, `blocks/plx_route/`, `plaxel/signoff/block.py`, `sta.py` | OpenROAD-flow-scripts, OpenSTA |
+| the block's delays against ngspice on the extracted cells and the SPEF, the configurations written through the block's own write port | `plaxel/signoff/block_sim.py`, `block_paths.py`, `block_deck.py` | ngspice |
+| gate level: the routed netlist (with taps and fill) and the library's Verilog models against a hand-written behavioural model, every configuration and data vector | `plaxel/signoff/gate_level.py` | Icarus Verilog |
 | sign-off report with each cell's area and delay against the kit's nearest cell | `plaxel/report/`, `reports/signoff.md` | |
 | labs: handout, starter, reference solution, grader | `plaxel/labs/lab1/` .. `lab4/`, `plaxel/grade/` | the runners above, bubblewrap |
 | radiation bench: the double-exponential pulse, Qcoll = 10.8 L LET | `plaxel/seu/pulse.py` | Python, ngspice |

@@ -44,12 +44,53 @@ against ngspice by `python -m plaxel.signoff.block_sim`, and its routed netlist 
   the left edge and outputs on the right edge (Metal3); power grid of Metal1 followpins joined to a
   Metal3/Metal4 ring around the core, whose Metal4 sides are the VDD/VSS pins (platform/pdn.tcl).
 
+## What the flow did with the cells
+
+Measured by `python -m plaxel.signoff.block --run-dir build/h6/run`, `python -m plaxel.signoff.block_sim
+build/h6/run build/h6/block_sim` and `python -m plaxel gate-level build/h6/run` on the working tree over
+commit fdec249 (the issue 7 changes not yet committed), with the views in views/ as the characterizer wrote
+them then. The runner reports these figures on every run (BlockResult.steps, .roles, .inserted).
+
+| cell | in the netlist | added by the flow | in the final DEF |
+|---|---|---|---|
+| plx_inv_1 | 6 | 0 | 6 |
+| plx_inv_2 | 3 | 0 | 3 |
+| plx_buf_1 | 9 | 7 (port buffers) | 16 |
+| plx_buf_2 | 4 | 0 | 4 |
+| plx_mux4_1 | 1 | 0 | 1 |
+| plx_mux2_1 | 1 | 0 | 1 |
+| plx_tgsw | 2 | 0 | 2 |
+| plx_cfgbit | 4 | 0 | 4 |
+| plx_tiehi | 0 | 1 (tie) | 1 |
+| plx_tielo | 0 | 1 (tie) | 1 |
+| plx_tap | 0 | 24 (tapcell) | 24 |
+| plx_fill_1 | 0 | 433 (filler_placement) | 433 |
+
+- Port buffers: `buffer_ports` put a `plx_buf_1` after the 4 data inputs whose first stage is an inverter (a0,
+  a2, b1, e1) and before the 3 data outputs; it left the inputs whose first stage is a buffer, the
+  configuration inputs (their first stage is a `plx_buf_1`), the clock input `we` and the constant outputs.
+  repair_design inserted no buffer and resized no cell; no cell of the netlist was removed or resized.
+- Area: die 1941.81 um2, core 1064.45 um2, cells with devices 288.69 um2 (27 % of the core).
+- Sign-off: kit DRC 0; kit LVS match flattened and hierarchical; tap reach 15.36 um (limit 20 um). Worst
+  setup slack 1.9737 ns at typ_1p20V_25C and 1.7593 ns at slow_1p08V_125C; worst hold slack 0.8733 / 0.8975
+  ns (cfg0/D at WE's falling edge); the data paths' worst delay (a0 to y0) 0.4263 / 0.6407 ns. The bits'
+  checks at both corners: D setup against WE's rising edge at least 2.1429 ns, DB setup at WE's falling edge
+  at least 2.9273 ns, hold at WE's falling edge at least 0.8733 ns (D) and 1.0222 ns (DB).
+- ngspice (block_sim): the 8 paths, both edges, both corners within 3.71 % of OpenSTA (limit 5 %); the
+  reported worst delays 0.4263 / 0.6407 ns against 0.4226 / 0.6550 ns simulated; the constant outputs on
+  their rails; every bit at its written value in each of the four configurations, disturbed by at most
+  90.3 mV (cfg3/QB, typ) while the data edges pass through the gates it drives. The run took 73 s (both
+  corners side by side).
+- Gate level: 16 configurations x 256 data vectors, 20480 outputs compared, no mismatch; 48 paths exercised
+  (each configuration opens one path to each data output).
+- Run times: the flow 70 s, DRC 45 s, LVS 9 s and 10 s, the whole sign-off 117 s; the gate-level check 1.2 s.
+
 ## The checks and what each reads
 
 - Timing (plaxel.signoff.block, plaxel.signoff.sta): every data output is an endpoint, its worst path through its
   multiplexer or switch; each bit's D and DB are endpoints with their setup and hold at WE's falling edge (D, the
   latch's data_in, against the rising edge with the time it may borrow up to the falling edge).
-- ngspice (plaxel.signoff.block_sim, plaxel.signoff.block_paths): the whole block in one deck per corner (the
+- ngspice (plaxel.signoff.block_sim, block_paths, block_deck): the whole block in one deck per corner (the
   Magic-extracted cells, the SPEF's RC networks). The configurations are written through the block's own write
   port, one phase of the run each, before the data edges of the paths they open (four configurations open all
   eight paths: the 4:1 multiplexer needs four). Writing them, rather than stating the stored values as initial
