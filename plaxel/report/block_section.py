@@ -72,8 +72,9 @@ def block_lines(block, bsim) -> list[str]:
         worst = {f.what: f for f in bsim.worst}
         text += [
             "The block's delays were compared with ngspice (plaxel.signoff.block_sim, in "
-            f"{shown(bsim.run_dir)}): every chain, both input edges, both corners, extracted cells and the SPEF's wire "
-            "RC, limit 5 % of the OpenSTA figure.",
+            f"{shown(bsim.run_dir)}): every compared path from an input port to an output port (through the "
+            "multiplexers and switches, under the configurations written through the block's write port), both "
+            "input edges, both corners, extracted cells and the SPEF's wire RC, limit 5 % of the OpenSTA figure.",
             "",
             "| compared | OpenSTA (ns) | ngspice (ns) |",
             "|---|---|---|",

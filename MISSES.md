@@ -53,7 +53,7 @@ otherwise.
 | figure:area_target_plx_buf_1 | the area target (0.75x area at 1.10x delay) | plx_buf_1 against sg13g2_buf_1: area 0.889x; delay met (at most 1.086x) (reports/signoff.md) |
 | figure:area_target_plx_buf_2 | the area target (0.75x area at 1.10x delay) | plx_buf_2 against sg13g2_buf_2: area 0.889x; cell_fall 1.096x typ, 1.114x slow (reports/signoff.md) |
 | figure:area_target_plx_fill_1 | the area target (0.75x area) | plx_fill_1 against sg13g2_fill_1: area 0.889x, one site as the kit's (reports/signoff.md) |
-| figure:block_cts | clock-tree synthesis in the routed block | the block's one clock (`we`, the write enable of plx_cfgbit) comes from a port through the netlist's own plx_buf_2; `platform/no_cts.tcl` skips clock-tree synthesis and refuses a clock on any other source. The clock has one sink in the block (one plx_cfgbit), so there is no tree to build; the flip-flop chain of lab 5 (plx_cfgdff) will need one |
+| figure:block_cts | clock-tree synthesis in the routed block | the block's one clock (`we`, the write enable of the four plx_cfgbit of blocks/plx_route) comes from a port through the netlist's own plx_buf_2; `platform/no_cts.tcl` skips clock-tree synthesis and refuses a clock on any other source. Its four sinks are written at once by one buffer, so no tree is built; the flip-flop chain of lab 5 (plx_cfgdff) will need one |
 | figure:fast_light_transitions | Liberty output transitions at a fast input (under 0.04 ns) into a light load (under 0.01 pF) | measured on the spine's inverter: a real driving inverter gave transitions 5-10 % (2-4 ps) above the tables at both corners (the characterizer's ideal source carries no Miller charge of the cell); the re-simulation bench has no point there, so the 2 ps branch of its limit is tested on the gate function only |
 | figure:capacitance_min_max_resim | min in place of max in the pin `capacitance` of plx_buf_1, caught by re-simulation | its rise and fall pin capacitance differ by 0.26 % (typ) and 0.19 % (slow), inside the bench's 1 % limit, so the swap changes nothing the bench can see (tests/test_resim.py); it is caught on the other logic cells, and the writer's choice of the greater is covered by unit tests in both orders |
 | figure:buffer_transition_swap_slow | a swap of rise_transition and fall_transition of plx_buf_1 and plx_buf_2 at the slow corner, caught by re-simulation | the two tables lie 4.6-4.9 % apart at the bench's points, inside the 5 % limit (tests/test_resim.py); caught at the typical corner |
@@ -76,6 +76,7 @@ otherwise.
 | figure:report_mux_resim | the report's delays of the multiplexers and the switch compared with an independent simulation at the report's point | the single-input cells' report figures are re-simulated at the report's point (tests/test_report.py); the multiplexers' and the switch's tables are re-simulated at three other points of the same tables (tests/test_resim_mux.py) |
 | figure:best_state_caught | a table made from the best side-input state caught by the independent bench on every arc | on the data arcs the states agree to 0.00 % and on plx_mux2_1's select to 0.2 %, so a best-state table is the worst-state table there; it is caught on plx_mux4_1's select arc (its states differ by 8.5-11.8 % on cell_rise), and a characterizer taking the least over states (tests/cases/lib_mux_least_over_states.patch) fails there |
 | figure:side_state_screen | full tables of every sensitising side-input state | each state is simulated at the tables' corner and middle points; full tables are simulated for the states worst there (or within 1 % of the worst), and the table written is the pointwise worst over those (plaxel/characterizer/screen.py): full tables of all states (8 to 16 an arc of plx_mux4_1) would take about 37 min of 8 cores |
+| figure:block_config_paths | timing of the routed block's paths from a configuration write to a data output (the multiplexers' select arcs in a block) | blocks/plx_route/constraint.sdc declares a false path from the write clock `we` to the data clock `vclk`: the configuration is written before the data paths are used; the select arcs are characterised and re-simulated per cell, not timed in the block |
 | figure:switch_config_arcs | timing arcs from plx_tgsw's gate pins C and CB (three_state_enable, three_state_disable) | C and CB are configuration pins, written once by a configuration bit; the Liberty file has no arc from them, so OpenSTA does not time a configuration change reaching Y (the arc A to Y and the three_state function are written and re-simulated) |
 | figure:switch_load_behind | the load that plx_tgsw's input A charges through the switch, in A's pin capacitance | A's capacitance is measured with Y unloaded (3.8 fF at typ on the schematic); the load on Y, which A's driver charges through the switch when it is on, is not seen by static timing at A |
 | figure:switch_one_way | plx_tgsw conducting from Y to A | the switch conducts both ways; its views, its logic check and the lab 3 bench use it one way, A driving Y |
