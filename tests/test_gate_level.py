@@ -89,6 +89,28 @@ def test_missing_netlist_raises(tmp_path):
         G.run_gate_level(tmp_path / "none.v", BLOCK, MODELS, tmp_path / "run")
 
 
+def _drop_cell(text: str, cell: str) -> str:
+    """A Liberty text without one cell's group (braces matched)."""
+    i = text.index(f"cell ({cell})")
+    depth, k = 0, text.index("{", i)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return text[:i] + text[k + 1:]
+        k += 1
+
+
+def test_yosys_refuses_an_instance_of_no_liberty_cell(tmp_path):
+    """Yosys reads the netlist against the Liberty cells first: a Liberty file without plx_mux2_1 fails the
+    check (the block instantiates it); the same netlist against the committed file passes."""
+    lib = tmp_path / "no_mux2.lib"
+    lib.write_text(_drop_cell((REPO / "views" / "plaxel_typ_1p20V_25C.lib").read_text(), "plx_mux2_1"))
+    with pytest.raises(CheckError, match="plx_mux2_1"):
+        G.run_gate_level(SOURCE, BLOCK, MODELS, tmp_path / "run", lib)
+    with pytest.raises(CheckError, match="Liberty file"):
+        G.run_gate_level(SOURCE, BLOCK, MODELS, tmp_path / "run2", tmp_path / "none.lib")
+
+
 def test_missing_cell_models_or_model_raises(tmp_path):
     with pytest.raises(CheckError, match="cell models"):
         G.run_gate_level(SOURCE, BLOCK, tmp_path / "none.v", tmp_path / "run")

@@ -60,7 +60,7 @@ SPEC = {
     "seu:hardening_ratio": _file("reports/seu_hardening.md"),
     "seu:tmr_pulse": _file("plaxel/seu/tmr.py"),
     "ci-fault:asymmetric_inputs_swapped": _file("tests/cases/lvs_cfgbit_inputs_swapped.patch"),
-    "check:yosys_gate_level": _file("plaxel/signoff/gatelevel.py"),
+    "check:yosys_gate_level": _file("plaxel/signoff/gate_level.py"),
     "corner:slow_rc": lambda: SLOW.rc != TYP.rc,
     # Built by the spine issue; listed here so that losing one is noticed.
     "block:routed": _file("blocks/plx_route/config.mk"),

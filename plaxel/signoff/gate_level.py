@@ -1,5 +1,7 @@
-"""The routed block at gate level: Icarus simulates its netlist with the library's Verilog models against a
-behavioural model of the block written by hand.
+"""The routed block at gate level: Yosys reads its netlist against the library's Liberty cells (`read_liberty
+-lib`, `hierarchy -check`: every instance a library cell, connected by its pins; plaxel.signoff.yosys_read),
+then Icarus simulates it with the library's Verilog models against a behavioural model of the block written by
+hand.
 
     python -m plaxel.signoff.gate_level [BLOCK_RUN_DIR] [--netlist V] [--block BLOCK_DIR] [--models V]
                                         [--run-dir RUN_DIR]
@@ -38,8 +40,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from plaxel import BUILD, CheckError
+from plaxel import BUILD, REPO, CheckError
 from plaxel import kit
+from plaxel.corners import TYP
+from plaxel.views.liberty import liberty_path
+
+VIEWS = REPO / "views"
 
 RUN_DIR = BUILD / "runs" / "gate_level"
 WRITE_STEP_NS = 2.0        # configuration set, write enable high, low: each this long
@@ -321,18 +327,23 @@ def verdict(res: GateLevelResult) -> None:
                                 + "\n".join(m.text(res.roles, res.ports) for m in res.mismatches[:20]))
 
 
-def run_gate_level(netlist: Path, block_dir: Path, models: Path, run_dir: Path = RUN_DIR) -> GateLevelResult:
-    """Simulate the netlist against the block's behavioural model; see the module's description. Returns the
-    result (verdict() judges it)."""
+def run_gate_level(netlist: Path, block_dir: Path, models: Path, run_dir: Path = RUN_DIR,
+                   liberty: Path | None = None) -> GateLevelResult:
+    """Read the netlist with Yosys against the Liberty cells, then simulate it against the block's behavioural
+    model; see the module's description. Returns the result (verdict() judges it)."""
+    from plaxel.signoff import yosys_read
     from plaxel.signoff.block_sim import read_verilog
     roles = block_roles(block_dir)
+    liberty = Path(liberty) if liberty is not None else liberty_path(VIEWS, TYP)
     netlist, models = Path(netlist), Path(models)
-    for what, p in (("netlist", netlist), ("cell models", models)):
+    for what, p in (("netlist", netlist), ("cell models", models), ("Liberty file", liberty)):
         if not p.is_file():
             raise CheckError(f"gate-level input missing ({what}): {p}")
     top = read_verilog(netlist)
     if top.top != roles.design:
         raise CheckError(f"{netlist} holds module {top.top}, the block folder states {roles.design}")
+    # Yosys: every instance of the netlist is a cell of the Liberty file, connected by its pins.
+    yosys_read.read_liberty_files([liberty], Path(run_dir).resolve() / "yosys", netlist, roles.design)
     counts: dict[str, int] = {}
     for master, _ in top.instances.values():
         counts[master] = counts.get(master, 0) + 1

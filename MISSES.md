@@ -34,12 +34,6 @@ built. No release is cut while it holds a row.
 | seu:hardening_ratio | hardened bit cell's least critical charge above the baseline's at both corners, ratio printed | phase 2 |
 | seu:tmr_pulse | TMR lab: a pulse in one copy leaves the voter output correct, in two copies corrupts it | phase 2 |
 
-## CI checks not yet possible
-
-| id | item of the course specification | reason |
-|---|---|---|
-| check:yosys_gate_level | gate-level checks with Yosys | the block's netlist is a structural netlist written for the flow (Yosys/ABC cannot map to a library without a NAND/NOR-type gate); no Yosys check yet |
-
 ## Figures not met, checks limited
 
 Figures are from the runs named in each row, on the commit that last changed this file unless a row says

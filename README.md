@@ -56,7 +56,7 @@ MISSES.md.
 | not a kit cell: XOR of Activ, GatPoly, Metal1 | `plaxel/signoff/xor.py` | KLayout |
 | a routed block of every cell, a small configurable routing block (configuration bits written through their write port driving the multiplexers and a switch pair): DRC, LVS (flat and hierarchical), timing at both corners through the multiplexers and switches | `platform/`, `blocks/plx_route/`, `plaxel/signoff/block.py`, `sta.py` | OpenROAD-flow-scripts, OpenSTA |
 | the block's delays against ngspice on the extracted cells and the SPEF, the configurations written through the block's own write port | `plaxel/signoff/block_sim.py`, `block_paths.py`, `block_deck.py` | ngspice |
-| gate level: the routed netlist (with taps and fill) and the library's Verilog models against a hand-written behavioural model, every configuration and data vector | `plaxel/signoff/gate_level.py` | Icarus Verilog |
+| gate level: the routed netlist (with taps and fill) read against the Liberty cells (`hierarchy -check`), then simulated with the library's Verilog models against a hand-written behavioural model, every configuration and data vector | `plaxel/signoff/gate_level.py` | Yosys, Icarus Verilog |
 | sign-off report with each cell's area and delay against the kit's nearest cell | `plaxel/report/`, `reports/signoff.md` | |
 | labs: handout, starter, reference solution, grader | `plaxel/labs/lab1/` .. `lab4/`, `plaxel/grade/` | the runners above, bubblewrap |
 | radiation bench: the double-exponential pulse, Qcoll = 10.8 L LET | `plaxel/seu/pulse.py` | Python, ngspice |
