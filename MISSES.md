@@ -64,7 +64,7 @@ otherwise.
 | figure:latch_we_q_data_drive | plx_cfgbit's WE-to-Q tables for a data line of any strength | the tables are measured with D and DB from shaped voltage sources; writing a 0 discharges the node through the access device into the data line, so a weak driver slows it: with D and DB each driven by 4 plx_inv_1 in parallel the re-simulation bench measured cell_fall 15 % and fall_transition 18 % above the tables at 65 fF (16 in parallel: within 4.5 %; 64: within 1.6 %, which the bench uses). NLDM has no variable for the data driver |
 | figure:resim_latch_entries | every Liberty entry type of plx_cfgbit compared with the independent bench | re-simulated: the WE-to-Q arc (three points a corner), the D-to-Q arc (two points a corner: 0.12 ns into 65 fF, 0.33 ns into 7 fF), setup and hold of D (one constraint point a corner, each just inside and just outside), the rise and fall capacitance of D, DB and WE at the tables' middle slew (D and DB the greater of WE low and WE high, as written) and the leakage in all six states with cell_leakage_power their mean; not re-simulated: the arcs to QB (from WE, D and DB) and from DB to Q, and DB's constraints, which are checked as D's exchanged |
 | figure:qcrit_inner_nodes | the charge-injection bench on a storage node that is not a pin, on an extracted netlist | nodes map by port name (plx_cfgbit's storage nodes Q and QB are pins) or, on a schematic, by net name (the kit latch's qint); an inner node of an extracted cell needs a label or the LVS cross-reference, not built (the hardened, DICE and TMR cells of phase 2 will need it). The kit latch is therefore compared on its schematic, plx_cfgbit on its extracted netlist |
-| figure:mux4_goal | plx_mux4_1 at most 0.70x the delay of the kit's sg13g2_mux4_1 and at most its area (issue 7, section 1: a goal) | area 0.635x met; data delay 0.964x (the greatest of ours over the kit's over A0..A3 -> X, rise and fall, both corners, at 0.0966 ns and 0.0234 pF; select arcs 1.069x), read from views/ as regenerated at this commit by `python -m plaxel.characterizer --out views --gds build/gds` (reports/signoff.md's multiplexer section once rewritten). The restoring stage is plx_buf_1's devices; a layout with plx_buf_2's output stage was estimated on the schematic at 0.703x rise / 0.648x fall, not drawn |
+| figure:mux4_goal | plx_mux4_1 at most 0.70x the delay of the kit's sg13g2_mux4_1 and at most its area (issue 7, section 1: a goal) | area 0.635x met; data delay 0.964x (the greatest of ours over the kit's over A0..A3 -> X, rise and fall, both corners, at 0.0966 ns and 0.0234 pF; select arcs 1.069x) (reports/signoff.md, its multiplexers' section, written by `make`). The restoring stage is plx_buf_1's devices; a layout with plx_buf_2's output stage was estimated on the schematic at 0.703x rise / 0.648x fall, not drawn |
 | figure:switch_driver_model | plx_tgsw's A-to-Y tables for any driver of A | the tables are characterised with A on the characterizer's shaped source (a stiff driver) and re-simulated with 64 plx_inv_1 in parallel on A (within 1.8 % at both corners, plaxel.signoff.resim_switch); driven by one plx_inv_1 the switch measured 7-19 % slower in delay and 23-40 % in transition into 65 fF (2-4 % and 8-20 % into 39 fF), printed by the bench and not judged: timing through a switch behind a small cell is optimistic |
 | figure:resim_mux_entries | every Liberty entry type of plx_mux2_1, plx_mux4_1 and plx_tgsw compared with the independent bench | re-simulated (plaxel.signoff.resim_mux, resim_switch): the slowest data arc and the slowest select arc of each multiplexer (its complement's arc from the same runs) and the switch's A-to-Y arc, at three points a corner, with the senses, the function and the three_state; not re-simulated: their input capacitances and leakage, the other data inputs and S1/S1B |
 | figure:report_mux_resim | the report's delays of the multiplexers and the switch compared with an independent simulation at the report's point | the single-input cells' report figures are re-simulated at the report's point (tests/test_report.py); the multiplexers' and the switch's tables are re-simulated at three other points of the same tables (tests/test_resim_mux.py) |
