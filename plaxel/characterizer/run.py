@@ -205,7 +205,12 @@ def _full_tables(several, subs, corners, facts, shapes, driver, run_dir, workers
             jobs += fj
     _log(f"characterizer: phase 3, {len(jobs)} table decks of the screened arcs' candidate states on {workers} "
          "workers")
-    full = spice.run_decks(jobs, workers, progress="characterizer phase 3") if jobs else []
+    # The decks of most measurements (instances) first, so that few workers idle at the end.
+    order = sorted(range(len(jobs)), key=lambda n: -len(jobs[n][3]))
+    done = spice.run_decks([jobs[n] for n in order], workers, progress="characterizer phase 3") if jobs else []
+    full: list = [None] * len(jobs)
+    for n, res in zip(order, done):
+        full[n] = res
     for key, (start, fm) in meta.items():
         mm, res = first[key]
         multi.read_tables(mm + fm, res + full[start:start + len(fm)], facts[key[0]], data[key[0]][key[1]])
