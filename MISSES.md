@@ -69,7 +69,8 @@ otherwise.
 | figure:resim_mux_entries | every Liberty entry type of plx_mux2_1, plx_mux4_1 and plx_tgsw compared with the independent bench | re-simulated (plaxel.signoff.resim_mux, resim_switch): the slowest data arc and the slowest select arc of each multiplexer (its complement's arc from the same runs) and the switch's A-to-Y arc, at three points a corner, with the senses, the function and the three_state; not re-simulated: their input capacitances and leakage, the other data inputs and S1/S1B |
 | figure:report_mux_resim | the report's delays of the multiplexers and the switch compared with an independent simulation at the report's point | the single-input cells' report figures are re-simulated at the report's point (tests/test_report.py); the multiplexers' and the switch's tables are re-simulated at three other points of the same tables (tests/test_resim_mux.py) |
 | figure:best_state_caught | a table made from the best side-input state caught by the independent bench on every arc | on the data arcs the states agree to 0.00 % and on plx_mux2_1's select to 0.2 %, so a best-state table is the worst-state table there; it is caught on plx_mux4_1's select arc (its states differ by 8.5-11.8 % on cell_rise), and a characterizer taking the least over states (tests/cases/lib_mux_least_over_states.patch) fails there |
-| figure:side_state_screen | full tables of every sensitising side-input state | each state is simulated at the tables' corner and middle points; full tables are simulated for the states worst there (or within 1 % of the worst), and the table written is the pointwise worst over those (plaxel/characterizer/screen.py): full tables of all states (8 to 16 an arc of plx_mux4_1) would take about 37 min of 8 cores |
+| figure:side_state_screen | full tables of every sensitising side-input state | each state is simulated at the tables' corner and middle points (both edges); states agreeing there within 0.05 % or 0.01 ps count as one; full tables are simulated for the states worst, or within 1 % of the worst, of any table of the output's rise or fall, for that output edge; the table written is their pointwise worst, checked at the screened points against every state's worst within 0.3 % or 0.5 ps (plaxel/characterizer/screen.py). On plx_mux4_1: 1 of 8 states per data arc, 4 of 16 per select (12 of 16 for S0 on the extracted netlist). Against the full tables of every state (schematic, typ, A0, S0, S0B) every entry agreed within 0.45 ps and 0.28 %. A state more than 1 % below the worst at all nine screened points and worst between them is not excluded by construction |
+| figure:characterization_time | the library's characterization within the CI budget | the cells of several inputs took 8,100 s of ngspice on the extracted netlists (both corners), about 17 min of 8 cores; the whole library about 25 min of 8 cores (measured by the screening's runs under a shared load); CI regenerates it on every run, so the 60-minute budget is at risk (not yet measured on a clean clone) |
 | figure:block_config_paths | timing of the routed block's paths from a configuration write to a data output (the multiplexers' select arcs in a block) | blocks/plx_route/constraint.sdc declares a false path from the write clock `we` to the data clock `vclk`: the configuration is written before the data paths are used; the select arcs are characterised and re-simulated per cell, not timed in the block |
 | figure:switch_config_arcs | timing arcs from plx_tgsw's gate pins C and CB (three_state_enable, three_state_disable) | C and CB are configuration pins, written once by a configuration bit; the Liberty file has no arc from them, so OpenSTA does not time a configuration change reaching Y (the arc A to Y and the three_state function are written and re-simulated) |
 | figure:switch_load_behind | the load that plx_tgsw's input A charges through the switch, in A's pin capacitance | A's capacitance is measured with Y unloaded (3.8 fF at typ on the schematic); the load on Y, which A's driver charges through the switch when it is on, is not seen by static timing at A |

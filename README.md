@@ -49,7 +49,7 @@ MISSES.md.
 | cells with complementary inputs (a vector with a pair equal is outside their use: the model must give x) and the switch's pass and isolate, each output pulled to the other level through 100 kOhm | `plaxel/signoff/logic_switch.py` | ngspice, Icarus Verilog |
 | a storage cell's write and hold, driven by the library's own cells, against its Verilog model | `plaxel/signoff/storage.py` | ngspice, Icarus Verilog |
 | the tie check: a tie output reaches its rail through a device | `plaxel/signoff/tie.py` | |
-| characterization (NLDM tables, pin capacitance, leakage per state; a cell of several inputs: every arc with the other inputs in each state that sensitises it, the worst written, the sense measured (a select non_unate), a complement's arc timed from its own mirrored edge, the switch's arc with it on and no arcs from its configuration pins; a latch's arcs, setup and hold by bisection) | `plaxel/characterizer/` | ngspice |
+| characterization (NLDM tables, pin capacitance, leakage per state; a cell of several inputs: every arc with the other inputs in each state that sensitises it (every state at the tables' corner and middle points, full tables for the states worst there or within 1 % of the worst), the pointwise worst written, the sense measured (a select non_unate), a complement's arc timed from its own mirrored edge, the switch's arc with it on and no arcs from its configuration pins; a latch's arcs, setup and hold by bisection) | `plaxel/characterizer/` | ngspice |
 | views: LEF, Liberty (a latch group for plx_cfgbit, `three_state` for plx_tgsw), Verilog (the latch's timing checks; 1'bx where a complementary pair is equal, 1'bz while the switch is off), committed in `views/` | `plaxel/views/` | Python |
 | the Liberty files read by Yosys (`read_liberty -lib`) and OpenSTA, a path through the latch timed | `plaxel/signoff/yosys_read.py`, `latch_sta.py` | Yosys, OpenSTA |
 | re-simulation of one arc a cell by an independent bench (the latch: the enable and data arcs, setup and hold just inside and just outside, input capacitances and leakage per state) | `plaxel/signoff/resim.py` | ngspice |
