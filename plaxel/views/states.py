@@ -16,7 +16,7 @@ from __future__ import annotations
 import re
 import textwrap
 
-from plaxel import CheckError
+from plaxel import CheckError, screening
 from plaxel.cells import CELLS, inputs, outputs
 from plaxel.views.liberty import evaluate
 
@@ -140,18 +140,17 @@ def cell_comment(cell: str) -> list[str]:
         return []
     comps = complements(cell)
     outs = outputs(cell)
-    from plaxel.characterizer import screen
     if any(_n_sensitising(cell, p, o) > 1 for o in outs for p in arc_pins(cell, o)):
         text = ["Each sensitising state of the other inputs (the output is driven and differs for the pin at 0 and "
                 "at 1) is simulated at the tables' corner and middle points (the first, middle and last index_1 "
                 "and index_2), both edges; states whose figures there agree within "
-                f"{screen.SAME_REL * 100:g} % or {screen.SAME_ABS_S * 1e12:g} ps are taken as one (the first); "
-                f"full tables for the states that are the worst there, or within {screen.MARGIN * 100:g} % of the "
+                f"{screening.SAME_REL * 100:g} % or {screening.SAME_ABS_S * 1e12:g} ps are taken as one (the first); "
+                f"full tables for the states that are the worst there, or within {screening.MARGIN * 100:g} % of the "
                 "worst, of any table of the output's rise or fall, run for that output edge; each arc's tables are "
                 "the pointwise greatest (delay and transition, per output edge) over those states, and at those "
                 "points equal to the greatest over every state within "
-                f"{screen.TOL_REL * 100:g} % or {screen.TOL_ABS_S * 1e12:g} ps. timing_sense is positive_unate or "
-                "negative_unate when every sensitising state shows that sense, non_unate when "
+                f"{screening.TOL_REL * 100:g} % or {screening.TOL_ABS_S * 1e12:g} ps. timing_sense is "
+                "positive_unate or negative_unate when every sensitising state shows that sense, non_unate when "
                 "both occur."]
     else:
         text = ["Each arc's tables are the pointwise greatest (delay and transition, per output edge) over the "
