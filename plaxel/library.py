@@ -5,7 +5,7 @@
 Compositions (each with a CDL that instantiates the cells by position, in the Verilog port order), all derived
 from plaxel.cells.CELLS:
 - plx_row_<cell> (plx_row_inv_1, plx_row_buf_1, ...): plx_tap | <cell> | plx_tap, each tapless cell between two
-  taps (a tapless cell alone fails the latch-up rules; docs/template.md, Tap policy);
+  taps (a tapless cell alone fails the latch-up rules; the Plaxel template, section Tap policy);
 - plx_array: four abutted rows, alternate rows mirrored about x, each row holding every cell of the library in
   another order (rotated row to row, odd rows reversed) and at another site offset, with Metal2 straps joining
   the rails of equal name.
@@ -133,9 +133,10 @@ def compose_rows(top: str, rows, drawn: dict, cdl: dict, ports: dict) -> tuple[g
     """Abut rows of cells (row r mirrored about x when odd) and write the composition's CDL.
 
     rows: [[(cell name, x in sites), ...], ...], bottom row first; drawn: name -> gdstk cell; cdl: name -> the
-    cell's schematic text; ports: name -> its ports in instance order. Each instance connects by position: a signal pin
-    to a top net labelled <pin><k> (just <pin> when one instance has signal pins), VDD and VSS to the rails,
-    the well ports to the rail their taps tie them to."""
+    cell's schematic text; ports: name -> its ports in instance order. Each instance connects by position: a signal
+    pin to a top net labelled <pin>_<k> (k: the instance's place among those with signal pins; just <pin> when one
+    instance has signal pins), VDD and VSS to the rails, the well ports to the rail their taps tie them to.
+    CheckError when two signal nets, or a signal net and a rail, share a name (case aside, as SPICE reads it)."""
     cell = gdstk.Cell(top)
     lines, nets = [], []
     with_signals = [(r, i) for r, row in enumerate(rows) for i, (name, _) in enumerate(row)
@@ -162,6 +163,7 @@ def compose_rows(top: str, rows, drawn: dict, cdl: dict, ports: dict) -> tuple[g
                 conns.append(net)
                 nets.append(net)
             lines.append(f"X{r}_{i} {' '.join(conns)} {name}")
+    _distinct(top, nets)
     if len(rows) > 1:
         _straps(cell, len(rows), width)
     _label(cell, "VSS", T.SITE / 2, 0.0)
@@ -170,6 +172,17 @@ def compose_rows(top: str, rows, drawn: dict, cdl: dict, ports: dict) -> tuple[g
     text = [f"* {top}: composition written by plaxel.library from its placement list.",
             *[cdl[n] for n in used], f".SUBCKT {top} {' '.join(nets)} VDD VSS", *lines, f".ENDS {top}", ""]
     return cell, "\n".join(text)
+
+
+def _distinct(top: str, nets: list[str]) -> None:
+    """CheckError when signal nets share a name with each other or with a rail, case aside."""
+    seen: dict[str, list[str]] = {s.upper(): [s] for s in SUPPLIES}
+    for net in nets:
+        seen.setdefault(net.upper(), []).append(net)
+    shared = {k: v for k, v in seen.items() if len(v) > 1}
+    if shared:
+        raise CheckError(f"{top}: signal nets share a name and would be joined: "
+                         f"{'; '.join(' and '.join(v) for v in shared.values())}")
 
 
 def _straps(cell, n_rows: int, width: float) -> None:

@@ -1,14 +1,15 @@
 """Tolerances of the side-state screening: applied by plaxel.characterizer.screen, stated in the Liberty
 comment of each cell of several inputs (plaxel.views.states).
 
-MARGIN (1 %): a state below the worst at every screened point but within 1 % of it at one may overtake it
-between the points, so it is kept; a state further below at every point is dropped. On plx_mux4_1's schematic
-at typ the classes were 1 of 8 states for a data arc (spread 6e-6) and 4 of 16 for a select arc (within a class
-at most 7.7e-5 apart, between classes at least 1.7 % apart); each select class was the worst, or within 1 % of
-it, somewhere for each output edge, so any margin from 0 to 2 % kept the same states. The written tables of A0,
-S0 and S0B at typ against the full tables of every state (all 90 points; the decks as they were before the
-window and step changes of plaxel.characterizer.multi_decks): light loads within 0.004 ps, heavy loads within
-0.45 ps and 0.28 % (the heavy decks' coarser step at slow slews; the states chosen gave the worst everywhere).
+MARGIN (1 %): a state below the worst at every screened point but within 1 % of it at one may overtake it between
+the points, so it is kept; a state further below at every point is dropped. On plx_mux4_1's schematic at typ the
+classes were 1 of 8 states for a data arc (spread 6e-6) and 4 of 16 for a select arc (within a class at most
+7.7e-5 apart, between classes at least 1.7 % apart); each select class was the worst, or within 1 % of it,
+somewhere for each output edge, so the 1 % margin kept every class (its representative), as any greater margin
+would (whether a smaller one would keep them all, these figures do not tell). The written tables of A0, S0 and
+S0B at typ against the full tables of every state (all 90 points; the decks as they were before the window and
+step changes of plaxel.characterizer.multi_decks): light loads within 0.004 ps, heavy loads within 0.45 ps and
+0.28 % (the heavy decks' coarser step at slow slews; the states chosen gave the worst everywhere).
 
 TOL_REL, TOL_ABS_S: the same state and point in a screening deck and in a table deck (decks of other instances)
 lay within 0.11 ps (0.41 % of a 26 ps transition) on plx_mux4_1's schematic at slow, within 0.02 ps elsewhere.

@@ -9,8 +9,10 @@ The library's block is run once per test session: the first caller runs it in <r
 <root> is the session's tmp root common to all pytest-xdist workers, under a file lock; it keeps the result
 (pickled) beside the run, and every later caller, in this process or another worker, waits for the lock and
 reads the same result. A run that raised is kept as its error: every caller sees the error again (a run that
-cannot finish fails). Other runs (background) overlap in threads of this process: a flow is mostly one
-process on one core.
+cannot finish fails). Other runs (background) overlap in threads of this process, as many as
+plaxel.signoff.block.flow_runs allows (at most 3, their flow threads within the CPUs).
+
+sleeping_tool puts a hung tool (a script of that name that sleeps) first on PATH, for the time-out tests.
 """
 from __future__ import annotations
 
@@ -19,10 +21,13 @@ import threading
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
+from plaxel.signoff.block import flow_runs
+
 _LOCK = threading.Lock()
 _RUNS: dict[str, Future] = {}
-# Runs at once: each is a flow (one process most of the time), then DRC and LVS; one per two cores, at most 3.
-_POOL = ThreadPoolExecutor(max_workers=max(1, min(3, (os.cpu_count() or 1) // 2)))
+# Runs at once: each is a flow (NUM_CORES threads, plaxel.signoff.block.num_cores), then DRC and LVS; at most 3,
+# and the runs times their threads within the CPUs.
+_POOL = ThreadPoolExecutor(max_workers=flow_runs(3))
 
 
 def background(key: str, fn) -> Future:
@@ -137,3 +142,14 @@ def _back(netlist, net: str) -> list[tuple[str, list[tuple[str, str]]]]:
         for pin in data_pins(master):
             found += [(start, stages + [(name, master)]) for start, stages in _back(netlist, pins[pin])]
     return found
+
+
+def sleeping_tool(monkeypatch, folder: Path, *names: str) -> None:
+    """Scripts of these names that never return in time (each sleeps a minute, exec'd so that a time-out's kill
+    ends it), put first on PATH: a hung tool."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        script = folder / name
+        script.write_text("#!/bin/sh\nexec sleep 60\n")
+        script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ.get('PATH', '')}")

@@ -1,16 +1,22 @@
 """Helpers shared by the grader's tests (tests/test_grade*.py): a broken solution made from a lab's reference
-folder, the scores by item, the items that need a lost one, a broken solution compared with the reference, the
-files a grading run writes, the handout's tables and the shapes of a drawn cell."""
+folder, a grading run of the reference and the broken solutions, the scores by item, the items that need a lost
+one, a broken solution compared with the reference, a reason naming a corner, the files a grading run writes,
+the reference against the library, the broken solutions' first line, the handout's tables and the shapes of a
+drawn cell."""
 import csv
 import json
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from conftest import patched_repo
+from conftest import REPO, patched_repo
 from plaxel.grade.lab import FACTS, Lab
+from plaxel.grade.run import grade
+
+WORKERS = 2                      # the team's rule while tests share the machine
 
 
 def broken_solution(lab: Lab, patch: str, base: Path) -> Path:
@@ -19,6 +25,43 @@ def broken_solution(lab: Lab, patch: str, base: Path) -> Path:
     dest = base / "solutions" / patch
     shutil.copytree(copy / "plaxel" / "labs" / lab.name / "reference", dest)
     return dest
+
+
+def graded_run(lab: Lab, broken: dict, base: Path, workers: int = WORKERS):
+    """The lab's reference and every broken solution of `broken` graded once, in one run: ({solution: graded},
+    the prepared reference, the output folder, the progress lines)."""
+    with ThreadPoolExecutor(workers) as pool:
+        folders = list(pool.map(lambda patch: broken_solution(lab, patch, base), broken))
+    lines = []
+    result, ref = grade(lab.name, [lab.reference, *folders], base / "out", workers=workers, say=lines.append)
+    return {g.name: g for g in result}, ref, base / "out", "\n".join(lines)
+
+
+def says(score, corner) -> bool:
+    """A reason of the score opens with the corner's name."""
+    return any(r.startswith(f"At {corner.name} ") for r in score.reasons)
+
+
+def check_reference_equals_library(lab: Lab, prefix: str) -> None:
+    """The lab's reference folder holds the library's modules of its graded cells (the same text), the library's
+    schematics of every cell, support modules drawing the library's shapes, and nothing else of those kinds."""
+    cells = REPO / "plaxel" / "cells"
+    for cell in lab.cells:
+        assert (lab.reference / f"{cell}.py").read_text() == (cells / f"{cell}.py").read_text(), cell
+    for cell in (*lab.cells, *lab.support):
+        assert (lab.reference / f"{cell}.cdl").read_text() == (REPO / "schematics" / f"{cell}.cdl").read_text(), cell
+    from plaxel.cells import CELLS
+    for cell in lab.support:
+        mod = load_module(lab.reference / f"{cell}.py", f"{prefix}_{cell}")
+        assert shapes(mod.draw()) == shapes(CELLS[cell].draw()), cell
+    assert sorted(p.name for p in lab.reference.iterdir() if p.suffix in (".py", ".cdl")) == sorted(
+        f"{c}{s}" for c in (*lab.cells, *lab.support) for s in (".py", ".cdl"))
+
+
+def check_deliberate(broken) -> None:
+    """Each broken solution's patch opens by saying it is a deliberate test bug."""
+    for patch in broken:
+        assert (REPO / "tests" / "cases" / f"{patch}.patch").read_text().startswith("# Deliberate test bug"), patch
 
 
 def by_item(g) -> dict:

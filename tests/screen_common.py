@@ -1,13 +1,14 @@
-"""Synthetic results of the decks of a cell of several inputs (plaxel.characterizer.multi), both rounds: the
-screening decks (table_jobs), the candidates the screening chooses (choose) and their table decks (full_jobs).
-Every measurement is filled from a function of the point, so a test states which state is worst where."""
+"""Synthetic results of the decks of a cell of several inputs (plaxel.characterizer.multi, multi_read), both
+rounds: the screening decks (table_jobs), the candidates the screening chooses (choose) and their table decks
+(full_jobs). Every measurement is filled from a function of the point, so a test states which state is worst
+where. Also the small tables and the stand-in driver shape that the tests of these cells share."""
 import re
 
 from conftest import REPO
 from plaxel.corners import TYP
 from plaxel.signoff import spice
 from plaxel.views import liberty as L
-from plaxel.characterizer import multi
+from plaxel.characterizer import multi, multi_read
 from plaxel.characterizer.shape import Shape
 
 NAME = re.compile(r"([a-z]+\d?)([rf])(\d+)x(\d+)")
@@ -17,6 +18,13 @@ def fake_shape() -> Shape:
     pts = [(-0.9, 0.0), (-0.5, 0.2 - 0.4 / 3), (0.5, 0.8 + 0.4 / 3), (0.9, 1.0)]
     pts = [(t, min(max(u, 0.0), 1.0)) for t, u in pts]
     return Shape(pts, pts)
+
+
+def small_facts(corner=TYP):
+    """The kit's facts at a corner with 2 x 2 tables: slew indices 1 and 3, load indices 1 and 4 of its own."""
+    f = L.kit_facts(corner)
+    return L.KitFacts(f.path, f.attrs, f.cap_unit, f.kit_index_1, f.kit_index_2,
+                      [f.kit_index_1[1], f.kit_index_1[3]], [f.kit_index_2[1], f.kit_index_2[4]])
 
 
 def facts_of(n1: int, n2: int):
@@ -65,7 +73,7 @@ def two_rounds(cell, facts, value=staggered, garble=None, garble2=None, chosen=N
     sub = spice.read_subckt(REPO / "schematics" / f"{cell}.cdl", cell)
     jobs, meta = multi.table_jobs(sub, cell, TYP, facts, fake_shape(), REPO / "build" / "unused")
     res = fill(jobs, meta, value, garble)
-    picked = multi.choose(meta, res, facts)
+    picked = multi_read.choose(meta, res, facts)
     if chosen:
         picked = {**picked, **chosen}
     jobs2, meta2 = multi.full_jobs(sub, cell, TYP, facts, fake_shape(), REPO / "build" / "unused", picked)

@@ -4,8 +4,9 @@ corners (the data paths through the multiplexers and switches, and the configura
 write enable), and what the flow did (port buffers, repair_design, tie cells for constants, the switches kept) is
 accounted for step by step; any block folder routes through the same runner (a tiny block written here); garbled
 inputs make the sign-off raise; its worst values pick min and max right, and a latch check that is missing or at
-the wrong edge raises. The three flow runs of this module (the library's block, the tiny block, the block without
-taps) run side by side (tests/block_common.py)."""
+the wrong edge raises; a hung OpenROAD or make times out with CheckError and the command exits 2. The three flow
+runs of this module (the library's block, the tiny block, the block without taps) run side by side
+(tests/block_common.py)."""
 import re
 import shutil
 import subprocess
@@ -14,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from block_common import background, source_latch_inputs, source_netlist, source_paths, start_block
+from block_common import background, sleeping_tool, source_latch_inputs, source_netlist, source_paths, start_block
 from conftest import REPO, patched_repo
 from plaxel import CheckError
 from plaxel import cells as C
@@ -40,7 +41,7 @@ module plx_tiny (a, y);
   plx_inv_1 u1 (.A(n0), .Y(y));
 endmodule
 """
-TINY_SDC = """# A tiny block's constraints, written by tests/test_block.py: the library block's values for its chains.
+TINY_SDC = """# A tiny block's constraints, written by tests/test_block.py: the library block's values for its paths.
 create_clock -name vclk -period 4.0
 set_input_delay 0.8 -clock vclk [all_inputs]
 set_output_delay 0.8 -clock vclk [all_outputs]
@@ -163,9 +164,9 @@ def test_block_sta_both_corners(result, source):
     ins = source_netlist(SOURCE)[0]
     st = starts(source)
     timed = sorted(o for o, s in st.items() if any(not x.startswith("1'b") for x in s))
-    chained = sorted(o for o, s in st.items() if s & set(ins))
+    reached = sorted(o for o, s in st.items() if s & set(ins))
     assert result.constant_outputs == sorted(o for o, s in st.items() if all(x.startswith("1'b") for x in s))
-    assert result.constant_outputs and timed and chained == ["y0", "y1", "y2"]
+    assert result.constant_outputs and timed and reached == ["y0", "y1", "y2"]
     assert result.latch_pins == latch_data_pins() == [f"cfg{i}/{p}" for i in range(4) for p in ("D", "DB")]
     assert set(result.timing) == {TYP.name, SLOW.name}
     routing = {"y0": "plx_mux4_1", "y1": "plx_mux2_1", "y2": "plx_tgsw"}
@@ -174,11 +175,11 @@ def test_block_sta_both_corners(result, source):
         assert sorted(p.end_pin for p in t.hold) == sorted(timed + result.latch_pins)
         assert t.worst_setup_slack == min(p.slack for p in t.setup)
         assert abs(t.worst_setup_slack - t.sta_worst_max) < 2e-4
-        assert sorted(p.end_pin for p in t.setup if p.port_to_port) == chained
+        assert sorted(p.end_pin for p in t.setup if p.port_to_port) == reached
         for p in t.setup + t.hold:
-            if p.end_pin in chained:
+            if p.end_pin in reached:
                 assert p.startpoint in ins and routing[p.end_pin] in p.cells, (p.end_pin, p.cells)
-        assert t.worst_delay == max(p.delay for p in t.setup if p.end_pin in chained)
+        assert t.worst_delay == max(p.delay for p in t.setup if p.end_pin in reached)
         assert t.met, name
     # the slow corner is slower on the slowest path
     assert result.timing[SLOW.name].worst_delay > result.timing[TYP.name].worst_delay
@@ -266,27 +267,28 @@ def test_block_ports_buffered_by_the_flow(result, source):
     """Every port of a timed path or of a path to a latch has a buffer next to it in the routed netlist: the
     netlist's own, or one the flow added at global placement (buffer_ports) wherever the netlist's stage next to
     the port is not a buffer; every buffer that step added sits next to a port."""
-    from plaxel.signoff.block_sim import read_verilog, trace_all
-    chains, constants, latched = trace_all(read_verilog(result.results / "6_final.v"))
+    from plaxel.signoff.block_paths import trace_paths
+    from plaxel.signoff.block_read import read_verilog
+    tr = trace_paths(read_verilog(result.results / "6_final.v"))
     ins = source_netlist(SOURCE)[0]
-    assert sorted({c.out for c in chains}) == sorted(o for o, s in starts(source).items() if s & set(ins))
+    assert sorted({c.out for c in tr.paths}) == sorted(o for o, s in starts(source).items() if s & set(ins))
     start = set(source_netlist(SOURCE)[2])
     own = {(s, o): stages for o, ps in source.items() for s, stages in ps}
     own.update({(s, pin): stages for pin, (s, stages) in source_latch_inputs(SOURCE).items()})
     at_ports = {}                       # instance -> master (paths that share a port share its buffer)
-    for ch in chains + latched:
-        if ch.inp not in ins:
+    for p in tr.paths + tr.latched:
+        if p.inp not in ins:
             continue                    # a latch output to a select: no port
-        mine = own[ch.inp, ch.out]
-        ends = [(0, mine[0])] + ([(-1, mine[-1])] if "/" not in ch.out else [])
+        mine = own[p.inp, p.out]
+        ends = [(0, mine[0])] + ([(-1, mine[-1])] if "/" not in p.out else [])
         for k, near in ends:
-            inst, master = ch.stages[k], ch.masters[k]
-            assert block.cell_role(master) == "buffer", (ch.name, inst, master)
+            inst, master = p.stages[k], p.masters[k]
+            assert block.cell_role(master) == "buffer", (p.name, inst, master)
             if block.cell_role(near[1]) != "buffer":
-                assert inst not in start, (ch.name, inst)        # the flow's buffer
+                assert inst not in start, (p.name, inst)        # the flow's buffer
             if inst not in start:
                 at_ports[inst] = master
-    at_ports.update({c.stages[-1]: c.masters[-1] for c in constants if c.stages[-1] not in start})  # a constant's
+    at_ports.update({c.stages[-1]: c.masters[-1] for c in tr.constants if c.stages[-1] not in start})  # a constant's
     added = result.inserted("buffer").get("3_3_place_gp", {})
     assert added and sum(added.values()) == len(at_ports)
     assert {m: list(at_ports.values()).count(m) for m in set(at_ports.values())} == added
@@ -420,16 +422,22 @@ def test_platform_buffers_and_ties_from_the_library(flow_values):
     assert block.cell_role(buf) == "buffer" and (C.inputs(buf), C.outputs(buf)) == ([pin_in], [pin_out])
 
 
-def test_flow_threads_share_the_machine():
-    """NUM_CORES of each flow run times the runs this module overlaps stays within the CPUs (at least one each)."""
+def test_flow_threads_share_the_machine(monkeypatch):
+    """NUM_CORES of each flow run times the runs this module overlaps stays within the CPUs (at least one each):
+    on this machine, and on machines of 1 to 16 CPUs."""
     import os
     import block_common
     cores = block.num_cores()
     assert 1 <= cores <= block.FLOW_THREADS_MAX
-    cpus = os.cpu_count() or 1
-    assert cores <= max(1, cpus // 4)
-    assert block_common._POOL._max_workers * cores <= max(cpus, 2)
+    assert block.cpus() <= (os.cpu_count() or 1)
+    assert cores <= max(1, block.cpus() // 4)
+    assert 1 <= block_common._POOL._max_workers <= 3
+    assert block_common._POOL._max_workers * cores <= block.cpus() <= (os.cpu_count() or 1)
     assert f"NUM_CORES={cores}" in block.make_args(Path("r"), Path("p"), Path("v"), Path("g"), BLOCK)
+    for n in range(1, 17):
+        monkeypatch.setattr(block, "cpus", lambda n=n: n)
+        assert 1 <= block.num_cores() <= block.FLOW_THREADS_MAX
+        assert 1 <= block.flow_runs(3) <= 3 and block.flow_runs(3) * block.num_cores() <= n, n
 
 
 # --- garbled inputs make the sign-off raise --------------------------------------------------------------
@@ -668,8 +676,8 @@ def _latch_path(pin: str, kind: str, check: str, edge: str, slack: float, arriva
 
 
 def _with_latch(checks: list[tuple], through: float | None = None) -> str:
-    """A report of one chain (a0 to y0) and the latch checks (pin, kind, check, edge, slack); with through, also a
-    path of that delay from input a0 to output q through the latch's pin QB (not a port-to-port chain)."""
+    """A report of one path (a0 to y0) and the latch checks (pin, kind, check, edge, slack); with through, also a
+    path of that delay from input a0 to output q through the latch's pin QB (not a port-to-port path)."""
     text = _report([SETUP_A], [HOLD_A])
     setup = "".join(_latch_path(*c) for c in checks if c[1] == "max")
     hold = "".join(_latch_path(*c) for c in checks if c[1] == "min")
@@ -729,8 +737,9 @@ def test_borrow_without_its_information_raises():
 
 
 @pytest.mark.parametrize("order", [(0.3, 2.19), (2.19, 0.3)])
-def test_least_latch_or_chain_slack_is_the_worst(order):
-    """The latch's setup slack against the chain's (2.0 ns): the least of all decides, in both orders."""
+def test_least_latch_or_path_slack_is_the_worst(order):
+    """The latch's setup slack against the port-to-port path's (2.0 ns): the least of all decides, in both
+    orders."""
     checks = [(c[0], c[1], c[2], c[3], order[k]) if c[1] == "max" else c for k, c in enumerate(LATCH_OK)]
     res = sta.parse_report(_with_latch(checks), "x", Path("x.rpt"))
     assert res.worst_setup_slack == pytest.approx(min(0.3, 2.0))
@@ -738,8 +747,8 @@ def test_least_latch_or_chain_slack_is_the_worst(order):
 
 @pytest.mark.parametrize("through", [0.2, 3.0])
 def test_worst_delay_counts_no_path_through_a_latch(through):
-    """A path from d to q through the latch, shorter or longer than the chain (0.4 ns), is no port-to-port chain:
-    the worst delay stays the chain's."""
+    """A path from d to q through the latch, shorter or longer than the port-to-port path a0 to y0 (0.4 ns), is no
+    port-to-port path: the worst delay stays that path's."""
     res = sta.parse_report(_with_latch(LATCH_OK, through=through), "x", Path("x.rpt"))
     q = next(p for p in res.setup if p.end_pin == "q")
     assert q.cells == ("plx_cfgbit",) and not q.port_to_port and q.delay == pytest.approx(through)
@@ -756,7 +765,7 @@ def test_latch_hold_just_past_zero_fails(bad):
 
 
 def test_latch_data_pins_of_a_netlist():
-    from plaxel.signoff.block_sim import Netlist
+    from plaxel.signoff.block_read import Netlist
     net = Netlist("x", ["d", "we"], ["q"], {"b0": ("plx_cfgbit", {"D": "n0", "DB": "n1", "WE": "we", "Q": "q"}),
                                            "u0": ("plx_buf_1", {"A": "d", "X": "n0"})})
     assert block.latch_data_pins(net) == ["b0/D", "b0/DB"]
@@ -875,3 +884,29 @@ def test_block_without_taps_fails_latch_up_drc(runs):
     assert not res.lvs.match                 # the wells are tied to no rail
     assert res.tap_reach_um == float("inf")
     assert not res.signed_off
+
+
+# --- a hung tool cannot decide -----------------------------------------------------------------------------
+
+def test_hung_openroad_or_make_times_out_and_cannot_decide(tmp_path, monkeypatch, capsys):
+    """OpenROAD and make that never return (scripts that sleep, first on PATH), their time-outs made small: each
+    step that runs them raises CheckError with the time-out's message, and the command exits 2 (could not
+    decide), not 1 (a check failed)."""
+    sleeping_tool(monkeypatch, tmp_path / "bin", "openroad", "make")
+    monkeypatch.setattr(block, "OPENROAD_TIMEOUT_S", 1)
+    monkeypatch.setattr(block, "MAKE_VARS_TIMEOUT_S", 1)
+    results = tmp_path / "results"
+    results.mkdir()
+    for step, _ in block.FLOW_STEPS:                   # never read: OpenROAD hangs first
+        (results / f"{step}.odb").write_bytes(b"")
+    with pytest.raises(CheckError, match=r"OpenROAD \(read the step databases\) timed out after 1 s"):
+        block.step_instances(results)
+    lef = REPO / "views" / "plaxel.lef"
+    with pytest.raises(CheckError, match=r"OpenROAD \(write the CDL \(write_cdl\)\) timed out after 1 s"):
+        block.write_cdl(results / "6_final.odb", lef, lef, tmp_path, "plx_route")
+    args = block.make_args(tmp_path / "run", block.PLATFORM_DIR, REPO / "views", tmp_path / "g.gds", BLOCK)
+    with pytest.raises(CheckError, match="make stating the flow's variables timed out after 1 s"):
+        block.flow_vars(args, cwd=tmp_path)
+    assert block.main([str(BLOCK), "--run-dir", str(tmp_path / "run")]) == 2
+    err = capsys.readouterr().err
+    assert "could not decide" in err and "timed out after 1 s" in err

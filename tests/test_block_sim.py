@@ -1,14 +1,13 @@
-"""The block's reported timing against an independent ngspice simulation of the whole block
-(plaxel.signoff.block_sim, plaxel.signoff.block_paths, plaxel.signoff.block_deck): every path from a data input through its stage, its
-multiplexer or switch and the output stage (the flow's port buffers too), under the configuration written through
-the block's write port, each edge and corner within 5 % of OpenSTA, each output edge as the cells' functions give
-it, the reported worst delay equal to the simulated greatest, each constant output (tie cells) on its rail, each
+"""The block's reported timing against an independent ngspice simulation of the whole block (plaxel.signoff.block_sim,
+block_read, block_cells, block_paths, block_deck, block_sta): every path from a data input through its stage, its
+multiplexer or switch and the output stage (the flow's port buffers too), under the configuration written through the
+block's write port, each edge and corner within 5 % of OpenSTA, each output edge as the cells' functions give it, the
+reported worst delay equal to the simulated greatest, each constant output (tie cells) on its rail, each
 configuration bit at its written value under the data edges; the paths to and from the configuration bits and the
-selects found and not compared; the multiplexers' and switches' passing read from their functions; a factor of 2,
-min for max, swapped edges, a swapped sense, a function of the other sense, one path, level or corner just past
-the limit on each side, a select not driven by a configuration bit, two selects that are not complements, nets
-with two drivers, and a missing or garbled input are caught. The block is run once per session
-(tests/block_common.py)."""
+selects found and not compared; the multiplexers' and switches' passing read from their functions; a factor of 2, min
+for max, swapped edges, a swapped sense, a function of the other sense, one path, level or corner just past the limit
+on each side, a select not driven by a configuration bit, two selects that are not complements, nets with two
+drivers, and a missing or garbled input are caught. The block is run once per session (tests/block_common.py)."""
 import re
 import shutil
 import types
@@ -23,9 +22,12 @@ from plaxel import CheckError
 from plaxel import cells as C
 from plaxel.corners import SLOW, TYP
 from plaxel.signoff import block
+from plaxel.signoff import block_cells as K
 from plaxel.signoff import block_deck as D
 from plaxel.signoff import block_paths as P
+from plaxel.signoff import block_read as R
 from plaxel.signoff import block_sim as B
+from plaxel.signoff import block_sta as S
 
 LIMIT = B.REL_LIMIT
 NETLIST = REPO / "blocks" / "plx_route" / "plx_route.v"
@@ -65,10 +67,10 @@ def res(blk, tmp_path_factory):
     return r
 
 
-def judged(sim, sta, chains=None):
+def judged(sim, sta, paths=None):
     """The verdict on the path figures: True within the limit, False past it."""
     try:
-        B.verdict(B.compare_paths(sim, sta, chains))
+        B.verdict(B.compare_paths(sim, sta, paths))
         return True
     except B.BlockSimMismatch:
         return False
@@ -83,7 +85,7 @@ def judged_reported(reported, sim):
 
 
 def key(t):
-    return t.corner, t.chain, t.edge
+    return t.corner, t.path, t.edge
 
 
 def flips(stages) -> bool:
@@ -99,7 +101,7 @@ def flips(stages) -> bool:
 # --- the block as routed ---------------------------------------------------------------------------------
 
 def test_every_path_edge_and_corner_within_limit(res):
-    names = {c.name: c for c in res.chains}
+    names = {c.name: c for c in res.compared}
     assert sorted(names) == sorted(TIMED)
     keys = sorted(key(t) for t in res.sim)
     assert keys == sorted((k.name, c, e) for k in (TYP, SLOW) for c in names for e in ("rise", "fall"))
@@ -118,13 +120,13 @@ def test_paths_run_through_the_multiplexers_and_switches(res):
     cfg3 = 0 (the block's intent, typed here)."""
     want = {**{f"a{k}->y0": {"cfg0": k & 1, "cfg1": k >> 1} for k in range(4)},
             **{f"b{k}->y1": {"cfg2": k} for k in range(2)}, "e0->y2": {"cfg3": 1}, "e1->y2": {"cfg3": 0}}
-    assert {c.name: c.config for c in res.chains} == want
-    through = {c.name: c.through for c in res.chains}
+    assert {c.name: c.config for c in res.compared} == want
+    through = {c.name: c.through for c in res.compared}
     assert through == {**{f"a{k}->y0": [f"mx4/A{k}"] for k in range(4)},
                        **{f"b{k}->y1": [f"mx2/A{k}"] for k in range(2)}, "e0->y2": ["sw0/A"], "e1->y2": ["sw1/A"]}
     # four configurations written, each path measured under one that opens it
     assert len(res.configs) == 4
-    for c in res.chains:
+    for c in res.compared:
         cfg = res.configs[res.config_of[c.name]]
         assert all(cfg[lt] == v for lt, v in c.config.items()), c.name
 
@@ -133,11 +135,11 @@ def test_output_edges_follow_the_cell_functions(res):
     """Paths of both senses are in the block; each simulated output edge is the input edge, turned over by an
     odd number of inverting stages of the structural netlist (the flow's port buffers do not invert)."""
     senses = set()
-    for ch in res.chains:
-        inverting = flips(TIMED[ch.name])
+    for p in res.compared:
+        inverting = flips(TIMED[p.name])
         senses.add(inverting)
         for t in res.sim:
-            if t.chain == ch.name:
+            if t.path == p.name:
                 assert t.out_edge == ({"rise": "fall", "fall": "rise"}[t.edge] if inverting else t.edge), t
     assert senses == {True, False}
 
@@ -147,13 +149,13 @@ def test_paths_are_the_netlist_and_the_flow_buffers(res):
     flow's buffers added; every logic and switch cell of the library is among the stages."""
     start = set(INSTS)
     masters = set()
-    for ch in res.chains + res.constants:
-        own = [(s, m) for s, m in zip(ch.stages, ch.masters) if s in start]
-        want = TIMED[ch.name] if ch.name in TIMED else CONSTANT[ch.out][1]
-        assert own == want, ch.name
-        added = [m for s, m in zip(ch.stages, ch.masters) if s not in start]
-        assert all(block.cell_role(m) == "buffer" for m in added), (ch.name, added)
-        masters |= set(ch.masters)
+    for p in res.compared + res.constants:
+        own = [(s, m) for s, m in zip(p.stages, p.masters) if s in start]
+        want = TIMED[p.name] if p.name in TIMED else CONSTANT[p.out][1]
+        assert own == want, p.name
+        added = [m for s, m in zip(p.stages, p.masters) if s not in start]
+        assert all(block.cell_role(m) == "buffer" for m in added), (p.name, added)
+        masters |= set(p.masters)
     assert masters == {n for n, m in C.CELLS.items() if m.KIND in ("logic", "switch")}
 
 
@@ -163,10 +165,10 @@ def test_paths_of_the_latches_are_found_and_not_compared(res):
     start = set(INSTS)
     assert sorted(c.name for c in res.latched) == sorted(LATCHED)
     assert len(LATCHED) == 4 * 3 + 10                  # D, DB, WE of four bits; ten selects
-    for ch in res.latched:
-        assert [(s, m) for s, m in zip(ch.stages, ch.masters) if s in start] == LATCHED[ch.name], ch.name
-        assert all(block.cell_role(m) == "buffer" for s, m in zip(ch.stages, ch.masters) if s not in start)
-    compared = {t.chain for t in res.sim} | {t.chain for t in res.sta} | {f.what.split()[1] for f in res.paths}
+    for p in res.latched:
+        assert [(s, m) for s, m in zip(p.stages, p.masters) if s in start] == LATCHED[p.name], p.name
+        assert all(block.cell_role(m) == "buffer" for s, m in zip(p.stages, p.masters) if s not in start)
+    compared = {t.path for t in res.sim} | {t.path for t in res.sta} | {f.what.split()[1] for f in res.paths}
     assert not compared & set(LATCHED)
     assert "cfg3/QB->sw1/C" in res.summary()
 
@@ -176,10 +178,10 @@ def test_configuration_bits_hold_their_values(res):
     settled before each data edge and at the phase's end, and never near mid-rail while the data pass."""
     want = sorted((k.name, f"cfg{i}/{p} configuration {n}") for k in (TYP, SLOW) for i in range(4)
                   for p in ("Q", "QB") for n in range(len(res.configs)))
-    assert sorted((b.corner, b.chain) for b in res.bits) == want
+    assert sorted((b.corner, b.path) for b in res.bits) == want
     for b in res.bits:
-        n = int(b.chain.rsplit(" ", 1)[1])
-        latch, pin = b.chain.split()[0].split("/")
+        n = int(b.path.rsplit(" ", 1)[1])
+        latch, pin = b.path.split()[0].split("/")
         assert b.want == str(res.configs[n][latch] ^ (pin == "QB"))
         assert b.ok, b
     top = max(res.bits, key=lambda b: b.peak_v)
@@ -191,7 +193,7 @@ def test_configuration_bits_hold_their_values(res):
 @pytest.mark.parametrize("term", ["worst_v", "peak_v"])
 def test_bit_level_just_past_limit_fails(res, corner, term):
     b = next(x for x in res.bits if x.corner == corner.name)
-    edge = B.SETTLE_FRAC * b.vdd if term == "worst_v" else b.vdd / 2
+    edge = D.SETTLE_FRAC * b.vdd if term == "worst_v" else b.vdd / 2
     assert replace(b, **{term: edge * 0.999}).ok and not replace(b, **{term: edge * 1.001}).ok
     bad = [replace(x, **{term: edge * 1.001}) if x is b else x for x in res.bits]
     with pytest.raises(B.BlockSimMismatch, match="latch"):
@@ -202,13 +204,13 @@ def test_constant_outputs_on_their_rails(res):
     """Each output the tie cells hold is simulated at its level (tie constant through the path's functions),
     not timed; each tie cell is the one of that constant."""
     assert sorted(c.out for c in res.constants) == sorted(CONSTANT)
-    assert not {c.out for c in res.constants} & {t.chain.split("->")[1] for t in res.sta}
-    for ch in res.constants:
-        lit, stages = CONSTANT[ch.out]
+    assert not {c.out for c in res.constants} & {t.path.split("->")[1] for t in res.sta}
+    for p in res.constants:
+        lit, stages = CONSTANT[p.out]
         const = lit[-1]
-        assert set(C.CELLS[ch.tie].FUNCTIONS.values()) == {const}
-        assert ch.level == ({"1": "0", "0": "1"}[const] if flips(stages) else const)
-    assert sorted((lv.corner, lv.chain) for lv in res.levels) == sorted(
+        assert set(C.CELLS[p.tie].FUNCTIONS.values()) == {const}
+        assert p.level == ({"1": "0", "0": "1"}[const] if flips(stages) else const)
+    assert sorted((lv.corner, lv.path) for lv in res.levels) == sorted(
         (k.name, c.name) for k in (TYP, SLOW) for c in res.constants)
     for lv in res.levels:
         assert lv.ok, lv
@@ -218,7 +220,7 @@ def test_constant_outputs_on_their_rails(res):
 @pytest.mark.parametrize("corner", [TYP, SLOW])
 def test_constant_level_just_past_limit_fails(res, corner):
     lv = next(x for x in res.levels if x.corner == corner.name)
-    edge = B.SETTLE_FRAC * lv.vdd
+    edge = D.SETTLE_FRAC * lv.vdd
     assert replace(lv, worst_v=edge * 0.999).ok and not replace(lv, worst_v=edge * 1.001).ok
     bad = [replace(x, worst_v=edge * 1.001) if x is lv else x for x in res.levels]
     with pytest.raises(B.BlockSimMismatch, match="constant"):
@@ -231,9 +233,9 @@ def test_inputs_as_the_block_states_them(res, blk):
     total) and resistors; every path net is one of them."""
     assert res.setup.slew_ns == 0.1 and res.setup.load_pf == 0.005
     assert (res.setup.vin_th, res.setup.vout_th, res.setup.slew_lo, res.setup.slew_hi) == (0.5, 0.5, 0.2, 0.8)
-    spef = B.read_spef(blk.results / "6_final.spef")
+    spef = R.read_spef(blk.results / "6_final.spef")
     deck = (res.run_dir / "spice" / TYP.name / "deck.cir").read_text()
-    nets = sorted({n for c in res.chains + res.constants for n in c.nets})
+    nets = sorted({n for c in res.compared + res.constants for n in c.nets})
     assert sorted(res.networks) == nets
     for n in nets:
         tag = re.escape(re.sub(r"\W", "_", n))
@@ -241,8 +243,8 @@ def test_inputs_as_the_block_states_them(res, blk):
         assert sum(caps) == pytest.approx(spef[n].total_f, rel=1e-5), n
         assert len(re.findall(rf"^R{tag}_\d+ ", deck, re.M)) == len(spef[n].res) > 0, n
     # the wire resistance is small: R x C/2 summed over the longest path is under 0.1 % of its delay
-    ch = res.longest()
-    assert res.wire_rc(ch) * 1e9 < 1e-3 * min(t.delay_ns for t in res.sim if t.chain == ch.name)
+    p = res.longest()
+    assert res.wire_rc(p) * 1e9 < 1e-3 * min(t.delay_ns for t in res.sim if t.path == p.name)
 
 
 def test_reported_worst_delay_equals_simulated_greatest(res, blk):
@@ -303,15 +305,15 @@ def test_swapped_edges(res):
     relabeled = [replace(t, edge=flip[t.edge]) for t in res.sta]
     assert all(not f.ok for f in B.compare_paths(res.sim, relabeled))
     by = {key(t): t for t in res.sta}
-    delays_only = [replace(t, delay_ns=by[t.corner, t.chain, flip[t.edge]].delay_ns) for t in res.sta]
+    delays_only = [replace(t, delay_ns=by[t.corner, t.path, flip[t.edge]].delay_ns) for t in res.sta]
     sim_by = {key(t): t for t in res.sim}
     caught = 0
     for f, t in zip(B.compare_paths(res.sim, delays_only), res.sim):
-        other = by[t.corner, t.chain, flip[t.edge]].delay_ns
+        other = by[t.corner, t.path, flip[t.edge]].delay_ns
         assert f.ok == (abs(other - t.delay_ns) <= LIMIT * other), f
         caught += not f.ok
-    spread = max(abs(sim_by[c, ch, "rise"].delay_ns - sim_by[c, ch, "fall"].delay_ns) / sim_by[c, ch, "rise"].delay_ns
-                 for c, ch, _ in sim_by)
+    spread = max(abs(sim_by[c, p, "rise"].delay_ns - sim_by[c, p, "fall"].delay_ns) / sim_by[c, p, "rise"].delay_ns
+                 for c, p, _ in sim_by)
     print(f"greatest simulated rise/fall difference: {spread * 100:.2f} % (limit {LIMIT:.0%}); a delay swap "
           f"alone caught on {caught} of {len(res.sim)} path edges")
     # a pair that differs by 20 %: the delay swap is caught
@@ -323,12 +325,12 @@ def test_swapped_edges(res):
 def test_function_of_the_other_sense_fails(res):
     """One stage of one path read as a cell of the other sense (an inverter for a buffer or the reverse): the
     output edges the functions give for that path are the other ones, and its figures fail; the rest pass."""
-    ch = res.longest()
-    swapped = replace(ch, senses=[not ch.senses[0], *ch.senses[1:]])
-    chains = [swapped if c is ch else c for c in res.chains]
-    figs = B.compare_paths(res.sim, res.sta, chains)
-    assert [f.ok for f in figs] == [t.chain != ch.name for t in res.sim]
-    assert not judged(res.sim, res.sta, chains) and judged(res.sim, res.sta, res.chains)
+    p = res.longest()
+    swapped = replace(p, senses=[not p.senses[0], *p.senses[1:]])
+    paths = [swapped if c is p else c for c in res.compared]
+    figs = B.compare_paths(res.sim, res.sta, paths)
+    assert [f.ok for f in figs] == [t.path != p.name for t in res.sim]
+    assert not judged(res.sim, res.sta, paths) and judged(res.sim, res.sta, res.compared)
 
 
 def test_swapped_sense_fails(res):
@@ -371,41 +373,41 @@ def test_reported_worst_just_past_limit_fails(res, side, corner):
 
 def test_stage_and_routing_cells_read_from_the_cell_modules(monkeypatch):
     for name, mod in C.CELLS.items():
-        cls = P.cell_class(name)
+        cls = K.cell_class(name)
         if mod.KIND == "logic" and not getattr(mod, "COMPLEMENTS", None):
-            cell = B.stage_cell(name)
+            cell = K.stage_cell(name)
             assert cls == "stage" and [cell.pin_in] == C.inputs(name) and [cell.pin_out] == C.outputs(name)
             assert cell.inverting == (mod.FUNCTIONS[cell.pin_out] == f"!{cell.pin_in}")
         elif cls == "routing":
-            rc = P.routing_cell(name)
+            rc = K.routing_cell(name)
             assert rc.switch == (mod.KIND == "switch")
             assert sorted(rc.data) == sorted(data_pins(name)) and not any(p.inverting for p in rc.passes)
             with pytest.raises(CheckError):
-                B.stage_cell(name)
+                K.stage_cell(name)
         elif mod.KIND == "tie":
-            assert cls == "tie" and B.tie_value(name) in ("1", "0")
+            assert cls == "tie" and K.tie_value(name) in ("1", "0")
         elif mod.KIND == "latch":
-            assert cls == "latch" and B.is_latch(name) and not B.is_physical(name)
+            assert cls == "latch" and K.is_latch(name) and not K.is_physical(name)
         else:
-            assert cls == "physical" and B.is_physical(name) and not B.is_latch(name)
+            assert cls == "physical" and K.is_physical(name) and not K.is_latch(name)
     # a cell whose function is neither its input nor the complement, with no selects, is not followed
     nand = types.SimpleNamespace(NAME="plx_nand2_1", PINS=["A", "B", "Y", "VDD", "VSS"], KIND="logic",
                                  FUNCTIONS={"Y": "!(A&B)"})
     monkeypatch.setitem(C.CELLS, "plx_nand2_1", nand)
     with pytest.raises(CheckError, match="only one-input"):
-        P.cell_class("plx_nand2_1")
+        K.cell_class("plx_nand2_1")
     with pytest.raises(CheckError, match="not a cell of the library"):
-        B.stage_cell("plx_xyz_1")
+        K.stage_cell("plx_xyz_1")
 
 
 def test_multiplexer_passing_from_its_function():
     """Which data input each select level passes, read from the cells' functions: plx_mux4_1 A<k> at S1 S0 = k,
     plx_mux2_1 A<k> at S = k, plx_tgsw A at C = 1 and nothing at C = 0."""
-    mux4 = {p.pin: dict(p.selects) for p in P.routing_cell("plx_mux4_1").passes}
+    mux4 = {p.pin: dict(p.selects) for p in K.routing_cell("plx_mux4_1").passes}
     assert mux4 == {f"A{k}": {"S0": k & 1, "S0B": 1 - (k & 1), "S1": k >> 1, "S1B": 1 - (k >> 1)} for k in range(4)}
-    mux2 = {p.pin: dict(p.selects) for p in P.routing_cell("plx_mux2_1").passes}
+    mux2 = {p.pin: dict(p.selects) for p in K.routing_cell("plx_mux2_1").passes}
     assert mux2 == {"A0": {"S": 0, "SB": 1}, "A1": {"S": 1, "SB": 0}}
-    sw = P.routing_cell("plx_tgsw")
+    sw = K.routing_cell("plx_tgsw")
     assert [(p.pin, dict(p.selects)) for p in sw.passes] == [("A", {"C": 1, "CB": 0})]
     assert [dict(o) for o in sw.off] == [{"C": 0, "CB": 1}]
 
@@ -415,16 +417,16 @@ def test_multiplexer_passing_from_its_function():
     ("!A", {"A": 0}, 1), ("A'", {"A": 1}, 0), ("A^B&C", {"A": 1, "B": 1, "C": 0}, 1), ("!(A|B)", {"A": 0, "B": 0}, 1),
 ])
 def test_boolean_functions(expr, values, want):
-    assert P.boolean(expr, values) == want
+    assert K.boolean(expr, values) == want
 
 
 @pytest.mark.parametrize("expr", ["(A", "A B", "A+B", "A&", "A&Z"])
 def test_boolean_function_not_read_raises(expr):
     with pytest.raises(CheckError):
-        P.boolean(expr, {"A": 1, "B": 0})
+        K.boolean(expr, {"A": 1, "B": 0})
 
 
-def _route_netlist(**change) -> B.Netlist:
+def _route_netlist(**change) -> R.Netlist:
     """A small routing netlist: a 2:1 multiplexer (bit g0) and two switches on one net (bit g1), each bit written
     from its own port through a buffer (DB through an inverter), one write enable."""
     insts = {"wd0": ("plx_buf_1", {"A": "c0", "X": "d0"}), "wn0": ("plx_inv_1", {"A": "d0", "Y": "db0"}),
@@ -438,7 +440,7 @@ def _route_netlist(**change) -> B.Netlist:
              "o2": ("plx_buf_1", {"A": "ns", "X": "z"})}
     for name, pins in change.items():
         insts[name] = (insts[name][0], {**insts[name][1], **pins})
-    return B.Netlist("x", ["a", "b", "e", "f", "c0", "c1", "we"], ["y", "z"], insts)
+    return R.Netlist("x", ["a", "b", "e", "f", "c0", "c1", "we"], ["y", "z"], insts)
 
 
 def test_trace_through_multiplexer_and_switches():
@@ -451,7 +453,7 @@ def test_trace_through_multiplexer_and_switches():
     configs, index = P.configurations(tr.paths, tr.latches)
     assert configs == [{"g0": 0, "g1": 1}, {"g0": 1, "g1": 0}]
     assert index == {"a->y": 0, "e->z": 0, "b->y": 1, "f->z": 1}
-    assert B.constant_outputs(_route_netlist()) == []
+    assert P.constant_outputs(_route_netlist()) == []
 
 
 def test_sources_write_each_configuration_then_drive_its_paths():
@@ -502,19 +504,19 @@ def test_configurations_group_paths_without_sharing_an_output():
 
 
 def test_trace_stops_at_a_latch():
-    net = B.Netlist("x", ["a", "d", "we"], ["y", "q"], {
+    net = R.Netlist("x", ["a", "d", "we"], ["y", "q"], {
         "u0": ("plx_inv_1", {"A": "a", "Y": "n0"}), "u1": ("plx_inv_1", {"A": "n0", "Y": "y"}),
         "w0": ("plx_buf_1", {"A": "d", "X": "bd"}), "w1": ("plx_inv_1", {"A": "bd", "Y": "bdb"}),
         "b0": ("plx_cfgbit", {"D": "bd", "DB": "bdb", "WE": "we", "Q": "bq", "QB": "bqb"}),
         "w3": ("plx_inv_1", {"A": "bqb", "Y": "q"})})
-    chains, constants, latched = B.trace_all(net)
-    assert [c.name for c in chains] == ["a->y"] and constants == [] and chains[0].config == {}
-    assert sorted((c.name, tuple(c.stages)) for c in latched) == [
+    tr = P.trace_paths(net)
+    assert [c.name for c in tr.paths] == ["a->y"] and tr.constants == [] and tr.paths[0].config == {}
+    assert sorted((c.name, tuple(c.stages)) for c in tr.latched) == [
         ("b0/QB->q", ("w3",)), ("d->b0/D", ("w0",)), ("d->b0/DB", ("w0", "w1")), ("we->b0/WE", ())]
-    assert B.trace(net) == (chains, constants)
+    assert tr.latches == ["b0"] and P.constant_outputs(net) == []
     del net.instances["b0"][1]["DB"]
     with pytest.raises(CheckError, match="unconnected"):
-        B.trace_all(net)
+        P.trace_paths(net)
 
 
 # --- missing or garbled input ----------------------------------------------------------------------------
@@ -560,15 +562,15 @@ def test_garbled_block_sta_report_raises(blk, tmp_path):
 def test_garbled_edge_report_raises(res):
     """The OpenSTA report of the per-edge paths cut short, a stage row lost, or a path's start edge wrong."""
     text = (res.run_dir / "sta" / f"sta_edges_{TYP.name}.rpt").read_text()
-    assert B.parse_sta_edges(text, res.chains, TYP.name)        # the report as written parses
+    assert S.parse_sta_edges(text, res.compared, TYP.name)        # the report as written parses
     with pytest.raises(CheckError):
-        B.parse_sta_edges(text[: len(text) // 2], res.chains, TYP.name)
+        S.parse_sta_edges(text[: len(text) // 2], res.compared, TYP.name)
     row = re.search(r"^.*mx4/X \(plx_mux4_1\)\n", text, re.M).group(0)
     with pytest.raises(CheckError):
-        B.parse_sta_edges(text.replace(row, "", 1), res.chains, TYP.name)
+        S.parse_sta_edges(text.replace(row, "", 1), res.compared, TYP.name)
     first = re.search(r"^(.*\^ a0 \(in\))$", text, re.M).group(1)
     with pytest.raises(CheckError):
-        B.parse_sta_edges(text.replace(first, first.replace("^", "v"), 1), res.chains, TYP.name)
+        S.parse_sta_edges(text.replace(first, first.replace("^", "v"), 1), res.compared, TYP.name)
 
 
 def test_garbled_spef_raises(blk, tmp_path):
@@ -590,10 +592,10 @@ def test_garbled_spef_raises(blk, tmp_path):
         p = tmp_path / f"{name}.spef"
         p.write_text(bad)
         with pytest.raises(CheckError):
-            B.read_spef(p)
+            R.read_spef(p)
     # a path net without parasitics
-    nets = B.read_spef(spef)
-    paths = B.find_chains(B.read_verilog(blk.results / "6_final.v"))
+    nets = R.read_spef(spef)
+    paths = P.trace_paths(R.read_verilog(blk.results / "6_final.v")).paths
     B.check_path_parasitics(paths, nets)
     del nets["nm4"]
     with pytest.raises(CheckError, match="nm4"):
@@ -616,9 +618,9 @@ def test_garbled_netlist_raises(blk, tmp_path):
         p = tmp_path / f"{name}.v"
         p.write_text(bad)
         with pytest.raises(CheckError):
-            B.find_chains(B.read_verilog(p))
-    chains, constants = B.trace(B.read_verilog(v))
-    assert sorted(c.name for c in chains) == sorted(TIMED) and sorted(c.out for c in constants) == sorted(CONSTANT)
+            P.trace_paths(R.read_verilog(p))
+    tr = P.trace_paths(R.read_verilog(v))
+    assert sorted(c.name for c in tr.paths) == sorted(TIMED) and sorted(c.out for c in tr.constants) == sorted(CONSTANT)
 
 
 def _tie_net(text: str) -> str:

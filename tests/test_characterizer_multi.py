@@ -6,23 +6,20 @@ with a transmission gate removed, or a missing one, fails."""
 import pytest
 
 from conftest import REPO
+from multi_common import pool_size
+from screen_common import small_facts
 from plaxel import CheckError
 from plaxel.cells import inputs
 from plaxel.corners import TYP
 from plaxel.signoff import spice, yosys_read
 from plaxel.views import liberty as L
 from plaxel.views import states as ST
-from plaxel.characterizer import latch, multi, run
+from plaxel.characterizer import latch, multi, multi_read, run
 from plaxel.characterizer.shape import read_shape, shape_deck
 
 MUX2, TGSW, INV = "plx_mux2_1", "plx_tgsw", "plx_inv_1"
 SCHEMATICS = REPO / "schematics"
-
-
-def small_facts(k):
-    f = L.kit_facts(k)
-    return L.KitFacts(f.path, f.attrs, f.cap_unit, f.kit_index_1, f.kit_index_2,
-                      [f.kit_index_1[1], f.kit_index_1[3]], [f.kit_index_2[1], f.kit_index_2[4]])
+WORKERS = pool_size()       # this file's ngspice pool (one run at a time)
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +28,7 @@ def characterized(tmp_path_factory):
         mp.setattr(run, "kit_facts", small_facts)
         nets = {c: SCHEMATICS / f"{c}.cdl" for c in (INV, MUX2, TGSW)}
         folder = tmp_path_factory.mktemp("multi")
-        data = run.characterize(nets, {c: 1.0 for c in nets}, (TYP,), folder, 2)
+        data = run.characterize(nets, {c: 1.0 for c in nets}, (TYP,), folder, WORKERS)
     text = L.liberty_text(data[TYP.name], TYP, small_facts(TYP))
     return data[TYP.name], text, folder
 
@@ -95,8 +92,8 @@ def test_a_schematic_without_a_transmission_gate_fails(characterized, tmp_path):
     jobs, meta = multi.table_jobs(sub, MUX2, TYP, facts, shape, tmp_path / "decks")
     keep = [k for k, m in enumerate(meta) if m.ex.pin == "A1"]
     with pytest.raises(CheckError, match="A1"):    # the output never crosses: a failed measurement, or its level
-        results = spice.run_decks([jobs[k] for k in keep], 2)
-        multi.read_tables([meta[k] for k in keep], results, facts, L.CellData(MUX2, 1.0))
+        results = spice.run_decks([jobs[k] for k in keep], WORKERS)
+        multi_read.read_tables([meta[k] for k in keep], results, facts, L.CellData(MUX2, 1.0))
 
 
 def test_a_missing_schematic_fails(tmp_path):

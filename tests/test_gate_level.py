@@ -3,19 +3,24 @@ instances included, with the library's Verilog models against the block's hand-w
 configuration written through the write port and every data vector driven; the netlist's outputs equal the
 model's. Damaged copies (patches under tests/cases/ applied to a copy of the repo: the 4:1 multiplexer's select
 pairs exchanged, the two switches' controls in the same sense) fail while the undamaged netlist passes; a
-missing netlist, database, model or cell models, a netlist Icarus cannot elaborate, ports that differ, a garbled
-Icarus output and a step count past its limit raise; each term of the verdict fails on one output of one step.
+missing netlist, database, model or cell models, a netlist of a cell the library lacks, cell models Icarus cannot
+elaborate, ports that differ, a garbled Icarus output and a step count past its limit raise; each term of the
+verdict fails on one output of one step; a hung iverilog, vvp or OpenROAD times out with CheckError and the
+command exits 2 (could not decide).
 The library's block is run once per session (tests/block_common.py)."""
+import json
 import re
 import shutil
 
 import pytest
 
-from block_common import block_result
+from block_common import block_result, sleeping_tool
 from conftest import REPO, patched_repo
 from plaxel import CheckError
 from plaxel import __main__ as cli
+from plaxel.signoff import block
 from plaxel.signoff import gate_level as G
+from plaxel.signoff import gate_level_bench as GB
 
 BLOCK = REPO / "blocks" / "plx_route"
 SOURCE = BLOCK / "plx_route.v"
@@ -134,16 +139,29 @@ def test_block_folder_without_a_role_raises(tmp_path, line):
         G.run_gate_level(SOURCE, blk, MODELS, tmp_path / "run")
 
 
-def test_netlist_icarus_cannot_elaborate_raises(tmp_path):
+def test_netlist_of_no_library_cell_or_cut_raises(tmp_path):
+    """An instance of a cell the library lacks is refused by Yosys before Icarus runs; a netlist cut before its
+    endmodule raises."""
     bad = tmp_path / "plx_route.v"
     bad.write_text(SOURCE.read_text().replace("plx_inv_2 ia2 ", "plx_nand2_1 ia2 ", 1))
-    with pytest.raises(CheckError, match="iverilog failed"):
+    with pytest.raises(CheckError, match="plx_nand2_1"):
         G.run_gate_level(bad, BLOCK, MODELS, tmp_path / "run")
     cut = tmp_path / "cut.v"
     text = SOURCE.read_text()
     cut.write_text(text[: text.index("endmodule")])
     with pytest.raises(CheckError):
         G.run_gate_level(cut, BLOCK, MODELS, tmp_path / "run2")
+
+
+def test_cell_models_icarus_cannot_elaborate_raises(tmp_path):
+    """Cell models without plx_inv_2: Yosys passes the netlist (the Liberty file has the cell), Icarus cannot
+    elaborate it."""
+    text = MODELS.read_text()
+    start = text.index("module plx_inv_2 ")
+    models = tmp_path / "plaxel.v"
+    models.write_text(text[:start] + text[text.index("endmodule", start) + len("endmodule"):])
+    with pytest.raises(CheckError, match="iverilog failed"):
+        G.run_gate_level(SOURCE, BLOCK, models, tmp_path / "run")
 
 
 def test_model_with_other_ports_raises(tmp_path):
@@ -159,7 +177,7 @@ def test_model_with_other_ports_raises(tmp_path):
 @pytest.mark.parametrize("limit,ok", [(2 ** 12, True), (2 ** 12 - 1, False)])
 def test_step_count_limit(monkeypatch, limit, ok):
     """16 configurations by 256 data vectors: 4096 steps, at the limit passes, one over fails."""
-    monkeypatch.setattr(G, "MAX_STEPS", limit)
+    monkeypatch.setattr(GB, "MAX_STEPS", limit)
     roles = G.block_roles(BLOCK)
     if ok:
         assert len(G.bench_ports(SOURCE, roles).data) == 8
@@ -212,3 +230,36 @@ def test_one_output_of_one_step_off_fails(net, model):
 def test_command_without_a_block_run_cannot_decide(tmp_path, capsys):
     assert cli.main(["gate-level", str(tmp_path / "no_run"), "--run-dir", str(tmp_path / "run")]) == 2
     assert "could not decide" in capsys.readouterr().err
+
+
+# --- a hung tool cannot decide -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tool", ["iverilog", "vvp"])
+def test_hung_icarus_times_out_and_cannot_decide(tmp_path, monkeypatch, capsys, tool):
+    """iverilog or vvp that never returns (a script that sleeps, first on PATH), the time-out made small: CheckError
+    with the time-out's message, and the command exits 2 (could not decide), not 1 (a mismatch)."""
+    sleeping_tool(monkeypatch, tmp_path / "bin", tool)
+    monkeypatch.setattr(G, "TIMEOUT_S", 1)
+    with pytest.raises(CheckError, match=f"{tool} timed out after 1 s"):
+        G.run_gate_level(SOURCE, BLOCK, MODELS, tmp_path / "run")
+    assert G.main(["--netlist", str(SOURCE), "--block", str(BLOCK), "--run-dir", str(tmp_path / "run2")]) == 2
+    err = capsys.readouterr().err
+    assert "could not decide" in err and f"{tool} timed out after 1 s" in err
+
+
+def test_hung_openroad_times_out_and_cannot_decide(tmp_path, monkeypatch, capsys):
+    """OpenROAD that never returns while it writes the routed netlist from a block run's database: CheckError with
+    the time-out's message, and the command on that run exits 2."""
+    sleeping_tool(monkeypatch, tmp_path / "bin", "openroad")
+    monkeypatch.setattr(block, "OPENROAD_TIMEOUT_S", 1)
+    run = tmp_path / "block_run"                       # a block run's record and database (never read)
+    res = block.results_dir(run, "plx_route")
+    res.mkdir(parents=True)
+    (res / "6_final.odb").write_bytes(b"")
+    (run / block.RECORD).write_text(json.dumps({"design": "plx_route", "block_dir": str(BLOCK),
+                                                "sdc": str(BLOCK / "constraint.sdc")}))
+    with pytest.raises(CheckError, match=r"OpenROAD \(write the routed netlist\) timed out after 1 s"):
+        G.routed_netlist(res / "6_final.odb", tmp_path / "out" / "plx_route_routed.v")
+    assert G.main([str(run), "--run-dir", str(tmp_path / "run")]) == 2
+    err = capsys.readouterr().err
+    assert "could not decide" in err and "timed out after 1 s" in err

@@ -2,37 +2,40 @@
 
 Each broken solution is a copy of the repo with its deliberate test bug applied to plaxel/labs/lab3/reference/
 (conftest.patched_repo); that folder of the copy is graded as a student's solution by this tree's grader, beside
-the reference, in one grading run (module-scoped, WORKERS workers). Each is compared with the reference item by
-item (grade_common.check_broken): the named items lose points, the items that need a lost item lose theirs, every
-other item keeps exactly the reference's points and status. Neither broken solution loses another item: both
-keep LVS (the schematic follows the layout) and area (the same 4 sites).
-Also here: the switch bench's sequences, expected levels, settled steps and isolation bound (just inside and just
-outside on each side), its refusals (not a switch, a netlist missing or with other pins, a sequence that does not
-write first), the handout and the starter against the lab's definition and the bench's figures, and the
-reference against the library.
+the reference, in one grading run (module-scoped, grade_common.graded_run with its WORKERS workers). Each is
+compared with the reference item by item (grade_common.check_broken): the named items lose points, the items that
+need a lost item lose theirs, every other item keeps exactly the reference's points and status. Neither broken
+solution loses another item: both keep LVS (the schematic follows the layout) and area (the same 4 sites).
+Also here, without ngspice: the switch bench's sequences, expected levels, settled steps, Pass levels and the
+isolation bound (just inside and just past each limit, on each side), one bad sample among good ones failing a
+corner with exactly one mismatched row, one corner failing while the other passes (both orders: no point, only
+the failing corner in the reasons), the step against the stated greatest capacitance on Y, its refusals (not a
+switch, a netlist missing or with other pins, a sequence that does not write first), the handout and the starter
+against the lab's definition and the bench's figures, and the reference against the library.
 """
+import math
 import re
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from conftest import REPO
-from grade_common import broken_solution, by_item, check_broken, check_reports, load_module, shapes, table
+from grade_common import (by_item, check_broken, check_deliberate, check_reference_equals_library, check_reports,
+                          graded_run, says, table)
 from plaxel import CheckError
 from plaxel.cells import CELLS
 from plaxel.corners import SLOW, TYP
 from plaxel.grade import switch as gsw
 from plaxel.grade import switch_bench as sb
-from plaxel.grade.items import AREA_BANDS, Reference
+from plaxel.grade.items import AREA_BANDS, Reference, corner_reasons
 from plaxel.grade.lab import load
-from plaxel.grade.run import grade
 from plaxel.library import instance_ports
-from plaxel.signoff import logic, logic_switch, storage
+from plaxel.signoff import logic, logic_switch, spice, storage
 
 LAB = load("lab3")
 LAB3 = REPO / "plaxel" / "labs" / "lab3"
 CELL = "plx_tgsw"
-WORKERS = 2                      # the team's rule while tests share the machine
 
 # patch -> {cell: named items that must lose points}, {cell: {item: why it loses too}}
 BROKEN = {
@@ -46,12 +49,7 @@ KEEPS_POINTS: set[str] = set()
 @pytest.fixture(scope="module")
 def graded(tmp_path_factory):
     """The reference and every broken solution graded once, in one run."""
-    base = tmp_path_factory.mktemp("grade3")
-    with ThreadPoolExecutor(WORKERS) as pool:
-        folders = list(pool.map(lambda patch: broken_solution(LAB, patch, base), BROKEN))
-    lines = []
-    result, ref = grade("lab3", [LAB.reference, *folders], base / "out", workers=WORKERS, say=lines.append)
-    return {g.name: g for g in result}, ref, base / "out", "\n".join(lines)
+    return graded_run(LAB, BROKEN, tmp_path_factory.mktemp("grade3"))
 
 
 def test_reference_scores_full_points(graded):
@@ -70,10 +68,6 @@ def test_broken_solution_loses_its_item_and_keeps_the_others(graded, patch):
     check_broken(LAB, graded[0], patch, BROKEN, KEEPS_POINTS)
 
 
-def _says(score, corner) -> bool:
-    return any(r.startswith(f"At {corner.name} ") for r in score.reasons)
-
-
 def _samples(score) -> list[tuple[int, float, str, int]]:
     """(step, volts, reads, expected) of every output row quoted in the reasons."""
     found = []
@@ -89,7 +83,7 @@ def test_lost_items_say_why(graded):
     result, _, _, _ = graded
     on_c = by_item(result["grader_lab3_pmos_gate_on_c"])
     for key in ("pass", "isolate"):
-        assert _says(on_c[CELL, key], TYP) and _says(on_c[CELL, key], SLOW), on_c[CELL, key].reasons
+        assert says(on_c[CELL, key], TYP) and says(on_c[CELL, key], SLOW), on_c[CELL, key].reasons
     # Pass: a 1 through the NMOS alone stops between the levels (its Vth below VDD), against the load.
     passed = _samples(on_c[CELL, "pass"])
     assert passed and all(reads == "None" and want == 1 for _, _, reads, want in passed), passed
@@ -99,7 +93,7 @@ def test_lost_items_say_why(graded):
     assert "C and CB driven by the reference plx_cfgbit's Q and QB" in on_c[CELL, "pass"].reasons[0]
 
     missing = by_item(result["grader_lab3_pmos_missing"])
-    assert _says(missing[CELL, "pass"], TYP) and _says(missing[CELL, "pass"], SLOW)
+    assert says(missing[CELL, "pass"], TYP) and says(missing[CELL, "pass"], SLOW)
     assert all(reads == "None" and want == 1 for _, _, reads, want in _samples(missing[CELL, "pass"]))
     assert sum(f"at {c.name}" in i for c in gsw.CORNERS for i in missing[CELL, "isolate"].info) == 2
 
@@ -183,7 +177,106 @@ def test_isolation_bound_just_inside_and_just_outside_on_each_side(corner):
     assert not sb.settled(sb.ISOLATE, unsettled) and sb.ISOLATE[unsettled][3] == 0
     assert sb.judge(CELL, "isolate", sb.ISOLATE, unsettled, "Y", 2 * bound, 0, vdd)[0]
     assert sb.judge(CELL, "pass", sb.PASS, 1, "Y", 2 * bound, 0, vdd)[0]
-    assert not sb.judge(CELL, "pass", sb.PASS, 1, "Y", (logic.LOW_FRAC + 0.01) * vdd, 0, vdd)[0]
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+def test_pass_levels_just_inside_and_just_past_each_threshold(corner):
+    """In PASS, Y reads its level from HIGH_FRAC x VDD up (a 1) and up to LOW_FRAC x VDD (a 0): a sample a
+    microvolt inside each threshold passes, one a microvolt past it fails."""
+    vdd, eps = corner.vdd, 1e-6
+    rows = sb.expected(CELL, sb.PASS)
+    for want, limit, inside in ((1, logic.HIGH_FRAC * vdd, 1), (0, logic.LOW_FRAC * vdd, -1)):
+        k = next(k for k, row in enumerate(rows) if row["Y"] == want and "Y" in sb.judged(CELL, "pass", row))
+        assert sb.judge(CELL, "pass", sb.PASS, k, "Y", limit + inside * eps, want, vdd)[0], (want, k)
+        assert not sb.judge(CELL, "pass", sb.PASS, k, "Y", limit - inside * eps, want, vdd)[0], (want, k)
+
+
+def _fake_run(values):
+    """A stand-in for spice.run_deck that writes the deck (so that logic.check_deck reads it) and returns values."""
+    def run(run_dir, title, body, names, corner=None, **kw):
+        spice.write_deck(Path(run_dir), title, body)
+        assert set(names) == set(values)
+        return dict(values)
+    return run
+
+
+def _good_samples(name: str, vdd: float) -> dict[str, float]:
+    """Every sample of a sequence at its expected rail (the output where it is not judged too)."""
+    rows = sb.expected(CELL, sb.SEQUENCES[name])
+    return {f"s{k}_{p.lower()}": row[p] * vdd for k, row in enumerate(rows) for p in sb.shown(CELL)}
+
+
+@pytest.mark.parametrize("name", sorted(sb.SEQUENCES))
+def test_check_corner_flags_one_bad_sample_among_good_ones(tmp_path, monkeypatch, name):
+    """One judged sample off (Y between the levels, or in ISOLATE at a settled step past the bound) among good
+    ones: the corner fails with exactly that one MISMATCH row; with every sample good it passes."""
+    subs = sb.subckts(sb.schematic_netlists(CELL, REPO), CELL)
+    seq, vdd = sb.SEQUENCES[name], SLOW.vdd
+    good = _good_samples(name, vdd)
+    monkeypatch.setattr(spice, "run_deck", _fake_run(good))
+    res = sb.check_corner(subs, CELL, SLOW, name, tmp_path / "good")
+    assert res.ok and not [r for r in res.rows if r.endswith("MISMATCH")], res.rows
+    rows = sb.expected(CELL, seq)
+    judged_y = [k for k, row in enumerate(rows) if "Y" in sb.judged(CELL, name, row)]
+    bad = {judged_y[-1]: vdd / 2}
+    if name == "isolate":
+        k = next(k for k in judged_y if sb.settled(seq, k))
+        bad[k] = rows[k]["Y"] * vdd + (1 - 2 * rows[k]["Y"]) * 2 * logic_switch.ISOLATION_FRAC * vdd
+    for k, v in bad.items():
+        monkeypatch.setattr(spice, "run_deck", _fake_run({**good, f"s{k}_y": v}))
+        res = sb.check_corner(subs, CELL, SLOW, name, tmp_path / f"bad{k}")
+        mism = [r for r in res.rows if r.endswith("MISMATCH")]
+        assert not res.ok and len(mism) == 1 and mism[0].startswith(f"step {k} "), mism
+
+
+def _switch_run(tmp_path) -> SimpleNamespace:
+    ref = Reference(netlists={c: tmp_path / f"{c}.spice" for c in sb.bench_cells()})
+    for key in ("pass", "isolate"):
+        ref.figures[CELL, key] = tuple(sb.bench_cells())
+    return SimpleNamespace(cell=CELL, ref=ref, run=tmp_path)
+
+
+@pytest.mark.parametrize("name", sorted(sb.SEQUENCES))
+@pytest.mark.parametrize("failing", [TYP, SLOW])
+def test_one_corner_failing_costs_the_item_and_is_named_alone(tmp_path, monkeypatch, name, failing):
+    """The switch items at typ and slow, one failing and the other passing, in both orders: no point, the
+    failing corner (and only it) in the reasons, the passing one in the info."""
+    good = next(c for c in gsw.CORNERS if c is not failing)
+
+    def check_cell(nets, cell, item, run_dir, corners):
+        return [logic.CornerResult(cell, c.name, c is not failing,
+                                   [] if c is not failing else ["step 3 (write 0, A 1, H 0): Y = 0.60000 V, "
+                                                                "reads None, expected 0  MISMATCH"]) for c in corners]
+    monkeypatch.setattr(sb, "check_cell", check_cell)
+    monkeypatch.setattr(gsw, "student_netlist", lambda r: tmp_path / "student.spice")
+    share, reasons, info = gsw._item(_switch_run(tmp_path), name)
+    assert share == 0.0
+    assert says(SimpleNamespace(reasons=reasons), failing) and not says(SimpleNamespace(reasons=reasons), good)
+    assert reasons[1].startswith("step 3 ") and len(reasons) == 2, reasons
+    assert len(info) == 1 and f"at {good.name} " in info[0] and failing.name not in info[0], info
+
+
+def test_corner_reasons_refuse_results_that_do_not_match_the_corners():
+    one = [logic.CornerResult(CELL, TYP.name, True)]
+    with pytest.raises(CheckError, match="1 results for the 2 corners"):
+        corner_reasons(gsw.CORNERS, one, str, lambda label, n: label)
+
+
+def test_the_step_settles_the_stated_capacitance():
+    """Y settles through HOLD_R_OHM on C_MAX_F: to its level (LOW_FRAC from the rail, the same as 1 - HIGH_FRAC)
+    within the step that changes the bit or H, and within ISOLATION_FRAC of the rail by the first settled step's
+    end, as many steps after as settled() says."""
+    tau = sb.HOLD_R_OHM * sb.C_MAX_F
+    assert sb.STEP_S == logic_switch.SWITCH_PERIOD_S
+    assert sb.STEP_S >= math.log(1 / logic.LOW_FRAC) * tau and logic.LOW_FRAC == pytest.approx(1 - logic.HIGH_FRAC)
+    change = 3                                        # H changes at the start of this step, nothing after it
+    seq = ((1, 1, 0, 0),) + ((0, 1, 0, 0),) * (change - 1) + ((0, 1, 0, 1),) * 4
+    first = next(k for k in range(change, len(seq)) if sb.settled(seq, k))
+    steps = first - change + 1
+    assert steps == 3
+    assert steps * sb.STEP_S >= math.log(1 / logic_switch.ISOLATION_FRAC) * tau
+    # And not far below what the three steps settle (less than 10 fF below it): the stated figure is not idle.
+    assert (steps * sb.STEP_S) / (math.log(1 / logic_switch.ISOLATION_FRAC) * sb.HOLD_R_OHM) < sb.C_MAX_F + 10e-15
 
 
 def test_the_bench_refuses_missing_or_wrong_netlists(tmp_path):
@@ -219,14 +312,7 @@ def test_the_deck_is_the_corners_and_wires_the_bit_to_the_switch(tmp_path, name)
 # ------------------------------------------------------------------ the lab's files
 
 def test_reference_equals_the_library():
-    assert (LAB.reference / f"{CELL}.py").read_text() == (REPO / "plaxel" / "cells" / f"{CELL}.py").read_text()
-    for cell in (CELL, *LAB.support):
-        assert (LAB.reference / f"{cell}.cdl").read_text() == (REPO / "schematics" / f"{cell}.cdl").read_text(), cell
-    for cell in LAB.support:
-        mod = load_module(LAB.reference / f"{cell}.py", f"ref3_{cell}")
-        assert shapes(mod.draw()) == shapes(CELLS[cell].draw()), cell
-    assert sorted(p.name for p in LAB.reference.iterdir() if p.suffix in (".py", ".cdl")) == sorted(
-        f"{c}{s}" for c in (CELL, *LAB.support) for s in (".py", ".cdl"))
+    check_reference_equals_library(LAB, "ref3")
 
 
 def test_starter_has_the_cell_with_the_handout_ports():
@@ -255,6 +341,7 @@ def test_handout_states_the_lab_definition():
     assert f"A is driven by the library's {sb.SOURCE}" in flat
     assert f"Y loads a {sb.LOAD} and is tied through {sb.HOLD_R_OHM / 1e3:g} kOhm to H" in flat
     assert f"a step of {sb.STEP_S * 1e9:g} ns" in flat and f"the reference {sb.BIT}" in flat
+    assert f"through the {sb.HOLD_R_OHM / 1e3:g} kOhm with up to {sb.C_MAX_F * 1e15:g} fF on Y" in flat
     assert f"within {logic_switch.ISOLATION_FRAC:.1%} of VDD of H's rail".replace("%", " %") in flat
     assert f"({TYP.vdd * logic_switch.ISOLATION_FRAC * 1e3:g} mV at typ, " \
            f"{SLOW.vdd * logic_switch.ISOLATION_FRAC * 1e3:g} mV at slow" in flat
@@ -284,5 +371,4 @@ def test_a_reference_without_the_bench_cannot_be_graded_against():
 
 
 def test_broken_solutions_say_they_are_deliberate_test_bugs():
-    for patch in BROKEN:
-        assert (REPO / "tests" / "cases" / f"{patch}.patch").read_text().startswith("# Deliberate test bug"), patch
+    check_deliberate(BROKEN)

@@ -3,30 +3,34 @@ course specification's "mux data and select pins exchanged", and tests/cases/gra
 
 Each broken solution is a copy of the repo with its deliberate test bug applied to plaxel/labs/lab4/reference/
 (conftest.patched_repo); that folder of the copy is graded as a student's solution by this tree's grader, beside
-the reference, in one grading run (module-scoped, WORKERS workers). Each is compared with the reference item by
-item (grade_common.check_broken): the named items lose points, the items that need a lost item lose theirs (the
-exchanged pins lose Function, so Delay is not graded), every other item of both cells keeps exactly the
-reference's points and status. Neither broken solution loses another item: both keep LVS (the schematic follows
-the layout) and area.
-Also here: the function bench's vectors (each data input alone under each select code), the truth table from the
-cells' functions, the data arcs of the delay item and their codes, the slowest arc judged in either order, the
-refusals (a cell without complementary selects, a vector outside the cell's use), the reference's delays from the
-lab's own bench, the handout and the starter against the lab's definition, and the reference against the library.
+the reference, in one grading run (module-scoped, grade_common.graded_run with its WORKERS workers). Each is
+compared with the reference item by item (grade_common.check_broken): the named items lose points, the items that
+need a lost item lose theirs (the exchanged pins lose Function, so Delay is not graded), every other item of both
+cells keeps exactly the reference's points and status. Neither broken solution loses another item: both keep LVS
+(the schematic follows the layout) and area.
+Also here, without ngspice: the function bench's vectors (each data input alone under each select code), the
+truth table from the cells' functions and its refusal of a vector outside the cell's use, the data arcs of the
+delay item and their codes, a delay of 0 or less refused on either edge, the slowest arc judged in either order,
+one corner failing while the other passes (both orders), the refusal of a cell without complementary selects,
+the reference's delays from the lab's own bench, the handout (the reference's widths read from its schematics)
+and the starter against the lab's definition, the reference against the library, and the imports a student's
+module is flagged for (in process and through the sandbox).
 """
 import re
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from conftest import REPO
-from grade_common import broken_solution, by_item, check_broken, check_reports, load_module, shapes, table
+from grade_common import (by_item, check_broken, check_deliberate, check_reference_equals_library, check_reports,
+                          graded_run, load_module, says, table)
 from plaxel import CheckError
 from plaxel.cells import CELLS
 from plaxel.corners import SLOW, TYP
-from plaxel.grade import bench, mux
+from plaxel.grade import bench, imports, mux, sandbox
 from plaxel.grade.items import AREA_BANDS, DELAY_BANDS, delay_share
 from plaxel.grade.lab import load
-from plaxel.grade.run import grade
 from plaxel.library import instance_ports
 from plaxel.signoff import logic, spice
 from plaxel.views.liberty import evaluate
@@ -34,7 +38,6 @@ from plaxel.views.liberty import evaluate
 LAB = load("lab4")
 LAB4 = REPO / "plaxel" / "labs" / "lab4"
 MUX2, MUX4 = "plx_mux2_1", "plx_mux4_1"
-WORKERS = 2                      # the team's rule while tests share the machine
 
 # patch -> {cell: named items that must lose points}, {cell: {item: why it loses too}}
 BROKEN = {
@@ -52,12 +55,7 @@ CODES = {MUX2: {"A0": {"S": 0}, "A1": {"S": 1}},
 @pytest.fixture(scope="module")
 def graded(tmp_path_factory):
     """The reference and every broken solution graded once, in one run."""
-    base = tmp_path_factory.mktemp("grade4")
-    with ThreadPoolExecutor(WORKERS) as pool:
-        folders = list(pool.map(lambda patch: broken_solution(LAB, patch, base), BROKEN))
-    lines = []
-    result, ref = grade("lab4", [LAB.reference, *folders], base / "out", workers=WORKERS, say=lines.append)
-    return {g.name: g for g in result}, ref, base / "out", "\n".join(lines)
+    return graded_run(LAB, BROKEN, tmp_path_factory.mktemp("grade4"))
 
 
 def test_reference_scores_full_points(graded):
@@ -85,15 +83,11 @@ def test_broken_solution_loses_its_item_and_keeps_the_others(graded, patch):
     check_broken(LAB, graded[0], patch, BROKEN, KEEPS_POINTS)
 
 
-def _says(score, corner) -> bool:
-    return any(r.startswith(f"At {corner.name} ") for r in score.reasons)
-
-
 def test_lost_items_say_why(graded):
     result, _, _, _ = graded
     swapped = by_item(result["grader_mux_pins_swapped"])
     fn = swapped[MUX2, "function"]
-    assert _says(fn, TYP) and _says(fn, SLOW), fn.reasons
+    assert says(fn, TYP) and says(fn, SLOW), fn.reasons
     assert "differs from the function" in fn.reasons[0]
     assert swapped[MUX2, "lvs"].points == swapped[MUX2, "lvs"].max          # LVS cannot see it
     assert swapped[MUX2, "delay"].status == "blocked" and "Function" in swapped[MUX2, "delay"].reasons[0]
@@ -179,6 +173,51 @@ def test_the_function_deck_drives_each_pair_complementary(tmp_path):
         assert all(abs(float(a) + float(b) - SLOW.vdd) < 1e-9 for a, b in zip(lo[1::2], hi[1::2]))
 
 
+def test_truth_table_refuses_a_vector_outside_the_cells_use(monkeypatch):
+    legal = mux.vectors(MUX2)
+    assert mux.truth_table(MUX2)[2]
+    monkeypatch.setattr(mux, "vectors", lambda cell: legal + [{"A0": 0, "A1": 1, "S": 1, "SB": 1}])
+    with pytest.raises(CheckError, match="outside the cell's use"):
+        mux.truth_table(MUX2)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("value, refused", [(0.0, True), (-1e-12, True), (1e-15, False)])
+def test_delays_refuse_a_non_positive_delay(tmp_path, monkeypatch, edge, value, refused):
+    """An arc whose output crossed half VDD before its input (a delay of 0 or less) on either edge is refused;
+    the least positive delay is kept."""
+    def run_deck(run_dir, title, body, names, corner=None, **kw):
+        return {"d_rise": 80e-12, "d_fall": 90e-12, f"d_{edge}": value}
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    netlist = REPO / "schematics" / f"{MUX2}.cdl"
+    if refused:
+        with pytest.raises(CheckError, match="crossed half VDD before"):
+            mux.delays(netlist, MUX2, tmp_path)
+    else:
+        got = mux.delays(netlist, MUX2, tmp_path)
+        assert got[f"A0->X, A0 {edge}"] == value and len(got) == 4
+
+
+@pytest.mark.parametrize("failing", [TYP, SLOW])
+def test_one_corner_failing_costs_the_function_and_is_named_alone(tmp_path, monkeypatch, failing):
+    """The function item at typ and slow, one failing and the other passing, in both orders: no point, the
+    failing corner (and only it) in the reasons, the passing one in the info."""
+    good = next(c for c in mux.CORNERS if c is not failing)
+
+    def check_logic(netlist, cell, corner, ins, outs, table_, run_dir):
+        bad = corner is failing
+        return logic.CornerResult(cell, corner.name, not bad, ["dc 0101 -> X = 0.6 V, reads None  MISMATCH"] if bad
+                                  else ["dc 0101 -> X = 1.2 V, reads 1"])
+    monkeypatch.setattr(logic, "check_logic", check_logic)
+    monkeypatch.setattr(mux, "student_netlist", lambda r: tmp_path / "student.spice")
+    r = SimpleNamespace(cell=MUX2, run=tmp_path, model=None)
+    share, reasons, info = mux.function_item(r)
+    assert share == 0.0 and r.model[0] == mux.truth_table(MUX2)[0]
+    assert says(SimpleNamespace(reasons=reasons), failing) and not says(SimpleNamespace(reasons=reasons), good)
+    assert reasons[1] == "dc 0101 -> X = 0.6 V, reads None" and len(reasons) == 2, reasons
+    assert len(info) == 1 and f"at {good.name} " in info[0] and failing.name not in info[0], info
+
+
 def test_delay_judges_the_slowest_arc_in_either_order():
     ref = {f"A{k}->X, A{k} {e}": 120e-12 for k in range(4) for e in ("rise", "fall")}
     for slow_arc in ("A0->X, A0 rise", "A3->X, A3 fall"):
@@ -194,15 +233,7 @@ def test_delay_judges_the_slowest_arc_in_either_order():
 # ------------------------------------------------------------------ the lab's files
 
 def test_reference_equals_the_library():
-    for cell in LAB.cells:
-        assert (LAB.reference / f"{cell}.py").read_text() == (REPO / "plaxel" / "cells" / f"{cell}.py").read_text()
-    for cell in (*LAB.cells, *LAB.support):
-        assert (LAB.reference / f"{cell}.cdl").read_text() == (REPO / "schematics" / f"{cell}.cdl").read_text(), cell
-    for cell in LAB.support:
-        mod = load_module(LAB.reference / f"{cell}.py", f"ref4_{cell}")
-        assert shapes(mod.draw()) == shapes(CELLS[cell].draw()), cell
-    assert sorted(p.name for p in LAB.reference.iterdir() if p.suffix in (".py", ".cdl")) == sorted(
-        f"{c}{s}" for c in (*LAB.cells, *LAB.support) for s in (".py", ".cdl"))
+    check_reference_equals_library(LAB, "ref4")
 
 
 def test_starter_has_every_cell_with_the_handout_ports():
@@ -236,6 +267,42 @@ def test_handout_states_the_lab_definition():
     assert f"python -m plaxel grade {LAB.name} MY_SOLUTION --out OUT" in text
 
 
+def _pass_widths(cell: str) -> dict[tuple[str, str], float]:
+    """(device kind, the net it passes from) -> W in um of every transmission-gate device of the reference's
+    schematic: a device between two signal nets (neither a rail), written output first."""
+    sub = (LAB.reference / f"{cell}.cdl").read_text()
+    found = {}
+    for line in spice.logical_lines(sub):
+        words = line.split()
+        if not words[0].upper().startswith("M"):
+            continue
+        _, out, _, src, _, model, *params = words
+        if {out, src} & {"VDD", "VSS"}:
+            continue
+        size = dict(p.split("=") for p in params)
+        assert size["l"] == "0.13u", line
+        found[model.split("_")[-1], src] = float(size["w"].rstrip("u"))
+    return found
+
+
+def test_handout_states_the_reference_widths():
+    """The transmission gates' widths the handout states, read from the reference's schematics: one NMOS width,
+    the usual PMOS width, and the PMOS of plx_mux4_1 narrower than it, by the net each passes."""
+    flat = " ".join((LAB4 / "README.md").read_text().split())
+    widths = {c: _pass_widths(c) for c in LAB.cells}
+    every = [(kind, w) for c in LAB.cells for (kind, _), w in widths[c].items()]
+    (nmos,) = {w for kind, w in every if kind == "nmos"}
+    pmos = max(w for kind, w in every if kind == "pmos")
+    assert f"(NMOS {nmos:.2f} um, PMOS {pmos:.2f} um, L 0.13 um;" in flat
+    assert all(w == pmos for (kind, _), w in widths[MUX2].items() if kind == "pmos")
+    narrow = {}
+    for (kind, src), w in widths[MUX4].items():
+        if kind == "pmos" and w != pmos:
+            narrow.setdefault(w, []).append(src)
+    ((w, nets),) = narrow.items()
+    assert f"there the PMOS passing {', '.join(sorted(nets)[:-1])} and {sorted(nets)[-1]} are {w:.2f} um wide" in flat
+
+
 def test_lab_definition():
     assert [(i.key, i.points) for i in LAB.items] == [("template", 2), ("drc", 3), ("lvs", 3), ("function", 3),
                                                       ("area", 2), ("delay", 2)]
@@ -243,6 +310,49 @@ def test_lab_definition():
     assert set(LAB.extra) == {"function", "delay"} and set(LAB.prepare) == {"delay"}
 
 
+# ------------------------------------------------------------------ the modules a student's module may import
+
+STUDENT = {
+    "plan": "from plaxel.cells import mux4_plan as P\n",
+    "plan_names": "from plaxel.cells.mux4_plan import TOP, RUN\n",
+    "tgate": "from plaxel.cells import tgate\n",
+    "cells": "from plaxel.cells import CELLS\n",
+    "dotted": "import plaxel.cells.plx_inv_1\n",
+    "package": "from plaxel import cells\n",
+    "at_run_time": "import importlib\nPLAN = importlib.import_module('plaxel.cells.mux4_plan').plan\n",
+    "allowed": "from plaxel.cells.draw import cont, frame, pin, rect\nfrom plaxel.cells import draw\n"
+               "from plaxel.rules import RULES as R\nfrom plaxel import template as T\n",
+}
+FLAGGED = {"plan": ["plaxel.cells.mux4_plan"], "plan_names": ["plaxel.cells.mux4_plan"],
+           "tgate": ["plaxel.cells.tgate"], "cells": ["plaxel.cells.CELLS"], "dotted": ["plaxel.cells.plx_inv_1"],
+           "package": ["plaxel.cells"], "at_run_time": ["plaxel.cells.mux4_plan"], "allowed": []}
+
+
+def _student(folder: Path, head: str) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{MUX2}.py").write_text(f"import gdstk\n{head}\ndef draw():\n    return gdstk.Cell({MUX2!r})\n")
+    return folder
+
+
+@pytest.mark.parametrize("name", sorted(STUDENT))
+def test_imports_beyond_the_allowed_helpers_are_flagged(tmp_path, name):
+    """Anything under plaxel.cells but plaxel.cells.draw (the plan, the transmission-gate helpers, CELLS, a
+    finished cell, the package, an import at run time) is flagged; the allowed helpers are not."""
+    folder = _student(tmp_path / name, STUDENT[name])
+    mod = load_module(folder / f"{MUX2}.py", f"student_{name}")
+    assert imports.library_imports(mod, folder) == FLAGGED[name]
+
+
+def test_a_sandboxed_module_importing_the_plan_is_flagged(tmp_path):
+    """Through the sandbox, as the grader runs it: the module that imports mux4_plan draws its cell and is
+    flagged; one that imports only the allowed helpers is not."""
+    folder = _student(tmp_path / "solution", STUDENT["plan"])
+    run = sandbox.run_module(f"{MUX2}.py", MUX2, folder, tmp_path / "run", tmp_path / "out" / f"{MUX2}.gds")
+    assert run.gds is not None and run.imported == ["plaxel.cells.mux4_plan"], run
+    clean = _student(tmp_path / "clean", STUDENT["allowed"])
+    run = sandbox.run_module(f"{MUX2}.py", MUX2, clean, tmp_path / "run_clean", tmp_path / "out2" / f"{MUX2}.gds")
+    assert run.gds is not None and run.imported == [], run
+
+
 def test_broken_solutions_say_they_are_deliberate_test_bugs():
-    for patch in BROKEN:
-        assert (REPO / "tests" / "cases" / f"{patch}.patch").read_text().startswith("# Deliberate test bug"), patch
+    check_deliberate(BROKEN)

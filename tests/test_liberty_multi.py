@@ -2,16 +2,19 @@
 over the sensitising states (unequal tables in both orders; the least in its place is caught), timing_sense
 from the states' measured senses (both -> non_unate, one -> that one; an unsettled or garbled state fails),
 the states themselves (no complementary pair equal, a complement following its partner in the decks and the DC
-states), the reader of the decks' results end to end (a complement's arc read from its own edge, its sense
-flipped), the writer (three_state text, timing groups from the arc pins only, leakage of the legal states only,
-each refused when garbled), the compare rule on a select arc, and OpenSTA and Yosys reading the files."""
+states), the decks (a garbled request refused: instance edges, a pin-charge instance of one edge, a state that
+sets the pin or does not sensitise the arc; the time step of a heavy deck just under and at HEAVY_COARSE_FROM_S
+and of a light one), the reader of the decks' results end to end (a complement's arc read from its own edge, its
+sense flipped; a pin charge missing in one state refused), the writer (three_state text, timing groups from the
+arc pins only, leakage of the legal states only, each refused when garbled; an arc that no state sensitises
+refused), the compare rule on a select arc, and OpenSTA and Yosys reading the files."""
 import re
 
 import pytest
 
 from conftest import REPO
 from multi_common import MULTI, MUXES, SWITCHES, cell_data, kit_facts, multi_liberty, sense_of_arc
-from screen_common import two_rounds
+from screen_common import fake_shape, small_facts, two_rounds
 from plaxel import CheckError
 from plaxel.cells import CELLS, inputs, outputs
 from plaxel.corners import SLOW, TYP
@@ -19,9 +22,8 @@ from plaxel.figures import least
 from plaxel.signoff import spice, yosys_read
 from plaxel.views import liberty as L
 from plaxel.views import states as ST
-from plaxel.characterizer import decks, multi
+from plaxel.characterizer import decks, multi, multi_read
 from plaxel.characterizer import multi_decks as MD
-from plaxel.characterizer.shape import Shape
 
 MUX2, MUX4, TGSW = "plx_mux2_1", "plx_mux4_1", "plx_tgsw"
 POS, NEG, NON = "positive_unate", "negative_unate", "non_unate"
@@ -41,8 +43,8 @@ def test_worst_over_states_is_the_pointwise_greatest(monkeypatch, order, reducer
     a, b = [[1.0, 5.0], [4.0, 0.5]], [[3.0, 2.0], [1.0, 6.0]]
     tabs = [a, b] if order == 0 else [b, a]
     if reducer:
-        monkeypatch.setattr(multi, "greatest", least)
-    got = multi.worst_over_states(tabs)
+        monkeypatch.setattr(multi_read, "greatest", least)
+    got = multi_read.worst_over_states(tabs)
     assert (got == [[3.0, 5.0], [4.0, 6.0]]) == (reducer is None)
 
 
@@ -50,19 +52,19 @@ def test_worst_over_states_is_the_pointwise_greatest(monkeypatch, order, reducer
                                   [[[1.0, 2.0]], [[1.0, 2.0], [3.0, 4.0]]]])
 def test_worst_over_no_state_or_a_missing_entry_fails(tabs):
     with pytest.raises(CheckError):
-        multi.worst_over_states(tabs)
+        multi_read.worst_over_states(tabs)
 
 
 @pytest.mark.parametrize("senses,want", [([POS], POS), ([NEG, NEG], NEG), ([POS, NEG], NON), ([NEG, POS, POS], NON)])
 def test_sense_over_the_states(senses, want):
-    assert multi.combine_sense(senses) == want
-    assert multi.combine_sense(list(reversed(senses))) == want
+    assert multi_read.combine_sense(senses) == want
+    assert multi_read.combine_sense(list(reversed(senses))) == want
 
 
 @pytest.mark.parametrize("senses", [[], [NON], ["rising"], [POS, ""]])
 def test_no_sense_or_a_garbled_one_fails(senses):
     with pytest.raises(CheckError):
-        multi.combine_sense(senses)
+        multi_read.combine_sense(senses)
 
 
 # ------------------------------------------------------------------ one state's point
@@ -81,7 +83,7 @@ def _point(vdd, hi, *, v1r=None, v1f=None):
 def test_a_point_reads_its_edges_and_the_complements_own(hi):
     v = TYP.vdd
     res, st = _point(v, hi)
-    (sp, fp), (sc, fc) = multi.read_point(res, 0, 0, st, 1, v, "here")
+    (sp, fp), (sc, fc) = multi_read.read_point(res, 0, 0, st, 1, v, "here")
     assert (sp, sc) == ((POS, NEG) if hi else (NEG, POS))
     # The output rises after the pin rises when it follows the pin, else after the pin falls.
     up, down = ("r", "f") if hi else ("f", "r")
@@ -96,10 +98,10 @@ def test_a_point_settled_just_inside_passes_just_outside_fails(frac, passes):
     v = TYP.vdd
     res, st = _point(v, 1, v1r=(1 - frac) * v)
     if passes:
-        multi.read_point(res, 0, 0, st, 1, v, "here")
+        multi_read.read_point(res, 0, 0, st, 1, v, "here")
     else:
         with pytest.raises(CheckError, match="after the pin rose"):
-            multi.read_point(res, 0, 0, st, 1, v, "here")
+            multi_read.read_point(res, 0, 0, st, 1, v, "here")
 
 
 @pytest.mark.parametrize("garble", [dict(v1r=0.0), dict(v1f=1.2), dict(v1r=0.6)])
@@ -107,7 +109,7 @@ def test_a_garbled_point_fails(garble):
     v = TYP.vdd
     res, st = _point(v, 1, **garble)
     with pytest.raises(CheckError):
-        multi.read_point(res, 0, 0, st, 1, v, "here")
+        multi_read.read_point(res, 0, 0, st, 1, v, "here")
 
 
 # ------------------------------------------------------------------ the states
@@ -157,12 +159,6 @@ def test_a_garbled_complement_or_three_state_fails(monkeypatch):
         multi.experiments(TGSW)
 
 
-def _fake_shape() -> Shape:
-    pts = [(-0.9, 0.0), (-0.5, 0.2 - 0.4 / 3), (0.5, 0.8 + 0.4 / 3), (0.9, 1.0)]
-    pts = [(t, min(max(u, 0.0), 1.0)) for t, u in pts]
-    return Shape(pts, pts)
-
-
 @pytest.mark.parametrize("attr,value", [("input_threshold_pct_fall", "49"), ("slew_upper_threshold_pct_fall", "79")])
 def test_a_complement_needs_mirrored_thresholds(attr, value):
     """A complement's ramp is its partner's mirror: thresholds that do not mirror each other are refused (the
@@ -172,11 +168,58 @@ def test_a_complement_needs_mirrored_thresholds(attr, value):
     sub = spice.read_subckt(REPO / "schematics" / f"{MUX2}.cdl", MUX2)
     (s,) = [ex for ex in multi.experiments(MUX2) if ex.pin == "S"]
     (a0,) = [ex for ex in multi.experiments(MUX2) if ex.pin == "A0"]
-    args = (TYP, bad, _fake_shape(), 0.1, None, [0.01], set(), True)
+    args = (TYP, bad, fake_shape(), 0.1, None, [0.01], set(), True)
     with pytest.raises(CheckError, match="mirror"):
         MD.deck(sub, s.pin, s.comps, s.out, *args[:4], s.states, *args[5:])
     MD.deck(sub, a0.pin, a0.comps, a0.out, *args[:4], a0.states, *args[5:])
-    MD.deck(sub, s.pin, s.comps, s.out, TYP, f, _fake_shape(), 0.1, s.states, [0.01], set(), True)
+    MD.deck(sub, s.pin, s.comps, s.out, TYP, f, fake_shape(), 0.1, s.states, [0.01], set(), True)
+
+
+def _deck_of(pin: str, **kw):
+    """MD.deck of a plx_mux2_1 experiment at one slew and load, its arguments changed by kw."""
+    sub = spice.read_subckt(REPO / "schematics" / f"{MUX2}.cdl", MUX2)
+    (ex,) = [ex for ex in multi.experiments(MUX2) if ex.pin == pin]
+    args = dict(sub=sub, pin=ex.pin, comps=ex.comps, out=ex.out, corner=TYP, facts=kit_facts(TYP),
+                shape=fake_shape(), slew=0.1, states=ex.states, loads=[0.01], charge=set(), arc=True)
+    return MD.deck(**{**args, **kw})
+
+
+@pytest.mark.parametrize("pin,kw,match", [
+    ("A0", dict(edges=["rf"]), "instance edges"),                          # one string for two states
+    ("A0", dict(edges=["rf", ""]), "instance edges"),
+    ("A0", dict(edges=["rf", "rx"]), "instance edges"),
+    ("A0", dict(edges=["rf", "r"], charge={(1, 0)}), "needs both edges"),
+    ("A0", dict(states=[MD.State({"A0": 1, "A1": 0, "S": 0, "SB": 1}, 1, 0)]), "sets the pin"),
+    ("S", dict(states=[MD.State({"A0": 0, "A1": 1, "SB": 0}, 1, 0)]), "sets the pin"),
+    ("A0", dict(states=[MD.State({"A1": 0, "S": 1, "SB": 0}, 0, 0)]), "does not sensitise"),
+    ("A0", dict(states=[MD.State({"A1": 0, "S": 0, "SB": 1}, None, 0)]), "does not sensitise"),
+])
+def test_a_garbled_deck_request_fails(pin, kw, match):
+    _deck_of(pin)                                         # the experiment as it is: a deck
+    _deck_of(pin, edges=["rf", "r"], charge={(0, 0)})     # a pin-charge instance of a state with both edges
+    with pytest.raises(CheckError, match=match):
+        _deck_of(pin, **kw)
+
+
+def _tran_step(body: str) -> float:
+    (line,) = [x for x in body.splitlines() if x.startswith(".tran ")]
+    return float(line.split()[-1])
+
+
+@pytest.mark.parametrize("s,heavy,want", [
+    (MD.HEAVY_COARSE_FROM_S * (1 - 1e-4), True, MD.HEAVY_STEP_S),          # just under the limit: the fine step
+    (MD.HEAVY_COARSE_FROM_S, True, MD.HEAVY_COARSE_STEP_S),                # at it: the coarse step
+    (MD.HEAVY_COARSE_FROM_S * (1 - 1e-4), False, MD.HEAVY_COARSE_FROM_S * (1 - 1e-4) / 40),   # light: s / 40
+    (MD.HEAVY_COARSE_FROM_S, False, MD.HEAVY_COARSE_FROM_S / 40),
+    (0.02e-9, False, 1e-12), (2e-9, False, 10e-12), (0.02e-9, True, MD.HEAVY_STEP_S),
+])
+def test_the_time_step_of_heavy_and_light_decks(s, heavy, want):
+    """A heavy deck's step is at least HEAVY_STEP_S below HEAVY_COARSE_FROM_S and HEAVY_COARSE_STEP_S from it; a
+    light deck's the single-input decks' rule (a fortieth of the edge within 1 .. 10 ps), in the deck's .tran."""
+    assert MD.time_step_s(s, heavy) == pytest.approx(want, rel=1e-9)
+    f = kit_facts(TYP)
+    body = _deck_of("A0", slew=s / (f.derate * f.time_s), heavy=heavy)[0]
+    assert _tran_step(body) == pytest.approx(want, rel=1e-3)
 
 
 def _instances(body: str, sub: spice.Subckt) -> dict[str, dict[str, str]]:
@@ -194,13 +237,13 @@ def test_a_complement_follows_its_partner_in_every_deck(cell):
     moving partner or at the inverse level of its still one."""
     sub = spice.read_subckt(REPO / "schematics" / f"{cell}.cdl", cell)
     facts = kit_facts(TYP)
-    jobs, _ = multi.table_jobs(sub, cell, TYP, facts, _fake_shape(), REPO / "build" / "unused")
+    jobs, _ = multi.table_jobs(sub, cell, TYP, facts, fake_shape(), REPO / "build" / "unused")
     for fall in ("every", "first"):      # every state both instances; the first state's falling output only
         every = {ex.pin: {"rise": list(range(len(ex.states))), "fall": list(range(len(ex.states)))}
                  for ex in multi.experiments(cell) if multi.screened(ex)}
         if fall == "first":
             every = {p: {"rise": v["rise"][1:], "fall": [0]} for p, v in every.items()}
-        jobs += multi.full_jobs(sub, cell, TYP, facts, _fake_shape(), REPO / "build" / f"unused_{fall}", every)[0]
+        jobs += multi.full_jobs(sub, cell, TYP, facts, fake_shape(), REPO / "build" / f"unused_{fall}", every)[0]
     assert jobs
     flip = {"hi": "lo", "lo": "hi", "ar": "abr", "af": "abf"}
     for job in jobs:
@@ -242,17 +285,11 @@ def test_dc_states_are_the_legal_ones_and_a_floating_output_is_not_judged():
 
 # ------------------------------------------------------------------ the reader of the decks, end to end
 
-def _small_facts():
-    f = kit_facts(TYP)
-    return L.KitFacts(f.path, f.attrs, f.cap_unit, f.kit_index_1, f.kit_index_2,
-                      [f.kit_index_1[1], f.kit_index_1[3]], [f.kit_index_2[1], f.kit_index_2[4]])
-
-
 def test_reader_writes_the_worst_state_and_the_measured_senses():
-    facts = _small_facts()
+    facts = small_facts()
     meta, results, _ = two_rounds(MUX2, facts)
     d = L.CellData(MUX2, 1.0)
-    multi.read_tables(meta, results, facts, d)
+    multi_read.read_tables(meta, results, facts, d)
     assert d.senses == {("X", "A0"): POS, ("X", "A1"): POS, ("X", "S"): NON, ("X", "SB"): NON}
     for (out, rel), tabs in d.tables.items():
         n = len(ST.sensitising(MUX2, ST.complements(MUX2).get(rel, rel), out))
@@ -268,11 +305,11 @@ def test_reader_writes_the_worst_state_and_the_measured_senses():
 
 
 def test_reader_of_the_switch_reads_the_configuration_pins():
-    facts = _small_facts()
+    facts = small_facts()
     meta, results, chosen = two_rounds(TGSW, facts)
     assert chosen == {} and not any(m.screen for m in meta)       # one state: no screening, no second round
     d = L.CellData(TGSW, 1.0)
-    multi.read_tables(meta, results, facts, d)
+    multi_read.read_tables(meta, results, facts, d)
     assert list(d.tables) == [("Y", "A")] and d.senses == {("Y", "A"): POS}
     assert set(d.cap) == {"A", "C", "CB"}
 
@@ -292,24 +329,36 @@ def _fall_stuck(m, res):
 def test_reader_refuses_a_garbled_state(garble, round_):
     """An unsettled output in a screening deck (round 1, refused when the candidates are chosen) or in a
     candidate's table deck (round 2, refused by the reader)."""
-    facts = _small_facts()
+    facts = small_facts()
     with pytest.raises(CheckError, match="after the pin"):
         meta, results, _ = two_rounds(MUX2, facts, **{("garble" if round_ == 1 else "garble2"): garble})
-        multi.read_tables(meta, results, facts, L.CellData(MUX2, 1.0))
+        multi_read.read_tables(meta, results, facts, L.CellData(MUX2, 1.0))
 
 
 def test_reader_refuses_a_missing_deck():
-    facts = _small_facts()
+    facts = small_facts()
     meta, results, _ = two_rounds(MUX2, facts)
     keep = [k for k, m in enumerate(meta) if m.ex.pin != "A1"]
     with pytest.raises(CheckError, match="A1"):
-        multi.read_tables([meta[k] for k in keep], [results[k] for k in keep], facts, L.CellData(MUX2, 1.0))
+        multi_read.read_tables([meta[k] for k in keep], [results[k] for k in keep], facts, L.CellData(MUX2, 1.0))
+
+
+@pytest.mark.parametrize("cell,pin", [(MUX2, "A0"), (MUX2, "S"), (TGSW, "A"), (TGSW, "C")])
+def test_reader_refuses_a_pin_charge_missing_in_one_state(cell, pin):
+    """The pin-charge instance of one state dropped from the deck that holds the pin's (an arc's screening deck,
+    an arc of one state's table deck, a configuration pin's deck): refused, not the greatest of the others."""
+    facts = small_facts()
+    meta, results, _ = two_rounds(cell, facts)
+    (m,) = [m for m in meta if m.ex.pin == pin and m.charge]
+    m.charge = set(sorted(m.charge)[1:])
+    with pytest.raises(CheckError, match="pin charge not measured in every state"):
+        multi_read.read_tables(meta, results, facts, L.CellData(cell, 1.0))
 
 
 def test_a_missing_state_entry_is_no_figure():
     """A state without an entry at some point is refused, not skipped, by the worst over the states."""
     with pytest.raises(CheckError):
-        multi.worst_over_states([[[1.0, 2.0]], [[None, 3.0]]])
+        multi_read.worst_over_states([[[1.0, 2.0]], [[None, 3.0]]])
 
 
 # ------------------------------------------------------------------ the writer
@@ -374,12 +423,21 @@ def test_writer_refuses_an_arc_from_a_configuration_pin_or_a_missing_arc():
         L.liberty_text({MUX2: d}, TYP, facts)
 
 
-def test_writer_without_three_state_in_the_intent_writes_none_and_wants_every_arc(monkeypatch):
+def test_writer_refuses_an_arc_that_no_state_sensitises(monkeypatch):
+    """Without its three_state the switch's C is an arc pin (with CB) that no state sensitises (Y = A): the
+    writer refuses the cell, both with A's arc only and with arcs from A, C and CB (the related pins the intent
+    would then name), and so does the cell's comment."""
     facts = kit_facts(TYP)
     d = cell_data(TGSW, facts)
     monkeypatch.setattr(CELLS[TGSW], "THREE_STATE", {})
-    with pytest.raises(CheckError, match="arcs from"):         # C and CB would now need arcs
+    with pytest.raises(CheckError, match="arcs from|sensitises"):
         L.liberty_text({TGSW: d}, TYP, facts)
+    every = cell_data(TGSW, facts)
+    assert set(every.tables) == {("Y", "A"), ("Y", "C"), ("Y", "CB")}
+    with pytest.raises(CheckError, match="sensitises C -> Y"):
+        L.liberty_text({TGSW: every}, TYP, facts)
+    with pytest.raises(CheckError, match="sensitises C -> Y"):
+        ST.cell_comment(TGSW)
 
 
 def _drop_timing(text: str, cell: str, related: str) -> str:

@@ -65,9 +65,11 @@ def test_every_cell_has_its_figures_from_both_liberty_files(libs, name):
         else:
             assert ours == t.values[t.index_1.index(slew)][t.index_2.index(load)]
         if mod.KIT_NEAREST:
-            k = L.timing_table(kits_lib, mod.KIT_NEAREST, arc.kit_pin, arc.kit_related, table)
-            assert (slew, load) == (R.SLEW_NS, k.index_2[1])
-            assert kits == k.values[k.index_1.index(slew)][k.index_2.index(load)]
+            # The kit's arc may be several timing groups, one per `when` (its multiplexers' selects): the greatest.
+            pin = kits_lib.one("cell", mod.KIT_NEAREST).one("pin", arc.kit_pin)
+            ks = [L.table_of(t.one(table)) for t in pin.sub("timing") if t.simple("related_pin") == arc.kit_related]
+            assert ks and all((slew, load) == (R.SLEW_NS, k.index_2[1]) for k in ks)
+            assert kits == max(k.values[k.index_1.index(slew)][k.index_2.index(load)] for k in ks)
             assert R.delay_ratios(fig)[corner, arc_name, table] == pytest.approx(ours / kits, rel=1e-12)
 
 
@@ -140,6 +142,38 @@ def test_table_value_exact_interpolated_and_outside(libs):
                        (t.index_1[i], t.index_2[0] * 0.99)):
         with pytest.raises(CheckError, match="outside the table"):
             R.table_value(ours, INV, arc.pin, arc.related, "cell_rise", slew, load, False)
+
+
+def _kit_of_two_conditions(first: float, second: float) -> L.Group:
+    """A kit library of one cell whose arc S -> X is two timing groups (two `when`s) of 2 x 2 tables."""
+    def arc(when, v):
+        rows = f'"{v}, {v}", "{v}, {v}"'
+        return (f'timing () {{ related_pin : "S"; when : "{when}"; cell_rise (t) {{ index_1 ("0.1, 0.2"); '
+                f'index_2 ("0.01, 0.02"); values ({rows}); }} }}')
+    return L.parse(f"library (k) {{ cell (kmux) {{ pin (X) {{ direction : output; {arc('A0', first)} "
+                   f"{arc('!A0', second)} }} }} }}")
+
+
+@pytest.mark.parametrize("first,second", [(0.3, 0.5), (0.5, 0.3)])
+def test_kit_value_is_the_greatest_over_the_kits_conditions(first, second):
+    """The kit's figure of an arc it writes once per condition is the greatest of them, in either order."""
+    kit = _kit_of_two_conditions(first, second)
+    assert len(R.kit_tables(kit, "kmux", "X", "S", "cell_rise")) == 2
+    assert R.kit_value(kit, "kmux", "X", "S", "cell_rise", 0.2, 0.02) == 0.5
+
+
+
+@pytest.mark.parametrize("name,reason", [("plx_tap", "the kit's cells are tapped"),
+                                         ("plx_tgsw", "the kit has no transmission-gate switch")])
+def test_a_cell_without_a_kit_cell_says_why(libs, name, reason):
+    assert W.kit_cell_text(R.read_cell(name, libs)) == f"none ({reason})"
+
+
+def test_a_cell_without_a_kit_cell_and_no_reason_raises(libs):
+    fig = R.read_cell("plx_tap", libs)
+    fig.kind = "logic"
+    with pytest.raises(CheckError, match="no reason"):
+        W.kit_cell_text(fig)
 
 
 # ------------------------------------------------------------------ a missing or damaged input raises
@@ -561,7 +595,7 @@ def _block(steps):
     timing = {c.name: SimpleNamespace(worst_setup_slack=1.0, worst_delay=0.5, latch_paths=[]) for c in CORNER_LIST}
     return B.BlockResult(Path("run"), Path("b.gds"), Path("b.cdl"), {"plx_buf_1": 2, "plx_inv_1": 4, "plx_tap": 3},
                          [], 100.0, 50.0, 20.0, 10.0, _drc({}), SimpleNamespace(match=True), timing,
-                         design="plx_chain", lvs_hier=SimpleNamespace(match=False), steps=steps,
+                         design="plx_route", lvs_hier=SimpleNamespace(match=False), steps=steps,
                          constant_outputs=["y9"])
 
 
@@ -570,7 +604,7 @@ def test_block_section_says_what_the_flow_did():
     steps = [StepChange("repair_design", "buffers on long nets", added={"plx_buf_1": 2}),
              StepChange("place", "no change")]
     text = "\n".join(block_section.block_lines(_block(steps), None))
-    assert "## Routed block (plx_chain)" in text
+    assert "## Routed block (plx_route)" in text
     assert "| buffers the flow inserted | repair_design: plx_buf_1 2 |" in text
     assert "| tie cells the flow inserted | none |" in text
     assert "| flow step repair_design | +2 plx_buf_1 (buffers on long nets) |" in text
@@ -583,6 +617,38 @@ def test_block_section_says_what_the_flow_did():
 def test_block_section_with_no_buffer_inserted_says_none():
     text = "\n".join(block_section.block_lines(_block([]), None))
     assert "| buffers the flow inserted | none |" in text
+
+
+
+def _bsim(excess_order, bit_order):
+    """A block ngspice result of two path figures 0.3 and 0.8 of the limit apart and two bits at each corner with
+    unequal distances from the rail, each pair in the order given."""
+    from plaxel.signoff.block_deck import BitLevel, Level
+    from plaxel.signoff.block_sim import Figure, REL_LIMIT
+    figs = [Figure(f"typ a{k}->y0 rise", 1.0 + e * REL_LIMIT, 1.0, "rise", "rise") for k, e in enumerate(excess_order)]
+    bits = [BitLevel(c.name, f"cfg{k}/Q", "1", c.vdd, v * 1e-3, c.vdd, peak_v=p * 1e-3)
+            for c in CORNER_LIST for k, (v, p) in enumerate(bit_order)]
+    levels = [Level(TYP.name, "t0->k0", "1", TYP.vdd, 0.0, TYP.vdd)]
+    return SimpleNamespace(run_dir=Path("s"), worst=[figs[0]], paths=figs, figures=figs, levels=levels, bits=bits)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_block_section_reports_the_greatest_difference_and_bit_distances(order):
+    excess, bits = [0.3, 0.8], [(2.0, 100.0), (5.0, 40.0)]
+    if order:
+        excess, bits = excess[::-1], bits[::-1]
+    text = "\n".join(block_section.block_lines(_block([]), _bsim(excess, bits)))
+    assert "| largest difference over 2 path edges, as a share of the limit | 0.80 | |" in text
+    assert f"| {TYP.name} | 2 / 2 | 5.00 (limit 24.0) | 100.0 (limit 600) |" in text
+    assert "| corner | path | constant |" in text and f"| {TYP.name} | t0->k0 | 1 | 0.00 | 24.0 |" in text
+    assert "is not run by this command" in text
+
+
+def test_block_section_with_no_bit_judged_raises():
+    bsim = _bsim([0.3], [(1.0, 1.0)])
+    bsim.bits = []
+    with pytest.raises(CheckError, match="no configuration bit"):
+        block_section.block_lines(_block([]), bsim)
 
 
 # ------------------------------------------------------------------ the command

@@ -1,25 +1,23 @@
 """The independent re-simulation of the multiplexers' and the switch's Liberty entries (plaxel.signoff.resim_mux,
-plaxel.signoff.resim_switch): each multiplexer's slowest data arc and slowest select arc (with its complement's)
-in every sensitising side-input state, and the switch's arc and three_state, at both corners.
+resim_mux_judge, plaxel.signoff.resim_switch): each multiplexer's slowest data arc and slowest select arc (with
+its complement's) in every sensitising side-input state, and the switch's arc and three_state, at both corners.
 
-What is judged against which netlist: once views/plaxel_<corner>.lib holds every multiplexer and switch and
-their layouts are drawn (no plaxel.cells._stub), the views files against the bench on the extracted cells;
-until then the fixtures tests/cases/lib_multi_schematic_<corner>.lib (the characterizer's run on the
-hand-written schematics) against the bench on the same schematics.
+Judged: views/plaxel_<corner>.lib against the bench on the cells extracted from this tree; a test requires every
+multiplexer and switch in both files and drawn (no plaxel.cells._stub).
 
-Covered: the true tables pass; the arcs judged are the slowest by the stated rule; the bench's states are the
+Covered: the true tables pass; the arcs judged are the slowest by the stated rule (the greatest delay, in both
+orders); the bench's states are the
 characterizer's; side-input states: a table from the best state fails and the true one (the worst state's)
 passes, with the worst state first and last in the list: where the cell's own states differ (plx_mux4_1's
 select), with a state raised by the test, and through the characterizer's reduction itself patched to take
 the least (tests/cases/lib_mux_least_over_states.patch); a halved delay, swapped rise/fall tables, a swapped
 sense or function, a missing table, arc or cell fail; just inside and just past the limit on each side (and the
 bench's own bounds: the select pair's skew and slew, the switch's isolation); the switch's three_state inverted
-or missing fails, its arc driven by one inverter is measured and printed; garbled input fails; the command line
-passes the true files and fails a damaged copy.
+or missing fails, its arc driven by one inverter is measured and printed; a three_state that depends on the
+input, and a switch intent with a garbled THREE_STATE, fail; garbled input fails; the command line passes the
+true files and fails a damaged copy.
 
-`python tests/test_resim_mux.py --write-patch` writes the patch again against today's characterizer;
-`python tests/test_resim_mux.py --write-fixtures RUN_DIR` the fixtures from today's schematics (needed after
-the schematics change; an hour or more of ngspice runs)."""
+`python tests/test_resim_mux.py --write-patch` writes the patch again against today's characterizer."""
 import dataclasses
 import functools
 import inspect
@@ -36,13 +34,16 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from conftest import CASES, REPO, patched_repo, run_in  # noqa: E402
+from multi_common import pool_size  # noqa: E402
 from once import batch  # noqa: E402
-from views_common import cell_span, row_values  # noqa: E402
+from views_common import cell_span, extracted, row_values  # noqa: E402
 from plaxel import CheckError  # noqa: E402
 from plaxel.cells import CELLS, inputs  # noqa: E402
+from plaxel.figures import least  # noqa: E402
 from plaxel.corners import SLOW, TYP  # noqa: E402
 from plaxel.signoff import resim as R  # noqa: E402
 from plaxel.signoff import resim_mux as M  # noqa: E402
+from plaxel.signoff import resim_mux_judge as J  # noqa: E402
 from plaxel.signoff import resim_switch as S  # noqa: E402
 from plaxel.signoff.resim_latch import driver_cell  # noqa: E402
 from plaxel.views import liberty as L  # noqa: E402
@@ -53,26 +54,15 @@ MUXES = sorted(c for c in CELLS if M.handles(c))
 SWITCHES = sorted(c for c in CELLS if S.handles(c))
 HERE = MUXES + SWITCHES
 LEAST_PATCH = "lib_mux_least_over_states.patch"
-WORKERS = 1                 # the bench's decks at once in each corner's run (the corners run side by side)
-
-
-def fixture_lib(corner) -> Path:
-    return CASES / f"lib_multi_schematic_{corner.name}.lib"
+WORKERS = pool_size(len(CORNERS))   # the bench's decks at once in each corner's run (the corners run side by side)
 
 
 def drawn(cell: str) -> bool:
     return "plaxel.cells._stub" not in inspect.getsource(inspect.getmodule(CELLS[cell]))
 
 
-@functools.lru_cache(maxsize=None)
-def views_ready() -> bool:
-    """views/ holds every multiplexer and switch at both corners and their layouts are drawn."""
-    have = [{c.name for c in L.read(L.liberty_path(REPO / "views", k)).sub("cell")} for k in CORNERS]
-    return all(set(HERE) <= h for h in have) and all(drawn(c) for c in HERE)
-
-
 def lib_path(corner) -> Path:
-    return L.liberty_path(REPO / "views", corner) if views_ready() else fixture_lib(corner)
+    return L.liberty_path(REPO / "views", corner)
 
 
 def true_text(corner) -> str:
@@ -80,15 +70,10 @@ def true_text(corner) -> str:
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory, request):
-    """The netlists the Liberty files under test were made from: extracted, or the schematics (module text)."""
-    cells = HERE + [driver_cell()]
-    if views_ready():
-        from views_common import extracted
-        built = request.getfixturevalue("built")
-        nets = extracted(tmp_path_factory, built)
-        return {c: nets[c] for c in cells}
-    return {c: REPO / "schematics" / f"{c}.cdl" for c in cells}
+def netlists(tmp_path_factory, built):
+    """The netlists the Liberty files under test were made from: the cells extracted from this tree's layouts."""
+    nets = extracted(tmp_path_factory, built)
+    return {c: nets[c] for c in HERE + [driver_cell()]}
 
 
 @pytest.fixture(scope="module")
@@ -186,7 +171,17 @@ def entries_read(t: L.Table, slew: float, load: float) -> set[tuple[int, int]]:
     return {e for e, wt in cand.items() if wt > 1e-9}
 
 
-# ------------------------------------------------------------------ the cells' intent: states and choices
+# ------------------------------------------------------------------ the files judged, the cells' intent
+
+def test_views_hold_every_multiplexer_and_switch_drawn():
+    """The bench judges views/ only: every multiplexer and switch is in views/plaxel_<corner>.lib at both corners,
+    and drawn (its module no plaxel.cells._stub)."""
+    assert MUXES and SWITCHES
+    for k in CORNERS:
+        have = {c.name for c in L.read(lib_path(k)).sub("cell")}
+        assert set(HERE) <= have, (k.name, sorted(set(HERE) - have))
+    assert [c for c in HERE if not drawn(c)] == []
+
 
 @pytest.mark.parametrize("cell", MUXES)
 def test_states_are_the_characterizers(cell):
@@ -217,16 +212,29 @@ def test_slowest_takes_the_greatest_in_both_orders(order):
         M.slowest({}, ["A0"])
 
 
+@pytest.mark.parametrize("reducer", [None, "least"])
+@pytest.mark.parametrize("delays", [[1.0, 3.0], [3.0, 1.0]])
+def test_an_arcs_delay_is_its_greatest_in_both_orders(monkeypatch, delays, reducer):
+    """The delay that chooses the judged arc is the greatest of its events' (3 in either order); with the least in
+    its place it is not."""
+    evs = [M.Event("P3", "", "cell_rise", d, 0.1, 0.1, 0.01) for d in delays]
+    if reducer:
+        monkeypatch.setattr(M, "greatest", least)
+    assert (M.arc_delay(evs) == 3.0) == (reducer is None)
+    with pytest.raises(CheckError):
+        M.arc_delay([])
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_state_in_both_orders(order):
     """The state furthest above its table in limits: unequal figures, the worst first and last."""
     sims, vals, lims = [1.2, 1.0, 0.5], [1.0, 1.0, 0.4], [0.05, 0.05, 0.02]      # excess 4, 0, 5
     if order:
         sims, vals, lims = sims[::-1], vals[::-1], lims[::-1]
-    k = M.worst_state(sims, vals, lims)
+    k = J.worst_state(sims, vals, lims)
     assert (sims[k], vals[k]) == (0.5, 0.4)
     with pytest.raises(CheckError):
-        M.worst_state([], [], [])
+        J.worst_state([], [], [])
 
 
 # ------------------------------------------------------------------ the true tables
@@ -264,7 +272,7 @@ def test_figures(waves, capsys):
             print(f"{cell}: selection delays (ps) " + ", ".join(f"{p} {d * 1e12:.1f}" for kind in b.chosen.values()
                                                               for p, d in kind.items()))
             for a in b.arcs:
-                evs, _, _ = M.arc_events(a, th, corner)
+                evs, _, _ = J.arc_events(a, th, corner)
                 for p in M.POINTS:
                     for n in ("cell_rise", "cell_fall"):
                         d = [e.delay for e in evs if e.point == p and e.table == n]
@@ -308,16 +316,16 @@ def test_table_of_the_best_state_fails(waves, order, kind):
     text = true_text(corner)
     lib = L.parse(text)
     th = R.Thresholds.of(lib, corner.vdd)
-    evs, _, _ = M.arc_events(a, th, corner)
+    evs, _, _ = J.arc_events(a, th, corner)
     mine = [e for e in evs if e.point == "P1" and e.table == "cell_rise"]
     rest = [e for e in evs if e not in mine]
     worst = dataclasses.replace(mine[0], delay=mine[0].delay * 1.2, state="raised")
     others = mine[1:] if len(mine) > 1 else [mine[0]]
     ordered = [worst] + others if order == "worst first" else others + [worst]
-    base = next(f for f in M.judge_events(lib, a, evs, th) if f.name.endswith("cell_rise@P1"))
+    base = next(f for f in J.judge_events(lib, a, evs, th) if f.name.endswith("cell_rise@P1"))
     for target, passes in ((worst.delay, True), (max(e.delay for e in others), False)):
         edited = _scaled_at(text, cell, a.pin, "cell_rise", base, target)
-        figs = M.judge_events(L.parse(edited), a, ordered + rest, th)
+        figs = J.judge_events(L.parse(edited), a, ordered + rest, th)
         f = next(x for x in figs if x.name.endswith("cell_rise@P1"))
         assert f.ok == passes, (target, f)
         assert f.state == "raised"
@@ -339,7 +347,7 @@ def test_table_from_the_cells_best_state_fails(waves, order):
         true = {(f.cell, f.name): f for f in judge(text, waves, corner)}
         for cell in MUXES:
             for a in waves[corner.name][cell].arcs:
-                evs = M.arc_events(a, th, corner)[0]
+                evs = J.arc_events(a, th, corner)[0]
                 for p in M.POINTS:
                     for n in ("cell_rise", "cell_fall"):
                         mine = [e for e in evs if e.point == p and e.table == n]
@@ -351,7 +359,7 @@ def test_table_from_the_cells_best_state_fails(waves, order):
                         copy = L.parse(_scaled_at(text, cell, a.pin, n, f, f.table * lo.delay / hi.delay))
                         rest = [e for e in evs if e is not hi]
                         ordered = [hi] + rest if order == "worst first" else rest + [hi]
-                        g = next(x for x in M.judge_events(copy, a, ordered, th) if x.name == f.name)
+                        g = next(x for x in J.judge_events(copy, a, ordered, th) if x.name == f.name)
                         assert not g.ok and g.state == hi.state, (corner.name, str(g))
                         found.append(f"{corner.name} {cell} {f.name}: states {hi.delay / lo.delay - 1:.2%} apart")
     print("\n".join(found))
@@ -360,7 +368,7 @@ def test_table_from_the_cells_best_state_fails(waves, order):
 
 @pytest.mark.parametrize("order", ["worst first", "worst last"])
 def test_characterizer_taking_the_least_over_states_is_caught(waves, tmp_path, order):
-    """The characterizer's reduction over states (plaxel.characterizer.multi.worst_over_states) applied to the
+    """The characterizer's reduction over states (plaxel.characterizer.multi_read.worst_over_states) applied to the
     true table and a better state's (80 % of it), in both orders: the true copy's result passes the bench, the
     result of the copy with tests/cases/lib_mux_least_over_states.patch (least for greatest) fails at every
     cell_rise point of the arc."""
@@ -370,7 +378,7 @@ def test_characterizer_taking_the_least_over_states_is_caught(waves, tmp_path, o
     true = L.timing_table(L.parse(text), cell, a.out, a.pin, "cell_rise").values
     better = [[0.8 * v for v in row] for row in true]
     states = [true, better] if order == "worst first" else [better, true]
-    script = ("import json, sys; from plaxel.characterizer.multi import worst_over_states; "
+    script = ("import json, sys; from plaxel.characterizer.multi_read import worst_over_states; "
               "print(json.dumps(worst_over_states(json.loads(sys.stdin.read()))))")
     clean = REPO
     bad = patched_repo(LEAST_PATCH, tmp_path / "least")
@@ -524,6 +532,30 @@ def test_three_state_inverted_or_missing_fails(waves, corner, how):
         assert set(failing(judge(new, waves, corner))) == {(cell, n) for n in want}
 
 
+@pytest.mark.parametrize("tri,match", [({}, "one output with a THREE_STATE"), ({"Y": "A"}, "drives one input"),
+                                       ({"Y": "!Q"}, "drives one input"), ({"Y": "C&!C"}, "both on and off")])
+def test_a_garbled_switch_intent_fails(monkeypatch, tri, match):
+    """The switch's THREE_STATE garbled: none, naming its input, naming no input, or never on: the bench refuses
+    to place it (roles, config_states)."""
+    cell = SWITCHES[0]
+    assert S.config_states(cell) == ({"C": 1, "CB": 0}, {"C": 0, "CB": 1})
+    monkeypatch.setattr(CELLS[cell], "THREE_STATE", tri)
+    with pytest.raises(CheckError, match=match):
+        S.config_states(cell)
+
+
+def test_a_three_state_that_depends_on_the_input_fails(waves):
+    """A Liberty copy whose three_state names the switch's input (A): refused, not judged per configuration."""
+    cell = SWITCHES[0]
+    b = waves[TYP.name][cell]
+    text = true_text(TYP)
+    (tri,) = CELLS[cell].THREE_STATE.values()
+    bad = text.replace(f'three_state : "{tri}";', f'three_state : "{b.pin}";')
+    assert bad != text
+    with pytest.raises(CheckError, match="depends on"):
+        judge(bad, waves, TYP)
+
+
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda k: k.name)
 def test_switch_states_and_driver_difference(waves, corner, capsys):
     """C = 1 turns the switch on, C = 0 off (the intent's three_state); the arc driven by one inverter lies
@@ -571,7 +603,7 @@ def test_flat_waveforms_fail(waves):
         broken[judged][col] = broken[judged][col] * 0 + value
         a2 = dataclasses.replace(a, waves=broken)
         with pytest.raises(CheckError):
-            M.judge_arc(L.parse(true_text(TYP)), a2, TYP)
+            J.judge_arc(L.parse(true_text(TYP)), a2, TYP)
 
 
 def test_select_pair_out_of_step_fails(waves):
@@ -586,7 +618,7 @@ def test_select_pair_out_of_step_fails(waves):
                                 w[f"v(c{tag})"])
     a2 = dataclasses.replace(a, waves=shifted)
     with pytest.raises(CheckError, match="complement.s edge"):
-        M.judge_arc(L.parse(true_text(TYP)), a2, TYP)
+        J.judge_arc(L.parse(true_text(TYP)), a2, TYP)
 
 
 def _pair(waves):
@@ -649,7 +681,7 @@ def test_cli_passes_true_files_and_fails_a_halved_delay(tmp_path, netlists, wave
     """The command line on one multiplexer and the switch: the true files pass; a copy with the multiplexer's
     data arc halved fails at the typical corner only."""
     cell = MUXES[0]
-    args = ["-m", "plaxel.signoff.resim", "--cell", cell, "--cell", SWITCHES[0], "--workers", "1"]
+    args = ["-m", "plaxel.signoff.resim", "--cell", cell, "--cell", SWITCHES[0], "--workers", str(WORKERS)]
     args += sum((["--netlist", f"{c}={p}"] for c, p in netlists.items()), [])
     good, bad = tmp_path / "good", tmp_path / "bad"
     for d in (good, bad):
@@ -668,9 +700,9 @@ def test_cli_passes_true_files_and_fails_a_halved_delay(tmp_path, netlists, wave
 
 
 def write_least_patch() -> Path:
-    """tests/cases/lib_mux_least_over_states.patch written against today's plaxel/characterizer/multi.py."""
+    """tests/cases/lib_mux_least_over_states.patch written against today's plaxel/characterizer/multi_read.py."""
     import difflib
-    path = REPO / "plaxel" / "characterizer" / "multi.py"
+    path = REPO / "plaxel" / "characterizer" / "multi_read.py"
     old = path.read_text().split("\n")
     new = list(old)
     imp = [k for k, line in enumerate(new) if line == "from plaxel.figures import greatest"]
@@ -679,42 +711,16 @@ def write_least_patch() -> Path:
         raise SystemExit(f"{path}: the import or the reduction line of worst_over_states is not found once")
     new[imp[0]] = "from plaxel.figures import greatest, least"
     new[ret[0]] = new[ret[0]].replace("[[greatest(", "[[least(")
-    diff = difflib.unified_diff(old, new, "a/plaxel/characterizer/multi.py", "b/plaxel/characterizer/multi.py", n=3,
-                                lineterm="")
+    diff = difflib.unified_diff(old, new, "a/plaxel/characterizer/multi_read.py",
+                                "b/plaxel/characterizer/multi_read.py", n=3, lineterm="")
     head = ["# Deliberate test bug: the characterizer's reduction over the side-input states takes the least",
-            "# figure instead of the greatest (plaxel.characterizer.multi.worst_over_states), so a table is written",
-            "# from the best state. Never apply to the repo; tests/test_resim_mux.py applies it to a copy."]
+            "# figure instead of the greatest (plaxel.characterizer.multi_read.worst_over_states), so a table is",
+            "# written from the best state. Never apply to the repo; tests/test_resim_mux.py applies it to a copy."]
     out = CASES / LEAST_PATCH
     out.write_text("\n".join(head + list(diff)) + "\n")
-    return out
-
-
-def write_fixtures(run_dir: Path, workers: int | None = None) -> list[Path]:
-    """tests/cases/lib_multi_schematic_<corner>.lib: the characterizer on today's schematics (every cell over the
-    tables' full indices; the committed plx_mux4_1 was run over part of them, its header says which)."""
-    from plaxel.characterizer.run import characterize
-    cells = [driver_cell()] + HERE
-    nets = {c: REPO / "schematics" / f"{c}.cdl" for c in cells}
-    data = characterize(nets, {c: 1.0 for c in cells}, CORNERS, run_dir, workers)
-    out = []
-    for k in CORNERS:
-        text = L.liberty_text({c: data[k.name][c] for c in HERE}, k, L.kit_facts(k))
-        text = text[text.index("library ("):]          # the writer's comment speaks of extracted netlists
-        head = (f"/* Test fixture (tests/cases), not the library's views: {', '.join(HERE)} at {k.name}, written by\n"
-                "   plaxel.characterizer (plaxel.characterizer.run.characterize) from the hand-written schematics\n"
-                f"   schematics/<cell>.cdl used as netlists, with {driver_cell()}'s for the driver shape (areas 1.0,\n"
-                "   not measured). Read by tests/test_resim_mux.py, against the bench on the same schematics, until\n"
-                f"   views/plaxel_{k.name}.lib holds these cells. Written by `python tests/test_resim_mux.py\n"
-                "   --write-fixtures RUN_DIR`. */\n")
-        path = fixture_lib(k)
-        path.write_text(head + text)
-        L.read(path)
-        out.append(path)
     return out
 
 
 if __name__ == "__main__":
     if "--write-patch" in sys.argv:
         print(f"wrote {write_least_patch()}")
-    if "--write-fixtures" in sys.argv:
-        print("wrote", *write_fixtures(Path(sys.argv[sys.argv.index("--write-fixtures") + 1])))

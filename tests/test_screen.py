@@ -1,5 +1,5 @@
-"""The screening of the sensitising states (plaxel.characterizer.screen, multi.choose, multi.full_jobs,
-multi.read_tables) on synthetic results: the screened grid; the candidates at one point (the worst first and last
+"""The screening of the sensitising states (plaxel.characterizer.screen, multi_read.choose, multi.full_jobs,
+multi_read.read_tables) on synthetic results: the screened grid; the candidates at one point (the worst first and last
 in the list, a state within the margin kept and one just past it dropped, the least in the greatest's place
 caught); over the points (a state worst at one screened point only kept); the classes of states equal within the
 resolution (just inside and just past it, relative and absolute, in both orders; a split at one point); the
@@ -8,7 +8,7 @@ against the screening at the screened points (just inside and just past the tole
 and absolute; a candidate's table deck that disagrees fails); end to end on plx_mux4_1 with 4 x 4 tables: only
 the candidates get table decks, the table is the worst over every state, the sense comes from every state
 (a select whose candidates all rise with it is still non_unate); a garbled, missing or mismatched screening
-result fails."""
+result fails, as do an arc's table decks without any of its screening decks."""
 import math
 
 import pytest
@@ -18,7 +18,7 @@ from plaxel import CheckError
 from plaxel.figures import least
 from plaxel.views import liberty as L
 from plaxel.views import states as ST
-from plaxel.characterizer import multi
+from plaxel.characterizer import multi, multi_read
 from plaxel.characterizer import screen as SC
 
 MUX4 = "plx_mux4_1"
@@ -169,7 +169,7 @@ def test_only_the_candidates_get_table_decks_and_the_table_is_the_worst_of_every
         {(i, j) for i in (0, 2, 3) for j in (0, 2, 3)}
     assert sum(len(m.charge) for m in screens if m.ex.pin == "S0") == 16
     d = L.CellData(MUX4, 1.0)
-    multi.read_tables(meta, results, facts, d)
+    multi_read.read_tables(meta, results, facts, d)
     by_pin = {m.ex.pin: m for m in meta}
     assert set(d.tables) == {("X", p) for p in ST.related_pins(MUX4, "X")}
     for (out, rel), tabs in d.tables.items():
@@ -193,7 +193,7 @@ def test_a_select_is_non_unate_from_every_state_though_its_candidates_share_one_
     meta, results, chosen = two_rounds(MUX4, facts, _graded({"S0": (worst, None, None)}))
     assert chosen["S0"] == {"rise": [worst], "fall": [worst]} and ex.states[worst].hi == 1
     d = L.CellData(MUX4, 1.0)
-    multi.read_tables(meta, results, facts, d)
+    multi_read.read_tables(meta, results, facts, d)
     assert d.senses[("X", "S0")] == d.senses[("X", "S0B")] == "non_unate"
 
 
@@ -212,9 +212,9 @@ def test_a_candidates_table_that_disagrees_with_the_screening_fails(at, fails):
     meta, results, _ = two_rounds(MUX4, facts, **args)
     if fails:
         with pytest.raises(CheckError, match="A0->X cell_rise.*do not reproduce"):
-            multi.read_tables(meta, results, facts, L.CellData(MUX4, 1.0))
+            multi_read.read_tables(meta, results, facts, L.CellData(MUX4, 1.0))
     else:
-        multi.read_tables(meta, results, facts, L.CellData(MUX4, 1.0))
+        multi_read.read_tables(meta, results, facts, L.CellData(MUX4, 1.0))
 
 
 @pytest.mark.parametrize("chosen", [{"A0": {"rise": [0, 1], "fall": [0]}}, {"A2": {"rise": [1], "fall": [1]}}])
@@ -223,7 +223,7 @@ def test_table_decks_of_other_states_than_the_screening_chose_fail(chosen):
     facts = facts_of(3, 3)
     meta, results, _ = two_rounds(MUX4, facts, _graded({}), chosen=chosen)
     with pytest.raises(CheckError, match="the screening chose"):
-        multi.read_tables(meta, results, facts, L.CellData(MUX4, 1.0))
+        multi_read.read_tables(meta, results, facts, L.CellData(MUX4, 1.0))
 
 
 @pytest.mark.parametrize("chosen", [{"A0": {"rise": [], "fall": [0]}}, {"A0": {"rise": [0], "fall": [8]}},
@@ -259,7 +259,7 @@ def test_a_state_worst_for_one_output_edge_runs_only_that_instance():
     tables = [m for m in meta if not m.screen and m.ex.pin == "S0"]
     assert tables and all(dict(zip(m.states, m.edges)) == want for m in tables)
     d = L.CellData(MUX4, 1.0)
-    multi.read_tables(meta, results, facts, d)
+    multi_read.read_tables(meta, results, facts, d)
     m = tables[0]
     for rel in ("S0", "S0B"):
         for name in L.TABLES:
@@ -295,9 +295,20 @@ def test_a_missing_screening_deck_fails():
     keep = [k for k, m in enumerate(meta) if not (m.screen and m.ex.pin == "S1" and m.i == 2)]
     assert len(keep) < len(meta)
     with pytest.raises(CheckError, match="screening did not measure"):
-        multi.read_tables([meta[k] for k in keep], [results[k] for k in keep], facts, L.CellData(MUX4, 1.0))
+        multi_read.read_tables([meta[k] for k in keep], [results[k] for k in keep], facts, L.CellData(MUX4, 1.0))
     first = [k for k in keep if meta[k].screen]
     with pytest.raises(CheckError, match="screening did not measure"):
-        multi.choose([meta[k] for k in first], [results[k] for k in first], facts)
+        multi_read.choose([meta[k] for k in first], [results[k] for k in first], facts)
     with pytest.raises(CheckError, match="results for"):
-        multi.choose([meta[k] for k in first], [results[k] for k in first][:-1], facts)
+        multi_read.choose([meta[k] for k in first], [results[k] for k in first][:-1], facts)
+
+
+def test_table_decks_without_any_screening_deck_fail():
+    """The reader given S1's table decks but none of its screening decks: refused (no screening decks), not read
+    as an arc of one state."""
+    facts = facts_of(3, 3)
+    meta, results, _ = two_rounds(MUX4, facts, _graded({}))
+    keep = [k for k, m in enumerate(meta) if not (m.screen and m.ex.pin == "S1")]
+    assert any(not meta[k].screen and meta[k].ex.pin == "S1" for k in keep) and len(keep) < len(meta)
+    with pytest.raises(CheckError, match="no screening decks for S1 -> X"):
+        multi_read.read_tables([meta[k] for k in keep], [results[k] for k in keep], facts, L.CellData(MUX4, 1.0))

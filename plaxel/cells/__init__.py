@@ -14,7 +14,7 @@ driven as the complement of another); an input vector in which such a pair is eq
 A latch cell also states LATCH (its Liberty latch group: enable and data_in) and STORAGE_NODES (the
 schematic's nets that hold the bit).
 Cells with devices and no ties ("logic", "tie", "latch", "switch") are tapless: their schematics carry the well ports VNW and
-VPW after the supplies (docs/template.md, Tap policy).
+VPW after the supplies (the Plaxel template, section Tap policy).
 """
 from plaxel.cells import plx_fill_1, plx_inv_1, plx_tap
 from plaxel.cells import plx_tiehi, plx_tielo

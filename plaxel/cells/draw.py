@@ -186,32 +186,38 @@ def input_stage(st: Stage, wn: float, wp: float, length: float) -> InputStage:
 
 
 def draw_input_stage(cell: gdstk.Cell, st: Stage, ist: InputStage, inp: str) -> None:
-    """The input stage, its input pin (over its poly contact, a Via1 at the Metal2 track x = SITE, M1.d area)
-    and the internal node: its drain column and a bar to the output stage's poly contact between the bands."""
-    a, d, e = R["Cnt.a"], R["Cnt.d"], R["M1.c1"]
+    """The input stage (draw_input_devices), its input pin over its poly contact (a Via1 at the Metal2 track
+    x = SITE, M1.d area) and the internal node's bar to the output stage's poly contact between the bands."""
     g = R["grid"]
-    rect(cell, "Activ", ist.ax0, T.NMOS_Y1 - ist.wn, ist.step, T.NMOS_Y1)
-    rect(cell, "Activ", ist.ax0, T.PMOS_Y0, ist.step, T.PMOS_Y0 + ist.wp)
-    rect(cell, "GatPoly", ist.gate[0], ist.gate_y[0], ist.gate[1], ist.gate_y[1])
-    for y in ist.ys_n + ist.ys_p:
-        cont(cell, ist.drain, y)
-    rect(cell, "Metal1", ist.drain, ist.ys_n[0] - e, ist.drain + a, ist.ys_p[-1] + a + e)
-
-    # Input: poly contact on a pad that ends at the gate's right edge (Gat.d from the output stage's Activ); the
-    # pin's Metal1 ends M1.c1 right of the contact (an end cap at the pin's lower right corner).
-    kx = ist.gate[1] - a - d - e
-    gate_contact(cell, kx, ist.in_y0, ist.gate[1])
-    x1 = max(kx + a + e, T.SITE + T.VIA1 / 2 + R["V1.c1"])
+    kx = draw_input_devices(cell, st, ist)
+    # The pin's Metal1 ends M1.c1 right of the input contact (an end cap at the pin's lower right corner).
+    x1 = max(kx + R["Cnt.a"] + R["M1.c1"], T.SITE + T.VIA1 / 2 + R["V1.c1"])
     x0 = min(T.SITE - T.VIA1 / 2 - R["V1.c1"], math.floor((x1 - R["M1.d"] / ist.pin_h) / g + 1e-9) * g)
     if x1 + R["M1.b"] > st.sources[0] + 1e-9:
         raise ValueError("input pin closer than M1.b to the output stage's source column")
     pin(cell, inp, x0, ist.in_y0, x1, ist.in_y0 + ist.pin_h)
 
-    # Internal node to the output stage's gates: poly contact M1.b clear of the output strip, Gat.b clear of
-    # the input gate.
-    px1 = st.input_x1
+
+def draw_input_devices(cell: gdstk.Cell, st: Stage, ist: InputStage, ys_p: tuple | None = None,
+                       px1: float | None = None) -> float:
+    """A buffer's input stage without its pin (also the multiplexers' restoring stage): Activ, gate, the internal
+    node's drain column (its PMOS contacts at ys_p, ist.ys_p unless given), the input's poly contact on a pad that
+    ends at the gate's right edge (Gat.d from the output stage's Activ), and the internal node's bar to the output
+    stage's poly contact between the bands, ending at px1 (st.input_x1 unless given: M1.b clear of the output
+    strip), Gat.b clear of the input gate. Returns x of the input contact."""
+    a, d, e = R["Cnt.a"], R["Cnt.d"], R["M1.c1"]
+    ys_p = ist.ys_p if ys_p is None else ys_p
+    rect(cell, "Activ", ist.ax0, T.NMOS_Y1 - ist.wn, ist.step, T.NMOS_Y1)
+    rect(cell, "Activ", ist.ax0, T.PMOS_Y0, ist.step, T.PMOS_Y0 + ist.wp)
+    rect(cell, "GatPoly", ist.gate[0], ist.gate_y[0], ist.gate[1], ist.gate_y[1])
+    for y in tuple(ist.ys_n) + tuple(ys_p):
+        cont(cell, ist.drain, y)
+    rect(cell, "Metal1", ist.drain, ist.ys_n[0] - e, ist.drain + a, ys_p[-1] + a + e)
+    kx = ist.gate[1] - a - d - e
+    gate_contact(cell, kx, ist.in_y0, ist.gate[1])
+    px1 = st.input_x1 if px1 is None else px1
     if px1 - a - d < ist.gate[1] + R["Gat.b"] - 1e-9:
         raise ValueError("output stage's poly contact pad closer than Gat.b to the input gate")
     gate_contact(cell, px1 - a, st.py0, st.gates[-1][1])
     rect(cell, "Metal1", ist.drain, st.py0 - e, px1, st.py0 + a + e)
-
+    return kx

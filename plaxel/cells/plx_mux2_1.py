@@ -36,8 +36,8 @@ Seven sites leave 3.00 um between the Activ margins (max(Act.b/2, pSD.c) each si
 """
 from dataclasses import replace
 
-from plaxel.cells.draw import (check_fit, cont, contacts, draw_inverter, frame, gate_contact, input_stage,
-                               inverter, pin, psd_band, rect)
+from plaxel.cells.draw import (check_fit, contacts, draw_input_devices, draw_inverter, frame, input_stage, inverter,
+                               pin, psd_band, rect)
 from plaxel.cells.tgate import (N_END, P_END, PIN_H, area_end, columns, draw_columns, gap_contact_ok,
                                 poly_contact, strip_y, via_span)
 from plaxel.rules import RULES as R
@@ -56,27 +56,14 @@ TRACK_A0, TRACK_S, TRACK_A1, TRACK_X = 1, 1, 4, 7      # Via1 tracks x = k * SIT
 
 
 def _restoring_stage(cell, out, first, m_x0: float) -> None:
-    """plx_buf_1's input stage without its pin: the M lane from m_x0 to the input's poly contact above the PMOS,
-    and n1 (net N) to the output gate's poly contact in the gap, M1.b clear of the X strip (at the drain column)."""
-    a, d, e, b = R["Cnt.a"], R["Cnt.d"], R["M1.c1"], R["M1.b"]
-    rect(cell, "Activ", first.ax0, T.NMOS_Y1 - first.wn, first.step, T.NMOS_Y1)
-    rect(cell, "Activ", first.ax0, T.PMOS_Y0, first.step, T.PMOS_Y0 + first.wp)
-    rect(cell, "GatPoly", first.gate[0], first.gate_y[0], first.gate[1], first.gate_y[1])
-    for y in first.ys_n + first.ys_p:
-        cont(cell, first.drain, y)
-    rect(cell, "Metal1", first.drain, first.ys_n[0] - e, first.drain + a, first.ys_p[-1] + a + e)
-
-    kx = first.gate[1] - a - d - e                      # input contact, its pad ending at the gate's right edge
-    gate_contact(cell, kx, first.in_y0, first.gate[1])
+    """plx_buf_1's input stage without its pin (plaxel.cells.draw.draw_input_devices): the M lane from m_x0 to
+    the input's poly contact above the PMOS, and n1 (net N) to the output gate's poly contact in the gap, M1.b
+    clear of the X strip (at the drain column)."""
+    a, e, b = R["Cnt.a"], R["M1.c1"], R["M1.b"]
+    kx = draw_input_devices(cell, out, first, px1=out.drain - b)
     if kx + a + e + b > out.sources[0] + 1e-9:
         raise ValueError(f"{NAME}: the M lane closer than M1.b to the output stage's source column")
     rect(cell, "Metal1", m_x0, first.in_y0, kx + a + e, first.in_y0 + first.pin_h)
-
-    px1 = out.drain - b                                 # n1's contact on the output gate, M1.b left of X
-    if px1 - a - d < first.gate[1] + R["Gat.b"] - 1e-9:
-        raise ValueError(f"{NAME}: the output gate's poly pad closer than Gat.b to the input gate")
-    gate_contact(cell, px1 - a, out.py0, out.gates[-1][1])
-    rect(cell, "Metal1", first.drain, out.py0 - e, px1, out.py0 + a + e)
 
 
 def draw():

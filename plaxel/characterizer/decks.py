@@ -31,6 +31,12 @@ SETTLE_FRAC = 0.02        # a settled output lies within 2 % of VDD of its rail
 T_BEFORE_S = 0.05e-9      # the output level before the first input edge (which starts at 0.1 ns)
 
 
+def step_s(s: float) -> float:
+    """The largest time step of a deck whose input edge takes s seconds (between its slew thresholds, derated): a
+    fortieth of it, within 1 ps .. 10 ps."""
+    return min(max(s / 40, 1e-12), 10e-12)
+
+
 def arc_of(cell: str) -> tuple[str, str, int, int]:
     """(input, output, output after the input rises, output after it falls) of a single-input logic cell."""
     ins, outs = inputs(cell), outputs(cell)
@@ -57,7 +63,7 @@ def table_deck(sub: spice.Subckt, cell: str, corner: Corner, facts: KitFacts, sh
     t_end = t50f + shape.tail(False) * s + SETTLE_S + 4 * s
     ta = t50r - shape.lead(True) * s
     pts = [(0.0, 0.0)] + shape.pwl(True, t50r, s, vdd) + shape.pwl(False, t50f, s, vdd)
-    tmax = min(max(s / 40, 1e-12), 10e-12)
+    tmax = step_s(s)
     vin = {True: facts.pct("input_threshold_pct_rise") * vdd, False: facts.pct("input_threshold_pct_fall") * vdd}
     vout = {True: facts.pct("output_threshold_pct_rise") * vdd, False: facts.pct("output_threshold_pct_fall") * vdd}
     lr, hr = facts.pct("slew_lower_threshold_pct_rise") * vdd, facts.pct("slew_upper_threshold_pct_rise") * vdd

@@ -31,7 +31,7 @@ from plaxel.signoff import spice
 from plaxel.signoff.logic import level
 from plaxel.views.liberty import KitFacts
 from plaxel.views.liberty_latch import Roles, latch_roles, latch_states, state_when
-from plaxel.characterizer.decks import SETTLE_FRAC, SETTLE_S, T_BEFORE_S, settled
+from plaxel.characterizer.decks import SETTLE_FRAC, SETTLE_S, T_BEFORE_S, settled, step_s
 from plaxel.characterizer.shape import Shape, pwl_text
 
 # The load on the output that is not tabulated, and on both outputs in the probe and pin-charge instances:
@@ -77,7 +77,7 @@ def wave(v0: int, edges: list[Edge], shape: Shape, s: float, vdd: float) -> str:
 
 
 def _max_step(*slews: float) -> float:
-    return min(max(min(slews) / 40, 1e-12), 10e-12)
+    return step_s(min(slews))
 
 
 def thresholds(facts: KitFacts, vdd: float) -> dict:

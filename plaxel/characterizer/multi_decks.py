@@ -30,7 +30,7 @@ from plaxel import CheckError
 from plaxel.corners import Corner
 from plaxel.signoff import spice
 from plaxel.views.liberty import KitFacts
-from plaxel.characterizer.decks import T_BEFORE_S
+from plaxel.characterizer.decks import T_BEFORE_S, step_s
 from plaxel.characterizer.shape import Shape, pwl_text
 
 
@@ -46,15 +46,15 @@ SETTLE_LIGHT_S = 1e-9     # light decks: the loads below the middle load index, 
 SETTLE_HEAVY_S = 6e-9     # heavy decks: the slowest output here (the restoring stage's plx_buf_1 devices into
                           # the greatest load at the slow corner) is within 0.7 % of its rail 5 ns after the edge;
                           # 4 ns left it 3.1 % of VDD away (plx_mux4_1 extracted, slow, S0 arc: refused)
-# Time step. Light decks: the single-input decks' rule (a fortieth of the slew, within 1 ps .. 10 ps). Heavy decks
-# (outputs at or above the middle load index, which move slowly): that rule but at least HEAVY_STEP_S, and
-# HEAVY_COARSE_STEP_S for slews from HEAVY_COARSE_FROM_S; the input edge is still resolved by its own PWL points
-# (plaxel.characterizer.shape.SHAPE_POINTS an edge). Against the same decks with the light rule and a 6 ns window
-# throughout, on plx_mux2_1's schematic (every arc at typ, the S arc at slow), every delay and transition lay
-# within 0.32 ps and 0.18 % (the light decks' entries unchanged). HEAVY_COARSE_STEP_S against HEAVY_STEP_S on
-# plx_mux4_1's S0 arc (states 0 and 12, every heavy load): at slews 0.174 .. 2.51 ns within 0.45 ps and 0.16 %
-# (schematic, typ) and 0.31 ps and 0.12 % (extracted, slow); at 0.035 .. 0.097 ns it reached 0.94 ps and 0.42 %,
-# so those keep HEAVY_STEP_S.
+# Time step (time_step_s). Light decks: the single-input decks' rule (decks.step_s: a fortieth of the slew, within
+# 1 ps .. 10 ps). Heavy decks (outputs at or above the middle load index, which move slowly): that rule but at least
+# HEAVY_STEP_S, and HEAVY_COARSE_STEP_S for slews from HEAVY_COARSE_FROM_S; the input edge is still resolved by its
+# own PWL points (plaxel.characterizer.shape.SHAPE_POINTS an edge). Against the same decks with the light rule and a
+# 6 ns window throughout, on plx_mux2_1's schematic (every arc at typ, the S arc at slow), every delay and
+# transition lay within 0.32 ps and 0.18 % (the light decks' entries unchanged). HEAVY_COARSE_STEP_S against
+# HEAVY_STEP_S on plx_mux4_1's S0 arc (states 0 and 12, every heavy load): at slews 0.174 .. 2.51 ns within 0.45 ps
+# and 0.16 % (schematic, typ) and 0.31 ps and 0.12 % (extracted, slow); at 0.035 .. 0.097 ns it reached 0.94 ps and
+# 0.42 %, so those keep HEAVY_STEP_S.
 HEAVY_STEP_S = 10e-12
 HEAVY_COARSE_STEP_S = 20e-12
 HEAVY_COARSE_FROM_S = 0.15e-9
@@ -67,6 +67,15 @@ class State:
     side: dict[str, int]
     hi: int | None
     lo: int | None
+
+
+def time_step_s(s: float, heavy: bool) -> float:
+    """The largest time step of a deck whose input edge takes s seconds (derated slew): the single-input decks'
+    rule (decks.step_s); a heavy deck's at least HEAVY_STEP_S, and HEAVY_COARSE_STEP_S for s from
+    HEAVY_COARSE_FROM_S."""
+    if not heavy:
+        return step_s(s)
+    return max(step_s(s), HEAVY_COARSE_STEP_S if s >= HEAVY_COARSE_FROM_S else HEAVY_STEP_S)
 
 
 def check_symmetric(facts: KitFacts) -> None:
@@ -87,9 +96,12 @@ def deck(sub: spice.Subckt, pin: str, comps: list[str], out: str, corner: Corner
          arc: bool, heavy: bool = False, edges: list[str] | None = None) -> tuple[str, list[str], dict]:
     """(deck body, measurement names, times): the pin's edges at one slew (index_1 units), every state and
     load; delays and transitions when arc, the pin charges of the instances in charge ((state, load) indices);
-    a heavy deck's settling window and time step (SETTLE_HEAVY_S, HEAVY_STEP_S), else a light one's. edges
-    gives each state's instances ("rf", "r" or "f"; None: both for every state); both sources are in every deck,
-    so every deck of a slew has the same breakpoints (the sources' PWL points)."""
+    a heavy deck's settling window (SETTLE_HEAVY_S) and time step (time_step_s), else a light one's
+    (SETTLE_LIGHT_S, time_step_s). edges gives each state's instances ("rf", "r" or "f"; None: both for every
+    state); both sources are in every deck, so every deck of a slew has the same breakpoints (the sources' PWL
+    points). CheckError on edges that are not one such string a state, on a pin-charge instance of a state
+    without both edges, on a state that sets the pin or its complements, and (arc) on one that does not
+    sensitise the arc."""
     edges = ["rf"] * len(states) if edges is None else list(edges)
     if len(edges) != len(states) or any(not e or set(e) - set("rf") for e in edges):
         raise CheckError(f"{sub.name}: instance edges {edges} for {len(states)} states")
@@ -104,9 +116,7 @@ def deck(sub: spice.Subckt, pin: str, comps: list[str], out: str, corner: Corner
     t_end = T0_S + max(shape.lead(r) + shape.tail(r) for r in (True, False)) * s + settle    # edge ends, settles
     pts = {True: [(0.0, 0.0)] + shape.pwl(True, t50[True], s, vdd),
            False: [(0.0, vdd)] + shape.pwl(False, t50[False], s, vdd)}
-    tmax = min(max(s / 40, 1e-12), 10e-12)          # the single-input decks' rule
-    if heavy:
-        tmax = max(tmax, HEAVY_COARSE_STEP_S if s >= HEAVY_COARSE_FROM_S else HEAVY_STEP_S)
+    tmax = time_step_s(s, heavy)
     pct = facts.pct
     vin = {True: pct("input_threshold_pct_rise") * vdd, False: pct("input_threshold_pct_fall") * vdd}
     vout = {True: pct("output_threshold_pct_rise") * vdd, False: pct("output_threshold_pct_fall") * vdd}

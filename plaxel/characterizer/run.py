@@ -26,7 +26,7 @@ from plaxel.corners import SLOW, TYP
 from plaxel.signoff import spice
 from plaxel.views.liberty import (TABLES, CellData, Table, cell_area, fmt, kit_facts, liberty_path, liberty_text,
                                   parse, read, table_of)
-from plaxel.characterizer import decks, latch, multi
+from plaxel.characterizer import decks, latch, multi, multi_read
 from plaxel.characterizer.shape import read_shape, shape_deck
 
 CELL_NAMES = tuple(CELLS)
@@ -118,8 +118,9 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
             for cell, leak in decks.read_dc(extra, res, k, f.power_w).items():
                 data[k.name][cell].leakage = leak
 
-    # Phase 2: the tables, one deck per corner, cell and slew, every load in each deck; the screening of the cells
-    # of several inputs.
+    # Phase 2: the single-input logic cells' tables (one deck per corner, cell and slew, every load in it), the
+    # latch cells' table decks, and the first round of the cells of several inputs (multi.table_jobs: screening
+    # decks, the table decks of an arc of one state, a deck per configuration pin).
     jobs, meta = [], []
     for k in corners:
         f = facts[k.name]
@@ -188,14 +189,14 @@ def characterize(netlists: dict[str, Path], areas: dict[str, float], corners=(TY
 
 
 def _full_tables(several, subs, corners, facts, shapes, driver, run_dir, workers, data, multi_meta, results):
-    """Phase 3: the candidate states' full tables of the cells of several inputs (multi.choose from their
-    screening decks in phase 2), then every table of those cells read from both rounds."""
+    """Phase 3: the candidate states' full tables of the cells of several inputs (multi_read.choose from their
+    screening decks in phase 2), then every table of those cells read from both rounds (multi_read.read_tables)."""
     jobs, meta, first = [], {}, {}
     for k in corners:
         for c in several:
             start, mm = multi_meta[(k.name, c)]
             first[(k.name, c)] = (mm, results[start:start + len(mm)])
-            chosen = multi.choose(mm, results[start:start + len(mm)], facts[k.name])
+            chosen = multi_read.choose(mm, results[start:start + len(mm)], facts[k.name])
             fj, fm = multi.full_jobs(subs[c], c, k, facts[k.name], shapes[(k.name, driver)], run_dir, chosen)
             if chosen:
                 n = {e.pin: len(e.states) for e in multi.experiments(c)}
@@ -213,7 +214,7 @@ def _full_tables(several, subs, corners, facts, shapes, driver, run_dir, workers
         full[n] = res
     for key, (start, fm) in meta.items():
         mm, res = first[key]
-        multi.read_tables(mm + fm, res + full[start:start + len(fm)], facts[key[0]], data[key[0]][key[1]])
+        multi_read.read_tables(mm + fm, res + full[start:start + len(fm)], facts[key[0]], data[key[0]][key[1]])
 
 
 def generate(out_dir: Path, run_dir: Path | None = None, gds_dir: Path | None = None,
@@ -244,9 +245,9 @@ def generate(out_dir: Path, run_dir: Path | None = None, gds_dir: Path | None = 
 
 def summary(paths: dict[str, Path]) -> str:
     """One line per cell and corner: area, leakage (mean), and for a cell of one timing arc its sense and the
-    delays at the middle of the tables. A cell of several timing groups (a latch) gets a line per group under
-    it: output or constrained pin <- related pin, the sense (or the timing_type of a constraint), and the
-    rise and fall delays (or constraints) at the middle of the tables."""
+    delays at the middle of the tables. A cell of several timing groups (a latch, a multiplexer) gets a line per
+    group under it: output or constrained pin <- related pin, the sense (or the timing_type of a constraint),
+    and the rise and fall delays (or constraints) at the middle of the tables."""
     rows = [f"{'cell':12s} {'corner':16s} {'area um2':>9s} {'leak pW':>9s} {'sense':15s} {'rise ns':>8s} {'fall ns':>8s}"]
     for kname, p in paths.items():
         lib = read(p)

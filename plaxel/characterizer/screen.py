@@ -45,12 +45,12 @@ def _values(values: list) -> list[float]:
     return out
 
 
-def kept_at(values: list, margin: float = MARGIN) -> list[int]:
-    """Positions of the states kept at one screened point of one table: the greatest and those within margin of
+def kept_at(values: list) -> list[int]:
+    """Positions of the states kept at one screened point of one table: the greatest and those within MARGIN of
     it; CheckError on no value or one that is not a number."""
     vals = _values(values)
     worst = greatest(vals)
-    return [k for k, v in enumerate(vals) if worst - v <= margin * abs(worst)]
+    return [k for k, v in enumerate(vals) if worst - v <= MARGIN * abs(worst)]
 
 
 def _checked(points: dict, n_states: int) -> dict:
@@ -86,17 +86,17 @@ def classes(points: dict, n_states: int, unit_s: float) -> dict[int, list[int]]:
     return reps
 
 
-def candidates(points: dict, n_states: int, unit_s: float, margin: float = MARGIN) -> list[int]:
+def candidates(points: dict, n_states: int, unit_s: float) -> list[int]:
     """The candidate states (sorted positions): points maps a key (table, slew index, load index...) to the list
     of every state's value there, in units of unit_s seconds. Of each class of states (classes: figures that
     agree within the decks' resolution at every screened point) its representative; of those, at every point,
-    the greatest and those within margin of it (kept_at). CheckError on no point, on a point whose list is not
+    the greatest and those within MARGIN of it (kept_at). CheckError on no point, on a point whose list is not
     one number for each of the n_states states."""
     vals = _checked(points, n_states)
     reps = sorted(classes(points, n_states, unit_s))
     kept: set[int] = set()
     for v in vals.values():
-        kept.update(reps[k] for k in kept_at([v[r] for r in reps], margin))
+        kept.update(reps[k] for k in kept_at([v[r] for r in reps]))
     return sorted(kept)
 
 

@@ -4,7 +4,8 @@
 
 The sandbox (plaxel.grade.sandbox) shows the solution folder read-only at /solution and the run folder
 writable at /out. Limits are set here, first, with resource.setrlimit, before the student's code is imported.
-Writes /out/started at once, then /out/<CELL>.gds and /out/result.json ({"status", "detail"}); the grader treats
+Writes /out/started at once, then /out/<CELL>.gds and /out/result.json ({"status", "detail"}; with "ok", the detail
+lists what the module takes from the library beyond the allowed helpers, plaxel.grade.imports); the grader treats
 both as untrusted (the student's code ran in the same process and could have written them).
 """
 import json
@@ -12,6 +13,8 @@ import resource
 import sys
 import traceback
 from pathlib import Path
+
+from plaxel.grade.imports import library_imports
 
 OUT = Path("/out")
 SOLUTION = Path("/solution")
@@ -67,18 +70,7 @@ def main(argv: list[str]) -> int:
         return _result("memory", type(e).__name__)
     except Exception as e:
         return _result("unwritable", f"{type(e).__name__}: {e}")
-    return _result("ok", " ".join(_library_cells(module)))
-
-
-def _library_cells(module) -> list[str]:
-    """The library's cell modules (plaxel.cells.plx_*) that the student's module binds a name to: the module
-    itself, or a function or class taken from it."""
-    found = set()
-    for value in vars(module).values():
-        name = value.__name__ if isinstance(value, type(sys)) else getattr(value, "__module__", None)
-        if isinstance(name, str) and name.startswith("plaxel.cells.plx_"):
-            found.add(name)
-    return sorted(found)
+    return _result("ok", " ".join(library_imports(module, SOLUTION)))
 
 
 if __name__ == "__main__":

@@ -132,8 +132,8 @@ def take_cell(sol: Solution, cell: str, run_cell: Path) -> CellInput:
             got.problem = run.message
         raw = run.gds
         for mod in run.imported:
-            got.notes.append(f"{py.name} imports the library's finished cell {mod}: the handout asks you to draw "
-                             f"the cell yourself.")
+            got.notes.append(f"{py.name} imports {mod} from the library: the handout allows only plaxel.rules, "
+                             f"plaxel.template and plaxel.cells.draw, and asks you to draw the cell yourself.")
     elif gds.is_file():
         got.source, raw = gds.name, gds
     else:

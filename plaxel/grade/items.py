@@ -33,6 +33,7 @@ from plaxel.views.liberty import cell_area
 AREA_BANDS = ((1.0, 1.0), (1.5, 0.5))
 DELAY_BANDS = ((1.10, 1.0), (1.50, 0.5))
 RATIO_EPS = 1e-9            # a ratio equal to a band limit, up to float noise, is inside it
+SHOWN_ROWS = 6              # mismatched rows quoted per corner in the report
 STATUSES = ("full", "partial", "zero", "could-not-grade", "blocked")
 
 
@@ -101,7 +102,7 @@ class CellRun:
     drc_note: str = ""             # the DRC run had to run twice
     lvs: LvsResult | None = None
     netlist: Path | None = None
-    model: tuple | None = None     # (inputs, outputs, truth table) of the lab's Verilog model
+    model: tuple | None = None     # (inputs, outputs, truth table) that the function item held the cell against
 
     @property
     def module(self):
@@ -146,6 +147,29 @@ def model_file(lab: Lab, cell: str, *more: str) -> Path:
 # ------------------------------------------------------------------------------------------------------------
 # The items
 # ------------------------------------------------------------------------------------------------------------
+
+def corner_label(corner) -> str:
+    return f"{corner.name} ({corner.mos_lib}, {corner.vdd:g} V, {corner.temp:g} C)"
+
+
+def corner_reasons(corners, results, passed, failed, shown: int = SHOWN_ROWS) -> tuple[list[str], list[str]]:
+    """(reasons, info) of a check run at each corner (results: logic.CornerResult, in the corners' order): a
+    corner whose result holds adds passed(label) to the info; one that does not adds failed(label, the number of
+    mismatched rows) to the reasons, then its first `shown` mismatched rows."""
+    corners, results = list(corners), list(results)
+    if len(corners) != len(results):
+        raise CheckError(f"{len(results)} results for the {len(corners)} corners {[c.name for c in corners]}")
+    reasons, info = [], []
+    for corner, res in zip(corners, results):
+        label = corner_label(corner)
+        if res.ok:
+            info.append(passed(label))
+            continue
+        bad = [row.replace("  MISMATCH", "") for row in res.rows if row.endswith("MISMATCH")]
+        reasons.append(failed(label, len(bad)))
+        reasons += bad[:shown]
+    return reasons, info
+
 
 def template_item(r: CellRun) -> tuple[float, list[str], list[str]]:
     facts = r.facts
@@ -278,20 +302,15 @@ def function_item(r: CellRun) -> tuple[float, list[str], list[str]]:
     model = model_file(r.lab, r.cell)
     ins, outs, table = logic.verilog_truth_table(model, r.cell, r.run / "verilog")
     r.model = (ins, outs, table)
-    reasons, info = [], []
-    for corner in (TYP, SLOW):
-        try:
-            res = logic.check_logic(netlist, r.cell, corner, ins, outs, table, r.run / "logic" / corner.name)
-        except logic.LogicMismatch as e:
-            return 0.0, [f"Your extracted cell cannot be held against the model: {e}"], []
-        label = f"{corner.name} ({corner.mos_lib}, {corner.vdd:g} V, {corner.temp:g} C)"
-        if res.ok:
-            info.append(f"matches the model at {label}")
-        else:
-            bad = [row.replace("  MISMATCH", "") for row in res.rows if row.endswith("MISMATCH")]
-            reasons.append(f"At {label} the extracted cell differs from the model (a level reads 1 from "
-                           f"{logic.HIGH_FRAC:.0%} of VDD, 0 up to {logic.LOW_FRAC:.0%}; None is in between):")
-            reasons += bad[:6]
+    corners = (TYP, SLOW)
+    try:
+        results = [logic.check_logic(netlist, r.cell, c, ins, outs, table, r.run / "logic" / c.name) for c in corners]
+    except logic.LogicMismatch as e:
+        return 0.0, [f"Your extracted cell cannot be held against the model: {e}"], []
+    reasons, info = corner_reasons(
+        corners, results, lambda label: f"matches the model at {label}",
+        lambda label, n: f"At {label} the extracted cell differs from the model (a level reads 1 from "
+                         f"{logic.HIGH_FRAC:.0%} of VDD, 0 up to {logic.LOW_FRAC:.0%}; None is in between):")
     return (0.0 if reasons else 1.0), reasons, info
 
 

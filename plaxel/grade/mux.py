@@ -6,8 +6,10 @@ opposite levels, the data inputs all 0, all 1, and each one alone at the other l
 from the cell's intent (FUNCTIONS, the Liberty function its views are written from), checked by
 plaxel.signoff.logic.check_logic on the student's extracted netlist at typ and slow: a DC operating point per
 vector (ideal sources) and a transient stepping through the vectors and back, in which the two pins of a pair
-switch together, complementary. Under each code, each data input is at some vector the only
-one at its level, so it must reach the output under its code and under no other.
+switch together, complementary. Under each code, each data input is at some vector the only one at its level, so
+it must reach the output under its code and under no other. The table comes from the intent, not from the
+library's Verilog model as in lab 1's function item: the intent states the specification's function, and the
+model (views/plaxel.v) writes x on every vector outside the cells' use, which a table of levels cannot hold.
 Delay: every data arc (a data input under the first select code that passes it, the other data inputs at 0)
 on the delay bench of lab 1 (plaxel.grade.bench.arc_deck: an ideal RAMP_S ramp, LOAD_F, typ, 50 % to 50 %,
 both input edges), against the reference's extracted cell on the same arcs; the slowest edge's ratio sets the
@@ -21,14 +23,14 @@ from pathlib import Path
 from plaxel import CheckError
 from plaxel.corners import SLOW, TYP, Corner
 from plaxel.grade import bench
-from plaxel.grade.items import DELAY_BANDS, CellRun, Reference, delay_share, extracted_netlist, student_netlist
+from plaxel.grade.items import (DELAY_BANDS, CellRun, Reference, corner_reasons, delay_share, extracted_netlist,
+                               student_netlist)
 from plaxel.grade.lab import Lab, cell_module
 from plaxel.grade.storage import ref_netlist
 from plaxel.signoff import logic, logic_switch, spice
 from plaxel.views.liberty import evaluate
 
 CORNERS = (TYP, SLOW)
-SHOWN_ROWS = 6             # mismatched rows quoted per corner in the report
 
 
 def inputs_outputs(cell: str) -> tuple[list[str], list[str]]:
@@ -123,21 +125,17 @@ def function_item(r: CellRun) -> tuple[float, list[str], list[str]]:
     netlist = student_netlist(r)
     ins, outs, table = truth_table(r.cell)
     r.model = (ins, outs, table)
-    reasons, info = [], []
-    for corner in CORNERS:
-        try:
-            res = logic.check_logic(netlist, r.cell, corner, ins, outs, table, r.run / "function" / corner.name)
-        except logic.LogicMismatch as e:
-            return 0.0, [f"Your extracted cell cannot be held against the function: {e}"], []
-        label = f"{corner.name} ({corner.mos_lib}, {corner.vdd:g} V, {corner.temp:g} C)"
-        if res.ok:
-            info.append(f"gives the function on all {len(table)} vectors of the function bench at {label}")
-            continue
-        bad = [row.replace("  MISMATCH", "") for row in res.rows if row.endswith("MISMATCH")]
-        reasons.append(f"At {label} the extracted cell differs from the function (a level reads 1 from "
-                       f"{logic.HIGH_FRAC:.0%} of VDD, 0 up to {logic.LOW_FRAC:.0%}; None is in between) in "
-                       f"{len(bad)} row(s), the first:")
-        reasons += bad[:SHOWN_ROWS]
+    try:
+        results = [logic.check_logic(netlist, r.cell, c, ins, outs, table, r.run / "function" / c.name)
+                   for c in CORNERS]
+    except logic.LogicMismatch as e:
+        return 0.0, [f"Your extracted cell cannot be held against the function: {e}"], []
+    reasons, info = corner_reasons(
+        CORNERS, results, lambda label: f"gives the function on all {len(table)} vectors of the function bench at "
+                                        f"{label}",
+        lambda label, n: f"At {label} the extracted cell differs from the function (a level reads 1 from "
+                         f"{logic.HIGH_FRAC:.0%} of VDD, 0 up to {logic.LOW_FRAC:.0%}; None is in between) in "
+                         f"{n} row(s), the first:")
     return (0.0 if reasons else 1.0), reasons, info
 
 

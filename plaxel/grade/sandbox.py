@@ -48,7 +48,7 @@ class ModuleRun:
     gds: Path | None        # the cell's GDS, copied out of the sandbox; None when the module gave none
     message: str            # for the student; empty when it worked
     ran: bool               # False: the module was never started (the sandbox could not start)
-    imported: list[str]     # library cells (plaxel.cells.plx_*) that the module imported
+    imported: list[str]     # what it took from plaxel.cells beyond plaxel.cells.draw (plaxel.grade.imports)
 
 
 def python_dirs() -> list[Path]:

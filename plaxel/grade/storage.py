@@ -9,12 +9,11 @@ from __future__ import annotations
 from pathlib import Path
 
 from plaxel.corners import SLOW, TYP
-from plaxel.grade.items import CellRun, Reference, model_file, student_netlist
+from plaxel.grade.items import CellRun, Reference, corner_reasons, model_file, student_netlist
 from plaxel.grade.lab import Lab
 from plaxel.signoff import logic, pex, storage
 
 CORNERS = (TYP, SLOW)
-SHOWN_ROWS = 6             # mismatched samples quoted per corner in the report
 
 
 def bench_cells() -> list[str]:
@@ -53,15 +52,9 @@ def storage_item(r: CellRun) -> tuple[float, list[str], list[str]]:
     except logic.LogicMismatch as e:
         return 0.0, [f"Your extracted cell cannot be held against the model: {e}"], []
     how = f"driven by the library's {_drivers_text(r.cell)}, each output loaded by a {storage.LOAD}"
-    reasons, info = [], []
-    for corner, res in zip(CORNERS, results):
-        label = f"{corner.name} ({corner.mos_lib}, {corner.vdd:g} V, {corner.temp:g} C)"
-        if res.ok:
-            info.append(f"writes 0 and 1 and holds both at {label}, {how}")
-            continue
-        bad = [row.replace("  MISMATCH", "") for row in res.rows if row.endswith("MISMATCH")]
-        reasons.append(f"At {label} your extracted cell, {how}, differs from the model (a level reads 1 from "
-                       f"{logic.HIGH_FRAC:.0%} of VDD, 0 up to {logic.LOW_FRAC:.0%}; None is in between) at "
-                       f"{len(bad)} sample(s), the first:")
-        reasons += bad[:SHOWN_ROWS]
+    reasons, info = corner_reasons(
+        CORNERS, results, lambda label: f"writes 0 and 1 and holds both at {label}, {how}",
+        lambda label, n: f"At {label} your extracted cell, {how}, differs from the model (a level reads 1 from "
+                         f"{logic.HIGH_FRAC:.0%} of VDD, 0 up to {logic.LOW_FRAC:.0%}; None is in between) at "
+                         f"{n} sample(s), the first:")
     return (0.0 if reasons else 1.0), reasons, info

@@ -11,13 +11,12 @@ from pathlib import Path
 
 from plaxel.corners import SLOW, TYP
 from plaxel.grade import switch_bench as sb
-from plaxel.grade.items import CellRun, Reference, student_netlist
+from plaxel.grade.items import CellRun, Reference, corner_reasons, student_netlist
 from plaxel.grade.lab import Lab
 from plaxel.grade.storage import ref_netlist
 from plaxel.signoff import logic, logic_switch
 
 CORNERS = (TYP, SLOW)
-SHOWN_ROWS = 6             # mismatched samples quoted per corner in the report
 SAYS = {"pass": "with the bit at 1 the output follows the data input, both edges, against the load",
         "isolate": "with the bit at 0 the output keeps the load's level while the data input toggles"}
 
@@ -46,19 +45,13 @@ def _item(r: CellRun, name: str) -> tuple[float, list[str], list[str]]:
         results = sb.check_cell(nets, r.cell, name, r.run / "switch", CORNERS)
     except logic.LogicMismatch as e:
         return 0.0, [f"Your extracted cell cannot be put on the bench: {e}"], []
-    reasons, info = [], []
-    for corner, res in zip(CORNERS, results):
-        label = f"{corner.name} ({corner.mos_lib}, {corner.vdd:g} V, {corner.temp:g} C)"
-        if res.ok:
-            info.append(f"{SAYS[name]} at {label}")
-            continue
-        bad = [row.replace("  MISMATCH", "") for row in res.rows if row.endswith("MISMATCH")]
-        bound = (f"; at a step where neither the bit nor H changed in it or the step before, Y within "
-                 f"{logic_switch.ISOLATION_FRAC:.1%} of VDD of H's rail" if name == "isolate" else "")
-        reasons.append(f"At {label}, {_how(r.cell)}, your extracted cell does not meet '{SAYS[name]}' (a level "
-                       f"reads 1 from {logic.HIGH_FRAC:.0%} of VDD, 0 up to {logic.LOW_FRAC:.0%}; None is in "
-                       f"between{bound}) at {len(bad)} sample(s), the first:")
-        reasons += bad[:SHOWN_ROWS]
+    bound = (f"; at a step where neither the bit nor H changed in it or the step before, Y within "
+             f"{logic_switch.ISOLATION_FRAC:.1%} of VDD of H's rail" if name == "isolate" else "")
+    reasons, info = corner_reasons(
+        CORNERS, results, lambda label: f"{SAYS[name]} at {label}",
+        lambda label, n: f"At {label}, {_how(r.cell)}, your extracted cell does not meet '{SAYS[name]}' (a level "
+                         f"reads 1 from {logic.HIGH_FRAC:.0%} of VDD, 0 up to {logic.LOW_FRAC:.0%}; None is in "
+                         f"between{bound}) at {n} sample(s), the first:")
     return (0.0 if reasons else 1.0), reasons, info
 
 

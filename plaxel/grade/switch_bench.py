@@ -23,6 +23,17 @@ before (settled), the output must also lie within plaxel.signoff.logic_switch.IS
 the sign-off logic check's bound on an off switch's leakage through its load (HOLD_R_OHM is that check's
 PULL_OHM; its module states the figures behind both). Each corner's deck is checked for its own models,
 temperature and supply, and every source at 0 or that VDD (logic.check_deck), before its results are read.
+
+STEP_S is the sign-off logic check's step for a switch (logic_switch.SWITCH_PERIOD_S, 20 ns), and with the
+hold resistor it bounds the capacitance on the output that the bench is made for, C_MAX_F = 80 fF (the switch's
+own, the load's input and the wiring). When the bit or H changes, Y moves to H through HOLD_R_OHM and that
+capacitance: it must read H's level (within LOW_FRAC of the rail, ln 10 = 2.3 time constants) at the end of the
+step, and lie within ISOLATION_FRAC of the rail (ln 1000 = 6.9 time constants) at the end of the third, the
+first settled one: HOLD_R_OHM x C_MAX_F = 8 ns taken 2.3 times is 18.4 ns, within one step, and 6.9 times is
+55.3 ns, within three. On the schematics, with 20 ns steps, Isolate passed at both corners with 80 fF added on Y
+(0.98 mV from the rail at typ, 0.91 mV at slow) and failed with 90 fF added; with the storage bench's 5 ns
+steps it failed with 20 fF added. (Figures from ngspice on schematics/plx_tgsw.cdl and the bench cells'
+schematics at both corners of plaxel.corners.)
 """
 from __future__ import annotations
 
@@ -36,8 +47,8 @@ from plaxel.corners import Corner
 from plaxel.signoff import logic, logic_switch, spice, storage
 from plaxel.views.liberty import evaluate
 
-STEP_S = storage.STEP_S
-EDGE_S = logic.EDGE_S
+STEP_S = logic_switch.SWITCH_PERIOD_S  # long enough for Y to settle through HOLD_R_OHM on C_MAX_F (above)
+C_MAX_F = 80e-15                   # the greatest capacitance on the output that the bench is made for
 SAMPLE_BEFORE_S = storage.SAMPLE_BEFORE_S
 BIT = "plx_cfgbit"
 SOURCE = "plx_buf_1"               # drives the switch's data input
@@ -124,19 +135,12 @@ def subckts(netlists: dict[str, Path], cell: str) -> dict[str, spice.Subckt]:
     if missing:
         raise CheckError(f"{cell}: no netlist of {missing} (the switch bench drives the cell with them)")
     subs = {c: spice.read_subckt(Path(netlists[c]), c) for c in need}
-    want = sorted(p.upper() for p in CELLS[cell].PINS)
-    if sorted(p.upper() for p in subs[cell].pins) != want:
-        raise logic.LogicMismatch(f"{cell}: netlist pins {subs[cell].pins} differ from the cell's {want}")
+    storage.check_pins(subs[cell], cell, CELLS[cell].PINS)
     return subs
 
 
 def _pwl(levels: list[int], vdd: float) -> str:
-    pts = [f"0 {vdd * levels[0]}"]
-    for k in range(1, len(levels)):
-        if levels[k] != levels[k - 1]:
-            t0 = k * STEP_S
-            pts.append(f"{t0:.4e} {vdd * levels[k - 1]} {t0 + EDGE_S:.4e} {vdd * levels[k]}")
-    return f"PWL({' '.join(pts)})"
+    return storage.pwl(levels, vdd, STEP_S)
 
 
 def deck(subs: dict[str, spice.Subckt], cell: str, corner: Corner, seq: tuple) -> tuple[str, list[str]]:

@@ -60,8 +60,10 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     t0 = time.monotonic()
     block = bsim = None
+    head = commit()          # the source this run reads, taken before the runs (a commit during them is not it)
     try:
         files = ratios.liberty_files()
+        states = {c: file_state(p) for c, (p, _) in files.items()}
         figs = ratios.read_cells(ratios.read_libraries(files))
         print(f"report: areas and delays of {len(figs)} cells read from the Liberty files", flush=True)
         cell_gds, comps = runs.build(args.run_dir / "gds")
@@ -85,15 +87,13 @@ def main(argv=None) -> int:
                           time.monotonic() - t)
             t = time.monotonic()
             bsim = run_block_sim(block.run_dir, args.run_dir / "block_sim")
-            progress.line(f"block {block.design} against ngspice", "within 5 %" if bsim.ok else "PAST 5 %",
+            progress.line(f"block {block.design} against ngspice", "agrees" if bsim.ok else "DISAGREES",
                           time.monotonic() - t)
             extra = block_lines(block, bsim)
         else:
             extra = ["The routed block was left out of this run (--no-block).", ""]
-        prov = Provenance(command(argv), commit(), datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-                          kit.KIT, args.run_dir,
-                          {c: file_state(p) for c, (p, _) in files.items()},
-                          {c: k.name for c, (_, k) in files.items()})
+        prov = Provenance(command(argv), head, datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                          kit.KIT, args.run_dir, states, {c: k.name for c, (_, k) in files.items()})
         text = render(prov, figs, comps, results, pic, extra)
         summary = plain_table(SUMMARY_HEAD, summary_rows(figs, comps, results))
     except CheckError as e:
@@ -107,7 +107,8 @@ def main(argv=None) -> int:
     if block is not None and not block.signed_off:
         failed.append("the routed block is not signed off")
     if bsim is not None and not bsim.ok:
-        failed.append("the routed block's delays are past 5 % of ngspice")
+        failed.append("the routed block's ngspice comparison failed (a path past 5 %, or a constant output or a "
+                      "configuration bit off its rail)")
     print(f"\nwrote {args.out} in {time.monotonic() - t0:.0f} s"
           + (f"; picture {pic[1] or pic[0]}" + ("" if pic[1] else " (over 200 kB, not linked)") if pic else ""))
     print(f"\nSign-off summary ({args.out.name}; the area target is a goal, not a gate):")

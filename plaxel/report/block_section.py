@@ -6,6 +6,7 @@ from plaxel import CheckError
 from plaxel.figures import greatest
 from plaxel.report.paths import shown
 from plaxel.signoff.block import latch_check_text
+from plaxel.signoff.block_deck import SETTLE_FRAC
 
 # What BlockResult must expose for the report to say what the flow did with the cells.
 FLOW_FIELDS = ("design", "roles", "inserted", "steps", "constant_outputs", "lvs_hier")
@@ -84,10 +85,35 @@ def block_lines(block, bsim) -> list[str]:
             "",
         ]
         if bsim.levels:
-            from plaxel.signoff.block_sim import SETTLE_FRAC
             text += ["Outputs held by tie cells, simulated (plaxel.signoff.block_sim): the greatest distance from "
                      "the rail over the run's second half.", "",
-                     "| corner | chain | constant | from its rail (mV) | limit (mV) |", "|---|---|---|---|---|",
-                     *[f"| {lv.corner} | {lv.chain} | {lv.want} | {lv.worst_v * 1e3:.2f} | "
+                     "| corner | path | constant | from its rail (mV) | limit (mV) |", "|---|---|---|---|---|",
+                     *[f"| {lv.corner} | {lv.path} | {lv.want} | {lv.worst_v * 1e3:.2f} | "
                        f"{SETTLE_FRAC * lv.vdd * 1e3:.1f} |" for lv in bsim.levels], ""]
+        text += bit_lines(bsim.bits)
+    text += [GATE_LEVEL_NOTE, ""]
     return text
+
+
+# The gate-level check is not a step of this report's run.
+GATE_LEVEL_NOTE = ("The gate-level check (plaxel.signoff.gate_level: Yosys reads the routed netlist against the "
+                   "Liberty cells, then Icarus simulates it against the block's behavioural model) is not run "
+                   "by this command; `make block` and tests/test_gate_level.py run it.")
+
+
+def bit_lines(bits) -> list[str]:
+    """The configuration bits in the ngspice run, per corner: how many held their written value, the greatest
+    distance from the rail at the settle instants and under the data edges, with their limits."""
+    if not bits:
+        raise CheckError("the block's ngspice run judged no configuration bit")
+    rows = []
+    for corner in sorted({b.corner for b in bits}):
+        at = [b for b in bits if b.corner == corner]
+        vdd = at[0].vdd
+        rows.append(f"| {corner} | {sum(b.ok for b in at)} / {len(at)} | "
+                    f"{greatest(b.worst_v for b in at) * 1e3:.2f} (limit {SETTLE_FRAC * vdd * 1e3:.1f}) | "
+                    f"{greatest(b.peak_v for b in at) * 1e3:.1f} (limit {vdd / 2 * 1e3:.0f}) |")
+    return ["Configuration bits in the same run (plaxel.signoff.block_deck.BitLevel): each latch output in each "
+            "configuration against the value written through the write port.", "",
+            "| corner | bits at their value | greatest settled distance from the rail (mV) | "
+            "greatest distance under the data edges (mV) |", "|---|---|---|---|", *rows, ""]

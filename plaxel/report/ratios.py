@@ -5,7 +5,8 @@ and its kit cell (the module's KIT_NEAREST) from the kit's Liberty files at the 
 cell, pin, arc or table raises CheckError, never a blank or a zero.
 
 The delay point of each arc (report_point()): an input slew of SLEW_NS and the kit table's second load index,
-an index point of the kit's table, so the kit's figure is a table entry. The kit scales its load indices
+an index point of the kit's table, so the kit's figure is a table entry (where the kit writes an arc once
+per state of the other inputs, `when`, the greatest of its entries: kit_value()). The kit scales its load indices
 with the drive (0.0234 pF for its x1 cells, 0.0468 pF for its x2 cells), so a cell is compared at the load
 the kit characterizes its drive around. Ours is a table entry where the point is one of our indices (every
 x1 cell), else a bilinear interpolation inside our table (as STA reads it), between our neighbouring load

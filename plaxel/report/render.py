@@ -135,8 +135,16 @@ def point_text(fig: F.CellFigures) -> str:
     return "; ".join(seen)
 
 
+# Why a cell kind has no kit counterpart.
+NO_KIT_CELL = {"tap": "the kit's cells are tapped", "switch": "the kit has no transmission-gate switch"}
+
+
 def kit_cell_text(fig: F.CellFigures) -> str:
-    return "none (the kit's cells are tapped)" if fig.kit is None else f"{fig.kit} ({fig.kit_area:.4f})"
+    if fig.kit is not None:
+        return f"{fig.kit} ({fig.kit_area:.4f})"
+    if fig.kind not in NO_KIT_CELL:
+        raise CheckError(f"{fig.name}: no kit cell, and no reason for a {fig.kind} cell to have none")
+    return f"none ({NO_KIT_CELL[fig.kind]})"
 
 
 def summary_rows(figs: dict[str, F.CellFigures], comps: dict[str, Composition], results: dict) -> list[list[str]]:
@@ -223,14 +231,16 @@ def render(prov: Provenance, figs: dict[str, F.CellFigures], comps: dict[str, Co
         f"Delays are the Liberty tables' cell_rise / cell_fall at an input slew of {F.SLEW_NS} ns and the kit "
         "cell's second load index (0.0234 pF for its drive-1 cells, 0.0468 pF for its drive-2 cells: the kit "
         "scales its load indices with the drive), an index point of the kit's table, read from the kit's own "
-        "Liberty file at the same corner. Ours is a table entry where the point is one of our indices, else a "
+        "Liberty file at the same corner; where the kit writes an arc once per state of the other inputs "
+        "(`when`, its multiplexers' selects), its figure is the greatest of them, as ours is the worst over the "
+        "side-input states. Ours is a table entry where the point is one of our indices, else a "
         "bilinear interpolation between our neighbouring indices (marked; on these tables the same "
         "interpolation over a wider gap came within 1.5 % of the entry). Areas are the Liberty `area` (the "
         "cell's boundary). A ratio is ours over the kit's: below 1, smaller or faster.",
         f"Area target of the library (a goal, not a gate): area at most {F.AREA_TARGET:.2f}x the kit's nearest cell "
         f"at a delay at most {F.DELAY_TARGET:.2f}x. The delay ratio judged is the greatest of the rise and fall "
-        "ratios over both corners (each is listed); a cell with no arc (tie, fill) is judged on its area alone; "
-        "a cell with no kit counterpart is not judged. A storage cell (kind latch) has its own goal: area at "
+        "ratios over the cell's arcs and both corners (each is listed); a cell with no arc (tie, fill) is "
+        "judged on its area alone; a cell with no kit counterpart is not judged. A storage cell (kind latch) has its own goal: area at "
         f"most {F.LATCH_AREA_GOAL:.2f}x the kit's nearest latch with a least critical charge at least the kit "
         "latch's; its area is judged here, its critical charge in its SEU report (reports/seu_<cell>.md), and "
         "its delays are not compared with the kit latch's.",

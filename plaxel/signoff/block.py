@@ -42,7 +42,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -63,6 +62,8 @@ SCHEMATICS = REPO / "schematics"
 RUN_DIR = BUILD / "runs" / "block"
 FLOW_PLATFORM = "ihp-sg13g2"       # the flow's GDS merge finds the kit's layer map by this name
 FLOW_TIMEOUT_S = 1800              # safety net against a hung flow; not a pass/fail limit
+OPENROAD_TIMEOUT_S = 300           # the same for one OpenROAD script
+MAKE_VARS_TIMEOUT_S = 120          # the same for make stating the flow's variables
 MARKER = ".plaxel-block-run"
 RECORD = "block.json"
 
@@ -151,12 +152,11 @@ def rc_set(corner: Corner) -> RcSet:
 
 def cell_role(master: str) -> str:
     """A master's role by its cell module's intent (plaxel.cells): its KIND ("tie", "latch", "switch", "tap",
-    "fill"), and for a logic cell "inverter" or "buffer" by its function as plaxel.signoff.block_sim follows it,
-    "multiplexer" for one with complementary selects (plaxel.signoff.block_paths), "logic" for any other;
+    "fill"), and for a logic cell "inverter" or "buffer" by its function as plaxel.signoff.block_cells reads it,
+    "multiplexer" for one with complementary selects, "logic" for any other;
     "other" for a master that is no cell of the library."""
     from plaxel.cells import CELLS
-    from plaxel.signoff.block_paths import routing_cell
-    from plaxel.signoff.block_sim import stage_cell
+    from plaxel.signoff.block_cells import routing_cell, stage_cell
     mod = CELLS.get(master)
     if mod is None:
         return "other"
@@ -216,7 +216,8 @@ def step_changes(snapshots: list[tuple[str, str, dict[str, str]]]) -> list[StepC
 
 def step_instances(results: Path, steps=FLOW_STEPS) -> list[tuple[str, str, dict[str, str]]]:
     """(step, what, {instance: master}) read by OpenROAD from each step's database in results."""
-    dbs = [Path(results) / f"{s}.odb" for s, _ in steps]
+    results = Path(results).resolve()
+    dbs = [results / f"{s}.odb" for s, _ in steps]
     missing = [str(p) for p in dbs if not p.is_file()]
     if missing:
         raise CheckError(f"the flow left no database of step(s) {missing}")
@@ -226,15 +227,12 @@ def step_instances(results: Path, steps=FLOW_STEPS) -> list[tuple[str, str, dict
                   "set blk [[$db getChip] getBlock]", f'puts "STEP {step} [llength [$blk getInsts]]"',
                   f'foreach i [$blk getInsts] {{ puts "INST {step} [$i getName] [[$i getMaster] getName]" }}',
                   "odb::dbDatabase_destroy $db"]
-    tcl = Path(results).parent / "step_instances.tcl"
+    tcl = results.parent / "step_instances.tcl"
     tcl.write_text("\n".join(lines) + "\n")
-    proc = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)],
-                          capture_output=True, text=True, timeout=300)
-    if proc.returncode != 0 or re.search(r"^\[ERROR", proc.stdout, re.M):
-        raise CheckError(f"OpenROAD could not read the step databases: {(proc.stdout + proc.stderr)[-800:]}")
-    stated = {s: int(n) for s, n in re.findall(r"^STEP (\S+) (\d+)$", proc.stdout, re.M)}
+    out = run_openroad(tcl, "read the step databases")
+    stated = {s: int(n) for s, n in re.findall(r"^STEP (\S+) (\d+)$", out, re.M)}
     insts: dict[str, dict[str, str]] = {s: {} for s, _ in steps}
-    for step, name, master in re.findall(r"^INST (\S+) (\S+) (\S+)$", proc.stdout, re.M):
+    for step, name, master in re.findall(r"^INST (\S+) (\S+) (\S+)$", out, re.M):
         insts[step][name] = master
     for step, _ in steps:
         if step not in stated or stated[step] != len(insts[step]):
@@ -367,7 +365,7 @@ def latch_check_text(p: sta_mod.TimingPath) -> str:
 
 def latch_data_pins(netlist) -> list[str]:
     """inst/pin of every data pin of a latch instance (KIND "latch": each connected input but its enable) of a
-    netlist read by plaxel.signoff.block_sim.read_verilog."""
+    netlist read by plaxel.signoff.block_read.read_verilog."""
     from plaxel import cells
     out = []
     for name, (master, pins) in netlist.instances.items():
@@ -390,20 +388,42 @@ def flow_home() -> Path:
     return Path(home)
 
 
-# The flow's threads (NUM_CORES): a quarter of the CPUs, at most FLOW_THREADS_MAX. The blocks are small, and
-# OpenROAD's global placement with 8 threads on a machine busy with other work spun for 58-91 s on
-# plx_chain, where 1 or 2 threads took 0.2-1.2 s (same database, same 318 iterations); detailed routing took
-# 3.7 s with 1 thread and 3.5 s with 8.
+def run_openroad(tcl: Path, what: str, timeout: float | None = None) -> str:
+    """OpenROAD on a Tcl script, in the script's folder, its output written to <script>.log; the output. CheckError
+    when OpenROAD cannot start, runs past the timeout (OPENROAD_TIMEOUT_S unless given), exits other than 0 or
+    prints an [ERROR line."""
+    tcl = Path(tcl).resolve()
+    log = tcl.with_suffix(".log")
+    rc, out = kit.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", tcl], tcl.parent, log,
+                      f"OpenROAD ({what})", OPENROAD_TIMEOUT_S if timeout is None else timeout)
+    if rc != 0 or re.search(r"^\[ERROR", out, re.M):
+        raise CheckError(f"OpenROAD could not {what} (exit {rc}, log {log}): {out[-800:]}")
+    return out
+
+
+# The flow's threads (NUM_CORES): a quarter of the CPUs, at least 1, at most FLOW_THREADS_MAX, a fixed cap: the
+# blocks are small, and several flow runs may overlap on one machine (tests/block_common.py sizes its pool by
+# flow_runs so that the runs times their threads stay within the CPUs).
 FLOW_THREADS_MAX = 2
+
+
+def cpus() -> int:
+    """The CPUs this process may use (os.cpu_count() where the affinity cannot be read)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def num_cores() -> int:
     """NUM_CORES of the flow: a quarter of the CPUs this process may use, at least 1, at most FLOW_THREADS_MAX."""
-    try:
-        cpus = len(os.sched_getaffinity(0))
-    except AttributeError:
-        cpus = os.cpu_count() or 1
-    return max(1, min(FLOW_THREADS_MAX, cpus // 4))
+    return max(1, min(FLOW_THREADS_MAX, cpus() // 4))
+
+
+def flow_runs(most: int) -> int:
+    """How many flow runs may overlap, at most `most`, at least 1: their threads (num_cores each) within the
+    CPUs."""
+    return max(1, min(most, cpus() // num_cores()))
 
 
 def make_args(run_dir: Path, platform_dir: Path, views: Path, gds: Path, block_dir: Path) -> list[str]:
@@ -412,15 +432,17 @@ def make_args(run_dir: Path, platform_dir: Path, views: Path, gds: Path, block_d
             "FLOW_VARIANT=base", f"PLAXEL_VIEWS={views}", f"PLAXEL_GDS={gds}", f"NUM_CORES={num_cores()}"]
 
 
-def flow_vars(args: list[str], names=FLOW_VARS, cwd: Path | None = None) -> dict[str, str]:
-    """The flow's make variables as the flow resolves them for these arguments."""
+def flow_vars(args: list[str], names=FLOW_VARS, *, cwd: Path) -> dict[str, str]:
+    """The flow's make variables as the flow resolves them for these arguments, make run in cwd (its output in
+    cwd/flow_vars.log)."""
     make = kit.tool("make")
     cmd = [make, "-s", "-f", str(flow_home() / "Makefile"), *args, *(f"print-{n}" for n in names)]
-    proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=120)
-    if proc.returncode != 0:
-        raise CheckError(f"the flow cannot read its configuration: {proc.stderr.strip()[-800:]}")
+    cwd = Path(cwd)
+    rc, out = kit.run(cmd, cwd, cwd / "flow_vars.log", "make stating the flow's variables", MAKE_VARS_TIMEOUT_S)
+    if rc != 0:
+        raise CheckError(f"the flow cannot read its configuration: {out.strip()[-800:]}")
     values = {}
-    for line in proc.stdout.splitlines():
+    for line in out.splitlines():
         key, sep, value = line.partition(":")
         if sep and key in names:
             values[key] = value.strip()
@@ -430,7 +452,7 @@ def flow_vars(args: list[str], names=FLOW_VARS, cwd: Path | None = None) -> dict
     return values
 
 
-def check_inputs(args: list[str], platform_dir: Path, cwd: Path | None = None) -> dict[str, str]:
+def check_inputs(args: list[str], platform_dir: Path, *, cwd: Path) -> dict[str, str]:
     """Every file the flow and the sign-off read exists; returns the flow's variables."""
     platform_dir = Path(platform_dir)
     missing = [str(platform_dir / f) for f in PLATFORM_FILES if not (platform_dir / f).is_file()]
@@ -561,10 +583,9 @@ def write_cdl(odb: Path, tech_lef: Path, sc_lef: Path, out_dir: Path, design: st
     tcl.write_text("\n".join([f"read_lef {{{tech_lef}}}", f"read_lef {{{sc_lef}}}", f"read_db {{{odb}}}",
                               "write_cdl -include_fillers -masters {" + " ".join(str(m) for m in masters)
                               + f"}} {{{raw}}}", ""]))
-    proc = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=out_dir,
-                          capture_output=True, text=True, timeout=300)
-    if proc.returncode != 0 or not raw.is_file() or re.search(r"^\[ERROR", proc.stdout, re.M):
-        raise CheckError(f"write_cdl failed: {(proc.stdout + proc.stderr)[-800:]}")
+    out = run_openroad(tcl, "write the CDL (write_cdl)")
+    if not raw.is_file():
+        raise CheckError(f"write_cdl wrote no file: {out[-800:]}")
     text = raw.read_text()
     if (not re.search(rf"^\.SUBCKT {re.escape(design)}\b", text, re.M | re.I)
             or not re.search(r"^\.ENDS", text, re.M | re.I)):
@@ -626,7 +647,8 @@ def run_block(run_dir: Path | None = None, *, platform_dir: Path = PLATFORM_DIR,
     every_cell: the block must use every cell of the LEF (default: only the library's own block must)."""
     from plaxel import library
     from plaxel.rules import RULES
-    from plaxel.signoff.block_sim import constant_outputs, read_verilog
+    from plaxel.signoff.block_paths import constant_outputs
+    from plaxel.signoff.block_read import read_verilog
     from plaxel.views.lef import parse_lef
 
     block_dir = Path(block_dir).resolve()

@@ -11,9 +11,10 @@ WRITE_HIGH_S, then low (the first phase starts with the enables high, so the ope
 configuration); WRITE_HOLD_S later every data input of that configuration's paths rises and, EDGE_WINDOW_S
 later, falls; every other data input stays at 0. Read from the waveforms: each compared path's delay and output
 edge for both input edges (input and output settled at the end of each window); each latch output in each phase
-(BitLevel: settled at its stored value before each data edge and at the phase's end, within SETTLE_FRAC of VDD
-of the rail, and never past mid-rail in between); the constant outputs on their rails over the run's second
-half.
+(BitLevel: within SETTLE_FRAC of VDD of the rail of its stored value at the settle instants, the last samples
+before each data edge and before the phase's end, and less than VDD / 2 from it at every sample from the phase's
+first data edge to its end); the constant outputs within SETTLE_FRAC of VDD of their rails over the run's
+second half (Level).
 """
 from __future__ import annotations
 
@@ -26,14 +27,54 @@ import numpy as np
 from plaxel import CheckError
 from plaxel.corners import Corner
 from plaxel.signoff import spice
-from plaxel.signoff.block_paths import BlockPath, Traced, latch_sense
-from plaxel.signoff.block_sim import (SETTLE_FRAC, TMAX_S, Level, Netlist, SimSetup, SpefNet, Timing, cell_module,
-                                      crossing, is_physical)
+from plaxel.signoff.block_cells import cell_module, is_physical, latch_sense
+from plaxel.signoff.block_paths import BlockPath, Traced
+from plaxel.signoff.block_read import Netlist, SpefNet
+from plaxel.signoff.block_sta import Timing
 
+SETTLE_FRAC = 0.02         # settled: within 2 % of VDD of a rail
+# ngspice maximum step. On plx_route (every compared path, both edges, both corners) 1 ps moved no delay by more
+# than 0.014 % from 2 ps, 5 ps by 0.074 %: plaxel.signoff.block_sim.run_block_sim on one block run with TMAX_S
+# at 1, 2 and 5 ps, measured at the working tree over 7fa10f0.
+TMAX_S = 2e-12
 EDGE_WINDOW_S = 1.5e-9     # after each data edge, for the block to settle (checked)
 WRITE_SETUP_S = 0.3e-9     # configuration ports set this long before the enables rise
 WRITE_HIGH_S = 1.5e-9      # enables high (plx_cfgbit's setup before WE falls is under 0.4 ns at both corners)
 WRITE_HOLD_S = 1.0e-9      # enables low this long before the first data edge
+
+
+
+@dataclass
+class SimSetup:
+    """What the deck takes from the SDC and the Liberty file (plaxel.signoff.block_sim.sim_setup reads them)."""
+    slew_ns: float          # SDC input transition (Liberty time unit ns)
+    load_pf: float          # SDC set_load
+    vin_th: float           # input threshold, fraction of VDD (rise; fall equal is checked)
+    vout_th: float          # output threshold, fraction of VDD
+    slew_lo: float          # slew thresholds, fractions of VDD
+    slew_hi: float
+    derate: float
+
+
+@dataclass
+class Level:
+    """An output held at one level (a constant path's) at one corner: the level its functions give and the
+    voltage simulated."""
+    corner: str
+    path: str
+    want: str            # "1" or "0"
+    volts: float         # V, at the end of the run
+    worst_v: float       # V, the greatest distance from the rail of want over the run's second half
+    vdd: float
+
+    @property
+    def ok(self) -> bool:
+        return self.worst_v <= SETTLE_FRAC * self.vdd
+
+    def __str__(self) -> str:
+        return (f"{self.corner} {self.path}: level {self.want}, {self.volts:.4f} V at the end, at most "
+                f"{self.worst_v * 1e6:.1f} uV from its rail (limit {SETTLE_FRAC * self.vdd * 1e3:.1f} mV)  "
+                f"{'ok' if self.ok else 'FAIL'}")
 
 
 # --- the deck -----------------------------------------------------------------------------------------------
@@ -230,6 +271,18 @@ def _watched(traced: Traced, net: Netlist) -> list[str]:
 
 # --- measurement --------------------------------------------------------------------------------------------
 
+def crossing(t: np.ndarray, v: np.ndarray, level: float, after: float, before: float) -> tuple[float, str]:
+    """The first crossing of level in (after, before): its time and its direction ("rise" or "fall")."""
+    k0, k1 = int(np.searchsorted(t, after)), int(np.searchsorted(t, before))
+    a, b = v[k0:k1 - 1] - level, v[k0 + 1:k1] - level
+    hit = np.nonzero((a < 0) != (b < 0))[0]
+    if hit.size == 0:
+        raise CheckError(f"waveform does not cross {level:.4g} V between {after:.4g} s and {before:.4g} s")
+    k = k0 + int(hit[0])
+    tc = t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+    return float(tc), "rise" if v[k + 1] > v[k] else "fall"
+
+
 def _settled(w, t, at: float, vdd: float, what: str) -> None:
     v = w[int(np.searchsorted(t, at)) - 1]
     if min(v, vdd - v) > SETTLE_FRAC * vdd:
@@ -260,10 +313,10 @@ def measure_paths(waves: dict, deck: BlockDeck, paths: list[BlockPath], index: d
 
 @dataclass
 class BitLevel(Level):
-    """A latch output in one configuration: settled at its stored value before each data edge and at the phase's
-    end (worst_v, within SETTLE_FRAC of VDD), and never past mid-rail in between while the data edges pass
-    through the cells its select drives (peak_v: the greatest distance from its rail over the phase's data
-    edges, under VDD / 2)."""
+    """A latch output in one configuration: worst_v, the greatest distance from the rail of its stored value at
+    the settle instants (the last samples before each data edge and before the phase's end), within SETTLE_FRAC
+    of VDD; peak_v, the greatest distance from that rail at any sample from the phase's first data edge to its
+    end (the data edges pass through the cells its select drives meanwhile), under VDD / 2."""
     peak_v: float = 0.0
 
     @property
@@ -271,7 +324,7 @@ class BitLevel(Level):
         return self.worst_v <= SETTLE_FRAC * self.vdd and self.peak_v < self.vdd / 2
 
     def __str__(self) -> str:
-        return (f"{self.corner} {self.chain}: stored {self.want}, {self.volts:.4f} V at the end, settled at most "
+        return (f"{self.corner} {self.path}: stored {self.want}, {self.volts:.4f} V at the end, settled at most "
                 f"{self.worst_v * 1e3:.2f} mV from its rail (limit {SETTLE_FRAC * self.vdd * 1e3:.1f} mV), at most "
                 f"{self.peak_v * 1e3:.1f} mV under the data edges (limit {self.vdd / 2 * 1e3:.0f} mV)  "
                 f"{'ok' if self.ok else 'FAIL'}")
@@ -301,20 +354,19 @@ def measure_constants(waves: dict, deck: BlockDeck, constants: list[BlockPath], 
     t = waves["time"]
     k0 = int(np.searchsorted(t, deck.phases[-1].end / 2))
     out = []
-    for ch in constants:
-        v = waves[f"v({deck.nodes[ch.out]})"][k0:]
-        rail = corner.vdd if ch.level == "1" else 0.0
-        out.append(Level(corner.name, ch.name, ch.level, float(v[-1]), float(np.max(np.abs(v - rail))), corner.vdd))
+    for p in constants:
+        v = waves[f"v({deck.nodes[p.out]})"][k0:]
+        rail = corner.vdd if p.level == "1" else 0.0
+        out.append(Level(corner.name, p.name, p.level, float(v[-1]), float(np.max(np.abs(v - rail))), corner.vdd))
     return out
 
 
 def simulate_block(net: Netlist, traced: Traced, configs: list[dict[str, int]], index: dict[str, int],
-                   spef: dict[str, SpefNet], netlists: dict[str, Path], corner: Corner, setup: SimSetup,
+                   spef: dict[str, SpefNet], subs: dict[str, spice.Subckt], corner: Corner, setup: SimSetup,
                    run_dir: Path) -> tuple[list[Timing], list[Level], list[BitLevel]]:
     """The whole block's deck at one corner (one ngspice process, one thread): the paths' timings, the constant
     outputs' levels and the latches' levels."""
-    from plaxel.signoff.block_sim import subckts
-    deck = block_deck(net, traced, configs, index, spef, subckts(netlists), corner, setup)
+    deck = block_deck(net, traced, configs, index, spef, subs, corner, setup)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "waves.txt").unlink(missing_ok=True)

@@ -2,8 +2,7 @@
 (plaxel.signoff.block_sim compares them with OpenSTA).
 
 Cells, by their modules' intent (plaxel.cells):
-- a stage: a logic cell with one input whose function is that input or its complement (plaxel.signoff.block_sim
-  .stage_cell);
+- a stage: a logic cell with one input whose function is that input or its complement;
 - a multiplexer: a logic cell with COMPLEMENTS pairs; the pins of the pairs are its selects, its other inputs its
   data inputs. For every level of the selects (each pair complementary) its function must be one data input or
   that input's complement; that data input passes at those levels.
@@ -11,7 +10,7 @@ Cells, by their modules' intent (plaxel.cells):
   is 0 the function's data input passes; where it is 1 the output is not driven. Several switches may drive
   one net (and nothing else may drive it with them); a path through one of them needs the others off.
 - a tie, a latch (plx_cfgbit: IQ on the pin whose function is "IQ", its complement on "IQN"), tap and fill.
-Any other cell, or a cell that does not meet these, raises CheckError.
+Any other cell, or a cell that does not meet these, raises CheckError (plaxel.signoff.block_cells reads them).
 
 Selects. Each select pin is traced back through stages to a latch output: its level is the latch's stored
 value, turned over by each inverting stage and by an "IQN" pin. A select driven from anything else (a port, a
@@ -31,172 +30,47 @@ The whole-block deck that runs these configurations is plaxel.signoff.block_deck
 from __future__ import annotations
 
 import itertools
-import re
 from dataclasses import dataclass, field
 
 from plaxel import CheckError
-from plaxel.signoff.block_sim import (Chain, Netlist, cell_module, is_latch, is_physical, stage_cell, tie_pin,
-                                      tie_value)
+from plaxel.signoff.block_cells import (cell_class, cell_module, drivers, latch_sense, routing_cell, stage_cell,
+                                        tie_pin, tie_value)
+from plaxel.signoff.block_read import Netlist
 
-
-
-# --- the cells ----------------------------------------------------------------------------------------------
-
-def boolean(expr: str, values: dict[str, int]) -> int:
-    """A Liberty function of pins evaluated at values: ! and postfix ' (not), & (and), ^ (xor), | (or), in that
-    order of binding, parentheses, 0 and 1; CheckError on anything else or a pin without a value."""
-    toks = re.findall(r"[A-Za-z_]\w*|[01]|[()!&|^']|\S", expr)
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return toks[pos - 1]
-
-    def atom() -> int:
-        tok = take() if peek() is not None else None
-        if tok == "(":
-            v = alt()
-            if peek() != ")":
-                raise CheckError(f"function {expr!r}: unbalanced parentheses")
-            take()
-        elif tok == "!":
-            return 1 - atom()
-        elif tok in ("0", "1"):
-            v = int(tok)
-        elif tok is not None and re.fullmatch(r"[A-Za-z_]\w*", tok):
-            if tok not in values:
-                raise CheckError(f"function {expr!r} names {tok}, which has no value")
-            v = int(values[tok]) & 1
-        else:
-            raise CheckError(f"function {expr!r} is not read here")
-        while peek() == "'":
-            take()
-            v = 1 - v
-        return v
-
-    def conj() -> int:
-        v = atom()
-        while peek() == "&":
-            take()
-            v &= atom()
-        return v
-
-    def xor() -> int:
-        v = conj()
-        while peek() == "^":
-            take()
-            v ^= conj()
-        return v
-
-    def alt() -> int:
-        v = xor()
-        while peek() == "|":
-            take()
-            v |= xor()
-        return v
-    out = alt()
-    if pos != len(toks):
-        raise CheckError(f"function {expr!r} is not read here")
-    return out
-
-
-@dataclass(frozen=True)
-class Passing:
-    """A data input of a multiplexer or switch and the select levels that pass it to the output."""
-    pin: str
-    selects: tuple[tuple[str, int], ...]     # (select pin, level), every select pin
-    inverting: bool
-
-
-@dataclass(frozen=True)
-class RoutingCell:
-    """A cell whose output follows one of several data inputs by its selects (multiplexer, switch)."""
-    master: str
-    out: str
-    data: tuple[str, ...]
-    selects: tuple[str, ...]
-    passes: tuple[Passing, ...]
-    off: tuple[tuple[tuple[str, int], ...], ...]    # select levels at which a switch's output is not driven
-    switch: bool
-
-
-def routing_cell(master: str) -> RoutingCell:
-    """A multiplexer's or switch's data inputs, selects and what passes at each select level (module description);
-    CheckError for any other cell."""
-    from plaxel import cells
-    mod = cell_module(master)
-    comp = getattr(mod, "COMPLEMENTS", {}) or {}
-    if mod.KIND not in ("logic", "switch") or not comp:
-        raise CheckError(f"{master} ({mod.KIND}) has no complementary selects: no multiplexer or switch")
-    ins, outs = cells.inputs(master), cells.outputs(master)
-    if len(outs) != 1:
-        raise CheckError(f"{master}: outputs {outs}; one is followed")
-    out = outs[0]
-    selects = tuple(p for p in ins if p in comp or p in comp.values())
-    data = tuple(p for p in ins if p not in selects)
-    free = sorted(set(comp.values()))
-    if set(comp) & set(free) or not data:
-        raise CheckError(f"{master}: COMPLEMENTS {comp} and inputs {ins} are not a multiplexer's or a switch's")
-    tri = (getattr(mod, "THREE_STATE", {}) or {}).get(out)
-    if (mod.KIND == "switch") != (tri is not None):
-        raise CheckError(f"{master} ({mod.KIND}): three-state expression {tri!r}")
-    passes, off = [], []
-    for levels in itertools.product((0, 1), repeat=len(free)):
-        sel = dict(zip(free, levels))
-        sel.update({b: 1 - sel[a] for b, a in comp.items()})
-        key = tuple((p, sel[p]) for p in selects)
-        if tri is not None and boolean(tri, sel):
-            off.append(key)
-            continue
-        found = []
-        for d in data:
-            for inv in (False, True):
-                if all(boolean(mod.FUNCTIONS[out], {**sel, **dict(zip(data, vec))}) == vec[data.index(d)] ^ inv
-                       for vec in itertools.product((0, 1), repeat=len(data))):
-                    found.append(Passing(d, key, inv))
-        if len(found) != 1:
-            raise CheckError(f"{master}: at selects {sel} the output {out} follows {len(found)} data inputs")
-        passes.append(found[0])
-    return RoutingCell(master, out, data, selects, tuple(passes), tuple(off), mod.KIND == "switch")
-
-
-def cell_class(master: str) -> str:
-    """"physical", "tie", "latch", "stage" or "routing"; CheckError for a cell this bench does not follow."""
-    if is_physical(master):
-        return "physical"
-    if tie_value(master) is not None:
-        return "tie"
-    if is_latch(master):
-        return "latch"
-    mod = cell_module(master)
-    if getattr(mod, "COMPLEMENTS", None) and mod.KIND in ("logic", "switch"):
-        routing_cell(master)
-        return "routing"
-    stage_cell(master)
-    return "stage"
-
-
-def latch_sense(master: str, pin: str) -> int:
-    """0 when a latch output pin gives the stored value (function IQ), 1 for its complement (IQN)."""
-    func = cell_module(master).FUNCTIONS.get(pin, "").replace(" ", "")
-    if func not in ("IQ", "IQN"):
-        raise CheckError(f"{master} pin {pin}: function {func!r} is neither IQ nor IQN")
-    return int(func == "IQN")
+FLIP = {"rise": "fall", "fall": "rise"}
 
 
 # --- paths --------------------------------------------------------------------------------------------------
 
 @dataclass
-class BlockPath(Chain):
+class BlockPath:
     """A path from an input port, a tie cell or a latch output to an output port or a cell pin, through stages,
     multiplexers and switches; its configuration (latch -> stored value) opens it."""
+    inp: str                        # input port, the tie instance of a constant path, or inst/pin of a latch output
+    out: str                        # output port, or inst/pin of a latch input or a select
+    stages: list[str]               # instance names, input to output
+    nets: list[str]                 # nets, the start's net first, the end's net last (len(stages) + 1)
+    masters: list[str] = field(default_factory=list)            # the master of each stage
+    tie: str = ""                   # the tie cell's master of a constant path ("" for any other)
     pins: list[tuple[str, str]] = field(default_factory=list)   # (input pin, output pin) of each stage
     senses: list[bool] = field(default_factory=list)            # each stage inverting
     config: dict[str, int] = field(default_factory=dict)
+
+    @property
+    def name(self) -> str:
+        return f"{self.inp}->{self.out}"
+
+    def out_edge(self, edge: str) -> str:
+        """The output edge that the cells' functions give for an input edge."""
+        return FLIP[edge] if self.inverting else edge
+
+    @property
+    def level(self) -> str:
+        """A constant path's output level by its tie cell and its stages' functions ("1" or "0")."""
+        v = tie_value(self.tie) if self.tie else None
+        if v is None:
+            raise CheckError(f"path {self.name} is not a constant path")
+        return {"1": "0", "0": "1"}[v] if self.inverting else v
 
     @property
     def inverting(self) -> bool:
@@ -269,26 +143,14 @@ def trace_paths(net: Netlist) -> Traced:
     configuration of each path; every latch input and every select traced back through stages. CheckError on
     a net with no driver, two drivers that are not all switches, a loop, or a cell or select not followed."""
     from plaxel import cells
-    drivers: dict[str, list[tuple[str, str]]] = {}
     classes: dict[str, str] = {}
     for name, (master, pins) in net.instances.items():
         cls = classes[name] = cell_class(master)
-        if cls == "physical":
-            continue
-        if cls != "tie":
+        if cls not in ("physical", "tie"):
             missing = [p for p in cells.inputs(master) if p not in pins]
             if missing:
                 raise CheckError(f"instance {name} of {master} leaves input(s) {missing} unconnected")
-        for pin in cells.outputs(master):
-            if pin in pins:
-                drivers.setdefault(pins[pin], []).append((name, pin))
-    for n, drv in drivers.items():
-        if n in net.inputs:
-            raise CheckError(f"input port {n} is also driven by {drv}")
-        if len(drv) > 1 and not all(classes[i] == "routing" and routing_cell(net.instances[i][0]).switch
-                                    for i, _ in drv):
-            raise CheckError(f"net {n} has {len(drv)} drivers ({', '.join(i for i, _ in drv)}); only switches "
-                             f"may share a net")
+    driven = drivers(net)
     limit = len(net.instances) + 1
 
     def through_stages(n: str, end: str) -> _Part:
@@ -298,7 +160,7 @@ def trace_paths(net: Netlist) -> Traced:
             if n in net.inputs:
                 part.start, part.kind = n, "port"
                 break
-            drv = drivers.get(n)
+            drv = driven.get(n)
             if not drv:
                 raise CheckError(f"net {n} on the path to {end} has no driver and is no input port")
             if len(drv) > 1:
@@ -380,7 +242,7 @@ def trace_paths(net: Netlist) -> Traced:
             raise CheckError(f"the path to {end} loops")
         if n in net.inputs:
             return [_Part(n, "port", [], [n], {})]
-        drv = drivers.get(n)
+        drv = driven.get(n)
         if not drv:
             raise CheckError(f"net {n} on the path to {end} has no driver and is no input port")
         inst, pin = drv[0]
@@ -489,3 +351,27 @@ def configurations(paths: list[BlockPath], latches: list[str]) -> tuple[list[dic
         if two:
             raise CheckError(f"configuration {cfg} opens two paths to one output: {two}")
     return configs, index
+
+
+def constant_outputs(net: Netlist) -> list[str]:
+    """The output ports that no input port reaches (held by tie cells), for any netlist of library cells."""
+    from plaxel import cells
+    driven = drivers(net)
+    memo: dict[str, bool] = {}
+
+    def reached(n: str, depth: int = 0) -> bool:
+        if n in net.inputs:
+            return True
+        if n in memo:
+            return memo[n]
+        if depth > len(net.instances):
+            raise CheckError(f"net {n}: the netlist loops")
+        if n not in driven:
+            raise CheckError(f"net {n} has no driver and is no input port")
+        memo[n] = False
+        for inst, _ in driven[n]:
+            master, pins = net.instances[inst]
+            if any(reached(pins[p], depth + 1) for p in cells.inputs(master) if p in pins):
+                memo[n] = True
+        return memo[n]
+    return sorted(o for o in net.outputs if not reached(o))

@@ -18,16 +18,19 @@ the block's intent and not from its netlist). The cells' models are views/plaxel
 
 Bench. The netlist and the model side by side on the same inputs. For every configuration (each value of
 the configuration ports, in turn): the data inputs at 0, the configuration ports set, the write enable high
-then low (WRITE_STEP_NS apart, so the setup and hold of plx_cfgbit's timing checks are met); then every
-vector of the data inputs (every input port but those), each held VECTOR_NS, the outputs of both read at its
-end. Every data input thus changes under every configuration, with every other data input at each level, so
-every path from a data input to an output that the configuration opens is driven both ways. Icarus runs with
-the models' specify delays (-gspecify).
+then low (WRITE_STEP_NS apart); then every vector of the data inputs (every input port but those), each held
+VECTOR_NS, the outputs of both read at its end. Every data input thus changes under every configuration, with
+every other data input at each level, so every path from a data input to an output that the configuration
+opens is driven both ways. Icarus runs with the models' specify delays (-gspecify), but it does not run their
+timing checks (iverilog warns "Timing checks are not supported" for plx_cfgbit's $setup and $hold): a write
+that violates them is not caught here; OpenSTA checks them (plaxel.signoff.block). The bench and the reading of
+its output are plaxel.signoff.gate_level_bench's.
 
 Verdict. Every output at every step: the model's value must be 0 or 1 and the netlist's the same; a
 difference, an x or z of the netlist where the model has 0 or 1, or an x of the model fails (GateLevelMismatch).
-A missing file, a port of one side that the other lacks, an Icarus failure, a step missing from its output or
-a line not understood raises CheckError. The paths exercised (configuration, data input, output: flipping the
+A missing file, a port of one side that the other lacks, a tool (OpenROAD, Yosys, iverilog, vvp) that cannot
+start, fails or runs past its timeout, a step missing from its output or a line not understood raises
+CheckError. The paths exercised (configuration, data input, output: flipping the
 input changes the model's output for some vector) are reported; none at all raises CheckError.
 The number of steps (configurations x data vectors) is held to MAX_STEPS.
 """
@@ -35,7 +38,6 @@ from __future__ import annotations
 
 import argparse
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -43,34 +45,23 @@ from pathlib import Path
 from plaxel import BUILD, REPO, CheckError
 from plaxel import kit
 from plaxel.corners import TYP
+from plaxel.signoff import block as block_mod
+from plaxel.signoff.block_read import read_verilog
+from plaxel.signoff.gate_level_bench import (Mismatch, Ports, Roles, bench, bench_ports, exercised, mismatches,
+                                             parse_steps)
 from plaxel.views.liberty import liberty_path
 
 VIEWS = REPO / "views"
 
 RUN_DIR = BUILD / "runs" / "gate_level"
-WRITE_STEP_NS = 2.0        # configuration set, write enable high, low: each this long
-VECTOR_NS = 5.0            # each data vector held this long before the outputs are read
-MAX_STEPS = 1 << 16        # configurations x data vectors
-TIMEOUT_S = 300            # safety net against a hung run; not a pass/fail limit
-MODEL_SUFFIX = "_model"
+TIMEOUT_S = 300            # safety net against a hung iverilog or vvp; not a pass/fail limit
 
 
 class GateLevelMismatch(CheckError):
     """The netlist's outputs differ from the behavioural model's."""
 
 
-@dataclass(frozen=True)
-class Roles:
-    """What a block folder's config.mk states for the bench."""
-    design: str
-    write_enable: str
-    config_ports: tuple[str, ...]
-    model: Path
-
-    @property
-    def model_top(self) -> str:
-        return self.design + MODEL_SUFFIX
-
+# --- the block folder's roles ---------------------------------------------------------------------------------
 
 def _mk_value(text: str, name: str, config: Path) -> str:
     vals = re.findall(rf"^\s*(?:export\s+)?{name}\s*(?::=|\?=|=)[ \t]*(.*?)\s*$", text, re.M)
@@ -84,9 +75,8 @@ def _mk_value(text: str, name: str, config: Path) -> str:
 def block_roles(block_dir: Path) -> Roles:
     """The design, write enable, configuration ports and model of a block folder's config.mk; CheckError when one
     is missing or not a plain name, or the model file is missing."""
-    from plaxel.signoff.block import design_name
     block_dir = Path(block_dir)
-    design = design_name(block_dir)
+    design = block_mod.design_name(block_dir)
     config = block_dir / "config.mk"
     text = config.read_text()
     we = _mk_value(text, "PLAXEL_WRITE_ENABLE", config)
@@ -109,7 +99,8 @@ def block_roles(block_dir: Path) -> Roles:
 
 def routed_netlist(odb: Path, out: Path) -> Path:
     """The routed block's Verilog with every instance (tap and fill too), written by OpenROAD from its database;
-    CheckError when OpenROAD fails or the file holds another number of instances than the database."""
+    CheckError when OpenROAD fails or runs past its timeout (plaxel.signoff.block.run_openroad), or the file holds
+    another number of instances than the database."""
     odb, out = Path(odb).resolve(), Path(out).resolve()
     if not odb.is_file():
         raise CheckError(f"routed database missing: {odb}")
@@ -119,168 +110,36 @@ def routed_netlist(odb: Path, out: Path) -> Path:
     tcl.write_text("\n".join([f"read_db {{{odb.resolve()}}}",
                               'puts "INSTANCES [llength [[ord::get_db_block] getInsts]]"',
                               f"write_verilog {{{out.resolve()}}}", ""]))
-    proc = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=out.parent,
-                          capture_output=True, text=True, timeout=TIMEOUT_S)
-    m = re.search(r"^INSTANCES (\d+)$", proc.stdout, re.M)
-    if proc.returncode != 0 or not m or not out.is_file() or re.search(r"^\[ERROR", proc.stdout, re.M):
-        raise CheckError(f"OpenROAD could not write the routed netlist: {(proc.stdout + proc.stderr)[-800:]}")
-    from plaxel.signoff.block_sim import read_verilog
+    text = block_mod.run_openroad(tcl, "write the routed netlist")
+    m = re.search(r"^INSTANCES (\d+)$", text, re.M)
+    if not m or not out.is_file():
+        raise CheckError(f"OpenROAD could not write the routed netlist: {text[-800:]}")
     n = len(read_verilog(out).instances)
     if n != int(m.group(1)):
         raise CheckError(f"{out} holds {n} instances, the database {m.group(1)}")
     return out
 
 
-# --- the bench ----------------------------------------------------------------------------------------------
-
-@dataclass
-class Ports:
-    inputs: list[str]
-    outputs: list[str]
-    data: list[str]          # inputs but the write enable and the configuration ports
-
-
-def bench_ports(netlist: Path, roles: Roles) -> Ports:
-    """The netlist's ports, which the model must have too (same directions), split into roles."""
-    from plaxel.signoff.logic import module_ports
-    ins, outs = module_ports(netlist, roles.design)
-    m_ins, m_outs = module_ports(roles.model, roles.model_top)
-    if sorted(ins) != sorted(m_ins) or sorted(outs) != sorted(m_outs):
-        raise CheckError(f"the netlist's ports (in {sorted(ins)}, out {sorted(outs)}) are not the model's "
-                         f"(in {sorted(m_ins)}, out {sorted(m_outs)})")
-    missing = [p for p in (roles.write_enable, *roles.config_ports) if p not in ins]
-    if missing:
-        raise CheckError(f"{missing} named in config.mk are no inputs of {roles.design}")
-    if not outs:
-        raise CheckError(f"{roles.design} has no output")
-    data = [p for p in ins if p != roles.write_enable and p not in roles.config_ports]
-    steps = 2 ** len(roles.config_ports) * 2 ** len(data)
-    if steps > MAX_STEPS:
-        raise CheckError(f"{steps} steps (configurations x data vectors) exceed {MAX_STEPS}")
-    return Ports(ins, outs, data)
-
-
-def bench(roles: Roles, ports: Ports) -> str:
-    """The Icarus bench: netlist and model on the same inputs, one STEP line per configuration and data vector."""
-    cfg, data = list(roles.config_ports), ports.data
-    conns_n = ", ".join([f".{p}({p})" for p in ports.inputs] + [f".{p}(n_{p})" for p in ports.outputs])
-    conns_m = ", ".join([f".{p}({p})" for p in ports.inputs] + [f".{p}(m_{p})" for p in ports.outputs])
-    outs_n = ", ".join(f"n_{p}" for p in ports.outputs)
-    outs_m = ", ".join(f"m_{p}" for p in ports.outputs)
-    data_cat = "{" + ", ".join(reversed(data)) + "}" if data else "1'b0"      # data[i] is bit i of v
-    lines = ["`timescale 1ns/1ps", "module plaxel_gate_level_tb;",
-             *(f"  reg {p};" for p in ports.inputs),
-             *(f"  wire n_{p}, m_{p};" for p in ports.outputs),
-             f"  {roles.design} dut ({conns_n});",
-             f"  {roles.model_top} ref ({conns_m});",
-             "  integer k, v;",
-             "  initial begin",
-             *(f"    {p} = 1'b0;" for p in ports.inputs),
-             f"    for (k = 0; k < {2 ** len(cfg)}; k = k + 1) begin",
-             *(f"      {p} = 1'b0;" for p in data),
-             f"      {{{', '.join(reversed(cfg))}}} = k;",
-             f"      #{WRITE_STEP_NS} {roles.write_enable} = 1'b1;",
-             f"      #{WRITE_STEP_NS} {roles.write_enable} = 1'b0;",
-             f"      #{WRITE_STEP_NS};",
-             f"      for (v = 0; v < {2 ** len(data)}; v = v + 1) begin",
-             (f"        {data_cat} = v;" if data else ""),
-             f"        #{VECTOR_NS};",
-             f'        $display("STEP %0d %0d %b %b", k, v, {{{outs_n}}}, {{{outs_m}}});',
-             "      end", "    end",
-             '    $display("DONE");', "    $finish;", "  end", "endmodule", ""]
-    return "\n".join(lines)
-
+# --- the run --------------------------------------------------------------------------------------------------
 
 def run_icarus(run_dir: Path, files: list[Path]) -> str:
-    """iverilog (with specify delays) and vvp on the bench and files; vvp's output, or CheckError."""
+    """iverilog (with specify delays) and vvp on the bench and files, in run_dir; vvp's output (stdout and stderr,
+    also in vvp.log). CheckError when a file is missing, or a tool cannot start, runs past TIMEOUT_S or fails."""
     for f in files:
         if not Path(f).is_file():
             raise CheckError(f"gate-level input missing: {f}")
-    iverilog, vvp = kit.tool("iverilog"), kit.tool("vvp")
-    comp = subprocess.run([iverilog, "-gspecify", "-s", "plaxel_gate_level_tb", "-o", "tb.vvp",
-                           *(str(Path(f).resolve()) for f in files)], cwd=run_dir, capture_output=True, text=True,
-                          timeout=TIMEOUT_S)
-    (run_dir / "iverilog.log").write_text(comp.stdout + comp.stderr)
-    if comp.returncode != 0:
-        raise CheckError(f"iverilog failed: {(comp.stdout + comp.stderr).strip()[-800:]}")
-    sim = subprocess.run([vvp, "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True, timeout=TIMEOUT_S)
-    (run_dir / "vvp.log").write_text(sim.stdout + sim.stderr)
-    if sim.returncode != 0:
-        raise CheckError(f"vvp failed (exit {sim.returncode}): {(sim.stdout + sim.stderr).strip()[-800:]}")
-    return sim.stdout
-
-
-# --- the verdict ------------------------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Mismatch:
-    config: int
-    vector: int
-    output: str
-    netlist: str         # "0", "1", "x" or "z"
-    model: str
-
-    def text(self, roles: Roles, ports: Ports) -> str:
-        return (f"configuration {_bits(roles.config_ports, self.config)}, data {_bits(ports.data, self.vector)}: "
-                f"{self.output} netlist {self.netlist}, model {self.model}")
-
-
-def _bits(names, value: int) -> str:
-    return " ".join(f"{n}={(value >> i) & 1}" for i, n in enumerate(names)) or "none"
-
-
-def parse_steps(text: str, ports: Ports, n_config: int) -> dict[tuple[int, int], tuple[str, str]]:
-    """(configuration, vector) -> (netlist outputs, model outputs), one character an output in ports.outputs
-    order; CheckError on a line not understood, a step twice or missing, or no DONE."""
-    steps: dict[tuple[int, int], tuple[str, str]] = {}
-    n_out = len(ports.outputs)
-    done = False
-    for line in text.splitlines():
-        s = line.strip()
-        if not s:
-            continue
-        if s == "DONE":
-            done = True
-            continue
-        if re.fullmatch(r"\S+:\d+: \$finish called at \d+ \(\S+\)", s):
-            continue
-        m = re.fullmatch(r"STEP (\d+) (\d+) ([01xzXZ]+) ([01xzXZ]+)", s)
-        if not m or len(m.group(3)) != n_out or len(m.group(4)) != n_out or done:
-            raise CheckError(f"gate-level output line not understood: {s[:200]!r}")
-        key = (int(m.group(1)), int(m.group(2)))
-        if key in steps:
-            raise CheckError(f"gate-level step {key} twice")
-        steps[key] = (m.group(3).lower(), m.group(4).lower())
-    want = {(k, v) for k in range(2 ** n_config) for v in range(2 ** len(ports.data))}
-    if not done or set(steps) != want:
-        raise CheckError(f"gate-level run stopped early: {len(steps)} of {len(want)} steps"
-                         + ("" if done else ", no DONE"))
-    return steps
-
-
-def mismatches(steps: dict[tuple[int, int], tuple[str, str]], ports: Ports) -> list[Mismatch]:
-    """Every output of every step where the model has no 0/1 or the netlist differs from it."""
-    out = []
-    for (k, v), (net, mod) in sorted(steps.items()):
-        for name, n, m in zip(ports.outputs, net, mod):
-            if m not in "01" or n != m:
-                out.append(Mismatch(k, v, name, n, m))
+    run_dir = Path(run_dir)
+    rc, out = kit.run([kit.tool("iverilog"), "-gspecify", "-s", "plaxel_gate_level_tb", "-o", "tb.vvp",
+                       *(Path(f).resolve() for f in files)], run_dir, run_dir / "iverilog.log", "iverilog", TIMEOUT_S)
+    if rc != 0:
+        raise CheckError(f"iverilog failed: {out.strip()[-800:]}")
+    rc, out = kit.run([kit.tool("vvp"), "-n", "tb.vvp"], run_dir, run_dir / "vvp.log", "vvp", TIMEOUT_S)
+    if rc != 0:
+        raise CheckError(f"vvp failed (exit {rc}): {out.strip()[-800:]}")
     return out
 
 
-def exercised(steps: dict[tuple[int, int], tuple[str, str]], ports: Ports) -> list[tuple[int, str, str]]:
-    """(configuration, data input, output) where flipping the input changes the model's output for some vector."""
-    out = set()
-    for (k, v), (_, mod) in steps.items():
-        for i, name in enumerate(ports.data):
-            other = steps.get((k, v ^ (1 << i)))
-            if other is None:
-                continue
-            for j, o in enumerate(ports.outputs):
-                if mod[j] in "01" and other[1][j] in "01" and mod[j] != other[1][j]:
-                    out.add((k, name, o))
-    return sorted(out)
-
+# --- the verdict ------------------------------------------------------------------------------------------
 
 @dataclass
 class GateLevelResult:
@@ -332,7 +191,6 @@ def run_gate_level(netlist: Path, block_dir: Path, models: Path, run_dir: Path =
     """Read the netlist with Yosys against the Liberty cells, then simulate it against the block's behavioural
     model; see the module's description. Returns the result (verdict() judges it)."""
     from plaxel.signoff import yosys_read
-    from plaxel.signoff.block_sim import read_verilog
     roles = block_roles(block_dir)
     liberty = Path(liberty) if liberty is not None else liberty_path(VIEWS, TYP)
     netlist, models = Path(netlist), Path(models)
@@ -362,7 +220,6 @@ def run_gate_level(netlist: Path, block_dir: Path, models: Path, run_dir: Path =
 
 
 def main(argv: list[str] | None = None) -> int:
-    from plaxel.signoff import block as block_mod
     ap = argparse.ArgumentParser(prog="python -m plaxel.signoff.gate_level",
                                  description="Simulate a routed block at gate level against its behavioural model.")
     ap.add_argument("block_run", nargs="?", type=Path, default=block_mod.RUN_DIR,

@@ -1,20 +1,24 @@
-"""Independent re-simulation of the Liberty figures: one arc of each logic cell, every Liberty entry type.
+"""Independent re-simulation of the Liberty figures: of each single-input logic cell its arc and every Liberty
+entry type; of the other cells the entries named below.
 
 A stimulus path apart from the characterizer's (plaxel.characterizer): no ideal shaped source, no .measure.
-Each logic cell is its own driver. At each point a PULSE ramp drives two stages of the cell (their pins
-from plaxel.cells), the second loaded with a capacitor, then the cell under test through a 0 V ammeter;
-the cell's output drives a real capacitor. The driver's capacitor scales with the cell's output devices
-(the total width, w x m, of the schematic's devices on the output pin), so a resized cell sees the same
-input slews. ngspice writes the waveforms (wrdata) and the figures are computed here with numpy: the
-input's slew and the delay and output transition at the thresholds the Liberty file under test states,
-and the pin charge between the input's slew thresholds. Held states (the input held low or high by the
-same driver chain) give each state's supply power and the output level. Tie cells: an operating point of
-the cell alone gives its output level and supply power; tap and fill: their supply power. Latch cells
-(plx_cfgbit): their enable-to-output arc, setup and hold (plaxel.signoff.resim_latch, resim_probes; driven by
-the library's inverter, their setup and hold probes run while a file is judged), input capacitances, leakage
-per state and data-to-output arc (plaxel.signoff.resim_latch_entries). Multiplexers (logic cells of several
-inputs): their data and select arcs in every sensitising state (plaxel.signoff.resim_mux); switches (plx_tgsw):
-their arc and three_state (plaxel.signoff.resim_switch); both driven by the library's inverter.
+Each single-input logic cell is its own driver. At each point a PULSE ramp drives two stages of the cell
+(their pins from plaxel.cells), the second loaded with a capacitor, then the cell under test through a 0 V
+ammeter; the cell's output drives a real capacitor. The driver's capacitor scales with the cell's output
+devices (the total width, w x m, of the schematic's devices on the output pin), so a resized cell sees the
+same input slews. ngspice writes the waveforms (wrdata) and the figures are computed here with numpy: the
+input's slew and the delay and output transition at the thresholds the Liberty file under test states, and the
+pin charge between the input's slew thresholds. Held states (the input held low or high by the same driver
+chain) give each state's supply power and the output level. Tie cells: an operating point of the cell alone
+gives its output level and supply power; tap and fill: their supply power. Latch cells (plx_cfgbit): their
+enable-to-output arc, setup and hold (plaxel.signoff.resim_latch, resim_probes; driven by the library's
+inverter, their setup and hold probes run while a file is judged), input capacitances, leakage per state and
+data-to-output arc (plaxel.signoff.resim_latch_entries). Multiplexers (logic cells of several inputs): their
+slowest data arc and slowest select arc (with its complement's) in every sensitising state, the timing tables,
+timing_sense and the function (plaxel.signoff.resim_mux, resim_mux_judge); switches (plx_tgsw): their arc
+(timing tables, timing_sense, function) and three_state (plaxel.signoff.resim_switch); both driven by the
+library's inverter. Not re-simulated: the multiplexers' other arcs, and the multiplexers' and the switch's
+input capacitances and leakage.
 
 Judged against the Liberty file:
 - each time figure against its table interpolated at the measured slew and the load capacitor: within 5 %
@@ -496,9 +500,10 @@ def judge(lib: Group, waves: dict, corner: Corner) -> list[Figure]:
     figs: list[Figure] = []
     from plaxel.signoff.resim_latch import judge_latch
     from plaxel.signoff import resim_mux, resim_switch
+    from plaxel.signoff.resim_mux_judge import judge_mux
     for cell in sorted(waves):
         if resim_mux.handles(cell):
-            figs += resim_mux.judge_mux(lib, waves[cell], corner)
+            figs += judge_mux(lib, waves[cell], corner)
         elif resim_switch.handles(cell):
             figs += resim_switch.judge_switch(lib, waves[cell], corner)
         elif CELLS[cell].KIND == "logic":

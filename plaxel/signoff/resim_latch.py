@@ -225,16 +225,10 @@ def simulate(cell: str, netlists: dict[str, Path], corner: Corner, run_dir: Path
     after their drivers' calibration deck, which runs now), and a function of their results that gives the
     cell's LatchBench."""
     from plaxel.signoff import resim_latch_entries as E
-    driver = driver_cell()
-    for c in (cell, driver):
-        if c not in netlists:
-            raise CheckError(f"{cell}'s bench needs the netlist of {c}: none given")
-    sub, drv = spice.read_subckt(netlists[cell], cell), spice.read_subckt(netlists[driver], driver)
-    folder = Path(run_dir) / cell
+    sub, drv, folder, curves = E.calibrated_driver(cell, netlists, corner, run_dir)
+    driver = drv.name
     body, cols = delay_deck(sub, drv, corner)
-    cal_body, cal_cols = E.calibration_deck(drv, corner)
-    spice.run_decks([(folder / "calibration", f"resim {cell} {corner.name} drivers", cal_body, [], corner)], 1)
-    insts = E.plan(E.read_curves(spice.read_wrdata(folder / "calibration" / "waves.txt", cal_cols), corner), corner)
+    insts = E.plan(curves, corner)
     ent_body, ent_cols = E.entries_deck(sub, drv, corner, insts)
     leak_body, leak_cols, states = E.leakage_deck(sub, drv, corner)
     jobs = [(folder, f"resim {cell} {corner.name}", body, [], corner),

@@ -38,6 +38,7 @@ at the thresholds of the file under test.
 from __future__ import annotations
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -49,7 +50,7 @@ from plaxel.signoff.logic import level
 from plaxel.signoff.resim import (CAP_FLOOR_PF, CAP_REL, POWER_FLOOR_PW, POWER_REL, Figure, Thresholds, _flag,
                                   at, cross, integral, interpolate_at, output_width_um, time_limit)
 from plaxel.signoff.resim_latch import (DATA_DRIVERS, OUTPUT_LOAD_PF, RAMP_S, TMAX_S, _chain, _head, _pwl,
-                                        _transition, arc_group, table)
+                                        _transition, arc_group, driver_cell, table)
 from plaxel.views import liberty as lib_mod
 from plaxel.views.liberty import Group, evaluate
 from plaxel.views.liberty_latch import Roles, latch_roles
@@ -150,6 +151,22 @@ def read_curves(waves: dict, corner: Corner) -> Curves:
             raise CheckError(f"calibration: the driver's {'rising' if rising else 'falling'} slews do not grow "
                              f"with its capacitor: {slew[rising]}")
     return Curves(list(CAL_DRIVES), slew, delay)
+
+
+def calibrated_driver(cell: str, netlists: dict[str, Path], corner: Corner, run_dir: Path
+                      ) -> tuple[spice.Subckt, spice.Subckt, Path, Curves]:
+    """What every bench driven by the library's inverter starts with (the latch's, the multiplexers' and the
+    switch's): the cell's and the driver's (driver_cell) subcircuits, the cell's folder under run_dir, and the
+    driver's Curves from its calibration deck, run now; CheckError when either netlist is not given."""
+    driver = driver_cell()
+    for c in (cell, driver):
+        if c not in netlists:
+            raise CheckError(f"{cell}'s bench needs the netlist of {c}: none given")
+    sub, drv = spice.read_subckt(netlists[cell], cell), spice.read_subckt(netlists[driver], driver)
+    folder = Path(run_dir) / cell
+    body, cols = calibration_deck(drv, corner)
+    spice.run_decks([(folder / "calibration", f"resim {cell} {corner.name} drivers", body, [], corner)], 1)
+    return sub, drv, folder, read_curves(spice.read_wrdata(folder / "calibration" / "waves.txt", cols), corner)
 
 
 # ----------------------------------------------------------------------------------------------------------

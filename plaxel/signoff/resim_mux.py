@@ -12,7 +12,8 @@ driven by such a chain of PAIR_DRIVERS inverters a stage from its own ramp, matc
 ramp moved by the calibrated difference of their delays), so a select is run twice in each state and point,
 once judged on its rise and once on its fall; each pair is checked at judge time (check_pair). The other inputs
 sit at a rail (a source at VDD or 0) as the tables take them; the output drives the point's load capacitor.
-ngspice writes the waveforms (wrdata); every figure is computed here at the thresholds of the file under test.
+ngspice writes the waveforms (wrdata); every figure is computed in Python (here and in resim_mux_judge) at
+the thresholds of the file under test.
 
 - States (sensitising_states): from the cell's intent (plaxel.cells FUNCTIONS and COMPLEMENTS), every value of
   the other inputs that are no complement (each complement its partner's inverse) in which the output differs
@@ -23,14 +24,9 @@ ngspice writes the waveforms (wrdata); every figure is computed here at the thre
   greatest; on equal delays the first in port order. Every data path of plx_mux4_1 passes two transmission
   gates, so only the extracted wiring sets them apart.
 - Arc decks (per corner: the data arc's, and the select arc's two, its rise and its fall): every point of
-  POINTS in every state. The complement's arc (SB -> X) is the select's runs timed from SB's own edges. At each
-  point each table of an arc is compared with the worst state only (worst_state: the state whose figure lies
-  furthest above the table, read at that state's own measured slew and the load), within 5 % or 2 ps,
-  whichever is larger (plaxel.signoff.resim.time_limit). The table is the pointwise greatest over the states: a
-  table made from a better state lies below the worst state's figure, and fails where the states differ by
-  more than the limit.
-- timing_sense against the directions the output moved (non_unate when both occur); the function against the
-  output's level in every state with the moving input low and high.
+  POINTS in every state. The complement's arc (SB -> X) is the select's runs timed from SB's own edges.
+- Judged (plaxel.signoff.resim_mux_judge): at each point each table of an arc against its worst state's
+  figure, within 5 % or 2 ps, whichever is larger; timing_sense; the function in every state run.
 """
 from __future__ import annotations
 
@@ -44,12 +40,12 @@ import numpy as np
 from plaxel import CheckError
 from plaxel.cells import CELLS, inputs, outputs
 from plaxel.corners import Corner
+from plaxel.figures import greatest
 from plaxel.signoff import spice
 from plaxel.signoff.logic import level
-from plaxel.signoff.resim import Figure, Thresholds, _flag, at, cross, output_width_um, time_limit
-from plaxel.signoff.resim_latch import DATA_DRIVERS, TMAX_S, _chain, _pwl, driver_cell
-from plaxel.views import liberty as lib_mod
-from plaxel.views.liberty import Group, evaluate, when_of
+from plaxel.signoff.resim import Thresholds, at, cross, output_width_um
+from plaxel.signoff.resim_latch import DATA_DRIVERS, TMAX_S, _chain, _pwl
+from plaxel.views.liberty import evaluate, when_of
 
 # Points: (aimed slew of the moving input in ns, load on the output in pF). P1: a slow input into a light load;
 # P2: a fast input into a heavy load; P3: the tables' middle slew and load indices (0.174 ns, 0.039 pF). Not
@@ -65,17 +61,6 @@ T_RISE_S, T_FALL_S, T_END_S = 0.5e-9, 4.5e-9, 8.5e-9     # the ramps' starts, an
 PAIR_DRIVERS = DATA_DRIVERS
 PAIR_SKEW_REL = 0.02        # the pair crosses the input threshold within 2 % of the slew
 PAIR_SLEW_REL = 0.02        # and their slews lie within 2 % of each other
-
-
-class StateFigure(Figure):
-    """A time figure of one arc at one point, read in its worst state (state: its `when`; of `states` run)."""
-
-    def __init__(self, *args, state: str = "", states: int = 0, **kw):
-        super().__init__(*args, **kw)
-        self.state, self.states = state, states
-
-    def __str__(self) -> str:
-        return f"{super().__str__()}  [worst of {self.states} states: {self.state}]"
 
 
 # ----------------------------------------------------------------------------------------------------------
@@ -333,32 +318,31 @@ def selection_delays(cell: str, waves: dict, arcs: list[Arc], corner: Corner) ->
         for tag, point, k, judged in a.plan:
             evs += edges(cell, waves, tag, th, corner.vdd, point, when(a.states[k]), POINTS[point][1], judged,
                          bool(a.comp))[0]
-        out[a.pin] = max(e.delay for e in evs) * th.time_ns * 1e-9
+        out[a.pin] = arc_delay(evs) * th.time_ns * 1e-9
     return out
+
+
+def arc_delay(evs: list[Event]) -> float:
+    """An arc's delay for the choice of the judged arc: the greatest of its events' (rise and fall) delays."""
+    return greatest(e.delay for e in evs)
 
 
 def slowest(delays: dict[str, float], order: list[str]) -> str:
     """The pin of the greatest delay; on equal delays the first in port order."""
     if not delays:
         raise CheckError("no candidate arc to choose from")
-    best = max(delays.values())
+    best = greatest(delays.values())
     return next(p for p in order if p in delays and delays[p] == best)
 
 
 def simulate(cell: str, netlists: dict[str, Path], corner: Corner, run_dir: Path, workers: int | None = None
              ) -> tuple[list[tuple], Callable]:
-    """Runs the driver's calibration deck and the selection deck now; the jobs of the arc deck (run_decks) and a
-    function of their results that gives the cell's MuxBench."""
-    from plaxel.signoff.resim_latch_entries import calibration_deck, read_curves
-    driver = driver_cell()
-    for c in (cell, driver):
-        if c not in netlists:
-            raise CheckError(f"{cell}'s bench needs the netlist of {c}: none given")
-    sub, drv = spice.read_subckt(netlists[cell], cell), spice.read_subckt(netlists[driver], driver)
-    folder = Path(run_dir) / cell
-    cal_body, cal_cols = calibration_deck(drv, corner)
-    spice.run_decks([(folder / "calibration", f"resim {cell} {corner.name} drivers", cal_body, [], corner)], 1)
-    curves = read_curves(spice.read_wrdata(folder / "calibration" / "waves.txt", cal_cols), corner)
+    """Runs the driver's calibration deck and the selection deck now; the jobs of the arc decks (for the caller's
+    run_decks) and a function of their results that gives the cell's MuxBench. workers is not used: the two
+    decks run now are one each, the second needing the first's curves (the argument is the one every bench's
+    simulate takes, plaxel.signoff.resim.simulate)."""
+    from plaxel.signoff.resim_latch_entries import calibrated_driver
+    sub, drv, folder, curves = calibrated_driver(cell, netlists, corner, run_dir)
     sel_point = {SELECTION_POINT: POINTS[SELECTION_POINT]}
     candidates = [arc_of(cell, p, curves, sel_point, sensitising_states(cell, p)[:1])
                   for p in data_inputs(cell) + selects(cell)]
@@ -381,93 +365,3 @@ def simulate(cell: str, netlists: dict[str, Path], corner: Corner, run_dir: Path
             a.waves[judged] = spice.read_wrdata(Path(job[0]) / "waves.txt", cols)
         return MuxBench(cell, corner, arcs, chosen)
     return jobs, done
-
-
-# ----------------------------------------------------------------------------------------------------------
-# Judging
-# ----------------------------------------------------------------------------------------------------------
-
-def transition_of(table: str) -> str:
-    return {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}[table]
-
-
-def worst_state(events: list[Event], values: list[float], limits: list[float]) -> int:
-    """Index of the event furthest above its table value, in limits ((figure - table) / limit, signed)."""
-    if not events or not (len(events) == len(values) == len(limits)):
-        raise CheckError("no states to take the worst of")
-    return int(np.argmax([(e - v) / lim for e, v, lim in zip(events, values, limits)]))
-
-
-def arc_events(arc: Arc, th: Thresholds, corner: Corner, from_comp: bool = False
-               ) -> tuple[list[Event], dict, set]:
-    """Every event of an arc's instances (from_comp: timed from the complement's edges); the output's level per
-    full input state ({when: level}); the directions the output moved after the input rose."""
-    evs, levels, moved = [], {}, set()
-    for tag, point, k, judged in arc.plan:
-        side = arc.states[k]
-        load = POINTS[point][1] / th.cap_pf
-        e, lv = edges(arc.cell, arc.waves[judged], tag, th, corner.vdd, point, when(side), load, judged,
-                      bool(arc.comp), from_comp)
-        evs += e
-        moved.add("up" if lv[1] == 1 else "down")
-        for v, x in ((0, lv[0]), (1, lv[1])):
-            full = full_state(arc.cell, {**side, arc.pin: v})
-            key = when_of(list(full), list(full.values()))
-            if levels.setdefault(key, x) != x:
-                raise CheckError(f"{arc.cell}: the output reads {x} and {levels[key]} in state {key}")
-    return evs, levels, moved
-
-
-def judge_events(lib: Group, arc: Arc, evs: list[Event], th: Thresholds, pin: str | None = None) -> list[Figure]:
-    """Each table of the arc (of pin: the arc's input or its complement) at each point against its worst state's
-    figure."""
-    figs: list[Figure] = []
-    pin = pin or arc.pin
-    tabs = {n: lib_mod.timing_table(lib, arc.cell, arc.out, pin, n) for n in lib_mod.TABLES}
-    for point in dict.fromkeys(e.point for e in evs):
-        for delay_table in ("cell_rise", "cell_fall"):
-            mine = [e for e in evs if e.point == point and e.table == delay_table]
-            if not mine:
-                raise CheckError(f"{arc.cell}: no {delay_table} event of {arc.pin} at {point}")
-            for name, figure in ((delay_table, "delay"), (transition_of(delay_table), "transition")):
-                sims = [getattr(e, figure) for e in mine]
-                vals = [tabs[name].lookup(e.slew, e.load) for e in mine]
-                lims = [time_limit(v, th.time_ns) for v in vals]
-                k = worst_state(sims, vals, lims)
-                e = mine[k]
-                figs.append(StateFigure(arc.cell, f"{pin}->{arc.out} {name}@{point}", sims[k], vals[k], lims[k],
-                                        e.slew, e.load, state=e.state, states=len(mine)))
-    return figs
-
-
-def judge_arc(lib: Group, arc: Arc, corner: Corner) -> list[Figure]:
-    """The arc's tables and sense, and its complement's (the same runs timed from the complement's edges); the
-    function in every state run."""
-    th = Thresholds.of(lib, corner.vdd)
-    evs, levels, moved = arc_events(arc, th, corner)
-    figs = judge_events(lib, arc, evs, th)
-    views = [(arc.pin, moved)]
-    if arc.comp:
-        figs += judge_events(lib, arc, arc_events(arc, th, corner, True)[0], th, arc.comp)
-        views.append((arc.comp, {{"up": "down", "down": "up"}[m] for m in moved}))
-    for pin, dirs in views:
-        dirs = set(dirs)
-        sense = lib_mod.timing_sense(lib, arc.cell, arc.out, pin)
-        seen = "non_unate" if len(dirs) == 2 else ("positive_unate" if dirs == {"up"} else "negative_unate")
-        figs.append(_flag(arc.cell, f"{pin}->{arc.out} timing_sense", seen == sense, f"seen {seen}, Liberty {sense}"))
-    func = lib.one("cell", arc.cell).one("pin", arc.out).simple("function", required=True).strip('"')
-    for key, got in levels.items():
-        values = {p.lstrip("!"): 0 if p.startswith("!") else 1 for p in key.split("&")}
-        want = evaluate(func, values)
-        figs.append(_flag(arc.cell, f"{arc.pin}->{arc.out} function[{key}]", got == want,
-                          f"{arc.out} reads {got}, Liberty {func!r} states {want}"))
-    return figs
-
-
-def judge_mux(lib: Group, bench: MuxBench, corner: Corner) -> list[Figure]:
-    if bench.corner != corner:
-        raise CheckError(f"{bench.cell}: a bench of {bench.corner.name} judged against {corner.name}")
-    figs: list[Figure] = []
-    for a in bench.arcs:
-        figs += judge_arc(lib, a, corner)
-    return figs

@@ -35,9 +35,9 @@ from plaxel.corners import Corner
 from plaxel.signoff import spice
 from plaxel.signoff.logic import level
 from plaxel.signoff.resim import Figure, Thresholds, _flag, at, output_width_um, time_limit
-from plaxel.signoff.resim_latch import DATA_DRIVERS, _chain, driver_cell
-from plaxel.signoff.resim_mux import (POINTS, SELECTION_POINT, T_END_S, T_FALL_S, T_RISE_S, drive_of, edges, head,
-                                      transition_of)
+from plaxel.signoff.resim_latch import DATA_DRIVERS, TMAX_S, _chain
+from plaxel.signoff.resim_mux import POINTS, SELECTION_POINT, T_END_S, T_FALL_S, T_RISE_S, drive_of, edges, head
+from plaxel.signoff.resim_mux_judge import transition_of
 from plaxel.views import liberty as lib_mod
 from plaxel.views.liberty import Group, evaluate, when_of
 
@@ -118,25 +118,18 @@ def deck(b: SwitchBench, sub: spice.Subckt, drv: spice.Subckt) -> tuple[str, lis
             inst(_tag(p, m), b.drive[p], m, b.on, load, False)
     for name, cfg in (("ton", b.on), ("toff", b.off)):
         inst(name, b.drive[SELECTION_POINT], 1, cfg, POINTS[SELECTION_POINT][1], True)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END_S:.4e} 0 5e-12",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END_S:.4e} 0 {TMAX_S:.1e}",
               "wrdata waves.txt " + " ".join(cols), ".endc"]
     return "\n".join(lines) + "\n", cols
 
 
 def simulate(cell: str, netlists: dict[str, Path], corner: Corner, run_dir: Path, workers: int | None = None
              ) -> tuple[list[tuple], Callable]:
-    """Runs the driver's calibration deck now; the job of the switch's deck and a function of its result that
-    gives the SwitchBench."""
-    from plaxel.signoff.resim_latch_entries import calibration_deck, read_curves
-    driver = driver_cell()
-    for c in (cell, driver):
-        if c not in netlists:
-            raise CheckError(f"{cell}'s bench needs the netlist of {c}: none given")
-    sub, drv = spice.read_subckt(netlists[cell], cell), spice.read_subckt(netlists[driver], driver)
-    folder = Path(run_dir) / cell
-    cal_body, cal_cols = calibration_deck(drv, corner)
-    spice.run_decks([(folder / "calibration", f"resim {cell} {corner.name} drivers", cal_body, [], corner)], 1)
-    curves = read_curves(spice.read_wrdata(folder / "calibration" / "waves.txt", cal_cols), corner)
+    """Runs the driver's calibration deck now; the job of the switch's deck (for the caller's run_decks) and a
+    function of its result that gives the SwitchBench. workers is not used: the deck run now is one (the
+    argument is the one every bench's simulate takes, plaxel.signoff.resim.simulate)."""
+    from plaxel.signoff.resim_latch_entries import calibrated_driver
+    sub, drv, folder, curves = calibrated_driver(cell, netlists, corner, run_dir)
     pin, out, _, _ = roles(cell)
     on, off = config_states(cell)
     b = SwitchBench(cell, corner, pin, out, on, off,

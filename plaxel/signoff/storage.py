@@ -167,10 +167,26 @@ def subckts(netlists: dict[str, Path], cell: str) -> dict[str, spice.Subckt]:
     if missing:
         raise CheckError(f"{cell}: no netlist of {missing} (the storage check drives the cell with them)")
     subs = {c: spice.read_subckt(Path(netlists[c]), c) for c in need}
-    want = sorted(p for p in intent(cell).PINS)
-    if sorted(p.upper() for p in subs[cell].pins) != sorted(p.upper() for p in want):
-        raise logic.LogicMismatch(f"{cell}: netlist pins {subs[cell].pins} differ from the cell's {want}")
+    check_pins(subs[cell], cell, intent(cell).PINS)
     return subs
+
+
+def check_pins(sub: spice.Subckt, cell: str, pins) -> None:
+    """LogicMismatch when a netlist's subcircuit pins differ from the cell's pins (case aside, in any order)."""
+    want = sorted(pins)
+    if sorted(p.upper() for p in sub.pins) != sorted(p.upper() for p in want):
+        raise logic.LogicMismatch(f"{cell}: netlist pins {sub.pins} differ from the cell's {want}")
+
+
+def pwl(levels: list[int], vdd: float, step_s: float = STEP_S) -> str:
+    """An ideal source's PWL: levels[k] x vdd through step k (steps of step_s), each change an EDGE_S ramp at the
+    start of its step."""
+    pts = [f"0 {vdd * levels[0]}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t0 = k * step_s
+            pts.append(f"{t0:.4e} {vdd * levels[k - 1]} {t0 + EDGE_S:.4e} {vdd * levels[k]}")
+    return f"PWL({' '.join(pts)})"
 
 
 def deck(subs: dict[str, spice.Subckt], cell: str, corner: Corner) -> tuple[str, list[str]]:
@@ -183,13 +199,7 @@ def deck(subs: dict[str, spice.Subckt], cell: str, corner: Corner) -> tuple[str,
     lines = [spice.corner_lines(corner), *(s.text for s in subs.values()), f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     levels = pin_levels(cell)
     for p, (drv, a, y, inv) in drivers.items():
-        seq = [lv[p] ^ inv for lv in levels]
-        pts = [f"0 {vdd * seq[0]}"]
-        for k in range(1, len(seq)):
-            if seq[k] != seq[k - 1]:
-                t0 = k * STEP_S
-                pts.append(f"{t0:.4e} {vdd * seq[k - 1]} {t0 + EDGE_S:.4e} {vdd * seq[k]}")
-        lines.append(f"Vsrc_{p} src_{p} 0 PWL({' '.join(pts)})")
+        lines.append(f"Vsrc_{p} src_{p} 0 {pwl([lv[p] ^ inv for lv in levels], vdd)}")
         lines.append(subs[drv].instance(f"drv_{p}", {a: f"src_{p}", y: f"n_{p}", **rails}))
     lines.append(subs[cell].instance("dut", {**{p: f"n_{p}" for p in [*drivers, *outs]}, **rails}))
     for o in outs:

@@ -66,7 +66,8 @@ def read_liberty_files(paths: list[Path], run_dir: Path, netlist: Path | None = 
     rc, log = kit.run([exe, "-s", ys.name], run_dir, run_dir / "yosys.log", "Yosys reading Liberty", TIMEOUT_S)
     bad = [l.strip() for l in log.splitlines() if re.match(r"\s*(ERROR|Warning)\b", l, re.I)]
     if rc != 0 or bad:
-        raise CheckError(f"Yosys did not read the Liberty files cleanly (exit {rc}): "
+        what = "the Liberty files and the netlist" if netlist is not None else "the Liberty files"
+        raise CheckError(f"Yosys did not read {what} cleanly (exit {rc}): "
                          + "; ".join(bad or log.strip().splitlines()[-3:]) + f" ({run_dir / 'yosys.log'})")
     imported = [int(n) for n in re.findall(r"^Imported (\d+) cell types from liberty file\.", log, re.M)]
     if imported != counts:

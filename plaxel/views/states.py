@@ -125,22 +125,16 @@ def several_states(cell: str) -> bool:
     return len(inputs(cell)) > 1 and CELLS[cell].KIND in ("logic", "switch")
 
 
-def _n_sensitising(cell: str, pin: str, out: str) -> int:
-    """How many states sensitise the arc; 0 for an arc none does (the writer refuses such a cell's arcs)."""
-    try:
-        return len(sensitising(cell, pin, out))
-    except CheckError:
-        return 0
-
-
 def cell_comment(cell: str) -> list[str]:
     """The Liberty comment of a cell of several inputs: how its tables, senses, capacitances and leakage states
-    were obtained (plaxel.characterizer.multi); none for other cells."""
+    were obtained (plaxel.characterizer.multi); none for other cells. CheckError (from sensitising) when an arc
+    pin has no state that sensitises it, so the writer never writes an arc that no state sensitises."""
     if not several_states(cell):
         return []
     comps = complements(cell)
     outs = outputs(cell)
-    if any(_n_sensitising(cell, p, o) > 1 for o in outs for p in arc_pins(cell, o)):
+    counts = [len(sensitising(cell, p, o)) for o in outs for p in arc_pins(cell, o)]    # every arc pin's
+    if any(n > 1 for n in counts):
         text = ["Each sensitising state of the other inputs (the output is driven and differs for the pin at 0 and "
                 "at 1) is simulated at the tables' corner and middle points (the first, middle and last index_1 "
                 "and index_2), both edges; states whose figures there agree within "

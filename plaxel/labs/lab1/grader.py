@@ -1,4 +1,4 @@
-"""Lab 1's grader: its cells, its items and their points (the handout, README.md, states the same), and the
+"""Lab 1's grader: its cells, its items and their points (the lab's handout states the same), and the
 lab's own item, the tie check. Run it with `python -m plaxel grade lab1 SOLUTION_DIR ... --out OUT_DIR`."""
 from plaxel.grade.items import CellRun
 from plaxel.grade.lab import Item, Lab

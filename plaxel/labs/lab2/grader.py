@@ -1,4 +1,4 @@
-"""Lab 2's grader: its cell, its items and their points (the handout, README.md, states the same), and the
+"""Lab 2's grader: its cell, its items and their points (the lab's handout states the same), and the
 lab's own items, write and hold (plaxel.grade.storage) and the critical charge (plaxel.grade.qcrit). Run it
 with `python -m plaxel grade lab2 SOLUTION_DIR ... --out OUT_DIR`."""
 from plaxel.grade import qcrit, storage

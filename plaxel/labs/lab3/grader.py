@@ -1,4 +1,4 @@
-"""Lab 3's grader: its cell, its items and their points (the handout, README.md, states the same), and the
+"""Lab 3's grader: its cell, its items and their points (the lab's handout states the same), and the
 lab's own items, pass and isolate (plaxel.grade.switch). Run it with
 `python -m plaxel grade lab3 SOLUTION_DIR ... --out OUT_DIR`."""
 from plaxel.grade import switch

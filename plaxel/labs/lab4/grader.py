@@ -1,4 +1,4 @@
-"""Lab 4's grader: its cells, its items and their points (the handout, README.md, states the same), and the
+"""Lab 4's grader: its cells, its items and their points (the lab's handout states the same), and the
 lab's function and delay items of a multiplexer (plaxel.grade.mux: selects driven complementary). Run it with
 `python -m plaxel grade lab4 SOLUTION_DIR ... --out OUT_DIR`."""
 from plaxel.grade import mux

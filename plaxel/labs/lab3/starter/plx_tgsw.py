@@ -1,10 +1,11 @@
 """Lab 3: plx_tgsw, the transmission-gate routing switch (Y follows A while C = 1, CB = 0).
 
-Draw it in draw(); the handout is plaxel/labs/lab3/README.md.
+Draw it in draw(); the handout is lab 3's handout.
 """
 import gdstk
 
-# Allowed helpers: the rule table, the template and the drawing helpers (never the library's finished cells).
+# Allowed helpers: the rule table, the template and the drawing helpers (the report flags anything else of
+# plaxel.cells: the finished cells, their plans).
 from plaxel.rules import RULES as R                    # R["M1.b"]: a kit rule value by the kit's rule name
 from plaxel import template as T                       # T.HEIGHT, T.SITE, T.RAIL_W, T.NMOS_Y0, ...
 from plaxel.cells.draw import cont, frame, pin, rect   # frame(): boundary, rails (as pins) and the NWell band

@@ -48,7 +48,7 @@ passes over or that carry a top contact: MP1, MP3, MP5 0.91 um (changed in the s
 (MP0, MP4) keeps 1.14. Restoring stage plx_buf_1's: MN6 0.50 / MP6 0.94, MN7 0.64 / MP7 1.14 um.
 """
 from plaxel.cells import mux4_plan as P
-from plaxel.cells.draw import check_fit, cont, frame, gate_contact, pin, psd_band, rect, draw_inverter
+from plaxel.cells.draw import check_fit, cont, draw_input_devices, draw_inverter, frame, pin, psd_band, rect
 from plaxel.rules import RULES as R
 from plaxel import template as T
 
@@ -177,20 +177,11 @@ def draw():
     rect(cell, "Metal1", m01, P.RA[0], m01b + A, P.RA[1])                  # M01
 
     # Restoring stage: plx_buf_1's output stage, its input stage drawn here (M arrives on RA, not as a pin).
+    # draw_input_devices draws it without the pin, the drain column's PMOS contacts M1.b under RA.
     draw_inverter(cell, out, "X")
-    rect(cell, "Activ", first.ax0, T.NMOS_Y1 - first.wn, first.step, T.NMOS_Y1)
-    rect(cell, "Activ", first.ax0, T.PMOS_Y0, first.step, T.PMOS_Y0 + first.wp)
-    rect(cell, "GatPoly", first.gate[0], first.gate_y[0], first.gate[1], first.gate_y[1])
-    _column(cell, first.drain, first.ys_n, pr)
-    kx = first.gate[1] - A - D - E                                   # M's contact, as plx_buf_1's input
     if abs(first.in_y0 - P.TOP[0]) > 1e-9:
         raise ValueError(f"{NAME}: the input stage's contact row is not the top lane")
-    gate_contact(cell, kx, first.in_y0, first.gate[1])
-    px1 = out.input_x1                                               # N to the output gate, as in plx_buf_1
-    if px1 - A - D < first.gate[1] + R["Gat.b"] - 1e-9:
-        raise ValueError(f"{NAME}: the output stage's poly contact is closer than Gat.b to the input gate")
-    gate_contact(cell, px1 - A, out.py0, out.gates[-1][1])
-    rect(cell, "Metal1", first.drain, out.py0 - E, px1, out.py0 + A + E)
+    kx = draw_input_devices(cell, out, first, ys_p=pr)               # M's contact, as plx_buf_1's input
 
     # Pins. A0..A3: strips widened to a Via1 (V1.c each side, V1.c1 above and below) on a free track M1.b clear
     # of their neighbours, in the gap only: where the pin is wider than M1.e_w, it runs beside its neighbour for

@@ -1,10 +1,11 @@
 """Lab 4: plx_mux2_1, the 2:1 multiplexer (X = A0 while S = 0, A1 while S = 1; SB = !S).
 
-Draw it in draw(); the handout is plaxel/labs/lab4/README.md.
+Draw it in draw(); the handout is lab 4's handout.
 """
 import gdstk
 
-# Allowed helpers: the rule table, the template and the drawing helpers (never the library's finished cells).
+# Allowed helpers: the rule table, the template and the drawing helpers (the report flags anything else of
+# plaxel.cells: the finished cells, their plans).
 from plaxel.rules import RULES as R                    # R["M1.b"]: a kit rule value by the kit's rule name
 from plaxel import template as T                       # T.HEIGHT, T.SITE, T.RAIL_W, T.NMOS_Y0, ...
 from plaxel.cells.draw import cont, frame, pin, rect   # frame(): boundary, rails (as pins) and the NWell band

@@ -66,15 +66,16 @@ otherwise.
 | figure:qcrit_inner_nodes | the charge-injection bench on a storage node that is not a pin, on an extracted netlist | nodes map by port name (plx_cfgbit's storage nodes Q and QB are pins) or, on a schematic, by net name (the kit latch's qint); an inner node of an extracted cell needs a label or the LVS cross-reference, not built (the hardened, DICE and TMR cells of phase 2 will need it). The kit latch is therefore compared on its schematic, plx_cfgbit on its extracted netlist |
 | figure:mux4_goal | plx_mux4_1 at most 0.70x the delay of the kit's sg13g2_mux4_1 and at most its area (issue 7, section 1: a goal) | area 0.635x met; data delay 0.964x (the greatest of ours over the kit's over A0..A3 -> X, rise and fall, both corners, at 0.0966 ns and 0.0234 pF; select arcs 1.069x) (reports/signoff.md, its multiplexers' section, written by `make`). The restoring stage is plx_buf_1's devices; a layout with plx_buf_2's output stage was estimated on the schematic at 0.703x rise / 0.648x fall, not drawn |
 | figure:switch_driver_model | plx_tgsw's A-to-Y tables for any driver of A | the tables are characterised with A on the characterizer's shaped source (a stiff driver) and re-simulated with 64 plx_inv_1 in parallel on A (within 1.8 % at both corners, plaxel.signoff.resim_switch); driven by one plx_inv_1 the switch measured 7-19 % slower in delay and 23-40 % in transition into 65 fF (2-4 % and 8-20 % into 39 fF), printed by the bench and not judged: timing through a switch behind a small cell is optimistic |
-| figure:resim_mux_entries | every Liberty entry type of plx_mux2_1, plx_mux4_1 and plx_tgsw compared with the independent bench | re-simulated (plaxel.signoff.resim_mux, resim_switch): the slowest data arc and the slowest select arc of each multiplexer (its complement's arc from the same runs) and the switch's A-to-Y arc, at three points a corner, with the senses, the function and the three_state; not re-simulated: their input capacitances and leakage, the other data inputs and S1/S1B |
+| figure:resim_mux_entries | every Liberty entry type of plx_mux2_1, plx_mux4_1 and plx_tgsw compared with the independent bench | re-simulated (plaxel.signoff.resim_mux, resim_mux_judge, resim_switch): the slowest data arc and the slowest select arc of each multiplexer (its complement's arc from the same runs) and the switch's A-to-Y arc, at three points a corner, with the senses, the function and the three_state; not re-simulated: their input capacitances and leakage, the other data inputs and S1/S1B |
 | figure:report_mux_resim | the report's delays of the multiplexers and the switch compared with an independent simulation at the report's point | the single-input cells' report figures are re-simulated at the report's point (tests/test_report.py); the multiplexers' and the switch's tables are re-simulated at three other points of the same tables (tests/test_resim_mux.py) |
 | figure:best_state_caught | a table made from the best side-input state caught by the independent bench on every arc | on the data arcs the states agree to 0.00 % and on plx_mux2_1's select to 0.2 %, so a best-state table is the worst-state table there; it is caught on plx_mux4_1's select arc (its states differ by 8.5-11.8 % on cell_rise), and a characterizer taking the least over states (tests/cases/lib_mux_least_over_states.patch) fails there |
 | figure:side_state_screen | full tables of every sensitising side-input state | each state is simulated at the tables' corner and middle points (both edges); states agreeing there within 0.05 % or 0.01 ps count as one; full tables are simulated for the states worst, or within 1 % of the worst, of any table of the output's rise or fall, for that output edge; the table written is their pointwise worst, checked at the screened points against every state's worst within 0.3 % or 0.5 ps (plaxel/characterizer/screen.py). On plx_mux4_1: 1 of 8 states per data arc, 4 of 16 per select (12 of 16 for S0 on the extracted netlist). Against the full tables of every state (schematic, typ, A0, S0, S0B) every entry agreed within 0.45 ps and 0.28 %. A state more than 1 % below the worst at all nine screened points and worst between them is not excluded by construction |
-| figure:characterization_time | the library's characterization within the CI budget | the cells of several inputs took 8,100 s of ngspice on the extracted netlists (both corners), about 17 min of 8 cores; the whole library about 25 min of 8 cores (measured by the screening's runs under a shared load); CI regenerates it on every run, so the 60-minute budget is at risk (not yet measured on a clean clone) |
 | figure:block_config_paths | timing of the routed block's paths from a configuration write to a data output (the multiplexers' select arcs in a block) | blocks/plx_route/constraint.sdc declares a false path from the write clock `we` to the data clock `vclk`: the configuration is written before the data paths are used; the select arcs are characterised and re-simulated per cell, not timed in the block |
+| figure:gate_level_timing_checks | plx_cfgbit's setup and hold checked in the block's gate-level simulation | Icarus does not run the Verilog models' `$setup` and `$hold` (iverilog warns "Timing checks are not supported"), so a write that violates them is not caught by plaxel.signoff.gate_level; OpenSTA checks them on the routed block (plaxel.signoff.block, the report's latch checks) |
 | figure:switch_config_arcs | timing arcs from plx_tgsw's gate pins C and CB (three_state_enable, three_state_disable) | C and CB are configuration pins, written once by a configuration bit; the Liberty file has no arc from them, so OpenSTA does not time a configuration change reaching Y (the arc A to Y and the three_state function are written and re-simulated) |
 | figure:switch_load_behind | the load that plx_tgsw's input A charges through the switch, in A's pin capacitance | A's capacitance is measured with Y unloaded (3.8 fF at typ on the schematic); the load on Y, which A's driver charges through the switch when it is on, is not seen by static timing at A |
 | figure:switch_one_way | plx_tgsw conducting from Y to A | the switch conducts both ways; its views, its logic check and the lab 3 bench use it one way, A driving Y |
 | figure:switch_isolation_toggle | the sign-off logic check of plx_tgsw with A toggling while the switch is off | the check's vectors run in order (A, C, CB), so the transient never changes A between two isolating vectors; isolation is judged in DC per vector and at each transient step, and lab 3's bench toggles A while the switch is off |
+| figure:switch_bench_load | lab 3's pass and isolate bench for a switch of any output capacitance | the bench (plaxel.grade.switch_bench) steps every 20 ns and judges Y within 0.1 % of VDD of its rail through the 100 kOhm pull three steps after a change: made for at most 80 fF on Y (100 kOhm x 80 fF = 8 ns); a student's switch with more capacitance on Y can lose Isolate although it isolates |
 | test:grader_lab3_other_items | each broken solution of lab 3 loses its named item and keeps the others | the switch with its PMOS gate on C (tests/test_grade_lab3.py) loses Isolate as well as Pass: with both devices gated by C, the PMOS conducts while C is 0, so the switch neither passes a full 1 (0.588 V at typ) nor isolates; the layout leaves no room for an always-on device alone |
 | figure:sandbox_limits | the grader's sandbox | a student module may write any number of files (each at most 64 MiB) within its 10 s of CPU, and no process count is limited (RLIMIT_NPROC does not bind root, the user the grader runs as here); a student's GDS file is read by gdstk and KLayout in the grader's own process, not in the sandbox |

@@ -1,7 +1,7 @@
 # Plaxel
 
 An open standard-cell library and graded layout labs for the IHP SG13G2 open process kit
-(`ihp-sg13g2` under `$PDK_ROOT`). The library holds lab 1's cells on the project's own 8-track template, each
+(`ihp-sg13g2` under `$PDK_ROOT`). The library holds the cells of labs 1 to 4 on the project's own 8-track template, each
 carried through every sign-off step: inverters (`plx_inv_1`, `plx_inv_2`), buffers (`plx_buf_1`, `plx_buf_2`),
 tie cells (`plx_tiehi`, `plx_tielo`), a tap (`plx_tap`), a fill cell (`plx_fill_1`), the configuration
 bit (`plx_cfgbit`, a cross-coupled pair with a differential write port, modelled in Liberty as a latch), the
@@ -55,8 +55,8 @@ MISSES.md.
 | re-simulation of one arc a cell by an independent bench (the latch: the enable and data arcs, setup and hold just inside and just outside, input capacitances and leakage per state) | `plaxel/signoff/resim.py` | ngspice |
 | not a kit cell: XOR of Activ, GatPoly, Metal1 | `plaxel/signoff/xor.py` | KLayout |
 | a routed block of every cell, a small configurable routing block (configuration bits written through their write port driving the multiplexers and a switch pair): DRC, LVS (flat and hierarchical), timing at both corners through the multiplexers and switches | `platform/`, `blocks/plx_route/`, `plaxel/signoff/block.py`, `sta.py` | OpenROAD-flow-scripts, OpenSTA |
-| the block's delays against ngspice on the extracted cells and the SPEF, the configurations written through the block's own write port | `plaxel/signoff/block_sim.py`, `block_paths.py`, `block_deck.py` | ngspice |
-| gate level: the routed netlist (with taps and fill) read against the Liberty cells (`hierarchy -check`), then simulated with the library's Verilog models against a hand-written behavioural model, every configuration and data vector | `plaxel/signoff/gate_level.py` | Yosys, Icarus Verilog |
+| the block's delays against ngspice on the extracted cells and the SPEF, the configurations written through the block's own write port | `plaxel/signoff/block_sim.py`, `block_read.py`, `block_cells.py`, `block_paths.py`, `block_deck.py`, `block_sta.py` | ngspice, OpenSTA |
+| gate level: the routed netlist (with taps and fill) read against the Liberty cells (`hierarchy -check`), then simulated with the library's Verilog models against a hand-written behavioural model, every configuration and data vector (Icarus does not run plx_cfgbit's `$setup`/`$hold`: OpenSTA checks them) | `plaxel/signoff/gate_level.py`, `gate_level_bench.py` | Yosys, Icarus Verilog |
 | sign-off report with each cell's area and delay against the kit's nearest cell | `plaxel/report/`, `reports/signoff.md` | |
 | labs: handout, starter, reference solution, grader | `plaxel/labs/lab1/` .. `lab4/`, `plaxel/grade/` | the runners above, bubblewrap |
 | radiation bench: the double-exponential pulse, Qcoll = 10.8 L LET | `plaxel/seu/pulse.py` | Python, ngspice |
@@ -89,13 +89,15 @@ to a copy of the repo (a spacing, a width, an enclosure and an extension one gri
 DRC; a removed contact, a cut inner node or cross-coupling, W or L one grid step off, two ports swapped and
 two inputs of an asymmetric cell (D and WE of plx_cfgbit, A0 and S of plx_mux2_1) swapped and an inner node of
 plx_mux4_1 cut for LVS; a switch always on or missing a device and a multiplexer model defined where its selects
-are equal for the logic check; a LEF pin moved off its shape and a
-pin direction flipped; a Liberty delay halved, a latch's setup halved and its setup and hold exchanged, a
-latch input's rise capacitance halved and two of its leakage states exchanged; a
-slow-corner deck run at the typical supply; a tie output wired to its rail; a block without taps; a storage
-cell with its cross-coupling cut (the write/hold check and the charge-injection bench) and with access
-devices too weak at the slow corner; and the broken student solutions of labs 1 to 4, among them lab 4's
-multiplexer with its data and select pins exchanged, each of which must lose its item's points). A patch that no longer applies fails its test with a message.
+are equal for the logic check; a LEF pin moved off its shape and a pin direction flipped; a Liberty delay
+halved, a latch's setup halved and its setup and hold exchanged, a latch input's rise capacitance halved and two
+of its leakage states exchanged, a multiplexer's tables taken from the least of its side-input states; a
+slow-corner deck run at the typical supply; a tie output wired to its rail; a block without taps; the routed
+block's 4:1 multiplexer with its select pairs exchanged and its two switches controlled in the same sense for
+the gate-level check; a storage cell with its cross-coupling cut (the write/hold check and the charge-injection
+bench) and with access devices too weak at the slow corner; and the broken student solutions of labs 1 to 4,
+among them lab 4's multiplexer with its data and select pins exchanged, each of which must lose its item's
+points). A patch that no longer applies fails its test with a message.
 Checks that are limited or not built yet are listed in MISSES.md with their reasons.
 
 ## Corners

@@ -12,7 +12,7 @@ DRC deck); the rule names below are the kit's, as in SG13G2 Layout Rules, chapte
 | Metal1 tracks | horizontal, y = 0.42 k | the tech LEF's Metal1 pitch |
 | Metal2 tracks | vertical, x = 0.48 j, offset 0 | the tech LEF's Metal2 pitch; interior site boundaries carry pins |
 | origin | lower-left corner of the cell | VSS on the bottom edge, VDD on the top edge |
-| cell boundary | prBoundary (189/4), (0, 0) to (W, 3.36) | the layer the kit's own cells use; the LEF SIZE is read from it |
+| cell boundary | prBoundary (189/4), (0, 0) to (W, 3.36) | the kit's own cells' layer; the LEF SIZE is read from it |
 
 ## Rails and pins
 - Rails are Metal1, 0.30 um wide, centred on the cell edges (VSS y = -0.15..0.15, VDD y = 3.21..3.51),
@@ -95,8 +95,9 @@ the NWells of rows that share VDD overlap and merge; the PMOS pSD bands of those
 
 ## Tap policy
 - The logic, tie, storage and switch cells (plx_inv_1, plx_inv_2, plx_buf_1, plx_buf_2, plx_tiehi, plx_tielo,
-  plx_cfgbit, plx_tgsw, plx_mux2_1, plx_mux4_1) and plx_fill_1 are tapless: they carry no tie. Their NWell and substrate are tied by plx_tap,
-  two sites wide, with a substrate tie under VSS and an NWell tie under VDD, each one contact per site.
+  plx_cfgbit, plx_tgsw, plx_mux2_1, plx_mux4_1) and plx_fill_1 are tapless: they carry no tie. Their NWell and
+  substrate are tied by plx_tap, two sites wide, with a substrate tie under VSS and an NWell tie under VDD, each
+  one contact per site.
 - Tie contacts sit at site centres, so taps side by side or in mirrored rows at any site offset
   share Activ and never place contacts closer than one site (0.48 um, above Cnt.b).
 - Maximum tap distance: SG13G2 Layout Rules, 7.2 Latch-up Guidelines, LU.a and LU.b allow no P+ or N+
@@ -127,10 +128,10 @@ with no devices (plx_tap, plx_fill_1) have only VDD and VSS.
 Areas against the kit's nearest cell from the kit's typical Liberty file (`area`); the kit's row is
 3.78 um high, ours 3.36 um, so a cell of as many sites as the kit's is 0.889 of its area. The library's
 goal (0.75x the area at 1.10x the delay) needs one site fewer than the kit's cell, which no inverter or
-buffer meets (the multiplexers, whose selects come from a configuration bit in both senses, need no select
-inverter and are smaller than the kit's by more): the Activ of two gates and three contact columns is 1.32 um wide, with
-Act.b to the next cell 1.53 um, more than 3 sites (1.44 um); three gates and four contact columns need
-2.04 um, more than 4 sites.
+buffer meets: the Activ of two gates and three contact columns is 1.32 um wide, with Act.b to the next cell
+1.53 um, more than 3 sites (1.44 um); three gates and four contact columns need 2.04 um, more than 4 sites.
+The multiplexers, whose selects come from a configuration bit in both senses, need no select inverter and are
+smaller than the kit's by more.
 
 | cell | sites | area (um2) | devices (W in um, L = Gat.a) | kit's nearest cell, area (um2), ratio |
 |---|---|---|---|---|
@@ -140,9 +141,11 @@ Act.b to the next cell 1.53 um, more than 3 sites (1.44 um); three gates and fou
 | plx_buf_2 | 5 | 8.0640 | input N 0.64, P 0.94; output two fingers of N 0.64, P 1.14 | sg13g2_buf_2 9.072, 0.889 |
 | plx_cfgbit | 7 | 11.2896 | access and pull-down N 0.64, pull-up P 0.42 | sg13g2_dlhq_1 30.8448, 0.366 |
 | plx_tgsw | 4 | 6.4512 | N 0.64 (gate C), P 1.14 (gate CB) | none (the kit has no transmission gate) |
-| plx_mux2_1 | 8 | 12.9024 | transmission gates N 0.64, P 1.14; restoring stage N 0.50, P 0.94 and N 0.64, P 1.14 | sg13g2_mux2_1 18.144, 0.711 |
-| plx_mux4_1 | 15 | 24.1920 | transmission gates N 0.64, P 1.14 (MP1, MP3, MP5: P 0.91); restoring stage N 0.50, P 0.94 and N 0.64, P 1.14 | sg13g2_mux4_1 38.1024, 0.635 |
+| plx_mux2_1 | 8 | 12.9024 | gates N 0.64, P 1.14; plx_buf_1 | sg13g2_mux2_1 18.144, 0.711 |
+| plx_mux4_1 | 15 | 24.1920 | gates N 0.64, P 1.14 (MP1, MP3, MP5 0.91); plx_buf_1 | sg13g2_mux4_1 38.1024, 0.635 |
 
+- In the multiplexers' rows, gates are the transmission gates, and plx_buf_1 the restoring stage, whose devices
+  are plx_buf_1's.
 - Every device takes the template's full bands except the buffers' input stage. The NMOS band (0.64 um)
   is narrower than the kit's NMOS (0.74 um), so an output falls slower than the kit's at equal fingers;
   the buffers' input stage is larger than the kit's to make up for it (the sizing and the schematic-level
@@ -179,8 +182,9 @@ M1.b under the VDD rail (`plaxel/cells/tgate.py`).
   M23) and plx_buf_1's stages. The selects are static configuration signals and run along GatPoly: a select
   crosses between two gates by a riser in the middle column (which widens M01, M23 and M to 0.49 um between
   the gates), and by a runner over the PMOS kept Gat.d below the NWell tie that a tap of the mirrored row
-  puts under VDD; the PMOS under that runner end Gat.b below it, 0.91 um wide. Pins S0, S0B, S1 and S1B
-  sit on the top lane, A0..A3 in the gap. The cell's module and `plaxel/cells/mux4_plan.py` state the plan.
+  puts under VDD; a PMOS gate under that runner ends Gat.b below it and its Activ Gat.c lower (0.91 um, as MP1
+  under a top contact). Pins S0, S0B, S1 and S1B sit on the top lane, A0..A3 in the gap. The cell's module and
+  `plaxel/cells/mux4_plan.py` state the plan.
 
 ## Cell names
 Every cell name carries the prefix `plx_`: `plx_inv_1`, `plx_inv_2`, `plx_buf_1`, `plx_buf_2`, `plx_tiehi`,

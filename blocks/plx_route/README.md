@@ -4,7 +4,7 @@ The library's block: a small configurable routing block that uses every plaxel c
 OpenROAD-flow-scripts on the platform in `platform/` and signed off by `python -m plaxel.signoff.block` (the
 kit's DRC and LVS, flattened and hierarchical, on the merged GDS; OpenSTA at both corners), its delays held
 against ngspice by `python -m plaxel.signoff.block_sim`, and its routed netlist against a behavioural model by
-`python -m plaxel.signoff.gate_level` (Icarus). The same runners take any block folder whose config.mk states
+`python -m plaxel.signoff.gate_level` (Yosys `hierarchy -check` against the Liberty cells, then Icarus). The same runners take any block folder whose config.mk states
 `DESIGN_NAME` (`python -m plaxel.signoff.block path/to/block`).
 
 ## What it routes
@@ -90,7 +90,7 @@ them then. The runner reports these figures on every run (BlockResult.steps, .ro
 - Timing (plaxel.signoff.block, plaxel.signoff.sta): every data output is an endpoint, its worst path through its
   multiplexer or switch; each bit's D and DB are endpoints with their setup and hold at WE's falling edge (D, the
   latch's data_in, against the rising edge with the time it may borrow up to the falling edge).
-- ngspice (plaxel.signoff.block_sim, block_paths, block_deck): the whole block in one deck per corner (the
+- ngspice (plaxel.signoff.block_sim, block_read, block_cells, block_paths, block_deck, block_sta): the whole block in one deck per corner (the
   Magic-extracted cells, the SPEF's RC networks). The configurations are written through the block's own write
   port, one phase of the run each, before the data edges of the paths they open (four configurations open all
   eight paths: the 4:1 multiplexer needs four). Writing them, rather than stating the stored values as initial
@@ -99,9 +99,13 @@ them then. The runner reports these figures on every run (BlockResult.steps, .ro
   write itself is checked (each bit's Q and QB at the written value before the edges and at the phase's end).
   Each of the eight paths is compared with OpenSTA's path through the same multiplexer or switch data pin
   (`report_checks -through`), both edges, both corners, limit 5 %.
-- Gate level (plaxel.signoff.gate_level): OpenROAD writes the routed netlist with its tap and fill instances
-  (the flow's own 6_final.v leaves them out); Icarus runs it with views/plaxel.v beside plx_route_model.v, all 16
-  configurations written through `we`, all 256 data vectors under each, every output compared.
+- Gate level (plaxel.signoff.gate_level, gate_level_bench): OpenROAD writes the routed netlist with its tap
+  and fill instances (the flow's own 6_final.v leaves them out); Yosys reads it against the typical Liberty
+  file (`hierarchy -check`: every instance a library cell, connected by its pins); Icarus runs it with
+  views/plaxel.v beside plx_route_model.v, all 16 configurations written through `we`, all 256 data vectors
+  under each, every output compared. Icarus does not run the models' timing checks (iverilog warns "Timing
+  checks are not supported" for plx_cfgbit's `$setup` and `$hold`): a write that violates them is not caught
+  there; OpenSTA checks them (plaxel.signoff.block).
 
 ## Timing constraints (constraint.sdc)
 

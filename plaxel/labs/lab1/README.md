@@ -40,11 +40,11 @@ module of your folder.
 - Only the kit layers of the project's table (plaxel.kit.LAYERS): Activ, GatPoly, Cont, nSD, pSD, Metal1 with
   its pin and text purposes, Via1, Metal2, DigiBnd, NWell, prBoundary 189/4.
 - Tap policy: plx_inv_1, plx_buf_1, plx_tiehi, plx_tielo and plx_fill_1 are tapless (no well or substrate
-  tie of their own); plx_tap carries the ties. Wells, implants and device bands follow docs/template.md, so
+  tie of their own); plx_tap carries the ties. Wells, implants and device bands follow the template above, so
   that your cells abut any other cell of the template, in rows mirrored about the x axis.
 - You may import `plaxel.rules` (rule values by the kit's rule names), `plaxel.template` and
   `plaxel.cells.draw` (rectangles, contacts, pins, and `frame()`: boundary, rails and NWell). Do not import the
-  library's finished cells (`plaxel.cells.plx_*`): the report flags a module that does.
+  library's finished cells or any other module or name of `plaxel.cells`: the report flags a module that does.
 
 ## The schematic convention
 

@@ -34,8 +34,10 @@ grades the switch alone and a fault in your lab 2 cell costs no point here.
 
 The template rules and the schematic convention are those of Lab 1's handout (sections "The template" and
 "The schematic convention"): height, boundary, rails, pins labelled on Metal1 text (8/25) over Metal1 pin
-shapes, only the kit layers of the project's table, the modules you may import (not the library's finished
-cells, `plaxel.cells.plx_*`), devices by the kit's names with W and L equal to the drawn ones. For this lab:
+shapes, only the kit layers of the project's table, the modules you may import (`plaxel.rules`,
+`plaxel.template` and `plaxel.cells.draw`; the report flags any other module or name of `plaxel.cells`, the
+library's finished cells and their plans among them), devices by the kit's names with W and L equal to the drawn
+ones. For this lab:
 
 - plx_tgsw is tapless (no well or substrate tie of its own; the taps of a row tie its wells), a whole number
   of 0.48 um sites wide, with the pins A, C, CB, Y, VDD and VSS.
@@ -60,7 +62,11 @@ The switch bench. Your extracted cell's C and CB are driven by the Q and QB of t
 (extracted), whose D and DB are each driven by the library's plx_inv_1 and WE by its plx_buf_1, as in lab 2's
 write-and-hold item; A is driven by the library's plx_buf_1; Y loads a plx_inv_1 and is tied through 100 kOhm
 to H, an ideal source at 0 or VDD: the stated load that sets Y's level while the switch is off. Each source
-holds its level for a step of 5 ns, and each step changes at most one of WE and D:
+holds its level for a step of 20 ns, and each step changes at most one of WE and D. The step is long enough for
+Y to reach H through the 100 kOhm with up to 80 fF on Y (your cell's own capacitance there, the load's input
+and the wiring): within 10 % of VDD from H's rail by the end of the step in which the bit or H changes, and
+within 0.1 % by the end of the second step after it. With more capacitance than that on Y, the bench can fail
+Isolate for a switch that isolates.
 
 - Pass: write 1 with A low (the switch on), WE falls; then A rises, falls and rises; D falls (WE low: the bit
   stays 1); A falls. H is always the opposite of A, so the load pulls against the switch.

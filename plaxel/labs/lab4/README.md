@@ -24,14 +24,17 @@ task"). The folder `starter/` is the empty structure: copy it and fill it in.
 - The topology and the sizing are yours. The reference passes each data input through a transmission gate
   (NMOS 0.64 um, PMOS 1.14 um, L 0.13 um; the NMOS gate on the select level that passes it, the PMOS gate on its
   complement) to an inner node M (in plx_mux4_1 a tree: A0 or A1 to M01 and A2 or A3 to M23 by S0, then M01 or
-  M23 to M by S1), then restores it with two inverters, M to N to X (the devices of plx_buf_1).
+  M23 to M by S1; there the PMOS passing A1, A3 and M23 are 0.91 um wide), then restores it with two inverters,
+  M to N to X (the devices of plx_buf_1).
 
 ## The template and the schematic
 
 The template rules and the schematic convention are those of Lab 1's handout (sections "The template" and
 "The schematic convention"): height, boundary, rails, pins labelled on Metal1 text (8/25) over Metal1 pin
-shapes, only the kit layers of the project's table, the modules you may import (not the library's finished
-cells, `plaxel.cells.plx_*`), devices by the kit's names with W and L equal to the drawn ones. For this lab:
+shapes, only the kit layers of the project's table, the modules you may import (`plaxel.rules`,
+`plaxel.template` and `plaxel.cells.draw`; the report flags any other module or name of `plaxel.cells`, the
+library's finished cells and their plans among them), devices by the kit's names with W and L equal to the drawn
+ones. For this lab:
 
 - Both cells are tapless (no well or substrate tie of their own; the taps of a row tie their wells), a whole
   number of 0.48 um sites wide, with the pins of the table above and VDD and VSS.
