@@ -5,6 +5,7 @@ the reference against the library, the broken solutions' first line, the handout
 drawn cell."""
 import csv
 import json
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,10 +14,11 @@ import gdstk
 import pytest
 
 from conftest import REPO, patched_repo
+from multi_common import pool_size
 from plaxel.grade.lab import FACTS, Lab
 from plaxel.grade.run import grade
 
-WORKERS = 2                      # the team's rule while tests share the machine
+WORKERS = pool_size()            # the cores over the pytest-xdist workers
 
 
 def broken_solution(lab: Lab, patch: str, base: Path) -> Path:
@@ -152,3 +154,26 @@ def load_module(path: Path, name: str):
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
+
+
+def check_reference_full(lab: Lab, graded) -> None:
+    """The reference scores every point of every item and cell, with no problem in its preparation."""
+    result, ref, _, _ = graded
+    assert not ref.all_problems(), ref.all_problems()
+    g = result["reference"]
+    missed = [(s.cell, s.item, s.status, s.reasons) for s in g.scores if s.points != s.max]
+    assert not missed, missed
+    assert g.total == g.max == lab.max_points()
+    assert {s.item for s in g.scores} == {i.key for i in lab.items} and {s.cell for s in g.scores} == set(lab.cells)
+
+
+def check_starter(lab_dir: Path, cells) -> None:
+    """The starter holds each cell's module and schematic, its .SUBCKT ports in the library's instance order."""
+    from plaxel.library import instance_ports
+    assert sorted(p.name for p in (lab_dir / "starter").iterdir()) == sorted(f"{c}{s}" for c in cells
+                                                                            for s in (".cdl", ".py"))
+    for cell in cells:
+        text = (lab_dir / "starter" / f"{cell}.cdl").read_text()
+        head = re.search(rf"^\.SUBCKT {cell} (.*)$", text, re.M | re.I)
+        assert head and head.group(1).split() == instance_ports(cell), cell
+        assert "def draw()" in (lab_dir / "starter" / f"{cell}.py").read_text()

@@ -417,13 +417,14 @@ def test_multiplexer_passing_from_its_function():
     ("!A", {"A": 0}, 1), ("A'", {"A": 1}, 0), ("A^B&C", {"A": 1, "B": 1, "C": 0}, 1), ("!(A|B)", {"A": 0, "B": 0}, 1),
 ])
 def test_boolean_functions(expr, values, want):
-    assert K.boolean(expr, values) == want
+    """The routing cells' functions are read by the Liberty writer's own evaluator (plaxel.views.liberty)."""
+    assert K.evaluate(expr, values) == want
 
 
-@pytest.mark.parametrize("expr", ["(A", "A B", "A+B", "A&", "A&Z"])
+@pytest.mark.parametrize("expr", ["(A", "A B", "A&", "A&Z", "A$B"])
 def test_boolean_function_not_read_raises(expr):
     with pytest.raises(CheckError):
-        K.boolean(expr, {"A": 1, "B": 0})
+        K.evaluate(expr, {"A": 1, "B": 0})
 
 
 def _route_netlist(**change) -> R.Netlist:

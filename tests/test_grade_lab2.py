@@ -20,8 +20,9 @@ from pathlib import Path
 import pytest
 
 from conftest import REPO
-from grade_common import (broken_solution, by_item, check_broken, check_reports, load_module, shapes,
-                          table as _table)
+from multi_common import pool_size
+from grade_common import (broken_solution, by_item, check_broken, check_reference_full, check_reports, check_starter,
+                          load_module, shapes, table as _table)
 from plaxel import CheckError
 from plaxel.cells import CELLS
 from plaxel.grade import qcrit as gq
@@ -37,7 +38,7 @@ from plaxel.signoff import logic, storage
 LAB = load("lab2")
 LAB2 = REPO / "plaxel" / "labs" / "lab2"
 CELL = "plx_cfgbit"
-WORKERS = 2                      # the team's rule while tests share the machine
+WORKERS = pool_size()            # the cores over the pytest-xdist workers
 
 # patch -> {cell: named items that must lose points}, {cell: {item: why it loses too}}
 BROKEN = {
@@ -76,13 +77,7 @@ def graded(tmp_path_factory):
 
 
 def test_reference_scores_full_points(graded):
-    result, ref, _, said = graded
-    assert not ref.all_problems(), ref.all_problems()
-    g = result["reference"]
-    missed = [(s.cell, s.item, s.status, s.reasons) for s in g.scores if s.points != s.max]
-    assert not missed, missed
-    assert g.total == g.max == LAB.max_points()
-    assert {s.item for s in g.scores} == {i.key for i in LAB.items}
+    check_reference_full(LAB, graded)
 
 
 @pytest.mark.parametrize("patch", sorted(BROKEN))
@@ -153,11 +148,7 @@ def test_reference_equals_the_library():
 
 
 def test_starter_has_the_cell_with_the_handout_ports():
-    assert sorted(p.name for p in (LAB2 / "starter").iterdir()) == [f"{CELL}.cdl", f"{CELL}.py"]
-    text = (LAB2 / "starter" / f"{CELL}.cdl").read_text()
-    head = re.search(rf"^\.SUBCKT {CELL} (.*)$", text, re.M | re.I)
-    assert head and head.group(1).split() == instance_ports(CELL)
-    assert "def draw()" in (LAB2 / "starter" / f"{CELL}.py").read_text()
+    check_starter(LAB2, [CELL])
 
 
 def test_handout_states_the_lab_definition():

@@ -21,8 +21,8 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import REPO
-from grade_common import (by_item, check_broken, check_deliberate, check_reference_equals_library, check_reports,
-                          graded_run, says, table)
+from grade_common import (by_item, check_broken, check_deliberate, check_reference_equals_library,
+                          check_reference_full, check_reports, check_starter, graded_run, says, table)
 from plaxel import CheckError
 from plaxel.cells import CELLS
 from plaxel.corners import SLOW, TYP
@@ -53,13 +53,8 @@ def graded(tmp_path_factory):
 
 
 def test_reference_scores_full_points(graded):
-    result, ref, _, _ = graded
-    assert not ref.all_problems(), ref.all_problems()
-    g = result["reference"]
-    missed = [(s.cell, s.item, s.status, s.reasons) for s in g.scores if s.points != s.max]
-    assert not missed, missed
-    assert g.total == g.max == LAB.max_points()
-    assert {s.item for s in g.scores} == {i.key for i in LAB.items}
+    check_reference_full(LAB, graded)
+    _, ref, _, _ = graded
     assert all(ref.figures[CELL, k] == tuple(sb.bench_cells()) for k in ("pass", "isolate"))
 
 
@@ -316,11 +311,7 @@ def test_reference_equals_the_library():
 
 
 def test_starter_has_the_cell_with_the_handout_ports():
-    assert sorted(p.name for p in (LAB3 / "starter").iterdir()) == [f"{CELL}.cdl", f"{CELL}.py"]
-    text = (LAB3 / "starter" / f"{CELL}.cdl").read_text()
-    head = re.search(rf"^\.SUBCKT {CELL} (.*)$", text, re.M | re.I)
-    assert head and head.group(1).split() == instance_ports(CELL)
-    assert "def draw()" in (LAB3 / "starter" / f"{CELL}.py").read_text()
+    check_starter(LAB3, [CELL])
 
 
 def test_handout_states_the_lab_definition():

@@ -23,8 +23,8 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import REPO
-from grade_common import (by_item, check_broken, check_deliberate, check_reference_equals_library, check_reports,
-                          graded_run, load_module, says, table)
+from grade_common import (by_item, check_broken, check_deliberate, check_reference_equals_library,
+                          check_reference_full, check_reports, check_starter, graded_run, load_module, says, table)
 from plaxel import CheckError
 from plaxel.cells import CELLS
 from plaxel.corners import SLOW, TYP
@@ -59,13 +59,7 @@ def graded(tmp_path_factory):
 
 
 def test_reference_scores_full_points(graded):
-    result, ref, _, _ = graded
-    assert not ref.all_problems(), ref.all_problems()
-    g = result["reference"]
-    missed = [(s.cell, s.item, s.status, s.reasons) for s in g.scores if s.points != s.max]
-    assert not missed, missed
-    assert g.total == g.max == LAB.max_points()
-    assert {s.cell for s in g.scores} == set(LAB.cells)
+    check_reference_full(LAB, graded)
 
 
 def test_reference_delays_are_the_data_arcs(graded):
@@ -237,13 +231,7 @@ def test_reference_equals_the_library():
 
 
 def test_starter_has_every_cell_with_the_handout_ports():
-    assert sorted(p.name for p in (LAB4 / "starter").iterdir()) == sorted(
-        f"{c}{s}" for c in LAB.cells for s in (".cdl", ".py"))
-    for cell in LAB.cells:
-        text = (LAB4 / "starter" / f"{cell}.cdl").read_text()
-        head = re.search(rf"^\.SUBCKT {cell} (.*)$", text, re.M | re.I)
-        assert head and head.group(1).split() == instance_ports(cell), cell
-        assert "def draw()" in (LAB4 / "starter" / f"{cell}.py").read_text()
+    check_starter(LAB4, LAB.cells)
 
 
 def test_handout_states_the_lab_definition():

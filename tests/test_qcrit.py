@@ -22,6 +22,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from conftest import CASES, REPO, patched_repo, run_in  # noqa: E402
+from multi_common import pool_size  # noqa: E402
 from plaxel import CheckError  # noqa: E402
 from plaxel.cells import plx_cfgbit  # noqa: E402
 from plaxel.corners import SLOW, TYP  # noqa: E402
@@ -29,7 +30,7 @@ from plaxel.seu import deck, pulse, qcrit, recheck, report, storage  # noqa: E40
 from plaxel.seu.netlist import expose, nets, prepare  # noqa: E402
 from plaxel.signoff import spice  # noqa: E402
 
-WORKERS = 2                      # the team's rule while tests share the machine
+WORKERS = pool_size()            # the cores over the pytest-xdist workers
 CDL = REPO / "schematics" / "plx_cfgbit.cdl"
 INV = REPO / "schematics" / "plx_inv_1.cdl"
 # The toolchain notes' figures for the kit latch (Toolchain recipes for SG13G2 on this machine, "Measured on the

@@ -63,10 +63,11 @@ def arc_deck(sub: spice.Subckt, corner: Corner, pin: str, out: str, side: dict[s
 
 
 def delays(netlist: Path, cell: str, ins: list[str], outs: list[str], table: dict, run_dir: Path,
-           corner: Corner = TYP) -> dict[str, float]:
-    """{"A->Y, A rising": seconds, ...}: every arc's delay for both input edges."""
+           corner: Corner = TYP, found: list | None = None) -> dict[str, float]:
+    """{"A->Y, A rise": seconds, ...}: each arc's delay for both input edges; the arcs `found` (pin, out, side,
+    positive), else every arc of the truth table."""
     sub = spice.read_subckt(netlist, cell)
-    found = arcs(ins, outs, table)
+    found = arcs(ins, outs, table) if found is None else found
     if not found:
         raise CheckError(f"{cell}: no input switches an output in its truth table; it has no delay")
     result = {}

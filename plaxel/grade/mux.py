@@ -27,7 +27,7 @@ from plaxel.grade.items import (DELAY_BANDS, CellRun, Reference, corner_reasons,
                                student_netlist)
 from plaxel.grade.lab import Lab, cell_module
 from plaxel.grade.storage import ref_netlist
-from plaxel.signoff import logic, logic_switch, spice
+from plaxel.signoff import logic, logic_switch
 from plaxel.views.liberty import evaluate
 
 CORNERS = (TYP, SLOW)
@@ -103,18 +103,7 @@ def data_arcs(cell: str, ins: list[str], outs: list[str], table) -> list[tuple[s
 def delays(netlist: Path, cell: str, run_dir: Path, corner: Corner = TYP) -> dict[str, float]:
     """{"A0->X, A0 rise": seconds, ...}: every data arc's delay for both input edges."""
     ins, outs, table = truth_table(cell)
-    sub = spice.read_subckt(netlist, cell)
-    result = {}
-    for pin, out, side, positive in data_arcs(cell, ins, outs, table):
-        body, names = bench.arc_deck(sub, corner, pin, out, side, positive, [o for o in outs if o != out])
-        got = spice.run_deck(Path(run_dir) / f"{pin}_{out}", f"delay {cell} {pin}->{out} {corner.name}", body,
-                             names, corner=corner)
-        for edge in ("rise", "fall"):
-            value = got[f"d_{edge}"]
-            if value <= 0:
-                raise CheckError(f"{cell}: {out} crossed half VDD before {pin} did ({value:.3g} s)")
-            result[f"{pin}->{out}, {pin} {edge}"] = value
-    return result
+    return bench.delays(netlist, cell, ins, outs, table, run_dir, corner, found=data_arcs(cell, ins, outs, table))
 
 
 # ------------------------------------------------------------------------------------------------------------

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 
 from plaxel import CheckError
 from plaxel.signoff.block_read import Netlist
+from plaxel.views.liberty import evaluate
 
 
 @dataclass(frozen=True)
@@ -73,68 +74,6 @@ def stage_cell(master: str) -> StageCell:
 
 # --- multiplexers and switches ----------------------------------------------------------------------------
 
-def boolean(expr: str, values: dict[str, int]) -> int:
-    """A Liberty function of pins evaluated at values: ! and postfix ' (not), & (and), ^ (xor), | (or), in that
-    order of binding, parentheses, 0 and 1; CheckError on anything else or a pin without a value."""
-    toks = re.findall(r"[A-Za-z_]\w*|[01]|[()!&|^']|\S", expr)
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return toks[pos - 1]
-
-    def atom() -> int:
-        tok = take() if peek() is not None else None
-        if tok == "(":
-            v = alt()
-            if peek() != ")":
-                raise CheckError(f"function {expr!r}: unbalanced parentheses")
-            take()
-        elif tok == "!":
-            return 1 - atom()
-        elif tok in ("0", "1"):
-            v = int(tok)
-        elif tok is not None and re.fullmatch(r"[A-Za-z_]\w*", tok):
-            if tok not in values:
-                raise CheckError(f"function {expr!r} names {tok}, which has no value")
-            v = int(values[tok]) & 1
-        else:
-            raise CheckError(f"function {expr!r} is not read here")
-        while peek() == "'":
-            take()
-            v = 1 - v
-        return v
-
-    def conj() -> int:
-        v = atom()
-        while peek() == "&":
-            take()
-            v &= atom()
-        return v
-
-    def xor() -> int:
-        v = conj()
-        while peek() == "^":
-            take()
-            v ^= conj()
-        return v
-
-    def alt() -> int:
-        v = xor()
-        while peek() == "|":
-            take()
-            v |= xor()
-        return v
-    out = alt()
-    if pos != len(toks):
-        raise CheckError(f"function {expr!r} is not read here")
-    return out
-
-
 @dataclass(frozen=True)
 class Passing:
     """A data input of a multiplexer or switch and the select levels that pass it to the output."""
@@ -180,13 +119,13 @@ def routing_cell(master: str) -> RoutingCell:
         sel = dict(zip(free, levels))
         sel.update({b: 1 - sel[a] for b, a in comp.items()})
         key = tuple((p, sel[p]) for p in selects)
-        if tri is not None and boolean(tri, sel):
+        if tri is not None and evaluate(tri, sel):
             off.append(key)
             continue
         found = []
         for d in data:
             for inv in (False, True):
-                if all(boolean(mod.FUNCTIONS[out], {**sel, **dict(zip(data, vec))}) == vec[data.index(d)] ^ inv
+                if all(evaluate(mod.FUNCTIONS[out], {**sel, **dict(zip(data, vec))}) == vec[data.index(d)] ^ inv
                        for vec in itertools.product((0, 1), repeat=len(data))):
                     found.append(Passing(d, key, inv))
         if len(found) != 1:

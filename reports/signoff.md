@@ -1,9 +1,9 @@
 # Plaxel sign-off report
 
-Written by `make` (its report step `python -m plaxel.report --out reports/signoff.md`) at commit 9a66d5aa0fc0 with uncommitted changes on 2026-12-17 22:55 UTC; kit ihp-sg13g2; run folder build/runs/report.
+Written by `make` (its report step `python -m plaxel.report --out reports/signoff.md`) at commit 776aed8a5b97 on 2026-12-18 00:56 UTC; kit ihp-sg13g2; run folder build/runs/report.
 DRC, LVS and the routed block were run by this command; areas and delays were read from the Liberty files of views/ and the kit's:
-- typ_1p20V_25C: views/plaxel_typ_1p20V_25C.lib (last written at commit 637c40e); the kit's sg13g2_stdcell_typ_1p20V_25C.lib
-- slow_1p08V_125C: views/plaxel_slow_1p08V_125C.lib (last written at commit 637c40e); the kit's sg13g2_stdcell_slow_1p08V_125C.lib
+- typ_1p20V_25C: views/plaxel_typ_1p20V_25C.lib (last written at commit 46da32b); the kit's sg13g2_stdcell_typ_1p20V_25C.lib
+- slow_1p08V_125C: views/plaxel_slow_1p08V_125C.lib (last written at commit 46da32b); the kit's sg13g2_stdcell_slow_1p08V_125C.lib
 
 ## Summary
 
@@ -24,8 +24,8 @@ DRC, LVS and the routed block were run by this command; areas and delays were re
 
 ## Cells: area and delay against the kit's nearest cell
 
-Delays are the Liberty tables' cell_rise / cell_fall at an input slew of 0.0966 ns and the kit cell's second load index (0.0234 pF for its drive-1 cells, 0.0468 pF for its drive-2 cells: the kit scales its load indices with the drive), an index point of the kit's table, read from the kit's own Liberty file at the same corner. Ours is a table entry where the point is one of our indices, else a bilinear interpolation between our neighbouring indices (marked; on these tables the same interpolation over a wider gap came within 1.5 % of the entry). Areas are the Liberty `area` (the cell's boundary). A ratio is ours over the kit's: below 1, smaller or faster.
-Area target of the library (a goal, not a gate): area at most 0.75x the kit's nearest cell at a delay at most 1.10x. The delay ratio judged is the greatest of the rise and fall ratios over both corners (each is listed); a cell with no arc (tie, fill) is judged on its area alone; a cell with no kit counterpart is not judged. A storage cell (kind latch) has its own goal: area at most 0.50x the kit's nearest latch with a least critical charge at least the kit latch's; its area is judged here, its critical charge in its SEU report (reports/seu_<cell>.md), and its delays are not compared with the kit latch's.
+Delays are the Liberty tables' cell_rise / cell_fall at an input slew of 0.0966 ns and the kit cell's second load index (0.0234 pF for its drive-1 cells, 0.0468 pF for its drive-2 cells: the kit scales its load indices with the drive), an index point of the kit's table, read from the kit's own Liberty file at the same corner; where the kit writes an arc once per state of the other inputs (`when`, its multiplexers' selects), its figure is the greatest of them, as ours is the worst over the side-input states. Ours is a table entry where the point is one of our indices, else a bilinear interpolation between our neighbouring indices (marked; on these tables the same interpolation over a wider gap came within 1.5 % of the entry). Areas are the Liberty `area` (the cell's boundary). A ratio is ours over the kit's: below 1, smaller or faster.
+Area target of the library (a goal, not a gate): area at most 0.75x the kit's nearest cell at a delay at most 1.10x. The delay ratio judged is the greatest of the rise and fall ratios over the cell's arcs and both corners (each is listed); a cell with no arc (tie, fill) is judged on its area alone; a cell with no kit counterpart is not judged. A storage cell (kind latch) has its own goal: area at most 0.50x the kit's nearest latch with a least critical charge at least the kit latch's; its area is judged here, its critical charge in its SEU report (reports/seu_<cell>.md), and its delays are not compared with the kit latch's.
 
 | cell | kind | sites | area (um2) | kit's nearest cell (area, um2) | area ratio | delay point: slew / load (ns / pF) | delay typ_1p20V_25C, rise / fall (ps) | delay slow_1p08V_125C, rise / fall (ps) | kit delay typ_1p20V_25C, rise / fall (ps) | kit delay slow_1p08V_125C, rise / fall (ps) | delay ratio, rise / fall | area target |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Area target of the library (a goal, not a gate): area at most 0.75x the kit's ne
 | plx_inv_2 | logic | 4 | 6.4512 | sg13g2_inv_2 (7.2576) | 0.889 | 0.0966 / 0.0468 (ours interpolated) | 125.6 / 128.7 | 170.7 / 179.7 | 126.7 / 117.2 | 171.0 / 161.1 | 0.991 / 1.098 typ; 0.998 / 1.115 slow | missed (area 0.889, delay 1.115) |
 | plx_buf_2 | logic | 5 | 8.0640 | sg13g2_buf_2 (9.0720) | 0.889 | 0.0966 / 0.0468 (ours interpolated) | 164.5 / 175.5 | 239.0 / 258.2 | 164.7 / 160.1 | 238.0 / 231.7 | 0.999 / 1.096 typ; 1.004 / 1.114 slow | missed (area 0.889, delay 1.114) |
 | plx_cfgbit | latch | 7 | 11.2896 | sg13g2_dlhq_1 (30.8448) | 0.366 | not compared (a latch) | not compared (a latch) | not compared (a latch) | not compared (a latch) | not compared (a latch) | not compared (a latch) | met (area 0.366, critical charge 1.937x the kit latch's at least) |
-| plx_tgsw | switch | 4 | 6.4512 | none (the kit's cells are tapped) | - | 0.0966 / 0.0234 | 87.0 / 84.4 | 122.0 / 118.2 | no kit cell | no kit cell | no kit cell | not judged (no kit cell) |
+| plx_tgsw | switch | 4 | 6.4512 | none (the kit has no transmission-gate switch) | - | 0.0966 / 0.0234 | 87.0 / 84.4 | 122.0 / 118.2 | no kit cell | no kit cell | no kit cell | not judged (no kit cell) |
 | plx_mux2_1 | logic | 8 | 12.9024 | sg13g2_mux2_1 (18.1440) | 0.711 | 0.0966 / 0.0234 | A0->X 189.0 / 180.7; A1->X 189.0 / 180.8; S->X 186.7 / 184.3 | A0->X 275.8 / 268.8; A1->X 275.9 / 268.8; S->X 278.1 / 278.6 | A0->X 182.6 / 204.3; A1->X 181.7 / 204.4; S->X 218.2 / 238.0 | A0->X 268.5 / 302.3; A1->X 268.4 / 302.5; S->X 327.5 / 361.3 | A0->X 1.035 / 0.885 typ; A1->X 1.040 / 0.884 typ; S->X 0.856 / 0.774 typ; A0->X 1.027 / 0.889 slow; A1->X 1.028 / 0.889 slow; S->X 0.849 / 0.771 slow | met (area 0.711, delay 1.040) |
 | plx_mux4_1 | logic | 15 | 24.1920 | sg13g2_mux4_1 (38.1024) | 0.635 | 0.0966 / 0.0234 | A0->X 231.2 / 216.4; A1->X 239.2 / 217.6; A2->X 236.3 / 218.3; A3->X 244.8 / 219.8; S0->X 255.1 / 229.7; S1->X 221.2 / 201.0 | A0->X 340.9 / 325.0; A1->X 354.2 / 326.8; A2->X 349.1 / 328.0; A3->X 363.2 / 330.2; S0->X 381.3 / 349.5; S1->X 329.3 / 305.4 | A0->X 250.3 / 271.5; A1->X 248.2 / 271.9; A2->X 257.1 / 282.9; A3->X 254.6 / 283.0; S0->X 294.0 / 315.2; S1->X 206.9 / 220.7 | A0->X 381.4 / 411.3; A1->X 376.3 / 412.9; A2->X 394.0 / 431.7; A3->X 388.6 / 432.5; S0->X 449.5 / 481.9; S1->X 310.4 / 334.0 | A0->X 0.924 / 0.797 typ; A1->X 0.964 / 0.800 typ; A2->X 0.919 / 0.772 typ; A3->X 0.962 / 0.776 typ; S0->X 0.867 / 0.729 typ; S1->X 1.069 / 0.911 typ; A0->X 0.894 / 0.790 slow; A1->X 0.941 / 0.791 slow; A2->X 0.886 / 0.760 slow; A3->X 0.935 / 0.764 slow; S0->X 0.848 / 0.725 slow; S1->X 1.061 / 0.914 slow | met (area 0.635, delay 1.069) |
 
@@ -165,7 +165,7 @@ Run by this command through plaxel.signoff.block (OpenROAD-flow-scripts, then th
 | slow_1p08V_125C: latch check | cfg1/DB: hold at the enable's fall edge, slack 1.0659 ns |
 | slow_1p08V_125C: latch check | cfg2/DB: hold at the enable's fall edge, slack 1.0680 ns |
 
-The block's delays were compared with ngspice (plaxel.signoff.block_sim, in build/runs/report/block_sim): every chain, both input edges, both corners, extracted cells and the SPEF's wire RC, limit 5 % of the OpenSTA figure.
+The block's delays were compared with ngspice (plaxel.signoff.block_sim, in build/runs/report/block_sim): every compared path from an input port to an output port (through the multiplexers and switches, under the configurations written through the block's write port), both input edges, both corners, extracted cells and the SPEF's wire RC, limit 5 % of the OpenSTA figure.
 
 | compared | OpenSTA (ns) | ngspice (ns) |
 |---|---|---|
@@ -176,10 +176,19 @@ The block's delays were compared with ngspice (plaxel.signoff.block_sim, in buil
 
 Outputs held by tie cells, simulated (plaxel.signoff.block_sim): the greatest distance from the rail over the run's second half.
 
-| corner | chain | constant | from its rail (mV) | limit (mV) |
+| corner | path | constant | from its rail (mV) | limit (mV) |
 |---|---|---|---|---|
 | typ_1p20V_25C | t0_2->k0 | 1 | 0.00 | 24.0 |
 | typ_1p20V_25C | t1_1->k1 | 0 | 0.00 | 24.0 |
 | slow_1p08V_125C | t0_2->k0 | 1 | 0.00 | 21.6 |
 | slow_1p08V_125C | t1_1->k1 | 0 | 0.00 | 21.6 |
+
+Configuration bits in the same run (plaxel.signoff.block_deck.BitLevel): each latch output in each configuration against the value written through the write port.
+
+| corner | bits at their value | greatest settled distance from the rail (mV) | greatest distance under the data edges (mV) |
+|---|---|---|---|
+| slow_1p08V_125C | 32 / 32 | 0.00 (limit 21.6) | 74.6 (limit 540) |
+| typ_1p20V_25C | 32 / 32 | 0.00 (limit 24.0) | 90.3 (limit 600) |
+
+The gate-level check (plaxel.signoff.gate_level: Yosys reads the routed netlist against the Liberty cells, then Icarus simulates it against the block's behavioural model) is not run by this command; `make block` and tests/test_gate_level.py run it.
 
