@@ -52,7 +52,7 @@ otherwise.
 | figure:capacitance_min_max_resim | min in place of max in the pin `capacitance` of plx_buf_1, caught by re-simulation | its rise and fall pin capacitance differ by 0.26 % (typ) and 0.19 % (slow), inside the bench's 1 % limit, so the swap changes nothing the bench can see (tests/test_resim.py); it is caught on the other logic cells, and the writer's choice of the greater is covered by unit tests in both orders |
 | figure:buffer_transition_swap_slow | a swap of rise_transition and fall_transition of plx_buf_1 and plx_buf_2 at the slow corner, caught by re-simulation | the two tables lie 4.6-4.9 % apart at the bench's points, inside the 5 % limit (tests/test_resim.py); caught at the typical corner |
 | figure:buffer_input_cap_slew | one input capacitance for plx_buf_1 over all slews | its input capacitance runs from 2.8 to 3.6 fF over input slews of 0.12-0.36 ns at the slow corner (the first stage's Miller charge); Liberty holds the value at 0.174 ns |
-| figure:block_edge_swap | a swap of only the rise and fall delay figures of the block's paths, caught by its ngspice comparison | measured on the spine's inverter chains: the two edges differ by under 1.2 %, below the 5 % limit; swapped edges with their output edge, and a swapped sense, are caught |
+| figure:block_edge_swap | a swap of only the rise and fall delay figures of the block's paths, caught by its ngspice comparison | on plx_route a path's simulated rise and fall delays differ by 0.03 % to 5.66 % (`python -m plaxel.signoff.block_sim build/runs/report/block ...` at commit b75bfee, on the block run of `make -o views report` at 776aed8), so a swap of the delay figures alone is caught on 3 of the 32 path edges (a1->y0: rise and fall at typ, rise at slow) and not on the others, whose edges differ by less than the 5 % limit; swapped edges with their output edge, and a swapped sense, are caught |
 | figure:liberty_internal_power | internal power tables in Liberty | not characterized yet; the files carry leakage only |
 | figure:lef_antenna | antenna figures (ANTENNAGATEAREA, ANTENNADIFFAREA) in the LEF | not written yet; the block's router runs without them |
 | test:grader_lab1_other_items | each broken solution of lab 1 loses its named item and keeps the others | three lose more (tests/test_grade.py states each loss): the tie output on its rail also loses LVS and function (HI and VDD become one net, which no schematic can draw and Magic names once); the swapped inverter pins and the missing buffer stage also lose the delay item, which is graded only for a cell whose function has full points |

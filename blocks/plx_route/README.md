@@ -46,10 +46,11 @@ against ngspice by `python -m plaxel.signoff.block_sim`, and its routed netlist 
 
 ## What the flow did with the cells
 
-Measured by `python -m plaxel.signoff.block --run-dir build/h6/run`, `python -m plaxel.signoff.block_sim
-build/h6/run build/h6/block_sim` and `python -m plaxel gate-level build/h6/run` on the working tree over
-commit fdec249 (the issue 7 changes not yet committed), with the views in views/ as the characterizer wrote
-them then. The runner reports these figures on every run (BlockResult.steps, .roles, .inserted).
+Measured by `make -o views report` at commit 776aed8 (its block run in build/runs/report/block, the figures of
+reports/signoff.md), then `python -m plaxel.signoff.block_sim build/runs/report/block OUT_DIR` and
+`python -m plaxel gate-level build/runs/report/block` at commit b75bfee on that run, with the views in views/
+as commit 46da32b wrote them. The runner reports these figures on every run (BlockResult.steps, .roles,
+.inserted).
 
 | cell | in the netlist | added by the flow | in the final DEF |
 |---|---|---|---|
@@ -77,13 +78,14 @@ them then. The runner reports these figures on every run (BlockResult.steps, .ro
   checks at both corners: D setup against WE's rising edge at least 2.1429 ns, DB setup at WE's falling edge
   at least 2.9273 ns, hold at WE's falling edge at least 0.8733 ns (D) and 1.0222 ns (DB).
 - ngspice (block_sim): the 8 paths, both edges, both corners within 3.71 % of OpenSTA (limit 5 %); the
-  reported worst delays 0.4263 / 0.6407 ns against 0.4226 / 0.6550 ns simulated; the constant outputs on
-  their rails; every bit at its written value in each of the four configurations, disturbed by at most
-  90.3 mV (cfg3/QB, typ) while the data edges pass through the gates it drives. The run took 73 s (both
-  corners side by side).
+  reported worst delays 0.4263 / 0.6407 ns against 0.4226 / 0.6550 ns simulated; a path's simulated rise and
+  fall differ by 0.03 % to 5.66 %; the constant outputs on their rails; every bit at its written value in each
+  of the four configurations, disturbed by at most 90.3 mV (cfg3/QB, typ) while the data edges pass through the
+  gates it drives.
 - Gate level: 16 configurations x 256 data vectors, 20480 outputs compared, no mismatch; 48 paths exercised
   (each configuration opens one path to each data output).
-- Run times: the flow 70 s, DRC 45 s, LVS 9 s and 10 s, the whole sign-off 117 s; the gate-level check 1.2 s.
+- Run times (the report's run, with the full test suite running beside it on the same 8 cores): the block's
+  flow and sign-off 331 s, its ngspice comparison 219 s.
 
 ## The checks and what each reads
 
