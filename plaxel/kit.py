@@ -33,6 +33,15 @@ class ToolMissing(CheckError):
     pass
 
 
+def cpus() -> int:
+    """The CPUs this process may use (os.cpu_count() where the affinity cannot be read): what pools of tool runs
+    are sized by."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -48,3 +48,14 @@ def run_in(copy: Path, *args: str, check: bool = True) -> subprocess.CompletedPr
     env = dict(os.environ, PYTHONPATH=str(copy))
     return subprocess.run([sys.executable, *args], cwd=copy, env=env, check=check,
                           capture_output=True, text=True)
+
+
+def pool_size(side_by_side: int = 1) -> int:
+    """Tool processes (ngspice, the grader's runs) for each of side_by_side runs a test starts at once: the cores
+    over the pytest-xdist workers (PYTEST_XDIST_WORKER_COUNT) and those runs; 1 when the worker count cannot be read (pytest alone, or
+    a count that is not a number), since other test processes may share the cores."""
+    try:
+        n = int(os.environ["PYTEST_XDIST_WORKER_COUNT"])
+    except (KeyError, ValueError):
+        return 1
+    return max(1, (os.cpu_count() or 1) // (max(1, n) * side_by_side))

@@ -13,8 +13,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from conftest import REPO, patched_repo
-from multi_common import pool_size
+from conftest import REPO, patched_repo, pool_size
 from plaxel.grade.lab import FACTS, Lab
 from plaxel.grade.run import grade
 

@@ -1,8 +1,6 @@
 """Shared by the tests of the cells of several inputs (plx_tgsw, plx_mux2_1, plx_mux4_1): synthetic CellData
-written by the Liberty writer, with every entry distinct so that a table read from the wrong arc shows; the size
-of a test's own ngspice pool."""
+written by the Liberty writer, with every entry distinct so that a table read from the wrong arc shows."""
 import functools
-import os
 
 from plaxel.cells import CELLS, inputs, outputs
 from plaxel.views import liberty as L
@@ -11,17 +9,6 @@ from plaxel.views import states as ST
 MULTI = sorted(c for c, m in CELLS.items() if m.KIND == "switch" or (m.KIND == "logic" and len(inputs(c)) > 1))
 SWITCHES = sorted(c for c in MULTI if CELLS[c].KIND == "switch")
 MUXES = sorted(c for c in MULTI if getattr(CELLS[c], "COMPLEMENTS", None) and CELLS[c].KIND == "logic")
-
-
-def pool_size(side_by_side: int = 1) -> int:
-    """ngspice processes for each of side_by_side runs a test starts at once: the cores over the pytest-xdist
-    workers (PYTEST_XDIST_WORKER_COUNT) and those runs; 1 when the worker count cannot be read (pytest alone, or
-    a count that is not a number), since other test processes may share the cores."""
-    try:
-        n = int(os.environ["PYTEST_XDIST_WORKER_COUNT"])
-    except (KeyError, ValueError):
-        return 1
-    return max(1, (os.cpu_count() or 1) // (max(1, n) * side_by_side))
 
 
 @functools.lru_cache(maxsize=None)

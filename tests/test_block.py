@@ -19,6 +19,7 @@ from block_common import background, sleeping_tool, source_latch_inputs, source_
 from conftest import REPO, patched_repo
 from plaxel import CheckError
 from plaxel import cells as C
+from plaxel import kit
 from plaxel import template as T
 from plaxel.corners import CORNERS, SLOW, TYP
 from plaxel.rules import RULES
@@ -429,13 +430,13 @@ def test_flow_threads_share_the_machine(monkeypatch):
     import block_common
     cores = block.num_cores()
     assert 1 <= cores <= block.FLOW_THREADS_MAX
-    assert block.cpus() <= (os.cpu_count() or 1)
-    assert cores <= max(1, block.cpus() // 4)
+    assert kit.cpus() <= (os.cpu_count() or 1)
+    assert cores <= max(1, kit.cpus() // 4)
     assert 1 <= block_common._POOL._max_workers <= 3
-    assert block_common._POOL._max_workers * cores <= block.cpus() <= (os.cpu_count() or 1)
+    assert block_common._POOL._max_workers * cores <= kit.cpus() <= (os.cpu_count() or 1)
     assert f"NUM_CORES={cores}" in block.make_args(Path("r"), Path("p"), Path("v"), Path("g"), BLOCK)
     for n in range(1, 17):
-        monkeypatch.setattr(block, "cpus", lambda n=n: n)
+        monkeypatch.setattr(kit, "cpus", lambda n=n: n)
         assert 1 <= block.num_cores() <= block.FLOW_THREADS_MAX
         assert 1 <= block.flow_runs(3) <= 3 and block.flow_runs(3) * block.num_cores() <= n, n
 

@@ -5,8 +5,7 @@ capacitance, the leakage states are the legal ones, the file parses and OpenSTA 
 with a transmission gate removed, or a missing one, fails."""
 import pytest
 
-from conftest import REPO
-from multi_common import pool_size
+from conftest import REPO, pool_size
 from screen_common import small_facts
 from plaxel import CheckError
 from plaxel.cells import inputs

@@ -19,8 +19,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO
-from multi_common import pool_size
+from conftest import REPO, pool_size
 from grade_common import (broken_solution, by_item, check_broken, check_reference_full, check_reports, check_starter,
                           load_module, shapes, table as _table)
 from plaxel import CheckError

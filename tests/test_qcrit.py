@@ -21,8 +21,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from conftest import CASES, REPO, patched_repo, run_in  # noqa: E402
-from multi_common import pool_size  # noqa: E402
+from conftest import CASES, REPO, patched_repo, pool_size, run_in  # noqa: E402
 from plaxel import CheckError  # noqa: E402
 from plaxel.cells import plx_cfgbit  # noqa: E402
 from plaxel.corners import SLOW, TYP  # noqa: E402

@@ -33,8 +33,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from conftest import CASES, REPO, patched_repo, run_in  # noqa: E402
-from multi_common import pool_size  # noqa: E402
+from conftest import CASES, REPO, patched_repo, pool_size, run_in  # noqa: E402
 from once import batch  # noqa: E402
 from views_common import cell_span, extracted, row_values  # noqa: E402
 from plaxel import CheckError  # noqa: E402

@@ -12,7 +12,6 @@ a progress line as it finishes.
 """
 from __future__ import annotations
 
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -22,7 +21,7 @@ from pathlib import Path
 import gdstk
 
 from plaxel import CheckError
-from plaxel import cells
+from plaxel import cells, kit
 from plaxel import library
 from plaxel import template as T
 from plaxel.signoff.drc import run_drc
@@ -99,7 +98,7 @@ def plan(cell_names, comps: dict[str, Composition]) -> list[Job]:
 
 
 def workers() -> int:
-    return max(1, len(os.sched_getaffinity(0)))
+    return kit.cpus()
 
 
 def describe(job: Job, res) -> str:

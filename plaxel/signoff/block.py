@@ -407,23 +407,15 @@ def run_openroad(tcl: Path, what: str, timeout: float | None = None) -> str:
 FLOW_THREADS_MAX = 2
 
 
-def cpus() -> int:
-    """The CPUs this process may use (os.cpu_count() where the affinity cannot be read)."""
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def num_cores() -> int:
     """NUM_CORES of the flow: a quarter of the CPUs this process may use, at least 1, at most FLOW_THREADS_MAX."""
-    return max(1, min(FLOW_THREADS_MAX, cpus() // 4))
+    return max(1, min(FLOW_THREADS_MAX, kit.cpus() // 4))
 
 
 def flow_runs(most: int) -> int:
     """How many flow runs may overlap, at most `most`, at least 1: their threads (num_cores each) within the
     CPUs."""
-    return max(1, min(most, cpus() // num_cores()))
+    return max(1, min(most, kit.cpus() // num_cores()))
 
 
 def make_args(run_dir: Path, platform_dir: Path, views: Path, gds: Path, block_dir: Path) -> list[str]:
@@ -734,7 +726,7 @@ def run_block(run_dir: Path | None = None, *, platform_dir: Path = PLATFORM_DIR,
             sta_mod.check_latch_paths(t, latches)
         return out
     # DRC, two LVS and STA side by side, one thread each, no more at once than cores.
-    with ThreadPoolExecutor(max_workers=max(1, min(4, os.cpu_count() or 1))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(4, kit.cpus()))) as pool:
         drc_f = pool.submit(timed, "drc", run_drc, gds, design, run_dir / "drc")
         lvs_f = pool.submit(timed, "lvs", run_lvs, gds, cdl, design, run_dir / "lvs")
         hier_f = pool.submit(timed, "lvs_hier", run_lvs, gds, cdl, design, run_dir / "lvs_hier", flatten=False)
