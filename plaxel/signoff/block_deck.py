@@ -252,8 +252,7 @@ def block_deck(net: Netlist, traced: Traced, configs: list[dict[str, int]], inde
             raise CheckError(f"output port {port} has no SPEF node")
         lines.append(f"Cload_{_tag(port)} {nodes[port]} 0 {setup.load_pf * 1e-12:.6e}")
     cols = sorted({f"v({nodes[x]})" for x in _watched(traced, net)})
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {phases[-1].end:.6e} 0 {TMAX_S:.1e}", "wrdata waves.txt " + " ".join(cols), ".endc"]
+    lines += spice.tran_lines(phases[-1].end, TMAX_S, cols)
     return BlockDeck("\n".join(lines) + "\n", cols, phases, nodes)
 
 

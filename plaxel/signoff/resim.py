@@ -260,9 +260,8 @@ def logic_deck(cell: str, sub: spice.Subckt, corner: Corner) -> tuple[str, list[
                   f"Vdd_h{state} vduth{state} 0 {vdd}"]
         prints += [f"let pw_{state} = -{vdd}*i(Vdd_h{state}) + v(h{state}a)*i(Vmh{state})",
                    f"let va_{state} = v(h{state}a)", f"let vy_{state} = v(h{state}y)"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {PERIOD_S:.4e} 0 {TMAX_S:.1e}", "wrdata waves.txt " + " ".join(cols),
-              "op", *prints, "print " + " ".join(p.split()[1] for p in prints), ".endc"]
+    lines += spice.tran_lines(PERIOD_S, TMAX_S, cols,
+                              then=("op", *prints, "print " + " ".join(p.split()[1] for p in prints)))
     return "\n".join(lines) + "\n", cols, [p.split()[1] for p in prints]
 
 

@@ -156,8 +156,7 @@ def delay_deck(sub: spice.Subckt, drv: spice.Subckt, corner: Corner) -> tuple[st
         lines += _chain(drv, f"b{q}", "db_s", f"db{q}", c_d * DATA_DRIVERS, DATA_DRIVERS)
         lines += _cell(sub, r, q, nets, c_q, c_qb)
         cols += [f"v(we{q})", f"v(q{q})", f"v(qb{q})"] + ([f"v(d{q})", f"v(db{q})"] if p == "c" else [])
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END_S:.4e} 0 {TMAX_S:.1e}",
-              "wrdata waves.txt " + " ".join(cols), ".endc"]
+    lines += spice.tran_lines(T_END_S, TMAX_S, cols)
     return "\n".join(lines) + "\n", cols
 
 
@@ -189,8 +188,7 @@ def probe_deck(sub: spice.Subckt, drv: spice.Subckt, corner: Corner, d_rising: b
     lines += _chain(drv, "a", "d_s", "d", PROBE_DRIVE["d"] * w * 1e-3 * DATA_DRIVERS, DATA_DRIVERS)
     lines += _chain(drv, "b", "db_s", "db", PROBE_DRIVE["d"] * w * 1e-3 * DATA_DRIVERS, DATA_DRIVERS)
     lines += _cell(sub, r, "p", nets, OUTPUT_LOAD_PF, OUTPUT_LOAD_PF)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_end:.4e} 0 {TMAX_PROBE_S:.1e}",
-              "wrdata waves.txt " + " ".join(PROBE_COLS), ".endc"]
+    lines += spice.tran_lines(t_end, TMAX_PROBE_S, PROBE_COLS)
     return "\n".join(lines) + "\n"
 
 

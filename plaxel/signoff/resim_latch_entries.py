@@ -103,8 +103,7 @@ def calibration_deck(drv: spice.Subckt, corner: Corner) -> tuple[str, list[str]]
     for n, k in enumerate(CAL_DRIVES):
         lines += _chain(drv, f"k{n}", "s", f"p{n}", k * w * 1e-3)
         cols.append(f"v(p{n})")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {CAL_END_S:.4e} 0 {TMAX_S:.1e}",
-              "wrdata waves.txt " + " ".join(cols), ".endc"]
+    lines += spice.tran_lines(CAL_END_S, TMAX_S, cols)
     return "\n".join(lines) + "\n", cols
 
 
@@ -228,8 +227,7 @@ def entries_deck(sub: spice.Subckt, drv: spice.Subckt, corner: Corner, insts: li
         lines += [sub.instance(f"u{q}", nets), f"Clq{q} q{q} 0 {x.load_pf * 1e-12:.6e}",
                   f"Clqb{q} qb{q} 0 {OUTPUT_LOAD_PF * 1e-12:.6e}"]
         cols += [f"v(we{q})", f"v(d{q})", f"v(db{q})", f"v(q{q})", f"i(Vme{q})", f"i(Vma{q})", f"i(Vmb{q})"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END_S:.4e} 0 {ENTRY_TMAX_S:.1e}",
-              "wrdata waves.txt " + " ".join(cols), ".endc"]
+    lines += spice.tran_lines(T_END_S, ENTRY_TMAX_S, cols)
     return "\n".join(lines) + "\n", cols
 
 
@@ -271,8 +269,7 @@ def leakage_deck(sub: spice.Subckt, drv: spice.Subckt, corner: Corner) -> tuple[
         cols += [f"i(Vdd_{q})", f"v(we{q})", f"v(d{q})", f"v(db{q})", f"i(Vme{q})", f"i(Vma{q})", f"i(Vmb{q})",
                  f"v(q{q})", f"v(qb{q})"]
     t_end = LEAK_T[1] + RAMP_S + LEAK_HOLD_S
-    lines += [".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {t_end:.4e} 0 {LEAK_TMAX_S:.1e}", "wrdata leak.txt " + " ".join(cols), ".endc"]
+    lines += [".options method=gear", *spice.tran_lines(t_end, LEAK_TMAX_S, cols, out="leak.txt")]
     return "\n".join(lines) + "\n", cols, states
 
 

@@ -217,8 +217,7 @@ def deck(arcs: list[Arc], sub: spice.Subckt, drv: spice.Subckt, corner: Corner, 
             more, c = instance(a, drv, sub, tag, a.states[k], corner, POINTS[point][1])
             lines += more
             cols += c
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END_S:.4e} 0 {TMAX_S:.1e}",
-              "wrdata waves.txt " + " ".join(cols), ".endc"]
+    lines += spice.tran_lines(T_END_S, TMAX_S, cols)
     return "\n".join(lines) + "\n", cols
 
 

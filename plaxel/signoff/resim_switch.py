@@ -118,8 +118,7 @@ def deck(b: SwitchBench, sub: spice.Subckt, drv: spice.Subckt) -> tuple[str, lis
             inst(_tag(p, m), b.drive[p], m, b.on, load, False)
     for name, cfg in (("ton", b.on), ("toff", b.off)):
         inst(name, b.drive[SELECTION_POINT], 1, cfg, POINTS[SELECTION_POINT][1], True)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {T_END_S:.4e} 0 {TMAX_S:.1e}",
-              "wrdata waves.txt " + " ".join(cols), ".endc"]
+    lines += spice.tran_lines(T_END_S, TMAX_S, cols)
     return "\n".join(lines) + "\n", cols
 
 

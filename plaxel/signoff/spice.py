@@ -276,6 +276,13 @@ def run_decks(jobs: list[tuple], workers: int | None = None, progress: str | Non
         return [f.result() for f in futures]
 
 
+def tran_lines(t_end: float, tmax: float, cols: list[str], out: str = "waves.txt", then: tuple = ()) -> list[str]:
+    """A deck's control block for read_wrdata: a transient of 1 ps steps to t_end (each step at most tmax), the
+    columns cols written to out by wrdata, then the lines of `then`."""
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t_end:.6e} 0 {tmax:.1e}",
+            f"wrdata {out} " + " ".join(cols), *then, ".endc"]
+
+
 def read_wrdata(path: Path, cols: list[str]) -> dict:
     """Waveforms that ngspice wrote with wrdata (wr_singlescale, wr_vecnames): {column: array}, time under 'time'."""
     import numpy as np
