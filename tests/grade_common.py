@@ -104,8 +104,8 @@ def check_broken(lab: Lab, result: dict, patch: str, broken: dict, keeps_points:
 
 
 def check_reports(lab: Lab, graded) -> None:
-    """What a grading run of several solutions writes: scores.csv with every solution, each solution's
-    scores.json adding up, its report.md with the total and every reason for a lost point, a PNG of each cell,
+    """What a grading run of several solutions writes: scores.csv with every solution and its total, each
+    solution's scores.json adding up, its report.md with the total and every reason for a lost point, a PNG of each cell,
     the DRC marker database, and the progress line of every (solution, cell)."""
     result, _, out, said = graded
     names = sorted(result)
@@ -115,6 +115,8 @@ def check_reports(lab: Lab, graded) -> None:
         data = json.loads((g.out / "scores.json").read_text())
         assert data["total"] == pytest.approx(sum(i["points"] for i in data["items"]))
         assert data["max"] == lab.max_points()
+        row = next(r for r in rows if r["solution"] == g.name)
+        assert float(row["total"]) == pytest.approx(data["total"])
         report = (g.out / "report.md").read_text()
         assert f"**Total: {data['total']:g} / {data['max']} points.**" in report
         assert (g.out / "drc.lyrdb").is_file()

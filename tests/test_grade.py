@@ -8,8 +8,6 @@ theirs, the stated consequences lose theirs, every other item keeps exactly the 
 Also here: the handout and the starter against the lab's definition, the reference's schematics against
 schematics/, the bands at their limits, the report files.
 """
-import csv
-import json
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from conftest import REPO
-from grade_common import broken_solution, by_item, check_broken, table as _table
+from grade_common import broken_solution, by_item, check_broken, check_reports, table as _table
 from plaxel import CheckError
 from plaxel.cells import CELLS
 from plaxel.grade.items import AREA_BANDS, DELAY_BANDS, band, delay_share
@@ -88,26 +86,13 @@ def test_lost_items_say_why(graded):
 
 
 def test_reports_written(graded):
-    result, _, out, said = graded
-    names = sorted(result)
-    rows = list(csv.DictReader(open(out / "scores.csv")))
-    assert sorted(r["solution"] for r in rows) == names
+    """The reports every lab's grader writes (grade_common.check_reports), with the DRC array's GDS beside its
+    markers, and a solution that could not be graded said so."""
+    check_reports(LAB, graded)
+    result, _, _, said = graded
     for g in result.values():
-        data = json.loads((g.out / "scores.json").read_text())
-        assert data["total"] == pytest.approx(sum(i["points"] for i in data["items"]))
-        assert data["max"] == LAB.max_points()
-        row = next(r for r in rows if r["solution"] == g.name)
-        assert float(row["total"]) == pytest.approx(data["total"])
-        report = (g.out / "report.md").read_text()
-        assert f"**Total: {data['total']:g} / {data['max']} points.**" in report
-        assert (g.out / "drc.lyrdb").is_file() and (g.out / "drc.gds").is_file()
-        for cell in LAB.cells:
-            assert (g.out / f"{cell}.png").stat().st_size > 0
-        for s in g.scores:
-            if s.points < s.max:
-                for r in s.reasons:
-                    assert r in report
-    assert "could not grade" in said and f"[{len(names) * len(LAB.cells)}/{len(names) * len(LAB.cells)}]" in said
+        assert (g.out / "drc.gds").is_file()
+    assert "could not grade" in said
 
 
 def test_reference_schematics_are_the_library_schematics():
